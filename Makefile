@@ -1,0 +1,46 @@
+# Yarq: `make` builds the generator, every cell and view, and runs the decks; `make test` runs the tests.
+SHELL := /bin/bash
+PY ?= /opt/eda/bin/python3
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+B := build
+CELLS := $(sort $(basename $(notdir $(wildcard cells/*.stick))))
+GDS := $(CELLS:%=$(B)/gds/%.gds)
+CELL_REPORTS := $(CELLS:%=$(B)/reports/cells/%.txt)
+GEN := $(B)/gen/yarqgen
+GEN_SRC := $(shell find gen -name '*.cpp' -o -name '*.h' -o -name CMakeLists.txt)
+JOBS ?= 2
+MAKEFLAGS += -j$(JOBS) --output-sync=line
+
+.PHONY: all gen cells check test clean
+all: check
+# Each area adds its targets to CHECK_TARGETS (and rules) in its own mk/<area>.mk.
+-include mk/*.mk
+
+gen: $(GEN)
+$(GEN): $(GEN_SRC)
+	@command -v cmake >/dev/null || { echo "make: cmake not found"; exit 1; }
+	cmake -S gen -B $(B)/gen -DCMAKE_BUILD_TYPE=Release >/dev/null
+	$(MAKE) -C $(B)/gen --no-print-directory -j$(JOBS)
+
+cells: $(GDS)
+$(B)/gds/%.gds: cells/%.stick tech/yarq.tech $(GEN)
+	@mkdir -p $(B)/gds
+	$(GEN) --tech tech/yarq.tech --outdir $(B)/gds --dump $(B)/gds $<
+
+$(B)/reports/cells/%.txt: $(B)/gds/%.gds $(B)/gds/TAP.gds cells/%.cdl scripts/check_cell.py
+	@$(PY) scripts/check_cell.py $*
+
+$(B)/reports/array.txt: $(GDS) scripts/check_array.py scripts/assemble.py
+	@$(PY) scripts/check_array.py $(CELLS)
+
+check: $(CELL_REPORTS) $(B)/reports/array.txt $(CHECK_TARGETS)
+	@cat $(CELL_REPORTS) > $(B)/reports/cells.txt
+	@echo "--- kit DRC (TAP|cell|TAP, --no_density) and LVS per cell: build/reports/cells.txt"
+	@cat $(B)/reports/cells.txt
+
+test: all
+	@bash tests/run_all.sh
+
+clean:
+	rm -rf $(B)

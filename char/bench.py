@@ -1,0 +1,132 @@
+"""SPICE bench generation and ngspice batch runs for Yarq's characterisation.
+
+Every bench is a text deck: the kit corner library (cornerMOSlv.lib), `.temp`, `.option method=gear`,
+the cell netlist, then copies of the cell, each with its own VDD source so its supply charge can be
+integrated. One ngspice process runs one deck. The characterisation decks (char/characterise.py) hold one
+copy and run the table points one after another in a .control block.
+
+Time-step control (docs/characterisation.md, "Run time and accuracy"): ngspice's truncation-error control
+with reltol 1e-3 and trtol 0.05 (timing_options()), a 1 ns maximum step, input ramps as plain two-corner
+PWL edges, supply and load charge integrated by charge-meter nodes. YARQ_CHAR_REFERENCE=1 restores the
+earlier benches exactly (7 copies per deck, trtol 7, reltol 1e-4, 200 ps maximum step, PWL breakpoints
+every 1-5 ps around each ramp, .meas integ charges): about 3.5x slower, kept to re-check accuracy.
+"""
+import math
+import os
+import re
+import subprocess
+import tempfile
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_NGSPICE = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice")
+KIT_SPICE = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+CORNERS = {  # name: (cornerMOSlv section, VDD in V, temperature in C)
+    "typ_1p20V_25C": ("mos_tt", 1.20, 25),
+    "slow_1p08V_125C": ("mos_ss", 1.08, 125),
+    "fast_1p32V_m40C": ("mos_ff", 1.32, -40),
+}
+# Table indices: the kit Liberty's 7x7 (input slew 20-80 % in ns, output load in pF).
+SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+T0 = 0.5e-9     # first input edge starts here (s)
+HALF = 25e-9    # second input edge starts at T0 + HALF; simulation ends at T0 + 2 * HALF
+REFERENCE = os.environ.get("YARQ_CHAR_REFERENCE", "0") == "1"
+# Tolerances of the characterisation decks (timing_options(); the header keeps reltol 1e-4 for the
+# functional check). reltol is the Newton tolerance and, times trtol, the truncation-error bound that
+# sets the time step (a step is accepted when its estimated error is below trtol times the reltol/abstol
+# bound; ngspice's default trtol is 7). reltol 1e-3 with trtol 0.05 (product 5e-5) needs fewer Newton
+# iterations per step than reltol 1e-4 with trtol 0.3 at the same accuracy (docs/characterisation.md).
+# abstol (1 pA) and vntol (1 uV) stay at ngspice's defaults: 0.1 pA / 0.1 uV changed nothing measurable.
+RELTOL = float(os.environ.get("YARQ_RELTOL", "1e-4" if REFERENCE else "1e-3"))
+TRTOL = float(os.environ.get("YARQ_TRTOL", "7" if REFERENCE else "0.05"))
+TSTEP = float(os.environ.get("YARQ_TSTEP", "200e-12" if REFERENCE else "1e-9"))  # .tran step = maximum step
+# Reference mode only: PWL breakpoints hold the step to RAMP_DT during the ramps (or r/RAMP_PTS on slower
+# ramps) and to 1-5 ps for 200 ps after them.
+RAMP_PTS = int(os.environ.get("YARQ_RAMP_PTS", "100" if REFERENCE else "1"))
+RAMP_DT = float(os.environ.get("YARQ_RAMP_DT", "2.5e-12" if REFERENCE else "1"))
+POST_BREAKS = REFERENCE
+EXTRA_OPTIONS = os.environ.get("YARQ_SPICE_OPTIONS", "")  # e.g. "acct" (step statistics in the logs)
+
+
+class SimError(Exception):
+    pass
+
+
+def header(corner, title):
+    sec, vdd, temp = CORNERS[corner]
+    return (f"* {title}\n.lib cornerMOSlv.lib {sec}\n.temp {temp}\n.option method=gear\n"
+            f".param vsup={vdd}\n" + ".option reltol=1e-4\n")
+
+
+def timing_options():
+    """Tolerance lines of the characterisation decks, after header() (a later .option wins): reltol and
+    trtol (none in reference mode: the header's reltol 1e-4 and ngspice's trtol 7 apply) and
+    YARQ_SPICE_OPTIONS. The functional check keeps the bare header."""
+    opts = "" if RELTOL == 1e-4 else f".option reltol={RELTOL:g}\n"
+    opts += "" if REFERENCE and "YARQ_TRTOL" not in os.environ else f".option trtol={TRTOL:g}\n"
+    return opts + (f".option {EXTRA_OPTIONS}\n" if EXTRA_OPTIONS else "")
+
+
+def _edge(t, r, v0, v1):
+    """PWL points of one linear ramp from t. Default: its two corners only; the truncation-error control
+    (trtol) sets the step where the copies switch. Reference mode: the repeated points are breakpoints
+    that hold the step to RAMP_DT during the ramp and to 1-5 ps for 200 ps after it."""
+    n = max(1, math.ceil(r / max(RAMP_DT, r / RAMP_PTS)))
+    pts = [(t + r * k / n, v0 + (v1 - v0) * k / n) for k in range(n + 1)]
+    if POST_BREAKS:
+        pts += [(t + r + 1e-12 * k, v1) for k in range(1, 41)]
+        pts += [(t + r + 40e-12 + 5e-12 * k, v1) for k in range(1, 33)]
+    return pts
+
+
+def pwl_pulse(slew_ns, vdd, t0=T0, half=HALF):
+    """Rising edge at t0, falling edge at t0+half; linear ramps whose 20-80 % time is slew_ns."""
+    r = slew_ns * 1e-9 / 0.6
+    pts = [(0, 0)] + _edge(t0, r, 0, vdd) + _edge(t0 + half, r, vdd, 0)
+    return "PWL(" + " ".join(f"{t:.12g} {v:.6g}" for t, v in pts) + ")"
+
+
+def instance(name, cellname, ports, conn):
+    return f"{name} {' '.join(conn[p] for p in ports)} {cellname}\n"
+
+
+def run(deck, workdir, tag):
+    """Write deck beside a copy of the kit .spiceinit, run ngspice -b, return {meas_name: float}."""
+    os.makedirs(workdir, exist_ok=True)
+    # The kit's .spiceinit with one line appended: one thread per ngspice. Two decks run side by side
+    # on two cores; ngspice's default OpenMP threads made two processes on two cores about 30x slower.
+    # Written atomically: decks of the same directory run concurrently.
+    text = open(os.path.join(KIT_NGSPICE, ".spiceinit")).read() + "\nset num_threads=1\n"
+    init = os.path.join(workdir, ".spiceinit")
+    if not os.path.exists(init) or open(init).read() != text:
+        fd, tmp = tempfile.mkstemp(dir=workdir, suffix=".init")
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, init)
+    path = os.path.join(workdir, tag + ".sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
+    r = subprocess.run(["ngspice", "-b", tag + ".sp"], cwd=workdir, capture_output=True, text=True,
+                       env=env, timeout=3600)
+    log = os.path.join(workdir, tag + ".log")
+    with open(log, "w") as f:
+        f.write(r.stdout + r.stderr)
+    res = {}
+    for line in r.stdout.splitlines():
+        m = re.match(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)", line.strip(), re.I)
+        if m:
+            res[m.group(1).lower()] = float(m.group(2))
+    if r.returncode != 0 or "error" in (r.stderr.lower()) and not res:
+        raise SimError(f"{path}: ngspice exited {r.returncode} (log {log})")
+    return res
+
+
+def need(res, key, where):
+    key = key.lower()
+    if key not in res:
+        raise SimError(f"{where}: measurement {key} missing (failed or not settled)")
+    return res[key]

@@ -1,0 +1,37 @@
+// A block that uses every logic cell of Yarq once or more; TAP and FILL* come from tapcell and filler
+// placement, TIEHI/TIELO drive the two constant outputs. Each output port observes one cell, so no
+// cell can be optimised away; the test counts each master in the routed netlist.
+module cells_all (a, b, c, d, e, f, g, h, y);
+  input  a, b, c, d, e, f, g, h;
+  output [24:0] y;
+  wire n1, n2, n3, gg, qq, gn, qn;
+
+  INV_X1     u_inv1  (.A(a), .Y(y[0]));
+  INV_X2     u_inv2  (.A(b), .Y(y[1]));
+  INV_X4     u_inv4  (.A(c), .Y(y[2]));
+  BUF_X2     u_buf2  (.A(d), .X(y[3]));
+  BUF_X4     u_buf4  (.A(e), .X(y[4]));
+  NAND2_X1   u_nand2 (.A(a), .B(b), .Y(y[5]));
+  NOR2_X1    u_nor2  (.A(c), .B(d), .Y(y[6]));
+  NAND3_X1   u_nand3 (.A(e), .B(f), .C(g), .Y(y[7]));
+  AND2_X1    u_and2  (.A(f), .B(g), .X(y[8]));
+  AND3_X1    u_and3  (.A(a), .B(c), .C(e), .X(y[9]));
+  AND4_X1    u_and4  (.A(b), .B(d), .C(f), .D(h), .X(y[10]));
+  AND5_X1    u_and5  (.A(a), .B(b), .C(c), .D(d), .E(h), .X(y[11]));
+  AND8_X1    u_and8  (.A(a), .B(b), .C(c), .D(d), .E(e), .F(f), .G(g), .H(h), .X(y[12]));
+  NAND8_X1   u_nand8 (.A(h), .B(g), .C(f), .D(e), .E(d), .F(c), .G(b), .H(a), .Y(y[24]));
+  XNOR2_X1   u_xnor1 (.A(g), .B(h), .Y(y[13]));
+  XNOR2_X2   u_xnor2 (.A(a), .B(h), .Y(y[14]));
+  CMPENC_X1  u_enc1  (.A(a), .B(b), .G(n1), .EQ(n2));
+  CMPENC_X1  u_enc0  (.A(c), .B(d), .G(n3), .EQ(y[15]));
+  CMPMRG_X1  u_mrg   (.G1(n1), .EQ1(n2), .G0(n3), .EQ0(y[15]), .G(gg), .EQ(qq));
+  CMPMRGN_X1 u_mrgn  (.G1(gg), .EQ1(qq), .G0(e), .EQ0(f), .GN(gn), .EQN(qn));
+  assign y[16] = gg;
+  assign y[17] = qq;
+  assign y[18] = gn;
+  assign y[19] = qn;
+  assign y[20] = n1;
+  assign y[21] = n2;
+  TIEHI      u_hi    (.HI(y[22]));
+  TIELO      u_lo    (.LO(y[23]));
+endmodule

@@ -1,0 +1,9 @@
+# ORFS design config for cmp64_tree on the yarq platform (mk/flow.mk runs it).
+export DESIGN_NAME = cmp64_tree
+export DESIGN_NICKNAME = cmp64_tree
+export PLATFORM = yarq
+export VERILOG_FILES = $(YARQ_ROOT)/flow/blocks/cmp64_tree.v
+export SDC_FILE = $(YARQ_ROOT)/flow/blocks/comb.sdc
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
+export USE_FILL = 1

@@ -1,0 +1,1 @@
+// No latches in the Yarq library yet: Yosys gets an empty map.

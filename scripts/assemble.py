@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+"""Place generated cells in a test frame for the kit's DRC/LVS (layout assembly only).
+
+  assemble.py sandwich CELL OUTDIR        -> OUTDIR/T_CELL.gds  : TAP | CELL | TAP
+  assemble.py array OUT.gds CELL...       -> two rows, second mirrored, every pair of cells abutting
+Cells are read from build/gds/<CELL>.gds; the frame holds references, not copies of shapes.
+"""
+import os
+import sys
+
+import klayout.db as db
+
+GDS_DIR = os.environ.get("YARQ_GDS", "build/gds")
+
+
+def tech_number(key):
+    tech = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tech", "yarq.tech")
+    for line in open(tech):
+        w = line.split("#")[0].split()
+        if len(w) == 2 and w[0] == key:
+            return int(w[1])
+    sys.exit(f"assemble: {tech}: no {key}")
+
+
+def load(layout, name):
+    path = os.path.join(GDS_DIR, name + ".gds")
+    if not os.path.exists(path):
+        sys.exit(f"assemble: {path}: missing, run make first")
+    layout.read(path)
+    cell = layout.cell(name)
+    if cell is None:
+        sys.exit(f"assemble: {path}: has no top cell named {name}")
+    return cell
+
+
+def width(cell, layout):
+    bnd = layout.find_layer(189, 4)
+    return cell.bbox_per_layer(bnd).width()
+
+
+def place_row(top, layout, names, y, mirrored, height):
+    x = 0
+    for name in names:
+        cell = layout.cell(name)
+        w = width(cell, layout)
+        if mirrored:  # flip about the row's top edge: VDD rails of both rows meet
+            t = db.Trans(db.Trans.M0, db.Vector(x, y + 2 * height))
+        else:
+            t = db.Trans(db.Vector(x, y))
+        top.insert(db.CellInstArray(cell.cell_index(), t))
+        x += w
+    return x
+
+
+def sandwich(cell_name, outdir):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for n in {"TAP", cell_name}:
+        load(layout, n)
+    top = layout.create_cell("T_" + cell_name)
+    place_row(top, layout, ["TAP", cell_name, "TAP"], 0, False, 3360)
+    out = os.path.join(outdir, "T_" + cell_name + ".gds")
+    layout.write(out)
+    return out
+
+
+def pair_sequence(cells):
+    """A row in which every ordered pair (a, b), a == b included, abuts once."""
+    seq = []
+    for a in cells:
+        for b in cells:
+            seq += [a, b]
+    return seq
+
+
+def array(out, cells, row_height=3360, tap_every=None):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for n in set(cells) | {"TAP"}:
+        load(layout, n)
+    top = layout.create_cell(os.path.splitext(os.path.basename(out))[0])
+    logic = [c for c in cells if c != "TAP"]
+    seq = pair_sequence(logic)
+    # TAPs at both ends and whenever the next cell would take the row past the template's maximum
+    # TAP pitch (tap_max_pitch_nm, tech/yarq.tech); TAP beside TAP once.
+    max_pitch = tech_number("tap_max_pitch_nm")
+    tap_w = width(layout.cell("TAP"), layout)
+    row = ["TAP", "TAP"]
+    since_tap = 0
+    for c in seq:
+        w = width(layout.cell(c), layout)
+        if tap_w + since_tap + w > max_pitch:
+            row.append("TAP")
+            since_tap = 0
+        row.append(c)
+        since_tap += w
+    row.append("TAP")
+    place_row(top, layout, row, 0, False, row_height)
+    place_row(top, layout, row, 0, True, row_height)
+    layout.write(out)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) >= 4 and sys.argv[1] == "sandwich":
+        print(sandwich(sys.argv[2], sys.argv[3]))
+    elif len(sys.argv) >= 4 and sys.argv[1] == "array":
+        array(sys.argv[2], sys.argv[3:])
+    else:
+        sys.exit(__doc__)

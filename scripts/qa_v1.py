@@ -1,0 +1,301 @@
+#!/usr/bin/env python3
+"""QA deck v1 (decks/qa_v1.drc): runner, test inputs and reports.
+
+  qa_v1.py cells CELL...   run the deck on TAP | CELL | TAP for each cell (the input the kit's DRC gets)
+                           and on the abutment array; writes build/reports/qa_v1.txt
+  qa_v1.py kit             run the deck on the kit's sg13g2_stdcell with the kit's template, measured from
+                           the kit's own LEF and cells; writes build/reports/qa_v1_kit.txt (+ .lyrdb)
+  qa_v1.py timing CELL...  deck time per cell and on the array beside the kit DRC times in build/reports
+"""
+import os
+import re
+import subprocess
+import sys
+import time
+from collections import Counter, defaultdict
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import assemble  # noqa: E402
+import yarqkit as yk  # noqa: E402
+
+import klayout.db as kdb  # noqa: E402
+
+DECK = os.path.join(yk.ROOT, "decks", "qa_v1.drc")
+QA = os.path.join(yk.BUILD, "qa")
+GEN = os.path.join(yk.BUILD, "gen", "yarqgen")
+TECH = os.path.join(yk.ROOT, "tech", "yarq.tech")
+CASES = os.path.join(yk.ROOT, "tests", "cases")
+RULES = ["boundary", "rail_width", "pin_on_track", "well_edges", "pin_label", "offgrid", "tap_distance"]
+
+
+def run_deck(gds, top, report, extra=None):
+    """Run the deck. Returns (per-cell Counter of rule -> items, seconds). Raises if the deck fails."""
+    os.makedirs(os.path.dirname(report), exist_ok=True)
+    cmd = ["klayout", "-b", "-r", DECK, "-rd", f"input={gds}", "-rd", f"report={report}"]
+    if top:
+        cmd += ["-rd", f"topcell={top}"]
+    for k, v in (extra or {}).items():
+        cmd += ["-rd", f"{k}={v}"]
+    if os.path.exists(report):
+        os.remove(report)
+    t0 = time.time()
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    dt = time.time() - t0
+    if p.returncode != 0 or not os.path.exists(report):
+        raise RuntimeError(f"qa_v1.drc failed on {gds} ({p.returncode}): {(p.stderr or p.stdout)[-600:]}")
+    return per_cell(report), dt
+
+
+def per_cell(report):
+    import klayout.rdb as rdb
+    db = rdb.ReportDatabase("")
+    db.load(report)
+    out = defaultdict(Counter)
+    for it in db.each_item():
+        out[db.cell_by_id(it.cell_id()).name()][db.category_by_id(it.category_id()).name()] += 1
+    return out
+
+
+def total(counts):
+    c = Counter()
+    for v in counts.values():
+        c.update(v)
+    return c
+
+
+# ---------------------------------------------------------------- inputs built from generated cells
+def generate(recipe, outdir):
+    os.makedirs(outdir, exist_ok=True)
+    p = subprocess.run([GEN, "--tech", TECH, "--outdir", outdir, recipe], capture_output=True, text=True)
+    if p.returncode != 0:
+        raise RuntimeError(p.stderr.strip())
+    name = None
+    for line in open(recipe):
+        w = line.split("#")[0].split()
+        if len(w) == 2 and w[0] == "cell":
+            name = w[1]
+    return os.path.join(outdir, name + ".gds"), name
+
+
+def frame_of(recipe):
+    """'# qa_frame: TAP CELL TAP' in a case recipe: the row the case cell is checked in."""
+    for line in open(recipe):
+        m = re.match(r"#\s*qa_frame:\s*(.*)", line)
+        if m:
+            return m.group(1).split()
+    return None
+
+
+def row_gds(out, top, row, sources, mirrored_row=False, shift=None):
+    """One row (optionally plus its mirrored twin) of cells read from {name: gds}, abutting.
+    shift={i: (dx, dy)} moves the i-th placed cell of the row (a planted gap or off-grid placement)."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    for name in set(row):
+        layout.read(sources[name])
+    t = yk.tech()
+    topc = layout.create_cell(top)
+    assemble.place_row(topc, layout, row, 0, False, t["row_height_nm"])
+    if mirrored_row:
+        assemble.place_row(topc, layout, row, 0, True, t["row_height_nm"])
+    if shift:
+        insts = sorted(topc.each_inst(), key=lambda i: (i.trans.disp.y, i.trans.disp.x))
+        moves = [(insts[i], dx, dy) for i, (dx, dy) in shift.items()]
+        for inst, dx, dy in moves:
+            inst.transform(kdb.Trans(kdb.Vector(dx, dy)))
+    layout.write(out)
+    return out
+
+
+def width_of(gds, name):
+    layout = kdb.Layout()
+    layout.read(gds)
+    t = yk.tech()
+    return layout.cell(name).bbox_per_layer(layout.find_layer(*t["layers"]["prBoundary"])).width()
+
+
+def long_array(out, top, drop_tap=None):
+    """Two rows (the second mirrored) of the real logic cells, TAPs as far apart as the template allows:
+    every TAP-free stretch is at most tap_max_pitch_nm. drop_tap=i replaces the i-th inner TAP of each
+    row by FILL cells of the same width. Returns (gds, row)."""
+    t = yk.tech()
+    src = {c: os.path.join(yk.GDS_DIR, c + ".gds") for c in yk.cells()}
+    logic = [c for c in yk.cells() if yk.recipe_kind(c) == "logic"]
+    fills = sorted((c for c in yk.cells() if yk.recipe_kind(c) == "fill"), key=lambda c: width_of(src[c], c))
+    if not logic or not fills:
+        raise RuntimeError("long_array needs a logic and a fill cell")
+    w = {c: width_of(src[c], c) for c in logic + fills + ["TAP"]}
+    row, stretch, k, periods = ["TAP"], 0, 0, 0
+    while periods < 4:
+        c = logic[k % len(logic)]
+        if stretch + w[c] > t["tap_max_pitch_nm"]:
+            row.append("TAP")
+            stretch, periods = 0, periods + 1
+            continue
+        row.append(c)
+        stretch += w[c]
+        k += 1
+    if drop_tap is not None:
+        taps = [i for i, c in enumerate(row) if c == "TAP"]
+        i = taps[drop_tap]
+        fill = fills[0]
+        n = w["TAP"] // w[fill]
+        if n * w[fill] != w["TAP"]:
+            raise RuntimeError(f"{fill} does not tile a TAP")
+        row = row[:i] + [fill] * n + row[i + 1:]
+    return row_gds(out, top, row, src, mirrored_row=True), row
+
+
+def fault_copy(cell, out, kind, rename=None):
+    """A copy of a real cell with one planted fault:
+    'pin5': the first non-rail Metal1 pin shape moved 5 nm in x (its label stays on it);
+    'rail': the VSS rail narrowed by 40 nm over the last 240 nm at the right edge;
+    'label_shared': every label of one pin net renamed to another pin net's name."""
+    t = yk.tech()
+    layout = kdb.Layout()
+    layout.read(os.path.join(yk.GDS_DIR, cell + ".gds"))
+    c = layout.cell(cell)
+    W = c.bbox_per_layer(layout.find_layer(*t["layers"]["prBoundary"])).width()
+    hw = t["rail_width_nm"] // 2
+    if kind == "pin5":
+        li = layout.find_layer(*t["layers"]["Metal1.pin"])
+        for s in c.shapes(li).each():
+            b = s.bbox()
+            if b.bottom > hw and b.top < t["row_height_nm"] - hw:
+                s.transform(kdb.Trans(kdb.Vector(5, 0)))
+                break
+        else:
+            raise RuntimeError(f"{cell}: no non-rail pin")
+    elif kind == "label_shared":  # the label of one non-rail pin net renamed to another pin's name
+        li = layout.find_layer(*t["layers"]["Metal1.text"])
+        texts = [s for s in c.shapes(li).each() if s.is_text() and s.text_string not in ("VDD", "VSS")]
+        names = sorted({s.text_string for s in texts})
+        if len(names) < 2:
+            raise RuntimeError(f"{cell}: needs two pin nets")
+        for s in texts:
+            if s.text_string == names[1]:
+                s.text_string = names[0]
+    elif kind == "rail":
+        li = layout.find_layer(*t["layers"]["Metal1"])
+        m1 = kdb.Region(c.shapes(li)) - kdb.Region(kdb.Box(W - 240, hw - 40, W, hw))
+        c.shapes(li).clear()
+        c.shapes(li).insert(m1)
+    else:
+        raise ValueError(kind)
+    if rename:
+        c.name = rename
+    layout.write(out)
+    return out
+
+
+# ---------------------------------------------------------------- the kit's template
+def kit_template():
+    """The kit's template numbers: site and track pitches from its LEF, rail and well edges from its cells."""
+    lef = os.path.join(yk.KIT, "libs.ref/sg13g2_stdcell/lef")
+    std = open(os.path.join(lef, "sg13g2_stdcell.lef")).read()
+    techlef = open(os.path.join(lef, "sg13g2_tech.lef")).read()
+    site = re.search(r"SITE\s+CoreSite.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", std, re.S)
+    pitch = {m.group(1): m.group(2) for m in re.finditer(r"LAYER (Metal\d)\s.*?PITCH\s+([\d.]+)", techlef, re.S)}
+    nm = lambda s: int(round(float(s) * 1000))  # noqa: E731
+    out = {"site_width_nm": nm(site.group(1)), "row_height_nm": nm(site.group(2)),
+           "m1_track_pitch_nm": nm(pitch["Metal1"]), "m2_track_pitch_nm": nm(pitch["Metal2"])}
+    layout = kdb.Layout()
+    layout.read(yk.KIT_GDS)
+    L = lambda l, d: layout.find_layer(l, d)  # noqa: E731
+    measured = defaultdict(Counter)
+    for c in layout.each_cell():
+        bnd = c.bbox_per_layer(L(189, 4))
+        if bnd.empty():
+            continue
+        m1 = kdb.Region(c.begin_shapes_rec(L(8, 0)))
+        probe = kdb.Region(kdb.Box(bnd.left, -1000, bnd.left + 5, 1000))
+        rail = (m1 & probe).bbox()
+        measured["rail_width_nm"][rail.height()] += 1
+        nw = kdb.Region(c.begin_shapes_rec(L(31, 0))).merged()
+        psd = kdb.Region(c.begin_shapes_rec(L(14, 0))).merged().interacting(nw)
+        if not nw.is_empty():
+            measured["nwell_bottom_nm"][nw.bbox().bottom - bnd.bottom] += 1
+            measured["nwell_side_offset_nm"][bnd.left - nw.bbox().left] += 1
+        if not psd.is_empty():
+            measured["psd_bottom_nm"][psd.bbox().bottom - bnd.bottom] += 1
+            measured["psd_side_offset_nm"][bnd.left - psd.bbox().left] += 1
+    for k, cnt in measured.items():
+        out[k] = cnt.most_common(1)[0][0]  # the value most kit cells use
+    return out, measured
+
+
+# ---------------------------------------------------------------- commands
+def cmd_cells(cells):
+    lines, bad = [], 0
+    work = os.path.join(QA, "cells")
+    os.makedirs(work, exist_ok=True)
+    assemble.GDS_DIR = yk.GDS_DIR
+    for cell in cells:
+        gds = assemble.sandwich(cell, work)
+        counts, dt = run_deck(gds, "T_" + cell, os.path.join(work, f"T_{cell}.lyrdb"))
+        tot = total(counts)
+        bad += sum(tot.values())
+        rules = " ".join(f"{k}:{v}" for k, v in sorted(tot.items()))
+        lines.append(f"{cell} qa={sum(tot.values())} {rules} qa_s={dt:.1f}".replace("  ", " "))
+        print(lines[-1], flush=True)
+    gds = os.path.join(QA, "ARRAY.gds")
+    assemble.array(gds, cells)
+    counts, dt = run_deck(gds, "ARRAY", os.path.join(QA, "ARRAY.lyrdb"))
+    tot = total(counts)
+    rules = " ".join(f"{k}:{v}" for k, v in sorted(tot.items()))
+    lines.append(f"ARRAY qa={sum(tot.values())} {rules} qa_s={dt:.1f}".replace("  ", " "))
+    print(lines[-1])
+    os.makedirs(os.path.join(yk.BUILD, "reports"), exist_ok=True)
+    with open(os.path.join(yk.BUILD, "reports", "qa_v1.txt"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def cmd_kit():
+    tmpl, measured = kit_template()
+    report = os.path.join(QA, "kit", "sg13g2_stdcell_qa_v1.lyrdb")
+    counts, dt = run_deck(yk.KIT_GDS, None, report, tmpl)
+    lines = ["kit template: " + " ".join(f"{k}={v}" for k, v in sorted(tmpl.items()))]
+    for k, cnt in sorted(measured.items()):
+        lines.append(f"measured {k}: " + ", ".join(f"{v} nm x{n}" for v, n in cnt.most_common()))
+    tot = total(counts)
+    lines.append(f"items={sum(tot.values())} " + " ".join(f"{k}:{v}" for k, v in sorted(tot.items())) + f" time_s={dt:.1f}")
+    for r in RULES:
+        hit = sorted(c for c, v in counts.items() if v[r])
+        lines.append(f"{r}: {len(hit)} cells" + (": " + " ".join(h.replace('sg13g2_', '') for h in hit) if hit else ""))
+    with open(os.path.join(yk.BUILD, "reports", "qa_v1_kit.txt"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
+def kit_time(path):
+    m = re.search(r"drc_s=([\d.]+)", open(path).read()) if os.path.exists(path) else None
+    return float(m.group(1)) if m else None
+
+
+def cmd_timing(cells):
+    """Both decks, one after the other, on the same inputs: TAP | CELL | TAP and the abutment array."""
+    assemble.GDS_DIR = yk.GDS_DIR
+    work = os.path.join(QA, "timing")
+    os.makedirs(work, exist_ok=True)
+    print("| input | qa_v1.drc s | kit run_drc.py --no_density s |\n|---|---|---|")
+    rows = [(assemble.sandwich(c, work), "T_" + c, f"TAP\\|{c}\\|TAP") for c in cells]
+    gds = os.path.join(work, "ARRAY.gds")
+    assemble.array(gds, cells)
+    rows.append((gds, "ARRAY", "ARRAY (all cells, 2 rows)"))
+    for gds, top, label in rows:
+        _, dt = run_deck(gds, top, os.path.join(work, top + ".lyrdb"))
+        t0 = time.time()
+        yk.run_drc(gds, top, os.path.join(work, "kit_" + top))
+        kt = time.time() - t0
+        print(f"| {label} | {dt:.1f} | {kt:.1f} |", flush=True)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) >= 2 and sys.argv[1] == "cells":
+        cmd_cells(sys.argv[2:] or yk.cells())
+    elif len(sys.argv) == 2 and sys.argv[1] == "kit":
+        cmd_kit()
+    elif len(sys.argv) >= 2 and sys.argv[1] == "timing":
+        cmd_timing(sys.argv[2:] or yk.cells())
+    else:
+        sys.exit(__doc__)

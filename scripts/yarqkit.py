@@ -1,0 +1,137 @@
+"""Shared helpers for Yarq's scripts and tests: cell list, kit DRC/LVS runners, report readers."""
+import glob
+import os
+import shutil
+import subprocess
+import sys
+from collections import Counter
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BUILD = os.path.join(ROOT, "build")
+GDS_DIR = os.path.join(BUILD, "gds")
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
+KIT_DRC = os.path.join(KIT, "libs.tech/klayout/tech/drc/run_drc.py")
+KIT_LVS = os.path.join(KIT, "libs.tech/klayout/tech/lvs/run_lvs.py")
+KIT_GDS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+
+
+def tech():
+    """The template/rule table (tech/yarq.tech) as {key: int}, plus 'layers': {name: (l, d)}."""
+    nums, layers = {}, {}
+    with open(os.path.join(ROOT, "tech/yarq.tech")) as f:
+        for line in f:
+            w = line.split("#")[0].split()
+            if not w:
+                continue
+            if w[0] == "layer":
+                layers[w[1]] = (int(w[2]), int(w[3]))
+            else:
+                try:
+                    nums[w[0]] = int(w[1])
+                except ValueError:
+                    nums[w[0]] = w[1]
+    nums["layers"] = layers
+    return nums
+
+
+def recipe_kind(cell):
+    kind = "logic"
+    with open(os.path.join(ROOT, "cells", cell + ".stick")) as f:
+        for line in f:
+            w = line.split("#")[0].split()
+            if len(w) == 2 and w[0] == "kind":
+                kind = w[1]
+    return kind
+
+
+def cells():
+    return sorted(os.path.basename(p)[:-6] for p in glob.glob(os.path.join(ROOT, "cells", "*.stick")))
+
+
+def kit_env():
+    env = dict(os.environ)
+    env["PDK"] = "ihp-sg13g2"
+    env["PDK_ROOT"] = PDK_ROOT
+    return env
+
+
+def rdb_counts(path):
+    import klayout.rdb as rdb
+    db = rdb.ReportDatabase("")
+    db.load(path)
+    return Counter(db.category_by_id(i.category_id()).name() for i in db.each_item())
+
+
+def run_drc(gds, top, run_dir):
+    """Kit run_drc.py --no_density; returns Counter rule -> violations. Raises if no report appears."""
+    base = os.path.splitext(os.path.basename(gds))[0]
+    report = os.path.join(run_dir, f"{base}_{top}_full.lyrdb")
+    # KLayout 0.30.8 has crashed (SIGSEGV, no report) on a routed block once in a while: one more run
+    # then; a report with violations is never re-run.
+    for attempt in range(2):
+        shutil.rmtree(run_dir, ignore_errors=True)  # the kit scripts summarise every old log they find
+        os.makedirs(run_dir)
+        log = os.path.join(run_dir, "run.log")
+        with open(log, "w") as out:
+            subprocess.run([PYTHON, KIT_DRC, f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
+                            "--no_density"], stdout=out, stderr=subprocess.STDOUT, env=kit_env())
+        if os.path.exists(report):
+            return rdb_counts(report)
+        print(f"kit DRC on {gds} wrote no report (attempt {attempt + 1}, see {log})", file=sys.stderr)
+    raise RuntimeError(f"kit DRC wrote no report for {gds} (see {log})")
+
+
+def run_lvs(gds, cdl, top, run_dir, deep=False):
+    """Kit run_lvs.py; returns (matched: bool, extracted netlist path). deep: hierarchical extraction
+    (blocks: in flat mode the cells' own pin labels rename the top-level nets and break port names)."""
+    import klayout.db as kdb
+    shutil.rmtree(run_dir, ignore_errors=True)
+    os.makedirs(run_dir)
+    log = os.path.join(run_dir, "run.log")
+    with open(log, "w") as out:
+        subprocess.run([PYTHON, KIT_LVS, f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",
+                        f"--run_dir={run_dir}"] + (["--run_mode=deep"] if deep else []),
+                       stdout=out, stderr=subprocess.STDOUT, env=kit_env())
+    base = os.path.splitext(os.path.basename(gds))[0]
+    lvsdb = os.path.join(run_dir, base + ".lvsdb")
+    if not os.path.exists(lvsdb):
+        return False, None
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(lvsdb)
+    ok = True
+    pairs = 0
+    for p in lvs.xref().each_circuit_pair():
+        pairs += 1
+        if p.status() not in (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning):
+            ok = False
+    # The kit's strict port mode (flag_missing_ports) can fail after the circuits pair up: read its verdict too.
+    text = open(log).read()
+    kit_ok = "Netlists match" in text and "Netlists don't match" not in text
+    return ok and pairs > 0 and kit_ok, os.path.join(run_dir, base + "_extracted.cir")
+
+
+def cdl_ports(cell):
+    with open(os.path.join(ROOT, "cells", cell + ".cdl")) as f:
+        for line in f:
+            w = line.split()
+            if w and w[0].upper() == ".SUBCKT" and w[1] == cell:
+                return w[2:]
+    raise RuntimeError(f"cells/{cell}.cdl: no .SUBCKT {cell}")
+
+
+def sandwich_cdl(cell, out):
+    """Schematic of TAP | CELL | TAP: the hand-written cell netlist plus a frame."""
+    ports = cdl_ports(cell)
+    with open(out, "w") as f:
+        for c in sorted({cell, "TAP"}):
+            f.write(open(os.path.join(ROOT, "cells", c + ".cdl")).read() + "\n")
+        f.write(f".SUBCKT T_{cell} {' '.join(ports)}\nXT0 VDD VSS TAP\n")
+        f.write(f"XC {' '.join(ports)} {cell}\nXT1 VDD VSS TAP\n.ENDS\n")
+    return out
+
+
+def say(ok, name, why=""):
+    print(("PASS " if ok else "FAIL ") + name + ("" if ok or not why else ": " + why), flush=True)
+    return ok

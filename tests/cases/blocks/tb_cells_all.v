@@ -1,0 +1,23 @@
+// cells_all after place and route (OpenROAD netlist) against its RTL (flow/blocks/cells_all.v, renamed
+// cells_all_ref), both on the lib/yarq.v models: all 256 input combinations.
+`timescale 1ns/1ps
+module tb_cells_all;
+  reg [7:0] in;
+  wire [24:0] y, y_ref;
+  integer i, bad;
+  cells_all     dut (.a(in[0]), .b(in[1]), .c(in[2]), .d(in[3]), .e(in[4]), .f(in[5]), .g(in[6]), .h(in[7]), .y(y));
+  cells_all_ref ref (.a(in[0]), .b(in[1]), .c(in[2]), .d(in[3]), .e(in[4]), .f(in[5]), .g(in[6]), .h(in[7]), .y(y_ref));
+  initial begin
+    bad = 0;
+    for (i = 0; i < 256; i = i + 1) begin
+      in = i; #5;
+      if (y !== y_ref) begin
+        bad = bad + 1;
+        if (bad <= 5) $display("CELLS_ALL MISMATCH in=%b y=%b ref=%b", in, y, y_ref);
+      end
+    end
+    $display("CELLS_ALL checked=256 mismatches=%0d", bad);
+    if (bad != 0) $fatal(1, "CELLS_ALL FAILED");
+    $finish;
+  end
+endmodule

@@ -1,0 +1,23 @@
+#!/usr/bin/env bash
+# Runs every suite in tests/suites (each prints PASS/FAIL lines) and ends with 'N passed, N failed'.
+cd "$(dirname "$0")/.." || exit 2
+PY=${PY:-/opt/eda/bin/python3}
+log=build/reports/tests.log
+mkdir -p build/reports
+: > "$log"
+start=$(date +%s)
+for suite in tests/suites/*; do
+  echo "== $suite" | tee -a "$log"
+  case "$suite" in
+    *.py) "$PY" "$suite" 2>&1 | tee -a "$log" ;;
+    *.sh) bash "$suite" 2>&1 | tee -a "$log" ;;
+  esac
+  rc=${PIPESTATUS[0]}
+  # A suite that crashes before reporting counts as a failure of its own.
+  [ "$rc" -ne 0 ] && ! grep -q "^FAIL" <(sed -n "/^== ${suite//\//\\/}/,\$p" "$log") && echo "FAIL $suite: exited $rc" | tee -a "$log"
+done
+passed=$(grep -c '^PASS' "$log")
+failed=$(grep -c '^FAIL' "$log")
+echo "time $(( $(date +%s) - start )) s"
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ] && [ "$passed" -gt 0 ]

@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+"""QA deck v1 (decks/qa_v1.drc):
+- each rule: tests/cases/<rule>_ok.stick gives no item at all, <rule>_bad.stick gives items under that
+  rule and under no other (both cells made by build/gen/yarqgen);
+- every real cell (cells/*.stick) and the library abutment array pass clean;
+- planted faults on copies of real cells/arrays are caught: a pin 5 nm off track, a rail narrowed at one
+  edge (alone and in a row), a TAP removed from a long array;
+- the deck runs on the kit's sg13g2_stdcell with the kit's template (report only);
+- the deck is faster than the kit's run_drc.py on the same inputs."""
+import glob
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "scripts"))
+import assemble  # noqa: E402
+import qa_v1 as qa  # noqa: E402
+import yarqkit as yk  # noqa: E402
+from yarqkit import say  # noqa: E402
+
+OUT = os.path.join(qa.QA, "tests")
+
+
+def fmt(c):
+    return " ".join(f"{k}:{v}" for k, v in sorted(c.items())) or "none"
+
+
+def case_checks():
+    if not os.path.exists(qa.GEN):
+        say(False, "qa_v1 cases", f"{qa.GEN} missing (run make)")
+        return
+    for rule in qa.RULES:
+        for kind in ("ok", "bad"):
+            if not os.path.exists(os.path.join(qa.CASES, f"{rule}_{kind}.stick")):
+                say(False, f"qa_v1 case {rule}_{kind}", "missing: every rule needs a clean and a violating recipe")
+    for recipe in sorted(glob.glob(os.path.join(qa.CASES, "*.stick"))):
+        base = os.path.basename(recipe)[:-6]
+        m = re.match(r"(.*)_(ok|bad)(_\w+)?$", base)
+        if not m or m.group(1) not in qa.RULES:
+            say(False, f"qa_v1 case {base}", "name is not <rule>_ok|bad[_what].stick")
+            continue
+        rule, kind = m.group(1), m.group(2)
+        name = f"qa_v1 case {base}"
+        if True:
+            try:
+                gds, cell = qa.generate(recipe, os.path.join(OUT, "cases"))
+                top = cell
+                frame = qa.frame_of(recipe)
+                if frame:
+                    src = {c: os.path.join(yk.GDS_DIR, c + ".gds") for c in frame if c != "CELL"}
+                    src[cell] = gds
+                    top = "F_" + cell
+                    gds = qa.row_gds(os.path.join(OUT, "cases", top + ".gds"), top,
+                                     [cell if c == "CELL" else c for c in frame], src)
+                counts, _ = qa.run_deck(gds, top, os.path.join(OUT, "cases", top + ".lyrdb"))
+            except Exception as e:  # noqa: BLE001
+                say(False, name, str(e))
+                continue
+            tot = qa.total(counts)
+            if kind == "ok":
+                say(sum(tot.values()) == 0, name, f"clean case has items: {fmt(tot)}")
+            else:
+                others = {k: v for k, v in tot.items() if k != rule}
+                say(tot[rule] >= 1 and not others, name,
+                    f"want items under {rule} only, got {fmt(tot)}")
+
+
+def real_cells():
+    cells = yk.cells()
+    missing = [c for c in cells if not os.path.exists(os.path.join(yk.GDS_DIR, c + ".gds"))]
+    for c in missing:
+        say(False, f"qa_v1 cell {c}", "build/gds/%s.gds missing (run make)" % c)
+    cells = [c for c in cells if c not in missing]
+    if "TAP" not in cells:
+        say(False, "qa_v1 library array", "no TAP cell built")
+        return
+    assemble.GDS_DIR = yk.GDS_DIR
+    gds = os.path.join(OUT, "LIB_ARRAY.gds")
+    os.makedirs(OUT, exist_ok=True)
+    assemble.array(gds, cells)
+    try:
+        counts, _ = qa.run_deck(gds, "LIB_ARRAY", os.path.join(OUT, "LIB_ARRAY.lyrdb"))
+    except Exception as e:  # noqa: BLE001
+        say(False, "qa_v1 library array", str(e))
+        return
+    for c in cells:  # each cell is checked as a child of the array
+        say(sum(counts[c].values()) == 0, f"qa_v1 cell {c}", fmt(counts[c]))
+    say(sum(counts["LIB_ARRAY"].values()) == 0, "qa_v1 library array (rails at abutment, TAP distance)",
+        fmt(counts["LIB_ARRAY"]))
+
+
+def faults():
+    logic = [c for c in yk.cells() if yk.recipe_kind(c) == "logic" and os.path.exists(os.path.join(yk.GDS_DIR, c + ".gds"))]
+    if not logic:
+        say(False, "qa_v1 planted faults", "no logic cell built")
+        return
+    cell = "INV_X1" if "INV_X1" in logic else logic[0]
+    t = yk.tech()
+    d = os.path.join(OUT, "faults")
+    os.makedirs(d, exist_ok=True)
+    try:
+        gds = qa.fault_copy(cell, os.path.join(d, "pin5.gds"), "pin5")
+        c, _ = qa.run_deck(gds, cell, os.path.join(d, "pin5.lyrdb"))
+        say(c[cell]["pin_on_track"] >= 1, f"qa_v1 fault: {cell} pin nudged 5 nm off track", fmt(qa.total(c)))
+
+        gds = qa.fault_copy(cell, os.path.join(d, "rail.gds"), "rail")
+        c, _ = qa.run_deck(gds, cell, os.path.join(d, "rail.lyrdb"))
+        say(c[cell]["rail_width"] >= 1, f"qa_v1 fault: {cell} rail narrowed at one edge", fmt(qa.total(c)))
+
+        cut = cell + "_RAILCUT"
+        gds_cut = qa.fault_copy(cell, os.path.join(d, "rail_cut_cell.gds"), "rail", rename=cut)
+        src = {"TAP": os.path.join(yk.GDS_DIR, "TAP.gds"), cell: os.path.join(yk.GDS_DIR, cell + ".gds"), cut: gds_cut}
+        gds = qa.row_gds(os.path.join(d, "rail_row.gds"), "RAIL_ROW", ["TAP", cut, cell, "TAP"], src)
+        c, _ = qa.run_deck(gds, "RAIL_ROW", os.path.join(d, "rail_row.lyrdb"))
+        say(c["RAIL_ROW"]["rail_width"] >= 1, "qa_v1 fault: narrowed rail seen at abutment in a row",
+            f"row items: {fmt(c['RAIL_ROW'])}")
+
+        gds, row = qa.long_array(os.path.join(d, "LONG.gds"), "LONG")
+        c, _ = qa.run_deck(gds, "LONG", os.path.join(d, "LONG.lyrdb"))
+        say(sum(qa.total(c).values()) == 0, f"qa_v1 long array clean ({len(row)} cells a row, TAPs at the maximum pitch)",
+            fmt(qa.total(c)))
+        gds, row = qa.long_array(os.path.join(d, "LONG_NOTAP.gds"), "LONG_NOTAP", drop_tap=2)
+        c, _ = qa.run_deck(gds, "LONG_NOTAP", os.path.join(d, "LONG_NOTAP.lyrdb"))
+        tot = qa.total(c)
+        say(tot["tap_distance"] >= 1 and sum(tot.values()) == tot["tap_distance"],
+            "qa_v1 fault: TAP removed from the long array", fmt(tot))
+        # Sub-checks: a label shared by two nets, a gap in a row's rails, a placement off the grid.
+        gds = qa.fault_copy(cell, os.path.join(d, "label_shared.gds"), "label_shared")
+        c, _ = qa.run_deck(gds, cell, os.path.join(d, "label_shared.lyrdb"))
+        say(c[cell]["pin_label"] >= 1, f"qa_v1 fault: {cell} two nets labelled alike", fmt(qa.total(c)))
+        src = {"TAP": os.path.join(yk.GDS_DIR, "TAP.gds"), cell: os.path.join(yk.GDS_DIR, cell + ".gds")}
+        gds = qa.row_gds(os.path.join(d, "gap_row.gds"), "GAP_ROW", ["TAP", cell, cell, "TAP"], src,
+                         shift={2: (t["site_width_nm"], 0), 3: (t["site_width_nm"], 0)})
+        c, _ = qa.run_deck(gds, "GAP_ROW", os.path.join(d, "gap_row.lyrdb"))
+        say(c["GAP_ROW"]["rail_width"] >= 1, "qa_v1 fault: one-site gap in a row's rails", fmt(c["GAP_ROW"]))
+        gds = qa.row_gds(os.path.join(d, "offgrid_row.gds"), "OFFGRID_ROW", ["TAP", cell, "TAP"], src,
+                         shift={0: (-2, 0), 1: (-2, 0), 2: (-2, 0)})
+        c, _ = qa.run_deck(gds, "OFFGRID_ROW", os.path.join(d, "offgrid_row.lyrdb"))
+        say(c["OFFGRID_ROW"]["offgrid"] >= 1, "qa_v1 fault: a row placed 2 nm off the grid", fmt(c["OFFGRID_ROW"]))
+    except Exception as e:  # noqa: BLE001
+        say(False, "qa_v1 planted faults", str(e))
+
+
+def kit_library():
+    try:
+        tmpl, _ = qa.kit_template()
+        counts, dt = qa.run_deck(yk.KIT_GDS, None, os.path.join(OUT, "kit.lyrdb"), tmpl)
+        n = sum(qa.total(counts).values())
+        say(True, f"qa_v1 runs on the kit's sg13g2_stdcell ({n} findings, report only, {dt:.1f} s)")
+    except Exception as e:  # noqa: BLE001
+        say(False, "qa_v1 runs on the kit's sg13g2_stdcell", str(e))
+
+
+def speed():
+    """The deck's time beside the kit's run_drc.py on the same inputs (make writes both reports)."""
+    qa_rep = os.path.join(yk.BUILD, "reports", "qa_v1.txt")
+    if not os.path.exists(qa_rep):
+        say(False, "qa_v1 speed", "build/reports/qa_v1.txt missing (run make)")
+        return
+    for line in open(qa_rep):
+        m = re.match(r"(\S+) .*qa_s=([\d.]+)", line)
+        if not m:
+            continue
+        name, t = m.group(1), float(m.group(2))
+        kit = os.path.join(yk.BUILD, "reports", "array.txt" if name == "ARRAY" else f"cells/{name}.txt")
+        kt = qa.kit_time(kit)
+        if kt is None:
+            say(False, f"qa_v1 speed {name}", f"no kit time in {kit}")
+            continue
+        say(t < kt, f"qa_v1 speed {name} ({t:.1f} s vs kit {kt:.1f} s)", "deck slower than the kit's DRC")
+
+
+if __name__ == "__main__":
+    case_checks()
+    real_cells()
+    faults()
+    kit_library()
+    speed()

@@ -1,0 +1,95 @@
+# Yarq
+
+Yarq is two things that prove each other, for the IHP SG13G2 open kit (`$PDK_ROOT/ihp-sg13g2`):
+
+1. **Rule and QA decks** in KLayout's DRC script language that go beyond the kit's run scripts
+   (`decks/`: QA v1 rails, pin grid, wells, taps, labels, grid; QA v2 LEF-vs-GDS and Liberty-vs-Verilog;
+   top-level labels of routed blocks).
+2. **A dense comparator-cell library we generate ourselves**: a C++17 generator (`gen/`: symbolic stick
+   recipes, an A* router on poly/Metal1/Metal2 tracks, our own GDSII writer) on our own 3.36 um site,
+   with hand-written schematics, and views (LEF, Liberty from our ngspice runs, Verilog, CDL).
+
+## Two commands
+```
+make        # builds the generator, generates every cell, runs the kit's DRC/LVS and our decks,
+            # characterises, writes the views, places and routes the blocks and signs them off
+make test   # all of the above, then every test; ends with 'N passed, N failed'
+```
+They need only the tools on this machine kind (KLayout 0.30, the kit, Magic 8.3, ngspice 45, Icarus,
+OpenSTA, cmake/g++ 12); nothing is fetched from a registry. Parasitics come from Magic 8.3 rather than
+klayout-pex (named in the request, installable from PyPI) because Magic is on the machine, works offline
+and names the extracted nets by our labels (docs/characterisation.md).
+`make test` re-runs the characterisation at three corners and the three block flows (OpenROAD-flow-scripts
+from `$FLOW_HOME`), so it takes most of an hour on two cores.
+
+## Template (docs/template.md, numbers from tech/yarq.tech)
+Site `yarq8t`: **3.36 um high** (8 Metal1 tracks on 0.42; 0.889 x the kit's 3.78), **0.48 um wide**;
+Metal1 rails **0.28 um**; pins on Metal1 track crossings (0.42 horizontal x 0.48 vertical);
+NWell/pSD from edge to edge, lower edge at 1.47 um; tapless cells with a `TAP` cell at most **36 um** apart.
+
+## Cells (area and typical delay vs the kit's nearest cell; docs/compare.md)
+<!-- area-table: made by scripts/area_table.py, checked by tests -->
+| cell | W um | H um | area um2 | kit cell | kit W x H | kit area | area ratio | width ratio | delay ps ours / kit (ratio) |
+|---|---|---|---|---|---|---|---|---|---|
+| AND2_X1 | 2.88 | 3.36 | 9.677 | sg13g2_and2_1 | 2.40 x 3.78 | 9.072 | 1.067 | 1.20 | 206 / 216 (0.95) |
+| AND3_X1 | 3.36 | 3.36 | 11.290 | sg13g2_and3_1 | 3.36 x 3.78 | 12.701 | 0.889 | 1.00 | 234 / 234 (1.00) |
+| AND4_X1 | 4.80 | 3.36 | 16.128 | sg13g2_and4_1 | 3.84 x 3.78 | 14.515 | 1.111 | 1.25 | 278 / 253 (1.10) |
+| AND5_X1 | 6.24 | 3.36 | 20.966 | - | - | - | - | - | - |
+| AND8_X1 | 14.88 | 3.36 | 49.997 | - | - | - | - | - | - |
+| BUF_X2 | 2.88 | 3.36 | 9.677 | sg13g2_buf_2 | 2.40 x 3.78 | 9.072 | 1.067 | 1.20 | 159 / 166 (0.96) |
+| BUF_X4 | 3.84 | 3.36 | 12.902 | sg13g2_buf_4 | 3.84 x 3.78 | 14.515 | 0.889 | 1.00 | 161 / 151 (1.07) |
+| CMPENC_X1 | 7.20 | 3.36 | 24.192 | sg13g2_xnor2_1 | 3.84 x 3.78 | 14.515 | 1.667 | 1.88 | - |
+| CMPMRGN_X1 | 4.32 | 3.36 | 14.515 | sg13g2_a21oi_1 | 2.40 x 3.78 | 9.072 | 1.600 | 1.80 | 214 / 213 (1.00) |
+| CMPMRG_X1 | 6.24 | 3.36 | 20.966 | sg13g2_a21o_1 | 3.36 x 3.78 | 12.701 | 1.651 | 1.86 | 209 / 211 (0.99) |
+| FILL1 | 0.48 | 3.36 | 1.613 | sg13g2_fill_1 | 0.48 x 3.78 | 1.814 | 0.889 | 1.00 | - |
+| FILL2 | 0.96 | 3.36 | 3.226 | sg13g2_fill_2 | 0.96 x 3.78 | 3.629 | 0.889 | 1.00 | - |
+| FILL4 | 1.92 | 3.36 | 6.451 | sg13g2_fill_4 | 1.92 x 3.78 | 7.258 | 0.889 | 1.00 | - |
+| INV_X1 | 1.44 | 3.36 | 4.838 | sg13g2_inv_1 | 1.44 x 3.78 | 5.443 | 0.889 | 1.00 | 183 / 183 (1.00) |
+| INV_X2 | 1.92 | 3.36 | 6.451 | sg13g2_inv_2 | 1.92 x 3.78 | 7.258 | 0.889 | 1.00 | 132 / 132 (1.00) |
+| INV_X4 | 2.88 | 3.36 | 9.677 | sg13g2_inv_4 | 2.88 x 3.78 | 10.886 | 0.889 | 1.00 | 98.7 / 98.1 (1.01) |
+| NAND2_X1 | 1.92 | 3.36 | 6.451 | sg13g2_nand2_1 | 1.92 x 3.78 | 7.258 | 0.889 | 1.00 | 221 / 221 (1.00) |
+| NAND3_X1 | 2.88 | 3.36 | 9.677 | sg13g2_nand3_1 | 2.40 x 3.78 | 9.072 | 1.067 | 1.20 | 267 / 262 (1.02) |
+| NAND8_X1 | 13.92 | 3.36 | 46.771 | - | - | - | - | - | - |
+| NOR2_X1 | 1.92 | 3.36 | 6.451 | sg13g2_nor2_1 | 1.92 x 3.78 | 7.258 | 0.889 | 1.00 | 242 / 247 (0.98) |
+| TAP | 0.96 | 3.36 | 3.226 | - | - | - | - | - | - |
+| TIEHI | 1.44 | 3.36 | 4.838 | sg13g2_tiehi | 1.92 x 3.78 | 7.258 | 0.667 | 0.75 | - |
+| TIELO | 1.44 | 3.36 | 4.838 | sg13g2_tielo | 1.92 x 3.78 | 7.258 | 0.667 | 0.75 | - |
+| XNOR2_X1 | 4.32 | 3.36 | 14.515 | sg13g2_xnor2_1 | 3.84 x 3.78 | 14.515 | 1.000 | 1.13 | 299 / 310 (0.97) |
+| XNOR2_X2 | 7.20 | 3.36 | 24.192 | sg13g2_xnor2_1 | 3.84 x 3.78 | 14.515 | 1.667 | 1.88 | 235 / 310 (0.76) |
+<!-- /area-table -->
+
+Three cells lose width to the kit (AND2_X1, BUF_X2, NAND3_X1: 2.88 vs 2.40 um): on our lower row the band
+between the actives holds two poly-contact rows only, and each contact must sit 0.34 um from any
+P-to-N Metal1 strap, so three gate contacts beside two straps need one more site.
+The comparator cells use Metal2 inside (the recipe says `route metal2`) and are wider than one kit cell:
+CMPENC_X1 holds an XNOR2 and a NOR2 with its inverter (16 T; compared with sg13g2_xnor2_1 alone, so its
+ratio over-states the loss), CMPMRG_X1 holds an AOI21, a NAND2 and two inverters (14 T, vs sg13g2_a21o_1
+which has one output), XNOR2_X2 is the X1 core plus a two-finger buffer. In-cell Metal2 must leave every
+pin one crossing with room for a block router's Via1 and Metal2 stub (found when the blocks were routed,
+docs/blocks.md): AND3_X1, CMPMRGN_X1 and XNOR2_X2 paid one site each for it.
+NAND8_X1 is the paper's 28 T NAND8 (four NAND2, two NOR2, NAND2); AND8_X1 adds the output inverter (30 T).
+Delay, power and leakage per cell, and why a cell loses where it does: docs/compare.md.
+
+## Blocks (docs/blocks.md)
+`make blocks`: both 64-bit comparators of the paper (`cmp64_tree`: G/EQ tree of CMPENC_X1/CMPMRG_X1;
+`cmp64_mod`: 8-bit trees, then AND8/AND5/AND4/AND3/AND2 and an OR) and `cells_all` (every cell),
+placed and routed with OpenROAD-flow-scripts on our platform `flow/platform/` (site yarq8t, TAP columns
+every 28.8 um, Metal1 followpins 0.28 um, Metal4 straps on the TAP columns). Each routed GDS: kit DRC
+(--no_density) 0, kit LVS match, Icarus equivalence with the reference. After OpenRCX extraction, typ:
+t_A_LT_B 0.875 / 0.938 ns, t_A_EQU_B 0.793 / 0.800 ns (tree / modified); ngspice on the extracted
+critical path within 2.5 % of that; the same RTL on the kit's cells
+1.144 / 1.118 and 1.068 / 1.091 ns (docs/blocks-kit.md, `make kit-blocks`, not in CI).
+`make signoff` (docs/signoff.md): the kit's antenna check and our top-level label deck (decks/toplabels.drc)
+give 0 on every block; the kit's density rules are measured and reported per layer: a bare block stays
+below the chip-level minimums (Activ/GatPoly fill is the chip's filler run inside the seal ring).
+
+## Views and reports
+`lib/`: yarq.lef, yarq_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib, yarq.v (with specify), yarq.cdl.
+`docs/`: template.md, compare.md (ours vs the kit's cells, after extraction), transistor-counts.md,
+characterisation.md, qa-v1.md / qa-v2.md (our decks), kit-qa.md (our decks on sg13g2_stdcell, `make kit-qa`),
+blocks.md, blocks-kit.md, signoff.md, datasheets/.
+
+## Layout
+`gen/` generator (C++17, one CMakeLists.txt), `cells/` one stick recipe and one hand-written CDL per cell,
+`tech/yarq.tech` template and rules, `decks/` our KLayout decks, `scripts/` kit runners and assembly,
+`flow/` OpenROAD platform and blocks, `tests/` suites and cases, `docs/` template and reports. Generated GDS and reports live in `build/` (not committed).

@@ -1,0 +1,205 @@
+# Extraction, characterisation and views
+
+`make` (target `views`, in `mk/views.mk`) builds everything below from `cells/*.stick`, `cells/*.cdl` and
+`build/gds`; `make lib` copies the regenerated views into `lib/` (committed); `make datasheets` and
+`make compare` refresh `docs/datasheets/` and `docs/compare.md`. `tests/suites/50_views.py` checks them.
+
+## Extraction: Magic 8.3 (`char/extract.py`)
+
+Tool: **Magic 8.3** with the kit's `ihp-sg13g2.magicrc` (`extract all`, `ext2spice cthresh 0`).
+Why Magic and not klayout-pex: Magic is installed on the CI image and runs offline in 0.4 s a cell;
+klayout-pex needs a Python 3.12 venv fetched from PyPI on every fresh machine, and its netlist
+(tried: `kpex --2.5D` on TAP|INV_X1|TAP) keeps the layout hierarchy with `sub!`/`$I2` names instead
+of our ports, so it would need a second net-mapping step. Magic's sidewall capacitances run 30-60 %
+above klayout-pex on this version (KIT-NOTES): our delays are on the pessimistic side. Magic gives
+capacitances only (no resistances) for these short Metal1/poly wires.
+
+Bulks: each cell is extracted **placed between two TAP cells** (`scripts/assemble.py sandwich`, the frame
+the kit DRC/LVS checks use) and flattened, so the NWell and substrate of a tapless cell reach VDD/VSS
+through the TAP ties as they do in a row. Nets are named from the Metal1 labels (8/25); the ports are
+written in the order of `cells/<CELL>.cdl`. The TAPs add rail-to-rail capacitance only. Every device
+gets `pre_layout=0` (Magic's overlap capacitance must not be counted again by the model). The step
+stops if a CDL port is missing or if the total gate width per device model differs from the schematic.
+
+## Characterisation: ngspice 45 (`char/characterise.py`, `char/bench.py`)
+
+- Kit `.spiceinit` copied beside each deck (with `set num_threads=1` appended: two single-threaded
+  ngspice processes side by side on two cores; with ngspice's default OpenMP threads two processes on two
+  cores ran about 30x slower), `.lib cornerMOSlv.lib <section>`, `.temp`, `.option method=gear`.
+- Corners: `typ_1p20V_25C` (mos_tt, 1.20 V, 25 C), `slow_1p08V_125C` (mos_ss, 1.08 V, 125 C),
+  `fast_1p32V_m40C` (mos_ff, 1.32 V, -40 C).
+- Tables 7x7, the kit Liberty's indices. index_1 input slew (20-80 %, ns):
+  0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074. index_2 load (pF): 0.001, 0.0234, 0.039,
+  0.0648, 0.108, 0.18, 0.3. Delays 50 %-50 %, transitions 20-80 %.
+- Input: linear full-swing ramp whose 20-80 % time is the index (ramp = slew/0.6); a rising edge at
+  0.5 ns and a falling one 25 ns later; the output must have settled within 1 % of VDD before each next
+  edge and at the end, or the run stops.
+- Arcs: for every (input, output) the sensitising states of the other inputs are enumerated from the
+  recipe function; a unate arc is simulated with the first such state; a non-unate arc with one state of
+  each polarity, and each table entry is the worse of the two.
+- Decks (`char/characterise.py`, `char/bench.py`): one ngspice process per (arc, side state): **one copy**
+  of the cell, and a `.control` block that runs the 49 points of the table one after another (`alter` of
+  the input PWL and of the load capacitor, `tran`, `meas`, `destroy all`). Each run gets the time steps
+  its own load needs, and the kit models are loaded once per deck (about 0.1 s a process).
+- Time step: ngspice's truncation-error control, `.option reltol=1e-3` and `.option trtol=0.05`
+  (reltol x trtol = 5e-5, against 7e-4 with ngspice's defaults), maximum step 1 ns, the input ramps as
+  plain two-corner PWL edges. The header keeps `reltol=1e-4` for the functional check; the later option
+  wins in the characterisation decks. abstol (1 pA) and vntol (1 uV) are ngspice's defaults (0.1 pA /
+  0.1 uV changed nothing measurable; the smallest leakage current per state is about 4 pA).
+- Charge meters: the supply current and the load current each drive a current-controlled current source
+  (gain 1e3) into a 1 F capacitor that starts at 0 V (`.ic`); the charge over an edge window is the
+  difference of that node voltage / 1e3. The short-circuit current runs from rail to rail through no
+  capacitor, so the truncation-error control never sees it; as a node charge it is integrated under the
+  same control as every other charge, and supply and load charge come from the same integration (on a
+  rising output the internal energy is about 1 % of either at 300 fF, so two differently integrated
+  numbers would not do; measured: 9 % off with a meter on the supply and `.meas integ` on the load).
+- `YARQ_CHAR_REFERENCE=1` restores the earlier benches exactly (7 copies per deck, one deck per slew
+  row, trtol 7, reltol 1e-4, 200 ps maximum step, PWL breakpoints every max(2.5 ps, ramp/100) on the
+  ramps and every 1-5 ps for 200 ps after them, `.meas integ` charges); the accuracy comparison below
+  used it. `YARQ_RELTOL`, `YARQ_TRTOL`, `YARQ_TSTEP`, `YARQ_QGAIN`, `YARQ_SPICE_OPTIONS` (e.g. `acct`)
+  override single settings for such measurements.
+- Internal energy (pJ, Liberty rise_power/fall_power by output edge): supply energy VDD*Q(VDD) over the
+  25 ns edge window, minus the leakage over that window, minus on a rising output the energy the load
+  took (VDD times the charge through a 0 V source in series with the load, metered like the supply).
+  Small negative values at the fastest input slews are real: charge fed back through the gate-drain
+  capacitance returns to VDD.
+- Input pin capacitance: charge drawn from the input source over the edge / VDD, averaged over the 49
+  points of the pin's first arc's table (rise and fall separately; min/max as `*_capacitance_range`).
+- Leakage per input state: mean supply current over the last 5 ns at DC inputs, times VDD (pW; below
+  1 fW written as 0), one copy per state, 16 states per deck (AND8_X1's 256 states: 16 decks, so both
+  cores share them). `cell_leakage_power` is the mean over states.
+- Liberty (`char/liberty.py`): units ns, pF, pW, pJ; numbers written with **3 significant digits**.
+  ngspice is deterministic for a given deck, so two runs on the same machine give the same file; the
+  3-digit rounding absorbs the remaining noise (step-control differences between builds are well below
+  0.1 % for these tables; a rounding boundary can still flip one digit, which the equality check would
+  report).
+
+### Run time and accuracy (24 cells, 2 cores)
+
+Measured on the 8-core host with `taskset` on two otherwise idle cores: cores 0 and 1 were taken by a
+`make test` of another checkout pinned there during the measurement, so the old benches ran on cores
+4,5 and the new ones on cores 2,3, in the same hour; the old benches' time matches the ~870 s per
+corner measured on cores 0,1 before. Same extracted netlists for both (a snapshot of `build/extract`).
+
+| corner | old benches: wall (CPU) | new benches: wall (CPU) | speed-up |
+|---|---|---|---|
+| typ_1p20V_25C | 797 s (1567 s) | 251 s (481 s) | 3.2x |
+| slow_1p08V_125C | 876 s (1706 s) | 221 s (432 s) | 4.0x |
+| fast_1p32V_m40C | 891 s (1733 s) | 258 s (495 s) | 3.5x |
+| three corners | 42.7 min | **12.2 min** | 3.5x |
+
+About 80 ngspice processes per corner instead of 530 (one per arc and side state, plus 35 leakage
+decks). AND8_X1 alone is a third of the time (8 arcs x 49 runs of 30 transistors; its 256 leakage states
+about 8 %). On cores shared with another job the wall time grows accordingly.
+
+**What was measured** (typ, INV_X1 NAND2_X1 NOR2_X1 XNOR2_X1 AND2_X1 BUF_X4 CMPMRGN_X1, AND8_X1 where
+noted; "tight" = the old benches with reltol 1e-6, see below):
+
+| change | effect on time | accuracy | taken |
+|---|---|---|---|
+| reltol 1e-3 instead of 1e-4, nothing else | -20 % | slew 3.7 %, energy 3.8 % off the old run | no |
+| drop the PWL breakpoints (ngspice default trtol 7) | -75 % | delay 14 %, slew 26 %, energy 44 % off | no |
+| ... with trtol 0.1 instead | -70 % | within 0.4 % / 1.3 % / 2.2 % of tight | yes (base) |
+| maximum step 1 ns instead of 200 ps | -17 % Newton iterations | unchanged (< 0.05 %) | yes |
+| window 2 x 12 ns instead of 2 x 25 ns | none (quiet steps are 1 ns) | energy 175 % off: 300 fF outputs not settled when the leakage is read | no |
+| whole cell (49 copies) in one deck | 3x slower | - | no |
+| KLU (`.option klu`) | none (factor + solve 4 % of the time, device evaluation 90 %) | identical | no |
+| one copy, the 7 loads run one after another (`alter`) | -40 % on AND8_X1 | energy 5 % off at slow ramps / 300 fF | yes, with the meters |
+| charge meters on supply and load | +30 % | energy within 1 % of tight (at trtol 0.1) | yes |
+| all 7 slew rows in one process (`alter @Vin[pwl]`) | -0.1 s per row (model load) | identical | yes |
+| reltol 1e-3 / trtol 0.05 instead of reltol 1e-4 / trtol 0.3 | -25 % | see the table below | yes |
+| reltol 1e-3 / trtol 0.1 | a further -20 % (9.9 min for three corners) | delay 1.3 %, energy 6 %, cap 1.4 % off | no |
+| abstol 1e-13, vntol 1e-7 | none | none | no |
+
+No table point is simulated twice: every deck is a distinct (arc, side state), a non-unate arc needs both
+side states (each entry is the worse of the two), and the leakage states are distinct.
+
+**Accuracy.** Every table was compared with the old benches (`YARQ_CHAR_REFERENCE=1`, identical to the
+code before this change) on the same netlists, all 24 cells, and - to see which of the two is right where
+they differ - with a tight run: the old benches with reltol 1e-6 (typ: 11 cells including AND8_X1,
+XNOR2_X2, CMPMRG_X1; slow and fast: 7 cells). Max / median relative deviation in %; energy relative to
+max(|entry|, 10 % of the table's largest entry) because the tables cross zero, and also relative to the
+table's largest entry; leakage per state.
+
+| corner | comparison | delay | slew | energy | energy / table max | pin cap | leakage |
+|---|---|---|---|---|---|---|---|
+| typ | new vs old, 24 cells | 0.68 / 0.07 | 17.2 / 0.24 | 4.8 / 0.33 | 2.8 / 0.16 | 0.99 / 0.11 | 0.09 / 0.00 |
+| typ | new vs tight, 11 cells | 0.72 / 0.08 | 1.37 / 0.28 | 4.9 / 0.16 | 2.6 / 0.08 | 0.97 / 0.08 | 0.10 / 0.02 |
+| typ | old vs tight, 11 cells | 0.20 / 0.01 | 20.5 / 0.12 | 1.6 / 0.05 | 0.8 / 0.03 | 0.14 / 0.02 | 0.10 / 0.02 |
+| slow | new vs old, 24 cells | 0.62 / 0.06 | 14.5 / 0.23 | 9.2 / 0.34 | 2.6 / 0.22 | 0.99 / 0.11 | 0.01 / 0.00 |
+| slow | new vs tight, 7 cells | 0.56 / 0.08 | 1.54 / 0.26 | 9.1 / 0.13 | 2.1 / 0.06 | 0.97 / 0.07 | 0.00 / 0.00 |
+| slow | old vs tight, 7 cells | 0.20 / 0.01 | 1.85 / 0.16 | 4.2 / 0.12 | 1.1 / 0.05 | 0.14 / 0.03 | 0.00 / 0.00 |
+| fast | new vs old, 24 cells | 0.74 / 0.08 | 18.4 / 0.27 | 3.0 / 0.35 | 2.1 / 0.11 | 0.98 / 0.10 | 0.12 / 0.00 |
+| fast | new vs tight, 7 cells | 0.51 / 0.08 | 1.30 / 0.33 | 2.3 / 0.16 | 2.0 / 0.04 | 0.79 / 0.06 | 0.01 / 0.00 |
+| fast | old vs tight, 7 cells | 0.53 / 0.01 | 2.77 / 0.03 | 1.0 / 0.04 | 0.3 / 0.01 | 0.15 / 0.02 | 0.00 / 0.00 |
+
+- Delay: within 0.75 % of the old run everywhere (median 0.07 %).
+- Slew: median 0.25 %, 95th percentile 0.7-0.9 %. The large maxima against the old run are the old run's
+  errors at the lightest load (1 fF), where the output switches in 10-60 ps: AND8_X1 (39 of 784 points
+  more than 2 % off at typ; worst F->X fall_transition at the slowest slew: old 17.4 ps, new 14.4 ps,
+  tight 14.5 ps), XNOR2_X2 (old up to 8.4 % off tight, new 1.4 %), and the first row of AND2..AND5 and
+  CMPMRG_X1 (2-3 %). Against the tight run the new slews are within 1.6 % at every corner, the old ones
+  within 2.8 % (20 % on AND8_X1 at typ, 22 % at fast; AND8_X1 at fast against its tight run: new delay
+  0.44 %, slew 0.68 %, energy 2.4 %).
+- Energy: median 0.3 %, 95th percentile 1.1-1.6 %. The largest relative values are small entries near
+  zero at the lightest load: the worst (slow, CMPMRGN_X1 EQ1->GN fall_power, slew 1.26 ns, 1 fF) is
+  -0.000120 pJ new, -0.000132 old and tight, i.e. 1.2e-5 pJ. Against the table's largest entry every
+  energy is within 2.8 %.
+- Pin capacitance within 1 % (the input charge is still a `.meas integ` of the input current), leakage
+  within 0.12 % (one state of AND5_X1/AND8_X1 at fast; reltol 1e-3 in the leakage decks).
+- In the written Liberty (3 significant digits): delay max 0.99 % (one rounding step, 95th percentile
+  0.45 %), slew 95th percentile 0.9 %, energy 95th percentile 1.2 %, cap max 1.0 %, leakage max 0.9 %
+  (377 -> 378 pW).
+
+## Open points
+
+- Run time: 12 min for three corners on two idle cores (above), one corner after the other, two ngspice
+  processes at a time.
+- `lib/` at the commit before this change was regenerated with an intermediate state of this work (trtol
+  0.1, one deck per slew row, a charge meter on the supply only): a supply charge from the meter minus a
+  load charge from `.meas integ` puts some rise_power entries at 300 fF up to about 9 % off (measured on
+  the 10-cell set). `make lib` with this version replaces them.
+- ngspice can stop with "Timestep too small" on the 0 V load-current source at very small time steps
+  (seen with 2-5 ps reference settings, not with the production settings); the run then stops with a
+  message naming the deck (in a sequential deck a failed run leaves its measurements missing).
+
+## Functional check (`char/functional.py`)
+
+At typ and slow, on each extracted netlist: one copy steps through every input combination (4 ns slots,
+50 ps edges, 10 fF on each output); at the end of each slot the output must be above 0.9 VDD where the
+truth table of the recipe function (the same expression `lib/yarq.v` assigns) is 1 and below 0.1 VDD
+where it is 0. TIEHI/TIELO: output loaded by 100 fF and 100 kOhm to the opposite rail must stay within
+0.1 VDD of its rail. TAP/FILL (no function): DC test - no device in the extracted netlist and, with VDD
+applied, the supply current is below 1 pA (rails not shorted). Reports:
+`build/reports/functional_<corner>.txt`.
+
+## Views
+
+- `lib/yarq.lef` (`views/lef.py`): SITE yarq8t (CLASS CORE, SYMMETRY Y, 0.48 x 3.36), one MACRO per cell:
+  CLASS CORE (TAP: CORE WELLTAP, FILL: CORE SPACER), SYMMETRY X Y, SITE yarq8t. PIN geometry = the Metal1
+  pin shapes (8/2), named by the 8/25 label on their Metal1 net; each PORT is the whole Metal1 piece holding
+  the pin shapes (a Via1's enclosure is larger than the 0.16 um square); OBS = all other Metal1, as rectangles.
+  ANTENNAGATEAREA = GatPoly over Activ reached from the pin through Cont; ANTENNADIFFAREA = Activ outside
+  GatPoly reached through Cont. Coordinates exact (3 decimals um), areas 4 decimals um2.
+- `lib/yarq_<corner>.lib`: as above; TAP and FILL are `dont_use`/`dont_touch` (FILL `is_filler_cell`).
+- `lib/yarq.v` (`views/verilog.py`): `assign` per output plus a `specify` block with one path per Liberty
+  arc, polarity `+=>`/`-=>`/`=>` for positive/negative/non-unate.
+- `lib/yarq.cdl` (`views/cdl.py`): `cells/*.cdl` concatenated.
+- `docs/datasheets/<CELL>.md` with `img/<CELL>.png` (KLayout LayoutView render), `views/datasheet.py`.
+
+## Checks (`tests/suites/50_views.py`)
+
+- `lef_equal`, `verilog_equal`, `cdl_equal`, `lib_equal_<corner>`: committed file equals the one `make`
+  regenerated in `build/views` in the same run (Liberty from that run's simulations, 3 significant
+  digits); `lib_fresh_<corner>`: the regenerated Liberty is newer than every netlist, the char code and
+  its simulation JSON.
+- `lef_pins_on_gds`: each LEF pin's rectangles equal the Metal1 piece holding the GDS 8/2 shapes of that label (XOR empty).
+- `resim_<CELL>`: the cell's first arc re-simulated in a fresh one-copy deck at slew 0.3294 ns, load
+  0.0648 pF, typ; cell_rise and cell_fall within 10 % of `lib/yarq_typ_1p20V_25C.lib`.
+- `sta_reads_<corner>`: OpenSTA `read_liberty`, links a netlist with one instance of every logic cell,
+  `report_checks -unconstrained`; any line with "warning" or "error" fails.
+- `verilog_arcs_match_liberty`, `views_cover_all_cells` (LEF, 3 Liberty, Verilog, CDL, datasheet),
+  `functional_typ_1p20V_25C`, `functional_slow_1p08V_125C`.
+- Planted faults: `planted_lef_pin_moved` (a pin rectangle moved 0.42 um in a copy of the LEF must fail
+  the pin check) and `planted_lib_delay_halved` (one cell_rise entry halved in a copy of the typ Liberty
+  must fail both the 10 % re-simulation comparison and the equality check).

@@ -1,0 +1,28 @@
+# Transistor counts
+
+Recomputed from the kit LVS extraction of TAP|cell|TAP (scripts/tcount.py; fingers counted by width),
+against the hand-written schematic and, for the decomposed wide ANDs, the paper's figures. Checked by tests/suites/22_tcount.py.
+
+| cell | paper | CDL | extracted |
+|---|---|---|---|
+| AND2_X1 | - | 6 | 6 |
+| AND3_X1 | 8 | 8 | 8 |
+| AND4_X1 | 12 | 12 | 12 |
+| AND5_X1 | 14 | 14 | 14 |
+| AND8_X1 | 30 | 30 | 30 |
+| BUF_X2 | - | 6 | 6 |
+| BUF_X4 | - | 10 | 10 |
+| CMPENC_X1 | - | 16 | 16 |
+| CMPMRGN_X1 | - | 10 | 10 |
+| CMPMRG_X1 | - | 14 | 14 |
+| INV_X1 | - | 2 | 2 |
+| INV_X2 | - | 4 | 4 |
+| INV_X4 | - | 8 | 8 |
+| NAND2_X1 | - | 4 | 4 |
+| NAND3_X1 | - | 6 | 6 |
+| NAND8_X1 | 28 | 28 | 28 |
+| NOR2_X1 | - | 4 | 4 |
+| TIEHI | - | 2 | 2 |
+| TIELO | - | 2 | 2 |
+| XNOR2_X1 | - | 10 | 10 |
+| XNOR2_X2 | - | 16 | 16 |
