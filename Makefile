@@ -39,8 +39,10 @@ check: $(CELL_REPORTS) $(B)/reports/array.txt $(CHECK_TARGETS)
 	@echo "--- kit DRC (TAP|cell|TAP, --no_density) and LVS per cell: build/reports/cells.txt"
 	@cat $(B)/reports/cells.txt
 
-test: all
-	@bash tests/run_all.sh
+# The suites run even when a build step failed (make -k), so CI always ends with 'N passed, N failed'
+# and a broken build counts as one failure of its own.
+test:
+	@$(MAKE) --no-print-directory -k all; BUILD_RC=$$? bash tests/run_all.sh
 
 clean:
 	rm -rf $(B)

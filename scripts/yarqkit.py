@@ -68,18 +68,24 @@ def run_drc(gds, top, run_dir):
     """Kit run_drc.py --no_density; returns Counter rule -> violations. Raises if no report appears."""
     base = os.path.splitext(os.path.basename(gds))[0]
     report = os.path.join(run_dir, f"{base}_{top}_full.lyrdb")
-    # KLayout 0.30.8 has crashed (SIGSEGV, no report) on a routed block once in a while: one more run
-    # then; a report with violations is never re-run.
-    for attempt in range(2):
+    # KLayout 0.30.8 has crashed (no report) on a routed block now and then, twice in a row on one CI
+    # host in multi-threaded deep mode. The same full deck is then run single-threaded, then flat;
+    # a report with violations is never re-run.
+    modes = [[], ["--density_thr=1"], ["--density_thr=1", "--run_mode=flat"]]
+    for attempt, extra in enumerate(modes):
         shutil.rmtree(run_dir, ignore_errors=True)  # the kit scripts summarise every old log they find
         os.makedirs(run_dir)
         log = os.path.join(run_dir, "run.log")
         with open(log, "w") as out:
-            subprocess.run([PYTHON, KIT_DRC, f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
-                            "--no_density"], stdout=out, stderr=subprocess.STDOUT, env=kit_env())
+            proc = subprocess.run([PYTHON, KIT_DRC, f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
+                                   "--no_density"] + extra, stdout=out, stderr=subprocess.STDOUT, env=kit_env())
         if os.path.exists(report):
             return rdb_counts(report)
-        print(f"kit DRC on {gds} wrote no report (attempt {attempt + 1}, see {log})", file=sys.stderr)
+        print(f"kit DRC on {gds} wrote no report (attempt {attempt + 1} {' '.join(extra) or 'default'},"
+              f" exit {proc.returncode}); last lines of its logs:", file=sys.stderr)
+        for lg in sorted(glob.glob(os.path.join(run_dir, "*.log"))):
+            tail = open(lg, errors="replace").read().splitlines()[-6:]
+            print("\n".join(f"  {os.path.basename(lg)}: {t}" for t in tail), file=sys.stderr)
     raise RuntimeError(f"kit DRC wrote no report for {gds} (see {log})")
 
 

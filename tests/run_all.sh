@@ -16,6 +16,7 @@ for suite in tests/suites/*; do
   # A suite that crashes before reporting counts as a failure of its own.
   [ "$rc" -ne 0 ] && ! grep -q "^FAIL" <(sed -n "/^== ${suite//\//\\/}/,\$p" "$log") && echo "FAIL $suite: exited $rc" | tee -a "$log"
 done
+[ "${BUILD_RC:-0}" -ne 0 ] && echo "FAIL make all: exited $BUILD_RC (see its output above)" | tee -a "$log"
 passed=$(grep -c '^PASS' "$log")
 failed=$(grep -c '^FAIL' "$log")
 echo "time $(( $(date +%s) - start )) s"
