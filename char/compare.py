@@ -48,6 +48,7 @@ NEAREST = {
     "CMPMRG_X1": ("sg13g2_a21o_1", {"G1": "B1", "EQ1": "A1", "G0": "A2", "G": "X"}),
     "AND3_X1": ("sg13g2_and3_1", {"A": "A", "B": "B", "C": "C", "X": "X"}),
     "XNOR2_X2": ("sg13g2_xnor2_1", {"A": "A", "B": "B", "Y": "Y"}),  # the kit has no xnor2_2
+    "MX2_X1": ("sg13g2_mux2_1", {"A0": "A0", "A1": "A1", "S": "S", "X": "X"}),
 }
 
 

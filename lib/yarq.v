@@ -218,6 +218,21 @@ endmodule
 `endcelldefine
 
 `celldefine
+module MX2_X1 (A0, A1, S, X);
+  input A0;
+  input A1;
+  input S;
+  output X;
+  assign X = (A0 & !S) | (A1 & S);
+  specify
+    (A0 +=> X) = (0, 0);
+    (A1 +=> X) = (0, 0);
+    (S => X) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module NAND2_X1 (A, B, Y);
   input A;
   input B;

@@ -16,6 +16,7 @@ blocks: $(BLOCK_GDS) $(BLOCK_REPORTS)
 TIMED_BLOCKS := $(filter cmp64%,$(BLOCKS))
 CHECK_TARGETS += $(B)/reports/blocks/timing.txt
 $(B)/reports/blocks/timing.txt: $(TIMED_BLOCKS:%=$(B)/flow/%/final.gds) scripts/block_timing.py
+	@mkdir -p $(@D)
 	@$(PY) scripts/block_timing.py $(TIMED_BLOCKS:%=$(B)/flow/%/final.odb) > $@.tmp && mv $@.tmp $@
 	@cat $@
 

@@ -176,6 +176,17 @@ void CellBuilder::build_logic() {
       const Column& col = *cols[k].col;
       if (col.is_gate) {
         Rect g{cols[k].x - L / 2, n_bot - endcap, cols[k].x + L / 2, p_top + endcap};
+        if (col.split()) {
+          // Each half ends at the far edge of its own contact pad; the pads' gap is Gat.b.
+          const Coord cut_lo = tech_.num("poly_row_low_nm") + pad, cut_hi = tech_.num("poly_row_high_nm") - pad;
+          if (cut_hi - cut_lo < tech_.num("poly_space_nm")) fail("poly rows too close to split a gate", col.line);
+          Rect gn{g.x0, g.y0, g.x1, cut_lo}, gp{g.x0, cut_hi, g.x1, g.y1};
+          body.push_back({"GatPoly", gn, col.gate_net});
+          body.push_back({"GatPoly", gp, col.gate_net_p});
+          fixed.push_back({RouteLayer::Poly, gn, col.gate_net});
+          fixed.push_back({RouteLayer::Poly, gp, col.gate_net_p});
+          continue;
+        }
         body.push_back({"GatPoly", g, col.gate_net});
         fixed.push_back({RouteLayer::Poly, g, col.gate_net});
         continue;
@@ -294,15 +305,22 @@ void CellBuilder::place_and_route(Coord off, Coord width, std::vector<Shape> bod
     requests[s.net].net = s.net;
     requests[s.net].terminals.push_back(t);
   }
+  const Coord row_low = tech_.num("poly_row_low_nm"), row_high = tech_.num("poly_row_high_nm");
   for (const Placed& p : cols) {
     if (!p.col->is_gate) continue;
-    const std::string& net = p.col->gate_net;
-    if (net == "VDD" || net == "VSS") fail("gate tied straight to a rail; use a TIE cell's net", p.col->line);
-    Terminal t{"gate at x=" + std::to_string(p.x), {}};
-    for (int yi = 0; yi < static_cast<int>(grid_def.ys.size()); ++yi)
-      if (grid_def.poly_rows.count(grid_def.ys[yi])) t.nodes.push_back({RouteLayer::Poly, xi_of(p.x), yi});
-    requests[net].net = net;
-    requests[net].terminals.push_back(t);
+    // A split gate's NMOS half reaches only the low contact row, its PMOS half only the high one.
+    struct Half { std::string net; std::set<Coord> rows; const char* what; };
+    std::vector<Half> halves;
+    if (p.col->split()) halves = {{p.col->gate_net, {row_low}, "NMOS gate"}, {p.col->gate_net_p, {row_high}, "PMOS gate"}};
+    else halves = {{p.col->gate_net, grid_def.poly_rows, "gate"}};
+    for (const Half& h : halves) {
+      if (h.net == "VDD" || h.net == "VSS") fail("gate tied straight to a rail; use a TIE cell's net", p.col->line);
+      Terminal t{std::string(h.what) + " at x=" + std::to_string(p.x), {}};
+      for (int yi = 0; yi < static_cast<int>(grid_def.ys.size()); ++yi)
+        if (h.rows.count(grid_def.ys[yi])) t.nodes.push_back({RouteLayer::Poly, xi_of(p.x), yi});
+      requests[h.net].net = h.net;
+      requests[h.net].terminals.push_back(t);
+    }
   }
   for (const Pin& p : recipe_.pins) {
     if (!requests.count(p.net)) fail("pin '" + p.net + "' is on no column", p.line);

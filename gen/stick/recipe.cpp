@@ -96,10 +96,14 @@ Recipe Recipe::load(const std::string& path) {
       Column c;
       c.line = lineno;
       if (key == "g") {
-        need(2, "g NET");
-        if (!is_net_name(w[1])) throw std::runtime_error(where + "bad net name '" + w[1] + "'");
+        // 'g NET' one gate over both actives; 'g NNET PNET' cuts the poly between the two contact rows
+        // (transmission gates: the NMOS and PMOS of one column driven by opposite nets).
+        if (w.size() != 2 && w.size() != 3) throw std::runtime_error(where + "expected 'g NET' or 'g NNET PNET'");
+        for (size_t i = 1; i < w.size(); ++i)
+          if (!is_net_name(w[i])) throw std::runtime_error(where + "bad net name '" + w[i] + "'");
         c.is_gate = true;
         c.gate_net = w[1];
+        c.gate_net_p = w.back();
       } else {
         need(3, "d PNET|- NNET|-");
         for (int i : {1, 2})

@@ -10,7 +10,9 @@ namespace yarq {
 
 struct Column {
   bool is_gate = false;
-  std::string gate_net;          // gate column: the net on its poly
+  std::string gate_net;          // gate column: the net on its poly (NMOS half when split)
+  std::string gate_net_p;        // PMOS half's net; differs from gate_net only in 'g NNET PNET' (split poly)
+  bool split() const { return is_gate && gate_net_p != gate_net; }
   std::string p_net, n_net;      // diffusion column: "-" where the side has no contact
   Coord extra_space_nm = 0;      // 'gap NM' before this column: room for gate contacts
   int line = 0;

@@ -47,6 +47,7 @@ NWell/pSD from edge to edge, lower edge at 1.47 um; tapless cells with a `TAP` c
 | INV_X1 | 1.44 | 3.36 | 4.838 | sg13g2_inv_1 | 1.44 x 3.78 | 5.443 | 0.889 | 1.00 | 183 / 183 (1.00) |
 | INV_X2 | 1.92 | 3.36 | 6.451 | sg13g2_inv_2 | 1.92 x 3.78 | 7.258 | 0.889 | 1.00 | 132 / 132 (1.00) |
 | INV_X4 | 2.88 | 3.36 | 9.677 | sg13g2_inv_4 | 2.88 x 3.78 | 10.886 | 0.889 | 1.00 | 98.7 / 98.1 (1.01) |
+| MX2_X1 | 6.72 | 3.36 | 22.579 | sg13g2_mux2_1 | 4.80 x 3.78 | 18.144 | 1.244 | 1.40 | 222 / 253 (0.87) |
 | NAND2_X1 | 1.92 | 3.36 | 6.451 | sg13g2_nand2_1 | 1.92 x 3.78 | 7.258 | 0.889 | 1.00 | 221 / 221 (1.00) |
 | NAND3_X1 | 2.88 | 3.36 | 9.677 | sg13g2_nand3_1 | 2.40 x 3.78 | 9.072 | 1.067 | 1.20 | 267 / 262 (1.02) |
 | NAND8_X1 | 13.92 | 3.36 | 46.771 | - | - | - | - | - | - |
@@ -67,6 +68,12 @@ ratio over-states the loss), CMPMRG_X1 holds an AOI21, a NAND2 and two inverters
 which has one output), XNOR2_X2 is the X1 core plus a two-finger buffer. In-cell Metal2 must leave every
 pin one crossing with room for a block router's Via1 and Metal2 stub (found when the blocks were routed,
 docs/blocks.md): AND3_X1, CMPMRGN_X1 and XNOR2_X2 paid one site each for it.
+MX2_X1 (the request's next-release transmission-gate mux, X = S ? A1 : A0) is 10 T: a select inverter,
+two transmission gates onto one node and two restoring inverters. Its transmission gates use split gates
+(`g SN S` in the recipe: the NMOS and PMOS halves of one poly column cut between the two contact rows,
+driven by opposite nets). The crossing of S and SN between the two gates costs width: 6.72 um against the
+kit's 4.80 (the narrowest recipe the router completes, from a search over gap placements). It is 0.87x the
+kit's delay but its data inputs see the transmission gate's diffusion (Cin 2.7x the kit's buffered inputs).
 NAND8_X1 is the paper's 28 T NAND8 (four NAND2, two NOR2, NAND2); AND8_X1 adds the output inverter (30 T).
 Delay, power and leakage per cell, and why a cell loses where it does: docs/compare.md.
 

@@ -28,3 +28,8 @@ margin for the tie's own inset and the cell's width. A cell tested alone is plac
 ## Generator rules drawn from the kit (tech/yarq.tech)
 Contact-to-gate pitch 0.255 (Cnt.a/2 + Cnt.f + Gat.a/2), uncontacted gate pitch 0.48 (poly pad + Gat.b),
 diffusion break 0.51 (Act.b + two Cnt.c), S/D end extension 0.23 (Act.c), Metal1 min area 0.09 (M1.d).
+
+## Split gates
+A gate column may carry two nets (`g NNET PNET`): the poly is cut between the two contact rows, the NMOS
+half contacted on the row at 1.26 and the PMOS half on the row at 1.74; the two 0.30 pads keep Gat.b 0.18.
+Transmission gates (MX2_X1) use it: one column holds the NMOS on SN and the PMOS on S.

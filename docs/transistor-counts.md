@@ -18,6 +18,7 @@ against the hand-written schematic and, for the decomposed wide ANDs, the paper'
 | INV_X1 | - | 2 | 2 |
 | INV_X2 | - | 4 | 4 |
 | INV_X4 | - | 8 | 8 |
+| MX2_X1 | - | 10 | 10 |
 | NAND2_X1 | - | 4 | 4 |
 | NAND3_X1 | - | 6 | 6 |
 | NAND8_X1 | 28 | 28 | 28 |
