@@ -2,6 +2,7 @@
 import glob
 import os
 import shutil
+import signal
 import subprocess
 import sys
 from collections import Counter
@@ -15,6 +16,7 @@ KIT_DRC = os.path.join(KIT, "libs.tech/klayout/tech/drc/run_drc.py")
 KIT_LVS = os.path.join(KIT, "libs.tech/klayout/tech/lvs/run_lvs.py")
 KIT_GDS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+DRC_TIMEOUT_S = 900  # the largest block takes about 3 minutes on two cores
 
 
 def tech():
@@ -68,21 +70,29 @@ def run_drc(gds, top, run_dir):
     """Kit run_drc.py --no_density; returns Counter rule -> violations. Raises if no report appears."""
     base = os.path.splitext(os.path.basename(gds))[0]
     report = os.path.join(run_dir, f"{base}_{top}_full.lyrdb")
-    # KLayout 0.30.8 has crashed (no report) on a routed block now and then, twice in a row on one CI
-    # host in multi-threaded deep mode. The same full deck is then run single-threaded, then flat;
-    # a report with violations is never re-run.
-    modes = [[], ["--density_thr=1"], ["--density_thr=1", "--run_mode=flat"]]
+    # KLayout 0.30.8 in multi-threaded deep mode has crashed (no report, twice in a row on one CI host)
+    # and once spun for over 30 minutes on a block that a single-threaded run checks in a minute. So the
+    # kit deck runs single-threaded, under a time limit; a run that crashes or hangs is repeated flat.
+    # Both modes run the same full deck; a report with violations is never re-run.
+    modes = [["--density_thr=1"], ["--density_thr=1", "--run_mode=flat"]]
     for attempt, extra in enumerate(modes):
         shutil.rmtree(run_dir, ignore_errors=True)  # the kit scripts summarise every old log they find
         os.makedirs(run_dir)
         log = os.path.join(run_dir, "run.log")
         with open(log, "w") as out:
-            proc = subprocess.run([PYTHON, KIT_DRC, f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
-                                   "--no_density"] + extra, stdout=out, stderr=subprocess.STDOUT, env=kit_env())
+            proc = subprocess.Popen([PYTHON, KIT_DRC, f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
+                                     "--no_density"] + extra, stdout=out, stderr=subprocess.STDOUT, env=kit_env(),
+                                    start_new_session=True)
+            try:
+                rc = proc.wait(timeout=DRC_TIMEOUT_S)
+            except subprocess.TimeoutExpired:
+                os.killpg(proc.pid, signal.SIGKILL)  # KLayout ignores SIGTERM while it spins
+                proc.wait()
+                rc = f"killed after {DRC_TIMEOUT_S} s"
         if os.path.exists(report):
             return rdb_counts(report)
         print(f"kit DRC on {gds} wrote no report (attempt {attempt + 1} {' '.join(extra) or 'default'},"
-              f" exit {proc.returncode}); last lines of its logs:", file=sys.stderr)
+              f" exit {rc}); last lines of its logs:", file=sys.stderr)
         for lg in sorted(glob.glob(os.path.join(run_dir, "*.log"))):
             tail = open(lg, errors="replace").read().splitlines()[-6:]
             print("\n".join(f"  {os.path.basename(lg)}: {t}" for t in tail), file=sys.stderr)
