@@ -49,6 +49,8 @@ NEAREST = {
     "AND3_X1": ("sg13g2_and3_1", {"A": "A", "B": "B", "C": "C", "X": "X"}),
     "XNOR2_X2": ("sg13g2_xnor2_1", {"A": "A", "B": "B", "Y": "Y"}),  # the kit has no xnor2_2
     "MX2_X1": ("sg13g2_mux2_1", {"A0": "A0", "A1": "A1", "S": "S", "X": "X"}),
+    "NAND2_X2": ("sg13g2_nand2_2", {"A": "A", "B": "B", "Y": "Y"}),
+    "NOR2_X2": ("sg13g2_nor2_2", {"A": "A", "B": "B", "Y": "Y"}),
 }
 
 

@@ -243,6 +243,17 @@ MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 MP1 Y B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 .ENDS
 
+* NAND2_X2: Y = !(A & B), two series stacks (internal nodes s1, s2), PMOS two fingers per input
+.SUBCKT NAND2_X2 A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MN0 Y B s1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN1 s1 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN2 Y B s2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN3 s2 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP0 Y A VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
+MP1 Y B VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
+.ENDS
+
 * NAND3_X1: Y = !(A & B & C); NMOS stack VSS-A-B-C-Y
 .SUBCKT NAND3_X1 A B C Y VDD VSS
 *.PININFO A:I B:I C:I Y:O VDD:B VSS:B
@@ -300,6 +311,17 @@ MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MN1 Y B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP0 s1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 MP1 Y B s1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ENDS
+
+* NOR2_X2: Y = !(A | B), two series PMOS stacks (internal nodes s1, s2), NMOS two fingers per input
+.SUBCKT NOR2_X2 A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
+MN1 Y B VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
+MP0 s1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP1 Y B s1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP2 s2 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP3 Y B s2 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 .ENDS
 
 * TAP: well and substrate ties only, no devices

@@ -246,6 +246,19 @@ endmodule
 `endcelldefine
 
 `celldefine
+module NAND2_X2 (A, B, Y);
+  input A;
+  input B;
+  output Y;
+  assign Y = !(A & B);
+  specify
+    (A -=> Y) = (0, 0);
+    (B -=> Y) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module NAND3_X1 (A, B, C, Y);
   input A;
   input B;
@@ -287,6 +300,19 @@ endmodule
 
 `celldefine
 module NOR2_X1 (A, B, Y);
+  input A;
+  input B;
+  output Y;
+  assign Y = !(A | B);
+  specify
+    (A -=> Y) = (0, 0);
+    (B -=> Y) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module NOR2_X2 (A, B, Y);
   input A;
   input B;
   output Y;

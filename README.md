@@ -49,9 +49,11 @@ NWell/pSD from edge to edge, lower edge at 1.47 um; tapless cells with a `TAP` c
 | INV_X4 | 2.88 | 3.36 | 9.677 | sg13g2_inv_4 | 2.88 x 3.78 | 10.886 | 0.889 | 1.00 | 98.7 / 98.1 (1.01) |
 | MX2_X1 | 6.72 | 3.36 | 22.579 | sg13g2_mux2_1 | 4.80 x 3.78 | 18.144 | 1.244 | 1.40 | 222 / 253 (0.87) |
 | NAND2_X1 | 1.92 | 3.36 | 6.451 | sg13g2_nand2_1 | 1.92 x 3.78 | 7.258 | 0.889 | 1.00 | 221 / 221 (1.00) |
+| NAND2_X2 | 2.88 | 3.36 | 9.677 | sg13g2_nand2_2 | 2.88 x 3.78 | 10.886 | 0.889 | 1.00 | 154 / 153 (1.01) |
 | NAND3_X1 | 2.88 | 3.36 | 9.677 | sg13g2_nand3_1 | 2.40 x 3.78 | 9.072 | 1.067 | 1.20 | 267 / 262 (1.02) |
 | NAND8_X1 | 13.92 | 3.36 | 46.771 | - | - | - | - | - | - |
 | NOR2_X1 | 1.92 | 3.36 | 6.451 | sg13g2_nor2_1 | 1.92 x 3.78 | 7.258 | 0.889 | 1.00 | 242 / 247 (0.98) |
+| NOR2_X2 | 2.88 | 3.36 | 9.677 | sg13g2_nor2_2 | 2.88 x 3.78 | 10.886 | 0.889 | 1.00 | 164 / 165 (0.99) |
 | TAP | 0.96 | 3.36 | 3.226 | - | - | - | - | - | - |
 | TIEHI | 1.44 | 3.36 | 4.838 | sg13g2_tiehi | 1.92 x 3.78 | 7.258 | 0.667 | 0.75 | - |
 | TIELO | 1.44 | 3.36 | 4.838 | sg13g2_tielo | 1.92 x 3.78 | 7.258 | 0.667 | 0.75 | - |
@@ -74,6 +76,8 @@ two transmission gates onto one node and two restoring inverters. Its transmissi
 driven by opposite nets). The crossing of S and SN between the two gates costs width: 6.72 um against the
 kit's 4.80 (the narrowest recipe the router completes, from a search over gap placements). It is 0.87x the
 kit's delay but its data inputs see the transmission gate's diffusion (Cin 2.7x the kit's buffered inputs).
+NAND2_X2 and NOR2_X2 are two-finger drives (two series stacks mirrored about the shared output,
+Metal2 inside): 2.88 um wide like the kit's nand2_2/nor2_2, 0.89x their area at the same delay.
 NAND8_X1 is the paper's 28 T NAND8 (four NAND2, two NOR2, NAND2); AND8_X1 adds the output inverter (30 T).
 Delay, power and leakage per cell, and why a cell loses where it does: docs/compare.md.
 

@@ -30,9 +30,11 @@ counterpart (the kit library has no tap cell): it is shown next to sg13g2_fill_2
 | INV_X4 | sg13g2_inv_4 | 9.677 / 10.89 (0.89) | 11.8 / 12.7 (0.93) | 98.7 / 98.1 (1.01) | 183 / 189 (0.97) | 5.48 / 4.92 (1.11) |
 | MX2_X1 | sg13g2_mux2_1 | 22.58 / 18.14 (1.24) | 9.63 / 3.52 (2.74) | 222 / 253 (0.87) | 156 / 194 (0.80) | 6 / 8.29 (0.72) |
 | NAND2_X1 | sg13g2_nand2_1 | 6.451 / 7.258 (0.89) | 3.08 / 3.75 (0.82) | 221 / 221 (1.00) | 55.5 / 58.6 (0.95) | 2.88 / 2.45 (1.18) |
+| NAND2_X2 | sg13g2_nand2_2 | 9.677 / 10.89 (0.89) | 6.51 / 6.64 (0.98) | 154 / 153 (1.01) | 111 / 116 (0.96) | 5.45 / 3.62 (1.50) |
 | NAND3_X1 | sg13g2_nand3_1 | 9.677 / 9.072 (1.07) | 3.06 / 3.75 (0.82) | 267 / 262 (1.02) | 55.8 / 60.4 (0.92) | 4.35 / 3.11 (1.40) |
 | NAND8_X1 | no kit counterpart | | | | | |
 | NOR2_X1 | sg13g2_nor2_1 | 6.451 / 7.258 (0.89) | 3.06 / 3.63 (0.84) | 242 / 247 (0.98) | 51.6 / 54 (0.96) | 2.93 / 3.55 (0.83) |
+| NOR2_X2 | sg13g2_nor2_2 | 9.677 / 10.89 (0.89) | 6.48 / 6.52 (0.99) | 164 / 165 (0.99) | 103 / 107 (0.96) | 5.47 / 5.7 (0.96) |
 | TAP | sg13g2_fill_2 | 3.226 / 3.629 (0.89) | — | — | 0 / 0 (—) | — |
 | TIEHI | sg13g2_tiehi | 4.838 / 7.258 (0.67) | — | — | 15.6 / 58 (0.27) | — |
 | TIELO | sg13g2_tielo | 4.838 / 7.258 (0.67) | — | — | 20.5 / 57.8 (0.35) | — |
@@ -64,3 +66,6 @@ counterpart (the kit library has no tap cell): it is shown next to sg13g2_fill_2
   devices; the kit's nand3_1 is the same stack but without wiring in its netlist (see the first point).
 - **AND5_X1, AND8_X1, NAND8_X1**: the kit has no 5- or 8-input AND/NAND; the blocks (docs/blocks.md)
   compare the structures they build.
+- **NAND2_X2 energy 1.50** (NOR2_X2 0.96): ours is 2.0x our NAND2_X1, as two full stacks with their
+  wiring should be; the kit's nand2_2 schematic is 1.48x its nand2_1 (one shared stack node, no wiring).
+  Area 0.89, delay 1.01, leakage 0.96: the X2 drives match the kit's width (2.88) at our lower row.

@@ -20,9 +20,11 @@ against the hand-written schematic and, for the decomposed wide ANDs, the paper'
 | INV_X4 | - | 8 | 8 |
 | MX2_X1 | - | 10 | 10 |
 | NAND2_X1 | - | 4 | 4 |
+| NAND2_X2 | - | 8 | 8 |
 | NAND3_X1 | - | 6 | 6 |
 | NAND8_X1 | 28 | 28 | 28 |
 | NOR2_X1 | - | 4 | 4 |
+| NOR2_X2 | - | 8 | 8 |
 | TIEHI | - | 2 | 2 |
 | TIELO | - | 2 | 2 |
 | XNOR2_X1 | - | 10 | 10 |
