@@ -13,6 +13,9 @@ Needs `make` first (build/gds, build/extract, build/char, build/views, build/rep
   report_checks with no warning or error.
 - verilog_arcs_match_liberty, views_cover_all_cells, functional_<corner> (typ and slow reports).
 - planted_lef_pin_moved / planted_lib_delay_halved: damaged copies must be caught by the checks above.
+- datasheets_equal: each committed docs/datasheets/<CELL>.md equals the sheet views/datasheet.py writes
+  from this build's build/char/<corner>.json (numbers: one unit in the last digit, as the Liberty);
+  planted_datasheet_delay: a sheet with one delay raised 5 % must fail that comparison.
 """
 import os
 import re
@@ -241,6 +244,45 @@ def liberty_arcs(lib):
     return arcs
 
 
+def check_datasheets(cells):
+    """Committed datasheets (text) against sheets made from this build's characterisation."""
+    import json
+    import contextlib
+    import io
+    import datasheet as DS
+    jsons = [f"build/char/{k}.json" for k in CORNERS]
+    missing = [j for j in jsons if not os.path.exists(j)]
+    if missing:
+        return say(False, "datasheets_equal", f"{missing[0]} missing (run make)")
+    corners = {}
+    for j in jsons:
+        d = json.load(open(j))
+        corners[d["corner"]] = d
+    out = "build/test_views/datasheets"
+    os.makedirs(out, exist_ok=True)
+    bad = []
+    for c in cells:
+        fresh = os.path.join(out, c + ".md")
+        open(fresh, "w").write(DS.sheet(c, corners))
+        with contextlib.redirect_stdout(io.StringIO()):
+            if not check_equal(c, f"docs/datasheets/{c}.md", fresh, numeric=True):
+                bad.append(c)
+    say(not bad, "datasheets_equal", "stale (run make datasheets): " + ", ".join(bad[:6]))
+    # planted: the first delay of the typical table of INV_X1 raised 5 %
+    text = read("docs/datasheets/INV_X1.md").splitlines() if os.path.exists("docs/datasheets/INV_X1.md") else []
+    k = next((i for i, t in enumerate(text) if t.startswith("| 0.0186 |")), None)
+    caught = False
+    if k is not None:
+        tok = NUM.findall(text[k].split("|")[2])[0]
+        damaged = list(text)
+        damaged[k] = text[k].replace(f"| {tok} /", f"| {float(tok) * 1.05:.3g} /", 1)
+        f = "build/test_views/datasheet_bumped.md"
+        open(f, "w").write("\n".join(damaged) + "\n")
+        with contextlib.redirect_stdout(io.StringIO()):
+            caught = damaged[k] != text[k] and not check_equal("x", f, os.path.join(out, "INV_X1.md"), numeric=True)
+    say(caught, "planted_datasheet_delay", "a 5 % raised delay in INV_X1's sheet was not detected")
+
+
 def main():
     os.makedirs(os.path.join(ROOT, "build", "test_views"), exist_ok=True)
     try:
@@ -254,6 +296,7 @@ def main():
     check_equal("lef_equal", "lib/yarq.lef", f"{BV}/yarq.lef")
     check_equal("verilog_equal", "lib/yarq.v", f"{BV}/yarq.v")
     check_equal("cdl_equal", "lib/yarq.cdl", f"{BV}/yarq.cdl")
+    check_datasheets(cells)
     # docs/compare.md: its table (above the hand-written notes) equals this build's comparison run
     notes = "<!-- notes:"
     if os.path.exists("docs/compare.md") and os.path.exists("build/reports/compare.md"):
