@@ -119,6 +119,15 @@ MN1 X n1 VSS VSS sg13_lv_nmos w=2.96u l=0.13u ng=4 m=1
 MP1 X n1 VDD VDD sg13_lv_pmos w=4.48u l=0.13u ng=4 m=1
 .ENDS
 
+* BUF_X8: X = A; two-finger input inverter to n1, eight-finger output inverter
+.SUBCKT BUF_X8 A X VDD VSS
+*.PININFO A:I X:O VDD:B VSS:B
+MN0 n1 A VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
+MP0 n1 A VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
+MN1 X n1 VSS VSS sg13_lv_nmos w=5.92u l=0.13u ng=8 m=1
+MP1 X n1 VDD VDD sg13_lv_pmos w=8.96u l=0.13u ng=8 m=1
+.ENDS
+
 * CMPENC_X1: G = !A & B, EQ = !(A ^ B)
 .SUBCKT CMPENC_X1 A B G EQ VDD VSS
 *.PININFO A:I B:I G:O EQ:O VDD:B VSS:B
@@ -216,6 +225,13 @@ MP0 Y A VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_lv_nmos w=2.96u l=0.13u ng=4 m=1
 MP0 Y A VDD VDD sg13_lv_pmos w=4.48u l=0.13u ng=4 m=1
+.ENDS
+
+* INV_X8: Y = !A, eight fingers
+.SUBCKT INV_X8 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos w=5.92u l=0.13u ng=8 m=1
+MP0 Y A VDD VDD sg13_lv_pmos w=8.96u l=0.13u ng=8 m=1
 .ENDS
 
 * MX2_X1: X = S ? A1 : A0. SN = !S; transmission gates A0->m (on when S=0) and A1->m (on when S=1);

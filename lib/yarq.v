@@ -113,6 +113,17 @@ endmodule
 `endcelldefine
 
 `celldefine
+module BUF_X8 (A, X);
+  input A;
+  output X;
+  assign X = A;
+  specify
+    (A +=> X) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module CMPENC_X1 (A, B, G, EQ);
   input A;
   input B;
@@ -208,6 +219,17 @@ endmodule
 
 `celldefine
 module INV_X4 (A, Y);
+  input A;
+  output Y;
+  assign Y = !A;
+  specify
+    (A -=> Y) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module INV_X8 (A, Y);
   input A;
   output Y;
   assign Y = !A;

@@ -38,6 +38,7 @@ NWell/pSD from edge to edge, lower edge at 1.47 um; tapless cells with a `TAP` c
 | AND8_X1 | 14.88 | 3.36 | 49.997 | - | - | - | - | - | - |
 | BUF_X2 | 2.88 | 3.36 | 9.677 | sg13g2_buf_2 | 2.40 x 3.78 | 9.072 | 1.067 | 1.20 | 159 / 166 (0.96) |
 | BUF_X4 | 3.84 | 3.36 | 12.902 | sg13g2_buf_4 | 3.84 x 3.78 | 14.515 | 0.889 | 1.00 | 161 / 151 (1.07) |
+| BUF_X8 | 6.24 | 3.36 | 20.966 | sg13g2_buf_8 | 6.24 x 3.78 | 23.587 | 0.889 | 1.00 | 141 / 125 (1.13) |
 | CMPENC_X1 | 7.20 | 3.36 | 24.192 | sg13g2_xnor2_1 | 3.84 x 3.78 | 14.515 | 1.667 | 1.88 | - |
 | CMPMRGN_X1 | 4.32 | 3.36 | 14.515 | sg13g2_a21oi_1 | 2.40 x 3.78 | 9.072 | 1.600 | 1.80 | 214 / 213 (1.00) |
 | CMPMRG_X1 | 6.24 | 3.36 | 20.966 | sg13g2_a21o_1 | 3.36 x 3.78 | 12.701 | 1.651 | 1.86 | 209 / 211 (0.99) |
@@ -47,6 +48,7 @@ NWell/pSD from edge to edge, lower edge at 1.47 um; tapless cells with a `TAP` c
 | INV_X1 | 1.44 | 3.36 | 4.838 | sg13g2_inv_1 | 1.44 x 3.78 | 5.443 | 0.889 | 1.00 | 183 / 183 (1.00) |
 | INV_X2 | 1.92 | 3.36 | 6.451 | sg13g2_inv_2 | 1.92 x 3.78 | 7.258 | 0.889 | 1.00 | 132 / 132 (1.00) |
 | INV_X4 | 2.88 | 3.36 | 9.677 | sg13g2_inv_4 | 2.88 x 3.78 | 10.886 | 0.889 | 1.00 | 98.7 / 98.1 (1.01) |
+| INV_X8 | 4.80 | 3.36 | 16.128 | sg13g2_inv_8 | 4.80 x 3.78 | 18.144 | 0.889 | 1.00 | 75 / 73.7 (1.02) |
 | MX2_X1 | 6.72 | 3.36 | 22.579 | sg13g2_mux2_1 | 4.80 x 3.78 | 18.144 | 1.244 | 1.40 | 222 / 253 (0.87) |
 | NAND2_X1 | 1.92 | 3.36 | 6.451 | sg13g2_nand2_1 | 1.92 x 3.78 | 7.258 | 0.889 | 1.00 | 221 / 221 (1.00) |
 | NAND2_X2 | 2.88 | 3.36 | 9.677 | sg13g2_nand2_2 | 2.88 x 3.78 | 10.886 | 0.889 | 1.00 | 154 / 153 (1.01) |
@@ -78,6 +80,8 @@ kit's 4.80 (the narrowest recipe the router completes, from a search over gap pl
 kit's delay but its data inputs see the transmission gate's diffusion (Cin 2.7x the kit's buffered inputs).
 NAND2_X2 and NOR2_X2 are two-finger drives (two series stacks mirrored about the shared output,
 Metal2 inside): 2.88 um wide like the kit's nand2_2/nor2_2, 0.89x their area at the same delay.
+INV_X8 and BUF_X8 have the kit's widths (4.80, 6.24); BUF_X8's input stage has two fingers where the
+kit's has three (a third routes only one site wider), so it is 1.13x the kit's delay at 39 fF with 0.62x its Cin.
 NAND8_X1 is the paper's 28 T NAND8 (four NAND2, two NOR2, NAND2); AND8_X1 adds the output inverter (30 T).
 Delay, power and leakage per cell, and why a cell loses where it does: docs/compare.md.
 

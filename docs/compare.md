@@ -19,6 +19,7 @@ counterpart (the kit library has no tap cell): it is shown next to sg13g2_fill_2
 | AND8_X1 | no kit counterpart | | | | | |
 | BUF_X2 | sg13g2_buf_2 | 9.677 / 9.072 (1.07) | 3.21 / 3.29 (0.97) | 159 / 166 (0.96) | 162 / 162 (1.00) | 9.21 / 9.06 (1.02) |
 | BUF_X4 | sg13g2_buf_4 | 12.9 / 14.52 (0.89) | 3.22 / 4.51 (0.71) | 161 / 151 (1.07) | 278 / 308 (0.90) | 15.8 / 15.7 (1.00) |
+| BUF_X8 | sg13g2_buf_8 | 20.97 / 23.59 (0.89) | 6.01 / 9.68 (0.62) | 141 / 125 (1.13) | 555 / 623 (0.89) | 29.7 / 30.5 (0.97) |
 | CMPENC_X1 | no kit counterpart | | | | | |
 | CMPMRGN_X1 | sg13g2_a21oi_1 | 14.52 / 9.072 (1.60) | 3.26 / 3.75 (0.87) | 214 / 213 (1.00) | 127 / 75.8 (1.68) | 2.73 / 2.33 (1.17) |
 | CMPMRG_X1 | sg13g2_a21o_1 | 20.97 / 12.7 (1.65) | 3.24 / 3.3 (0.98) | 209 / 211 (0.99) | 248 / 123 (2.03) | 6.86 / 6.44 (1.07) |
@@ -28,6 +29,7 @@ counterpart (the kit library has no tap cell): it is shown next to sg13g2_fill_2
 | INV_X1 | sg13g2_inv_1 | 4.838 / 5.443 (0.89) | 3.14 / 3.75 (0.84) | 183 / 183 (1.00) | 45.8 / 47.4 (0.97) | 1.79 / 1.77 (1.01) |
 | INV_X2 | sg13g2_inv_2 | 6.451 / 7.258 (0.89) | 6.01 / 6.72 (0.89) | 132 / 132 (1.00) | 91.5 / 94.5 (0.97) | 2.79 / 2.67 (1.05) |
 | INV_X4 | sg13g2_inv_4 | 9.677 / 10.89 (0.89) | 11.8 / 12.7 (0.93) | 98.7 / 98.1 (1.01) | 183 / 189 (0.97) | 5.48 / 4.92 (1.11) |
+| INV_X8 | sg13g2_inv_8 | 16.13 / 18.14 (0.89) | 23.4 / 24.5 (0.95) | 75 / 73.7 (1.02) | 366 / 377 (0.97) | 11.1 / 9.7 (1.14) |
 | MX2_X1 | sg13g2_mux2_1 | 22.58 / 18.14 (1.24) | 9.63 / 3.52 (2.74) | 222 / 253 (0.87) | 156 / 194 (0.80) | 6 / 8.29 (0.72) |
 | NAND2_X1 | sg13g2_nand2_1 | 6.451 / 7.258 (0.89) | 3.08 / 3.75 (0.82) | 221 / 221 (1.00) | 55.5 / 58.6 (0.95) | 2.88 / 2.45 (1.18) |
 | NAND2_X2 | sg13g2_nand2_2 | 9.677 / 10.89 (0.89) | 6.51 / 6.64 (0.98) | 154 / 153 (1.01) | 111 / 116 (0.96) | 5.45 / 3.62 (1.50) |
@@ -69,3 +71,8 @@ counterpart (the kit library has no tap cell): it is shown next to sg13g2_fill_2
 - **NAND2_X2 energy 1.50** (NOR2_X2 0.96): ours is 2.0x our NAND2_X1, as two full stacks with their
   wiring should be; the kit's nand2_2 schematic is 1.48x its nand2_1 (one shared stack node, no wiring).
   Area 0.89, delay 1.01, leakage 0.96: the X2 drives match the kit's width (2.88) at our lower row.
+- **BUF_X8 delay 1.13 at this light load** (0.97 energy, Cin 0.62): its input stage has two fingers (taper
+  4 to the eight-finger output) where the kit's buf_8 has three (taper 2.67). At 39 fF the first stage
+  dominates; a three-finger input stage routes only at 6.72 um (gap search, with or without Metal2),
+  one site wider than the kit's 6.24, so we kept the kit's width and the lower input capacitance.
+  INV_X8 matches inv_8 in width (4.80) and delay (1.02).

@@ -12,12 +12,14 @@ against the hand-written schematic and, for the decomposed wide ANDs, the paper'
 | AND8_X1 | 30 | 30 | 30 |
 | BUF_X2 | - | 6 | 6 |
 | BUF_X4 | - | 10 | 10 |
+| BUF_X8 | - | 20 | 20 |
 | CMPENC_X1 | - | 16 | 16 |
 | CMPMRGN_X1 | - | 10 | 10 |
 | CMPMRG_X1 | - | 14 | 14 |
 | INV_X1 | - | 2 | 2 |
 | INV_X2 | - | 4 | 4 |
 | INV_X4 | - | 8 | 8 |
+| INV_X8 | - | 16 | 16 |
 | MX2_X1 | - | 10 | 10 |
 | NAND2_X1 | - | 4 | 4 |
 | NAND2_X2 | - | 8 | 8 |
