@@ -53,6 +53,7 @@ NEAREST = {
     "NOR2_X2": ("sg13g2_nor2_2", {"A": "A", "B": "B", "Y": "Y"}),
     "INV_X8": ("sg13g2_inv_8", {"A": "A", "Y": "Y"}),
     "BUF_X8": ("sg13g2_buf_8", {"A": "A", "X": "X"}),
+    "XOR2_X1": ("sg13g2_xor2_1", {"A": "A", "B": "B", "Y": "X"}),
 }
 
 

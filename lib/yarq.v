@@ -391,3 +391,16 @@ module XNOR2_X2 (A, B, Y);
 endmodule
 `endcelldefine
 
+`celldefine
+module XOR2_X1 (A, B, Y);
+  input A;
+  input B;
+  output Y;
+  assign Y = A ^ B;
+  specify
+    (A => Y) = (0, 0);
+    (B => Y) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+

@@ -19,7 +19,7 @@ NEAREST = {
     "XNOR2_X1": "xnor2_1", "XNOR2_X2": "xnor2_1", "CMPENC_X1": "xnor2_1", "CMPMRG_X1": "a21o_1",
     "CMPMRGN_X1": "a21oi_1", "AND3_X1": "and3_1", "AND4_X1": "and4_1",
     "MX2_X1": "mux2_1", "NAND2_X2": "nand2_2", "NOR2_X2": "nor2_2",
-    "INV_X8": "inv_8", "BUF_X8": "buf_8",
+    "INV_X8": "inv_8", "BUF_X8": "buf_8", "XOR2_X1": "xor2_1",
 }
 
 

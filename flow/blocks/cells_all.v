@@ -3,7 +3,7 @@
 // cell can be optimised away; the test counts each master in the routed netlist.
 module cells_all (a, b, c, d, e, f, g, h, y);
   input  a, b, c, d, e, f, g, h;
-  output [29:0] y;
+  output [30:0] y;
   wire n1, n2, n3, gg, qq, gn, qn;
 
   INV_X1     u_inv1  (.A(a), .Y(y[0]));
@@ -37,6 +37,7 @@ module cells_all (a, b, c, d, e, f, g, h, y);
   NOR2_X2    u_nor22 (.A(f), .B(h), .Y(y[27]));
   INV_X8     u_inv8  (.A(d), .Y(y[28]));
   BUF_X8     u_buf8  (.A(f), .X(y[29]));
+  XOR2_X1    u_xor1  (.A(b), .B(g), .Y(y[30]));
   TIEHI      u_hi    (.HI(y[22]));
   TIELO      u_lo    (.LO(y[23]));
 endmodule

@@ -61,6 +61,7 @@ NWell/pSD from edge to edge, lower edge at 1.47 um; tapless cells with a `TAP` c
 | TIELO | 1.44 | 3.36 | 4.838 | sg13g2_tielo | 1.92 x 3.78 | 7.258 | 0.667 | 0.75 | - |
 | XNOR2_X1 | 4.32 | 3.36 | 14.515 | sg13g2_xnor2_1 | 3.84 x 3.78 | 14.515 | 1.000 | 1.13 | 299 / 310 (0.97) |
 | XNOR2_X2 | 7.20 | 3.36 | 24.192 | sg13g2_xnor2_1 | 3.84 x 3.78 | 14.515 | 1.667 | 1.88 | 235 / 310 (0.76) |
+| XOR2_X1 | 4.32 | 3.36 | 14.515 | sg13g2_xor2_1 | 3.84 x 3.78 | 14.515 | 1.000 | 1.13 | 297 / 306 (0.97) |
 <!-- /area-table -->
 
 Three cells lose width to the kit (AND2_X1, BUF_X2, NAND3_X1: 2.88 vs 2.40 um): on our lower row the band
@@ -82,6 +83,7 @@ NAND2_X2 and NOR2_X2 are two-finger drives (two series stacks mirrored about the
 Metal2 inside): 2.88 um wide like the kit's nand2_2/nor2_2, 0.89x their area at the same delay.
 INV_X8 and BUF_X8 have the kit's widths (4.80, 6.24); BUF_X8's input stage has two fingers where the
 kit's has three (a third routes only one site wider), so it is 1.13x the kit's delay at 39 fF with 0.62x its Cin.
+XOR2_X1 is the dual of XNOR2_X1 (NOR2 into an AOI21, 10 T): the kit's area, 0.97x its delay.
 NAND8_X1 is the paper's 28 T NAND8 (four NAND2, two NOR2, NAND2); AND8_X1 adds the output inverter (30 T).
 Delay, power and leakage per cell, and why a cell loses where it does: docs/compare.md.
 

@@ -10,7 +10,7 @@ GDS, `scripts/block_timing.py` extracts with OpenRCX (kit rules) and times with 
 |---|---|---|---|---|---|---|
 | cmp64_tree | 64 CMPENC_X1, 63 CMPMRG_X1 (6 merge levels), NOR2 for A_GT_B | 128 (+131 port buffers, 96 TAP) | 6774 | 0 | match | 20 132 vectors, 0 mismatches |
 | cmp64_mod | 8 byte trees, Y0 AND8, Y3..Y6 AND5/4/3/2, Y1/Y2/OR by ABC, YE AND8 | 138 (+131, 96 TAP) | 6890 | 0 | match | 20 132 vectors, 0 mismatches |
-| cells_all | every cell of the library once (TAP/FILL by the flow) | 30 kinds | 1968 | 0 | match | all 256 inputs vs its RTL |
+| cells_all | every cell of the library once (TAP/FILL by the flow) | 31 kinds | 1968 | 0 | match | all 256 inputs vs its RTL |
 
 Equivalence is simulated (Icarus on the routed netlist with lib/yarq.v models): directed cases (equal,
 one differing bit at each of the 64 positions both ways, all-0/all-1) and 20 000 random pairs, half of

@@ -42,6 +42,7 @@ counterpart (the kit library has no tap cell): it is shown next to sg13g2_fill_2
 | TIELO | sg13g2_tielo | 4.838 / 7.258 (0.67) | — | — | 20.5 / 57.8 (0.35) | — |
 | XNOR2_X1 | sg13g2_xnor2_1 | 14.52 / 14.52 (1.00) | 11.4 / 11.5 (0.99) | 299 / 310 (0.97) | 151 / 145 (1.04) | 10.6 / 11 (0.96) |
 | XNOR2_X2 | sg13g2_xnor2_1 | 24.19 / 14.52 (1.67) | 11.4 / 11.5 (0.98) | 235 / 310 (0.76) | 325 / 145 (2.25) | 21.8 / 11 (1.98) |
+| XOR2_X1 | sg13g2_xor2_1 | 14.52 / 14.52 (1.00) | 11.3 / 11.7 (0.96) | 297 / 306 (0.97) | 140 / 139 (1.00) | 11 / 12.3 (0.89) |
 
 <!-- notes: written by hand, kept by char/compare.py -->
 ## Where our cell loses, why, and what would win

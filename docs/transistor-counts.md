@@ -31,3 +31,4 @@ against the hand-written schematic and, for the decomposed wide ANDs, the paper'
 | TIELO | - | 2 | 2 |
 | XNOR2_X1 | - | 10 | 10 |
 | XNOR2_X2 | - | 16 | 16 |
+| XOR2_X1 | - | 10 | 10 |
