@@ -7,20 +7,17 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import yarqkit as yk  # noqa: E402
+sys.path.insert(0, os.path.join(yk.ROOT, "char"))
+import compare  # noqa: E402
 
 import klayout.db as kdb  # noqa: E402
 
 KIT_LEF = os.path.join(yk.KIT, "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
-NEAREST = {
-    "INV_X1": "inv_1", "INV_X2": "inv_2", "INV_X4": "inv_4", "BUF_X2": "buf_2", "BUF_X4": "buf_4",
-    "TIEHI": "tiehi", "TIELO": "tielo", "FILL1": "fill_1", "FILL2": "fill_2", "FILL4": "fill_4",
-    "NAND2_X1": "nand2_1", "NOR2_X1": "nor2_1", "NAND3_X1": "nand3_1", "AND2_X1": "and2_1",
-    "TAP": None,
-    "XNOR2_X1": "xnor2_1", "XNOR2_X2": "xnor2_1", "CMPENC_X1": "xnor2_1", "CMPMRG_X1": "a21o_1",
-    "CMPMRGN_X1": "a21oi_1", "AND3_X1": "and3_1", "AND4_X1": "and4_1",
-    "MX2_X1": "mux2_1", "NAND2_X2": "nand2_2", "NOR2_X2": "nor2_2",
-    "INV_X8": "inv_8", "BUF_X8": "buf_8", "XOR2_X1": "xor2_1",
-}
+# The kit's nearest cell of each of ours, from the one map char/compare.py simulates against, with two
+# area-only differences: CMPENC_X1 (no single kit counterpart, compare.py skips it) is sized against
+# xnor2_1, and TAP (simulated beside fill_2) has no kit counterpart in this table.
+NEAREST = {ours: kit.replace("sg13g2_", "") for ours, (kit, _) in compare.NEAREST.items()}
+NEAREST.update({"CMPENC_X1": "xnor2_1", "TAP": None})
 
 
 def kit_sizes():

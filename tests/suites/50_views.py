@@ -89,6 +89,14 @@ def check_equal(name, committed, regenerated, numeric=False):
     return say(False, name, f"{committed} and {regenerated} differ in length ({len(a)} vs {len(b)} lines)")
 
 
+def differs(committed, regenerated):
+    """check_equal run without printing finds the two files different (a damaged copy is caught)."""
+    import contextlib
+    import io
+    with contextlib.redirect_stdout(io.StringIO()):
+        return not check_equal("planted", committed, regenerated, numeric=True)
+
+
 def parse_lef_pins(text):
     """{macro: {pin: set of (x0,y0,x1,y1) in nm}}"""
     out, macro, pin, inport, layer = {}, None, None, False, "Metal1"
@@ -247,8 +255,6 @@ def liberty_arcs(lib):
 def check_datasheets(cells):
     """Committed datasheets (text) against sheets made from this build's characterisation."""
     import json
-    import contextlib
-    import io
     import datasheet as DS
     jsons = [f"build/char/{k}.json" for k in CORNERS]
     missing = [j for j in jsons if not os.path.exists(j)]
@@ -264,23 +270,21 @@ def check_datasheets(cells):
     for c in cells:
         fresh = os.path.join(out, c + ".md")
         open(fresh, "w").write(DS.sheet(c, corners))
-        with contextlib.redirect_stdout(io.StringIO()):
-            if not check_equal(c, f"docs/datasheets/{c}.md", fresh, numeric=True):
-                bad.append(c)
+        if differs(f"docs/datasheets/{c}.md", fresh):
+            bad.append(c)
     say(not bad, "datasheets_equal", "stale (run make datasheets): " + ", ".join(bad[:6]))
     # planted: the first delay of the typical table of INV_X1 raised 5 %
     text = read("docs/datasheets/INV_X1.md").splitlines() if os.path.exists("docs/datasheets/INV_X1.md") else []
     k = next((i for i, t in enumerate(text) if t.startswith("| 0.0186 |")), None)
-    caught = False
+    found = False
     if k is not None:
         tok = NUM.findall(text[k].split("|")[2])[0]
         damaged = list(text)
         damaged[k] = text[k].replace(f"| {tok} /", f"| {float(tok) * 1.05:.3g} /", 1)
         f = "build/test_views/datasheet_bumped.md"
         open(f, "w").write("\n".join(damaged) + "\n")
-        with contextlib.redirect_stdout(io.StringIO()):
-            caught = damaged[k] != text[k] and not check_equal("x", f, os.path.join(out, "INV_X1.md"), numeric=True)
-    say(caught, "planted_datasheet_delay", "a 5 % raised delay in INV_X1's sheet was not detected")
+        found = damaged[k] != text[k] and differs(f, os.path.join(out, "INV_X1.md"))
+    say(found, "planted_datasheet_delay", "a 5 % raised delay in INV_X1's sheet was not detected")
 
 
 def main():
@@ -308,10 +312,8 @@ def main():
         row = next((l for l in table.splitlines() if l.startswith("| INV_X1 |")), "")
         bad = re.sub(r"\| (\d+\.?\d*) / ", lambda m: f"| {float(m.group(1)) * 1.05:.3g} / ", row, count=2)
         open("build/test_views/compare_bad.md", "w").write(table.replace(row, bad))
-        import contextlib, io
-        with contextlib.redirect_stdout(io.StringIO()):
-            caught = not check_equal("x", "build/test_views/compare_bad.md", "build/reports/compare.md", numeric=True)
-        say(bool(row) and bad != row and caught, "planted_compare_area_5pct", f"'{bad}' not detected")
+        found = differs("build/test_views/compare_bad.md", "build/reports/compare.md")
+        say(bool(row) and bad != row and found, "planted_compare_area_5pct", f"'{bad}' not detected")
     else:
         say(False, "compare_md_equal", "docs/compare.md or build/reports/compare.md missing (run make)")
     for k in CORNERS:
@@ -340,10 +342,7 @@ def main():
             damaged[k] = text[k].replace(tok, bumped, 1)
             f = "build/test_views/lib_bumped.lib"
             open(f, "w").write("\n".join(damaged) + "\n")
-            import contextlib, io
-            with contextlib.redirect_stdout(io.StringIO()):
-                ok = check_equal("x", LIB[CORNERS[0]], f, numeric=True)
-            say(not ok, "planted_lib_number_2pct", f"{tok} -> {bumped} at line {k + 1} not detected")
+            say(differs(LIB[CORNERS[0]], f), "planted_lib_number_2pct", f"{tok} -> {bumped} at line {k + 1} not detected")
     # LEF pins against GDS, and the planted pin move
     if os.path.exists("lib/yarq.lef"):
         text = read("lib/yarq.lef")
