@@ -139,23 +139,26 @@ class Cell:
 
     def arcs(self):
         """Timing arcs: list of (inp, out, sense, [(side-vector, sense)...]) for every input that can
-        toggle an output. sense is positive_unate / negative_unate / non_unate."""
+        toggle an output. sense is positive_unate / negative_unate / non_unate. The list holds every
+        sensitising state of the other inputs (all of them, also those outside the output's function),
+        ordered by sense, then by state: the characterisation writes the worst of them at each point."""
         arcs = []
         for o in self.outputs:
             for i in self.inputs:
-                found = {}
+                found = []
                 others = [x for x in self.inputs if x != i]
                 for bits in itertools.product((0, 1), repeat=len(others)):
                     side = dict(zip(others, bits))
                     lo = self.eval[o]({**side, i: 0})
                     hi = self.eval[o]({**side, i: 1})
                     if lo != hi:
-                        s = "positive_unate" if hi else "negative_unate"
-                        found.setdefault(s, side)
+                        found.append((side, "positive_unate" if hi else "negative_unate"))
                 if not found:
                     continue
-                sense = next(iter(found)) if len(found) == 1 else "non_unate"
-                arcs.append((i, o, sense, [(side, s) for s, side in sorted(found.items())]))
+                senses = sorted({s for _, s in found})
+                sense = senses[0] if len(senses) == 1 else "non_unate"
+                found.sort(key=lambda f: senses.index(f[1]))  # stable: states stay in counting order
+                arcs.append((i, o, sense, found))
         return arcs
 
 

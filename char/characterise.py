@@ -170,7 +170,8 @@ def deck(c, corner, body):
 
 def reduce_timing(c, corner, res, meta, arcs, where):
     """Tables per arc: {cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power}
-    (7x7 lists, ns and pJ) plus input-charge samples per pin (pF)."""
+    (7x7 lists, ns and pJ) plus input-charge samples per pin (pF). Delays and transitions: the worst
+    (largest) over the arc's side states at each point; energies: their mean."""
     _, vdd, _ = B.CORNERS[corner]
     tabs = [dict() for _ in arcs]
     cin = {}
@@ -191,12 +192,20 @@ def reduce_timing(c, corner, res, meta, arcs, where):
             energy = vdd * (-B.need(res, f"q{e}_{n}", where) + B.need(res, f"i{e}_{n}", where) * window)
             if d == "rise":  # the energy the load took (C_L*VDD^2), measured with the same integration
                 energy -= vdd * B.need(res, f"m{e}_{n}", where)
-            for key, val in ((f"cell_{d}", delay), (f"{d}_transition", slew), (f"{d}_power", energy * 1e12)):
+            for key, val in ((f"cell_{d}", delay), (f"{d}_transition", slew)):
                 tab = t.setdefault(key, [[None] * len(B.LOADS) for _ in B.SLEWS])
                 old = tab[m["i"]][m["j"]]
-                tab[m["i"]][m["j"]] = val if old is None else max(old, val)  # non-unate: worst side
+                tab[m["i"]][m["j"]] = val if old is None else max(old, val)  # the worst side state
+            # Energy: every side state's sample, averaged below (a sum over toggles wants the expected
+            # value; the worst state of a shared input also switches the other output's gate, and an STA
+            # power tool adds both arcs' internal power for that toggle).
+            t.setdefault(f"{d}_power", [[[] for _ in B.LOADS] for _ in B.SLEWS])[m["i"]][m["j"]].append(energy * 1e12)
             q = abs(B.need(res, f"c{e}_{n}", where))
             cin.setdefault(inp, {"rise": [], "fall": []})["rise" if e == "a" else "fall"].append(q / vdd * 1e12)
+    for t in tabs:
+        for key in ("rise_power", "fall_power"):
+            if key in t:
+                t[key] = [[sum(v) / len(v) if v else None for v in row] for row in t[key]]
     return tabs, cin
 
 

@@ -116,19 +116,21 @@ def measure(c):
         out["delay"] = (t["cell_rise"][IS][JL] + t["cell_fall"][IS][JL]) / 2 * 1000  # ps
         out["energy"] = (t["rise_power"][IS][JL] + t["fall_power"][IS][JL]) / 2 * 1000  # fJ
         p = arcs[0][0]
-        out["cin"] = (sum(cin[p]["rise"]) + sum(cin[p]["fall"])) / 2 * 1000  # fF
+        samples = cin[p]["rise"] + cin[p]["fall"]  # one per edge and side state
+        out["cin"] = sum(samples) / len(samples) * 1000  # fF
     return out
 
 
-def fmt(x, d=3):
-    return "—" if x is None else LIB.num(x, d)
+def fmt(x):
+    """Measured numbers and ratios with the Liberty's significant digits (trailing zeros kept)."""
+    return "—" if x is None else LIB.num(x)
 
 
 NOTES = "<!-- notes: written by hand, kept by char/compare.py -->"
 
 
 def ratio(a, b):
-    return "—" if a is None or b is None or b == 0 else f"{a / b:.2f}"
+    return "—" if a is None or b is None or b == 0 else LIB.num(a / b)
 
 
 def main(out, cells):
@@ -157,8 +159,9 @@ def main(out, cells):
          f"the same bench as the Liberty tables: input slew {s} ns (20-80 %), load {l} pF.\n",
          "Ours: Magic-extracted netlist of the cell between two TAPs (pre_layout=0). Kit: its own schematic netlist\n",
          "`libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (no wiring parasitics, pre_layout=1).\n",
-         "Delay: mean of cell_rise and cell_fall (50 %) of the first arc; Cin: that arc's input, mean of rise/fall\n",
-         "charge / VDD; leakage: mean over input states; energy: mean of rise/fall internal energy per transition.\n",
+         "Delay: mean of cell_rise and cell_fall (50 %) of the first arc, each the worst over its sensitising states;\n",
+         "Cin: that arc's input, mean of rise/fall charge / VDD; leakage: mean over input states; energy: mean of\n",
+         "rise/fall internal energy per transition. Numbers with 4 significant digits, areas exact.\n",
          "Ratio = ours / kit. Multi-output cells (CMPMRG_X1, CMPMRGN_X1) are compared on one output; their leakage,\n",
          "area and energy include the second output's gate, which the kit cell does not have. TAP has no kit\n",
          "counterpart (the kit library has no tap cell): it is shown next to sg13g2_fill_2, the same width.\n\n",
@@ -173,7 +176,7 @@ def main(out, cells):
         def cell(k):
             x, y = a.get(k), b.get(k)
             return f"{fmt(x)} / {fmt(y)} ({ratio(x, y)})" if x is not None else "—"
-        o.append(f"| {name} | {kit} | {fmt(aa, 4)} / {fmt(ka, 4)} ({ratio(aa, ka)}) | {cell('cin')} | "
+        o.append(f"| {name} | {kit} | {LIB.exact(round(aa, 3))} / {LIB.exact(round(ka, 3))} ({ratio(aa, ka)}) | {cell('cin')} | "
                  f"{cell('delay')} | {cell('leak')} | {cell('energy')} |\n")
     # The hand-written reading of the table (why a cell loses) lives below NOTES and is carried over.
     if os.path.exists(out) and NOTES in open(out).read():

@@ -26,8 +26,10 @@ $(B)/char/slow_1p08V_125C.json: | $(B)/char/typ_1p20V_25C.json
 $(B)/char/fast_1p32V_m40C.json: | $(B)/char/slow_1p08V_125C.json
 $(FUNCTIONAL): | $(B)/char/fast_1p32V_m40C.json
 
-$(B)/views/yarq_%.lib: $(B)/char/%.json char/liberty.py $(GDS)
-	@$(PY) char/liberty.py $< $@
+# max_capacitance of every corner's file comes from the slowest corner (LIMIT_CORNER).
+LIMIT_CORNER := slow_1p08V_125C
+$(B)/views/yarq_%.lib: $(B)/char/%.json $(B)/char/$(LIMIT_CORNER).json char/liberty.py $(GDS)
+	@$(PY) char/liberty.py $< $(B)/char/$(LIMIT_CORNER).json $@
 
 $(B)/views/yarq.lef: $(GDS) $(RECIPES) views/lef.py char/cellinfo.py tech/yarq.tech
 	@$(PY) views/lef.py $@ $(CELLS)

@@ -3,8 +3,10 @@
 
   datasheet.py TYP.json SLOW.json FAST.json OUTDIR [CELL...]
 
-Content: function, pins and capacitances, area, leakage per input state, the first arc's cell_rise /
-cell_fall at the typical corner (7x7 subset: 3 slews x 4 loads) and one point at every corner.
+Content: function, pins and capacitances, area, each output's max_capacitance (the Liberty's, from the
+slow corner) and what it means, leakage per input state, the first arc's cell_rise / cell_fall at the
+typical corner (7x7 subset: 3 slews x 4 loads) and one point at every corner. Measured numbers with the
+Liberty's 4 significant digits (char/liberty.py num), constants exact.
 """
 import json
 import os
@@ -14,8 +16,12 @@ import tempfile
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "char"))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import cellinfo as ci  # noqa: E402
 import liberty as LIB  # noqa: E402
+import yarqkit as yk  # noqa: E402
+
+LIMIT_CORNER = "slow_1p08V_125C"  # as mk/views.mk: the corner the Liberty's max_capacitance comes from
 
 COLORS = {(1, 0): 0x00cc66, (5, 0): 0xff3333, (6, 0): 0x000000, (8, 0): 0x3366ff, (8, 2): 0x3366ff,
           (31, 0): 0xcccc00, (14, 0): 0xff9900, (189, 4): 0x888888}
@@ -60,7 +66,10 @@ def sheet(cell, corners):
         o.append(kind.get(c.kind, c.kind) + "\n\n")
     for out in c.outputs:
         o.append(f"Function: `{out} = {c.functions[out]}`\n\n")
-    o.append(f"Area: {LIB.num(area, 4)} um2 ({LIB.num(area / 3.36, 4)} um x 3.36 um, site yarq8t). "
+    tech = yk.tech()
+    h = tech["row_height_nm"] / 1000
+    o.append(f"Area: {LIB.exact(round(area, 6))} um2 ({LIB.exact(round(area / h, 3))} um x {LIB.exact(h)} um, "
+             f"site {tech['site_name']}). "
              f"Schematic: `cells/{cell}.cdl`; recipe: `cells/{cell}.stick`.\n\n")
     o.append(f"![{cell} layout](img/{cell}.png)\n\n")
     if c.inputs:
@@ -69,6 +78,21 @@ def sheet(cell, corners):
             pc = d["pins"][p]
             o.append(f"| {p} | {LIB.num(pc['rise'] * 1000)} | {LIB.num(pc['fall'] * 1000)} |\n")
         o.append("\n")
+    if c.outputs and d["arcs"]:
+        slow = corners[LIMIT_CORNER]
+        caps = LIB.max_loads({**slow, "cells": {cell: slow["cells"][cell]}})[cell]
+        tmax = LIB.exact(slow["slews"][-1])
+        o.append("| output | max_capacitance pF | X1 inverter inputs (typ) |\n|---|---|---|\n")
+        inv = corners["typ_1p20V_25C"]["cells"].get("INV_X1")
+        for out in c.outputs:
+            fo = f"{caps[out] / ((inv['pins']['A']['rise'] + inv['pins']['A']['fall']) / 2):.0f}" if inv else "-"
+            o.append(f"| {out} | {LIB.exact(caps[out])} | {fo} |\n")
+        o.append(f"\nLimits: max_capacitance is the load at which this output's transition reaches {tmax} ns "
+                 f"(every input pin's max_transition, the last slew index) at {LIMIT_CORNER} with the slowest "
+                 f"input ramp, capped at {LIB.exact(slow['loads'][-1])} pF (the last load index); the same in "
+                 f"every corner's Liberty. Up to it, this cell drives its fanout inside the fanout's tables at "
+                 f"every corner; beyond it the router must split the net or upsize (OpenROAD repair_design "
+                 f"reads it).\n\n")
     leaks = d["leakage"]
     if len(leaks) > 16:  # one page: wide cells give the spread, the Liberty holds every state
         pw = [l["pw"] for l in leaks]
@@ -84,10 +108,10 @@ def sheet(cell, corners):
         s, lo = typ["slews"], typ["loads"]
         si, lj = [0, 3, 6], [0, 2, 4, 6]
         o.append(f"Delay {a['related']} -> {a['out']} ({a['sense']}), typ_1p20V_25C, ps, cell_rise / cell_fall:\n\n")
-        o.append("| slew ns \\ load pF | " + " | ".join(LIB.num(lo[j], 4) for j in lj) + " |\n")
+        o.append("| slew ns \\ load pF | " + " | ".join(LIB.exact(lo[j]) for j in lj) + " |\n")
         o.append("|---" * (len(lj) + 1) + "|\n")
         for i in si:
-            o.append(f"| {LIB.num(s[i], 4)} | " + " | ".join(
+            o.append(f"| {LIB.exact(s[i])} | " + " | ".join(
                 f"{LIB.num(a['tables']['cell_rise'][i][j] * 1000)} / {LIB.num(a['tables']['cell_fall'][i][j] * 1000)}"
                 for j in lj) + " |\n")
         o.append(f"\nAt slew {s[2]} ns, load {lo[2]} pF by corner (ps, rise / fall): " + "; ".join(

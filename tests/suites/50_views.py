@@ -3,19 +3,22 @@
 
 Needs `make` first (build/gds, build/extract, build/char, build/views, build/reports/functional_*).
 - lef_equal / lib_equal_<corner> / verilog_equal / cdl_equal: committed lib/ file == the one `make`
-  regenerated in build/views (the Liberty from that run's ngspice simulation; numbers rounded to 3
-  significant digits, LEF coordinates exact on the 1 nm grid); lib_fresh: build/views Liberty newer
-  than the netlists and code it comes from.
+  regenerated in build/views (the Liberty from that run's ngspice simulation, measured numbers written
+  with 4 significant digits: every number within REL_TOL (0.5 %) of the regenerated one, the text
+  around the numbers identical; LEF coordinates exact on the 1 nm grid); lib_fresh: build/views Liberty
+  newer than the netlists and code it comes from.
+- planted_<view>_x2 / _1pct / _0p2pct (Liberty, datasheet, compare.md): one measured number of a copy
+  doubled or 1 % off must fail the comparison, 0.2 % off must pass.
 - lef_pins_on_gds: every LEF PIN rectangle set equals the GDS Metal1 piece holding the pin shapes (8/2) of that label.
-- resim_<cell>: one arc per cell re-simulated in a fresh one-copy deck at slew 0.3294 ns / load 0.0648 pF
-  (typ), cell_rise and cell_fall within 10 % of lib/yarq_typ_1p20V_25C.lib.
+- resim_<cell>: one arc per cell (all its sensitising states, the worst kept) re-simulated in a fresh deck
+  at slew 0.3294 ns / load 0.0648 pF (typ), cell_rise and cell_fall within 10 % of
+  lib/yarq_typ_1p20V_25C.lib.
 - sta_reads_<corner>: OpenSTA reads the Liberty, links a netlist using every logic cell and runs
   report_checks with no warning or error.
 - verilog_arcs_match_liberty, views_cover_all_cells, functional_<corner> (typ and slow reports).
 - planted_lef_pin_moved / planted_lib_delay_halved: damaged copies must be caught by the checks above.
 - datasheets_equal: each committed docs/datasheets/<CELL>.md equals the sheet views/datasheet.py writes
-  from this build's build/char/<corner>.json (numbers: one unit in the last digit, as the Liberty);
-  planted_datasheet_delay: a sheet with one delay raised 5 % must fail that comparison.
+  from this build's build/char/<corner>.json (numbers within REL_TOL, as the Liberty);
 """
 import os
 import re
@@ -46,27 +49,19 @@ def read(p):
 
 
 NUM = re.compile(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?")
+# One relative tolerance for every number of a committed view against its regenerated copy. ngspice is
+# deterministic on one machine (extraction writes one canonical order, char/extract.py); on another CPU it
+# lands a few parts in 1e6 away, and the 4-digit rounding adds at most 0.05 %.
+REL_TOL = 0.005
 
 
-def last_digit_unit(tok):
-    """Value of one unit in the last written digit of a number token ('0.00884' -> 1e-5)."""
-    mant, _, exp = tok.lower().partition("e")
-    frac = mant.split(".")[1] if "." in mant else ""
-    return 10.0 ** (-len(frac) + (int(exp) if exp else 0))
-
-
-def lines_match_numeric(x, y):
-    """Same text outside numbers; each number equal or one unit apart in its last written digit.
-
-    ngspice on another CPU lands a few parts in 1e6 away, which flips a 3-digit rounding that sits on a
-    half-way point (0.008835 -> 0.00884 or 0.00883). Anything larger than that one unit is a difference."""
+def lines_match_numeric(x, y, rel=REL_TOL):
+    """Same text outside numbers; each pair of numbers within rel of the larger of the two."""
     if NUM.sub("#", x) != NUM.sub("#", y):
         return False
     for a, b in zip(NUM.findall(x), NUM.findall(y)):
-        if a == b:
-            continue
-        unit = max(last_digit_unit(a), last_digit_unit(b))
-        if abs(float(a) - float(b)) > unit * 1.0001:
+        fa, fb = float(a), float(b)
+        if a != b and abs(fa - fb) > rel * max(abs(fa), abs(fb)):
             return False
     return True
 
@@ -82,7 +77,7 @@ def check_equal(name, committed, regenerated, numeric=False):
     if numeric and len(a) == len(b):
         flips = [k for k, (x, y) in enumerate(zip(a, b)) if x != y]
         if all(lines_match_numeric(a[k], b[k]) for k in flips):
-            return say(True, name, f"equal; {len(flips)} line(s) differ by one unit in the last digit")
+            return say(True, name, f"equal; {len(flips)} line(s) with numbers within {REL_TOL:.1%}")
     for k, (x, y) in enumerate(zip(a, b)):
         if x != y and not (numeric and lines_match_numeric(x, y)):
             return say(False, name, f"{committed}:{k + 1} differs from {regenerated}: '{x.strip()}' vs '{y.strip()}'")
@@ -177,8 +172,7 @@ def lib_table(lib, cell, related, out, key):
 def resim(cell):
     """(cell_rise, cell_fall) in ns at RESIM for the cell's first arc, one copy, fresh ngspice."""
     c = ci.load(cell)
-    arc = c.arcs()[0]
-    arc = (arc[0], arc[1], arc[2], arc[3][:1]) if arc[2] != "non_unate" else arc
+    arc = c.arcs()[0]  # every sensitising state: the table holds the worst of them
     corner = "typ_1p20V_25C"
     lines, meta = CH.timing_copies(c, corner, [RESIM], [arc], prefix="r")
     res = B.run(CH.deck(c, corner, lines), os.path.join(ROOT, "build", "test_views", "resim"), cell)
@@ -273,18 +267,39 @@ def check_datasheets(cells):
         if differs(f"docs/datasheets/{c}.md", fresh):
             bad.append(c)
     say(not bad, "datasheets_equal", "stale (run make datasheets): " + ", ".join(bad[:6]))
-    # planted: the first delay of the typical table of INV_X1 raised 5 %
-    text = read("docs/datasheets/INV_X1.md").splitlines() if os.path.exists("docs/datasheets/INV_X1.md") else []
-    k = next((i for i, t in enumerate(text) if t.startswith("| 0.0186 |")), None)
-    found = False
-    if k is not None:
-        tok = NUM.findall(text[k].split("|")[2])[0]
+    # planted: the first delay of INV_X1's typical table (second column of the first slew row)
+    planted_tolerance("datasheet", "docs/datasheets/INV_X1.md", os.path.join(out, "INV_X1.md"),
+                      lambda t: t.startswith("| 0.0186 |"), column=2)
+
+
+def planted_tolerance(view, committed, regenerated, pick, column=0):
+    """Damaged copies of a committed view, one measured number changed: doubled and 1 % up must be
+    caught by the comparison with the regenerated file, 0.2 % up must pass it. pick(line) chooses the
+    line; the number is the first nonzero one in its column (split on '|', 0 = whole line)."""
+    text = read(committed).splitlines() if os.path.exists(committed) else []
+    hit = None
+    for k, line in enumerate(text):
+        if not pick(line):
+            continue
+        col = line.split("|")[column] if column else line
+        off = line.index(col)
+        m = next((m for m in NUM.finditer(col) if "." in m.group() and float(m.group()) != 0), None)
+        if m:
+            hit = (k, off + m.start(), off + m.end())
+            break
+    for tag, factor, caught in (("x2", 2.0, True), ("1pct", 1.01, True), ("0p2pct", 1.002, False)):
+        name = f"planted_{view}_{tag}"
+        if hit is None:
+            say(False, name, f"{committed}: no number to damage")
+            continue
+        k, a, b = hit
+        tok = text[k][a:b]
         damaged = list(text)
-        damaged[k] = text[k].replace(f"| {tok} /", f"| {float(tok) * 1.05:.3g} /", 1)
-        f = "build/test_views/datasheet_bumped.md"
+        damaged[k] = text[k][:a] + f"{float(tok) * factor:.6g}" + text[k][b:]
+        f = f"build/test_views/{view}_{tag}.txt"
         open(f, "w").write("\n".join(damaged) + "\n")
-        found = damaged[k] != text[k] and differs(f, os.path.join(out, "INV_X1.md"))
-    say(found, "planted_datasheet_delay", "a 5 % raised delay in INV_X1's sheet was not detected")
+        ok = differs(f, regenerated) == caught
+        say(ok, name, f"{tok} x{factor} at {committed}:{k + 1} was " + ("not caught" if caught else "rejected"))
 
 
 def main():
@@ -309,11 +324,9 @@ def main():
         open("build/test_views/compare_committed.md", "w").write(table)
         check_equal("compare_md_equal", "build/test_views/compare_committed.md", "build/reports/compare.md",
                     numeric=True)
-        row = next((l for l in table.splitlines() if l.startswith("| INV_X1 |")), "")
-        bad = re.sub(r"\| (\d+\.?\d*) / ", lambda m: f"| {float(m.group(1)) * 1.05:.3g} / ", row, count=2)
-        open("build/test_views/compare_bad.md", "w").write(table.replace(row, bad))
-        found = differs("build/test_views/compare_bad.md", "build/reports/compare.md")
-        say(bool(row) and bad != row and found, "planted_compare_area_5pct", f"'{bad}' not detected")
+        # planted: INV_X1's delay (column 5: ours / kit (ratio))
+        planted_tolerance("compare", "build/test_views/compare_committed.md", "build/reports/compare.md",
+                          lambda t: t.startswith("| INV_X1 |"), column=5)
     else:
         say(False, "compare_md_equal", "docs/compare.md or build/reports/compare.md missing (run make)")
     for k in CORNERS:
@@ -324,25 +337,16 @@ def main():
         stale = [s for s in srcs if not os.path.exists(s) or not os.path.exists(built)
                  or os.path.getmtime(s) > os.path.getmtime(built)]
         say(not stale, f"lib_fresh_{k}", f"{built} older than or missing: {', '.join(stale[:3])}")
-    # the last-digit allowance is one unit, no more: two units or a changed word is a difference
+    # the tolerance is REL_TOL and no more, on each side; a changed word is a difference
     lm = lines_match_numeric
-    say(lm('"0.00879, 0.00884", \\', '"0.00879, 0.00883", \\')
-        and not lm('"0.00879, 0.00884", \\', '"0.00879, 0.00882", \\')
-        and not lm('cell_rise (t1) {', 'cell_fall (t1) {') and not lm('"0.1"', '"0.3"'),
-        "lib_equal_allowance_is_one_digit", "lines_match_numeric accepts more than one unit in the last digit")
-    if os.path.exists(LIB[CORNERS[0]]):
-        text = read(LIB[CORNERS[0]]).splitlines()
-        def first_value(t):
-            return next((x for x in NUM.findall(t) if "." in x and float(x) != 0), None)
-        k = next((i for i, t in enumerate(text) if t.strip().startswith('"0.') and first_value(t)), None)
-        if k is not None:
-            tok = first_value(text[k])
-            bumped = f"{float(tok) * 1.02:.3g}"
-            damaged = list(text)
-            damaged[k] = text[k].replace(tok, bumped, 1)
-            f = "build/test_views/lib_bumped.lib"
-            open(f, "w").write("\n".join(damaged) + "\n")
-            say(differs(LIB[CORNERS[0]], f), "planted_lib_number_2pct", f"{tok} -> {bumped} at line {k + 1} not detected")
+    say(lm('"0.2000, 0.1000", \\', '"0.2009, 0.1000", \\') and lm('"0.2009, 0.1000"', '"0.2000, 0.1000"')
+        and not lm('"0.2000, 0.1000", \\', '"0.2011, 0.1000", \\') and not lm('"0.2000"', '"0.1989"')
+        and not lm('cell_rise (t1) {', 'cell_fall (t1) {') and not lm('"0.2000"', '"0.1"'),
+        "lib_equal_tolerance_edges", f"lines_match_numeric is not {REL_TOL:.1%} on both sides")
+    # planted on a copy of the typical Liberty: the first measured table value
+    planted_tolerance("lib", LIB[CORNERS[0]], f"{BV}/yarq_{CORNERS[0]}.lib",
+                      lambda t: t.strip().startswith('"') and any(
+                          "." in x and float(x) != 0 for x in NUM.findall(t)))
     # LEF pins against GDS, and the planted pin move
     if os.path.exists("lib/yarq.lef"):
         text = read("lib/yarq.lef")

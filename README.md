@@ -32,37 +32,37 @@ NWell/pSD from edge to edge, lower edge at 1.47 um; tapless cells with a `TAP` c
 <!-- area-table: made by scripts/area_table.py, checked by tests -->
 | cell | W um | H um | area um2 | kit cell | kit W x H | kit area | area ratio | width ratio | delay ps ours / kit (ratio) |
 |---|---|---|---|---|---|---|---|---|---|
-| AND2_X1 | 2.88 | 3.36 | 9.677 | sg13g2_and2_1 | 2.40 x 3.78 | 9.072 | 1.067 | 1.20 | 206 / 216 (0.95) |
-| AND3_X1 | 3.36 | 3.36 | 11.290 | sg13g2_and3_1 | 3.36 x 3.78 | 12.701 | 0.889 | 1.00 | 234 / 234 (1.00) |
-| AND4_X1 | 4.80 | 3.36 | 16.128 | sg13g2_and4_1 | 3.84 x 3.78 | 14.515 | 1.111 | 1.25 | 278 / 253 (1.10) |
+| AND2_X1 | 2.88 | 3.36 | 9.677 | sg13g2_and2_1 | 2.40 x 3.78 | 9.072 | 1.067 | 1.20 | 206.1 / 215.9 (0.9548) |
+| AND3_X1 | 3.36 | 3.36 | 11.290 | sg13g2_and3_1 | 3.36 x 3.78 | 12.701 | 0.889 | 1.00 | 234.4 / 233.9 (1.002) |
+| AND4_X1 | 4.80 | 3.36 | 16.128 | sg13g2_and4_1 | 3.84 x 3.78 | 14.515 | 1.111 | 1.25 | 278.3 / 253.2 (1.099) |
 | AND5_X1 | 6.24 | 3.36 | 20.966 | - | - | - | - | - | - |
 | AND8_X1 | 14.88 | 3.36 | 49.997 | - | - | - | - | - | - |
-| BUF_X2 | 2.88 | 3.36 | 9.677 | sg13g2_buf_2 | 2.40 x 3.78 | 9.072 | 1.067 | 1.20 | 159 / 166 (0.96) |
-| BUF_X4 | 3.84 | 3.36 | 12.902 | sg13g2_buf_4 | 3.84 x 3.78 | 14.515 | 0.889 | 1.00 | 161 / 151 (1.07) |
-| BUF_X8 | 6.24 | 3.36 | 20.966 | sg13g2_buf_8 | 6.24 x 3.78 | 23.587 | 0.889 | 1.00 | 141 / 125 (1.13) |
+| BUF_X2 | 2.88 | 3.36 | 9.677 | sg13g2_buf_2 | 2.40 x 3.78 | 9.072 | 1.067 | 1.20 | 159.1 / 165.5 (0.9614) |
+| BUF_X4 | 3.84 | 3.36 | 12.902 | sg13g2_buf_4 | 3.84 x 3.78 | 14.515 | 0.889 | 1.00 | 160.7 / 150.8 (1.066) |
+| BUF_X8 | 6.24 | 3.36 | 20.966 | sg13g2_buf_8 | 6.24 x 3.78 | 23.587 | 0.889 | 1.00 | 141.0 / 125.3 (1.125) |
 | CMPENC_X1 | 7.20 | 3.36 | 24.192 | sg13g2_xnor2_1 | 3.84 x 3.78 | 14.515 | 1.667 | 1.88 | - |
-| CMPMRGN_X1 | 4.32 | 3.36 | 14.515 | sg13g2_a21oi_1 | 2.40 x 3.78 | 9.072 | 1.600 | 1.80 | 214 / 213 (1.00) |
-| CMPMRG_X1 | 6.24 | 3.36 | 20.966 | sg13g2_a21o_1 | 3.36 x 3.78 | 12.701 | 1.651 | 1.86 | 209 / 211 (0.99) |
+| CMPMRGN_X1 | 4.32 | 3.36 | 14.515 | sg13g2_a21oi_1 | 2.40 x 3.78 | 9.072 | 1.600 | 1.80 | 248.3 / 249.0 (0.9974) |
+| CMPMRG_X1 | 6.24 | 3.36 | 20.966 | sg13g2_a21o_1 | 3.36 x 3.78 | 12.701 | 1.651 | 1.86 | 225.7 / 230.9 (0.9773) |
 | FILL1 | 0.48 | 3.36 | 1.613 | sg13g2_fill_1 | 0.48 x 3.78 | 1.814 | 0.889 | 1.00 | - |
 | FILL2 | 0.96 | 3.36 | 3.226 | sg13g2_fill_2 | 0.96 x 3.78 | 3.629 | 0.889 | 1.00 | - |
 | FILL4 | 1.92 | 3.36 | 6.451 | sg13g2_fill_4 | 1.92 x 3.78 | 7.258 | 0.889 | 1.00 | - |
-| INV_X1 | 1.44 | 3.36 | 4.838 | sg13g2_inv_1 | 1.44 x 3.78 | 5.443 | 0.889 | 1.00 | 183 / 183 (1.00) |
-| INV_X2 | 1.92 | 3.36 | 6.451 | sg13g2_inv_2 | 1.92 x 3.78 | 7.258 | 0.889 | 1.00 | 132 / 132 (1.00) |
-| INV_X4 | 2.88 | 3.36 | 9.677 | sg13g2_inv_4 | 2.88 x 3.78 | 10.886 | 0.889 | 1.00 | 98.7 / 98.1 (1.01) |
-| INV_X8 | 4.80 | 3.36 | 16.128 | sg13g2_inv_8 | 4.80 x 3.78 | 18.144 | 0.889 | 1.00 | 75 / 73.7 (1.02) |
-| MX2_X1 | 6.72 | 3.36 | 22.579 | sg13g2_mux2_1 | 4.80 x 3.78 | 18.144 | 1.244 | 1.40 | 222 / 253 (0.87) |
-| NAND2_X1 | 1.92 | 3.36 | 6.451 | sg13g2_nand2_1 | 1.92 x 3.78 | 7.258 | 0.889 | 1.00 | 221 / 221 (1.00) |
-| NAND2_X2 | 2.88 | 3.36 | 9.677 | sg13g2_nand2_2 | 2.88 x 3.78 | 10.886 | 0.889 | 1.00 | 154 / 153 (1.01) |
-| NAND3_X1 | 2.88 | 3.36 | 9.677 | sg13g2_nand3_1 | 2.40 x 3.78 | 9.072 | 1.067 | 1.20 | 267 / 262 (1.02) |
+| INV_X1 | 1.44 | 3.36 | 4.838 | sg13g2_inv_1 | 1.44 x 3.78 | 5.443 | 0.889 | 1.00 | 182.6 / 183.1 (0.9975) |
+| INV_X2 | 1.92 | 3.36 | 6.451 | sg13g2_inv_2 | 1.92 x 3.78 | 7.258 | 0.889 | 1.00 | 131.8 / 131.9 (0.9990) |
+| INV_X4 | 2.88 | 3.36 | 9.677 | sg13g2_inv_4 | 2.88 x 3.78 | 10.886 | 0.889 | 1.00 | 98.71 / 98.14 (1.006) |
+| INV_X8 | 4.80 | 3.36 | 16.128 | sg13g2_inv_8 | 4.80 x 3.78 | 18.144 | 0.889 | 1.00 | 74.96 / 73.70 (1.017) |
+| MX2_X1 | 6.72 | 3.36 | 22.579 | sg13g2_mux2_1 | 4.80 x 3.78 | 18.144 | 1.244 | 1.40 | 221.5 / 253.3 (0.8743) |
+| NAND2_X1 | 1.92 | 3.36 | 6.451 | sg13g2_nand2_1 | 1.92 x 3.78 | 7.258 | 0.889 | 1.00 | 220.8 / 221.2 (0.9981) |
+| NAND2_X2 | 2.88 | 3.36 | 9.677 | sg13g2_nand2_2 | 2.88 x 3.78 | 10.886 | 0.889 | 1.00 | 153.5 / 152.6 (1.006) |
+| NAND3_X1 | 2.88 | 3.36 | 9.677 | sg13g2_nand3_1 | 2.40 x 3.78 | 9.072 | 1.067 | 1.20 | 266.7 / 262.3 (1.017) |
 | NAND8_X1 | 13.92 | 3.36 | 46.771 | - | - | - | - | - | - |
-| NOR2_X1 | 1.92 | 3.36 | 6.451 | sg13g2_nor2_1 | 1.92 x 3.78 | 7.258 | 0.889 | 1.00 | 242 / 247 (0.98) |
-| NOR2_X2 | 2.88 | 3.36 | 9.677 | sg13g2_nor2_2 | 2.88 x 3.78 | 10.886 | 0.889 | 1.00 | 164 / 165 (0.99) |
+| NOR2_X1 | 1.92 | 3.36 | 6.451 | sg13g2_nor2_1 | 1.92 x 3.78 | 7.258 | 0.889 | 1.00 | 242.3 / 247.0 (0.9808) |
+| NOR2_X2 | 2.88 | 3.36 | 9.677 | sg13g2_nor2_2 | 2.88 x 3.78 | 10.886 | 0.889 | 1.00 | 163.5 / 164.7 (0.9929) |
 | TAP | 0.96 | 3.36 | 3.226 | - | - | - | - | - | - |
 | TIEHI | 1.44 | 3.36 | 4.838 | sg13g2_tiehi | 1.92 x 3.78 | 7.258 | 0.667 | 0.75 | - |
 | TIELO | 1.44 | 3.36 | 4.838 | sg13g2_tielo | 1.92 x 3.78 | 7.258 | 0.667 | 0.75 | - |
-| XNOR2_X1 | 4.32 | 3.36 | 14.515 | sg13g2_xnor2_1 | 3.84 x 3.78 | 14.515 | 1.000 | 1.13 | 299 / 310 (0.97) |
-| XNOR2_X2 | 7.20 | 3.36 | 24.192 | sg13g2_xnor2_1 | 3.84 x 3.78 | 14.515 | 1.667 | 1.88 | 235 / 310 (0.76) |
-| XOR2_X1 | 4.32 | 3.36 | 14.515 | sg13g2_xor2_1 | 3.84 x 3.78 | 14.515 | 1.000 | 1.13 | 297 / 306 (0.97) |
+| XNOR2_X1 | 4.32 | 3.36 | 14.515 | sg13g2_xnor2_1 | 3.84 x 3.78 | 14.515 | 1.000 | 1.13 | 298.8 / 309.6 (0.9652) |
+| XNOR2_X2 | 7.20 | 3.36 | 24.192 | sg13g2_xnor2_1 | 3.84 x 3.78 | 14.515 | 1.667 | 1.88 | 234.8 / 309.6 (0.7584) |
+| XOR2_X1 | 4.32 | 3.36 | 14.515 | sg13g2_xor2_1 | 3.84 x 3.78 | 14.515 | 1.000 | 1.13 | 296.6 / 306.2 (0.9689) |
 <!-- /area-table -->
 
 Three cells lose width to the kit (AND2_X1, BUF_X2, NAND3_X1: 2.88 vs 2.40 um): on our lower row the band
@@ -87,6 +87,47 @@ kit's has three (a third routes only one site wider), so it is 1.13x the kit's d
 XOR2_X1 is the dual of XNOR2_X1 (NOR2 into an AOI21, 10 T): the kit's area, 0.97x its delay.
 NAND8_X1 is the paper's 28 T NAND8 (four NAND2, two NOR2, NAND2); AND8_X1 adds the output inverter (30 T).
 Delay, power and leakage per cell, and why a cell loses where it does: docs/compare.md.
+
+## Limits (what a cell can drive)
+Every input pin takes input ramps up to `max_transition` 2.5074 ns (the last slew index of the tables).
+Each output's `max_capacitance` is the load at which its output transition reaches those 2.5074 ns at the
+slow corner (slow_1p08V_125C) with the slowest input ramp, capped at 0.3 pF (the last load index); it is
+the same number in all three Liberty files. Loaded up to it, a cell drives its fanout inside the fanout's
+tables at every corner; beyond it the cell stops being usable at the slow corner, and OpenROAD's
+repair_design splits the net or upsizes. `tests/suites/52_limits.py` checks every output at every corner
+(docs/characterisation.md, "Limits"). The X1 cells with a series stack or an X1 output inverter stop
+near 0.19 pF, about 60 X1 inverter inputs; the table (from `lib/yarq_slow_1p08V_125C.lib`, made by
+`scripts/limits_table.py`):
+
+<!-- limits-table: made by scripts/limits_table.py, checked by tests -->
+| cell | output: max_capacitance pF (INV_X1 inputs) |
+|---|---|
+| AND2_X1 | X: 0.3 (95) |
+| AND3_X1 | X: 0.3 (95) |
+| AND4_X1 | X: 0.197 (63) |
+| AND5_X1 | X: 0.1972 (63) |
+| AND8_X1 | X: 0.3 (95) |
+| BUF_X2 | X: 0.3 (95) |
+| BUF_X4 | X: 0.3 (95) |
+| BUF_X8 | X: 0.3 (95) |
+| CMPENC_X1 | G: 0.1937 (62), EQ: 0.1918 (61) |
+| CMPMRGN_X1 | GN: 0.1918 (61), EQN: 0.2734 (87) |
+| CMPMRG_X1 | G: 0.3 (95), EQ: 0.3 (95) |
+| INV_X1 | Y: 0.3 (95) |
+| INV_X2 | Y: 0.3 (95) |
+| INV_X4 | Y: 0.3 (95) |
+| INV_X8 | Y: 0.3 (95) |
+| MX2_X1 | X: 0.3 (95) |
+| NAND2_X1 | Y: 0.2733 (87) |
+| NAND2_X2 | Y: 0.3 (95) |
+| NAND3_X1 | Y: 0.186 (59) |
+| NAND8_X1 | Y: 0.277 (88) |
+| NOR2_X1 | Y: 0.1934 (62) |
+| NOR2_X2 | Y: 0.3 (95) |
+| XNOR2_X1 | Y: 0.1921 (61) |
+| XNOR2_X2 | Y: 0.3 (95) |
+| XOR2_X1 | Y: 0.1935 (62) |
+<!-- /limits-table -->
 
 ## Blocks (docs/blocks.md)
 `make blocks`: both 64-bit comparators of the paper (`cmp64_tree`: G/EQ tree of CMPENC_X1/CMPMRG_X1;

@@ -35,8 +35,19 @@ stops if a CDL port is missing or if the total gate width per device model diffe
   0.5 ns and a falling one 25 ns later; the output must have settled within 1 % of VDD before each next
   edge and at the end, or the run stops.
 - Arcs: for every (input, output) the sensitising states of the other inputs are enumerated from the
-  recipe function; a unate arc is simulated with the first such state; a non-unate arc with one state of
-  each polarity, and each table entry is the worse of the two.
+  recipe function, and **every** one is simulated (all other inputs, also those outside the output's
+  function); each delay and transition entry of the single Liberty arc (cell_rise, cell_fall,
+  rise_transition, fall_transition) is the **worst (largest) over those states** at that point, for a
+  non-unate arc over the states of both polarities. No `when` arcs are written: STA sees the worst state on
+  every arc. Internal power (rise_power, fall_power) is the **mean** over the same states: power is a sum
+  over toggles, so the expected value is the right figure, and the worst state of an input shared by two
+  outputs (CMPMRG_X1 EQ1) also switches the other output's gate, whose energy an STA power tool would
+  then add twice (once per output's arc).
+  Cells with more than one sensitising state per arc: CMPMRG_X1 / CMPMRGN_X1 (G1: 6 states, EQ1/G0 to the
+  G output: 2, EQ1/EQ0 to the EQ output: 4) and MX2_X1 (A0, A1: 2). Before (up to the commit that added
+  this line) a unate arc used its first state only, which for CMPMRG_X1 G1->G (EQ1=0, G0=0) was the fastest:
+  the state EQ1=0, G0=1 is up to 1.5x slower. Input pin capacitance is the mean over every simulated
+  point of every arc from the pin (all states).
 - Decks (`char/characterise.py`, `char/bench.py`): one ngspice process per (arc, side state): **one copy**
   of the cell, and a `.control` block that runs the 49 points of the table one after another (`alter` of
   the input PWL and of the load capacitor, `tran`, `meas`, `destroy all`). Each run gets the time steps
@@ -68,11 +79,25 @@ stops if a CDL port is missing or if the total gate width per device model diffe
 - Leakage per input state: mean supply current over the last 5 ns at DC inputs, times VDD (pW; below
   1 fW written as 0), one copy per state, 16 states per deck (AND8_X1's 256 states: 16 decks, so both
   cores share them). `cell_leakage_power` is the mean over states.
-- Liberty (`char/liberty.py`): units ns, pF, pW, pJ; numbers written with **3 significant digits**.
-  ngspice is deterministic for a given deck, so two runs on the same machine give the same file; the
-  3-digit rounding absorbs the remaining noise (step-control differences between builds are well below
-  0.1 % for these tables; a rounding boundary can still flip one digit, which the equality check would
-  report).
+- Liberty (`char/liberty.py`): units ns, pF, pW, pJ; measured numbers written with **4 significant
+  digits, trailing zeros kept** (0.2 is written `0.2000`), so the written text says how precise a number
+  is; table indices, limits and areas are written exactly. ngspice is deterministic for a given deck
+  (and the extracted netlists are written in one canonical order), so two runs on the same machine give
+  the same file. The committed file is compared with the regenerated one at **one relative tolerance,
+  0.5 %** on every number (the text around the numbers must be identical): on another CPU ngspice lands a
+  few parts in 1e6 away and the 4-digit rounding adds at most 0.05 %. A doubled number or one 1 % off is
+  a difference; 0.2 % passes. Datasheets and `docs/compare.md` are written and compared the same way.
+- **Limits** (`max_loads` in `char/liberty.py`): every input pin has `max_transition` 2.5074 ns, the
+  last slew index. Each output pin's `max_capacitance` is the load at which its output transition
+  reaches 2.5074 ns at the slowest corner (`slow_1p08V_125C`, `LIMIT_CORNER` in `mk/views.mk`) for any
+  input slew of the table, read on the rise and fall transition tables of every arc ending at the pin as
+  written (linear between load indices, as STA interpolates), rounded down to 4 digits, capped at the
+  last load index (0.3 pF). The same number is written in all three corners' files. A cell loaded up to
+  its max_capacitance therefore drives its fanout inside the fanout's tables at every corner
+  (`tests/suites/52_limits.py` checks every output at every corner, and that the slow-corner limit is the
+  crossing itself, not a smaller number; a copy with one limit raised to 0.3 pF where that breaks
+  max_transition must fail). Before, every output said 0.3 pF and 45 slow-corner transition tables of 10
+  X1 cells went past 2.5074 ns there (NAND3_X1 C->Y fall 3.94 ns).
 
 ### Run time and accuracy (24 cells, 2 cores)
 
@@ -112,7 +137,7 @@ noted; "tight" = the old benches with reltol 1e-6, see below):
 | abstol 1e-13, vntol 1e-7 | none | none | no |
 
 No table point is simulated twice: every deck is a distinct (arc, side state), a non-unate arc needs both
-side states (each entry is the worse of the two), and the leakage states are distinct.
+side states (each delay and transition entry is the worst of them), and the leakage states are distinct.
 
 **Accuracy.** Every table was compared with the old benches (`YARQ_CHAR_REFERENCE=1`, identical to the
 code before this change) on the same netlists, all 24 cells, and - to see which of the two is right where
@@ -190,12 +215,13 @@ applied, the supply current is below 1 pA (rails not shorted). Reports:
 ## Checks (`tests/suites/50_views.py`)
 
 - `lef_equal`, `verilog_equal`, `cdl_equal`, `lib_equal_<corner>`: committed file equals the one `make`
-  regenerated in `build/views` in the same run (Liberty from that run's simulations, 3 significant
-  digits); `lib_fresh_<corner>`: the regenerated Liberty is newer than every netlist, the char code and
+  regenerated in `build/views` in the same run (Liberty from that run's simulations, 4 significant
+  digits, every number within 0.5 %; `planted_lib_x2` / `_1pct` must fail, `_0p2pct` must pass, and the
+  same three for a datasheet and `docs/compare.md`); `lib_fresh_<corner>`: the regenerated Liberty is newer than every netlist, the char code and
   its simulation JSON.
 - `lef_pins_on_gds`: each LEF pin's rectangles equal the Metal1 piece holding the GDS 8/2 shapes of that label (XOR empty).
-- `resim_<CELL>`: the cell's first arc re-simulated in a fresh one-copy deck at slew 0.3294 ns, load
-  0.0648 pF, typ; cell_rise and cell_fall within 10 % of `lib/yarq_typ_1p20V_25C.lib`.
+- `resim_<CELL>`: the cell's first arc (all its sensitising states, the worst kept) re-simulated in a fresh
+  deck at slew 0.3294 ns, load 0.0648 pF, typ; cell_rise and cell_fall within 10 % of `lib/yarq_typ_1p20V_25C.lib`.
 - `sta_reads_<corner>`: OpenSTA `read_liberty`, links a netlist with one instance of every logic cell,
   `report_checks -unconstrained`; any line with "warning" or "error" fails.
 - `verilog_arcs_match_liberty`, `views_cover_all_cells` (LEF, 3 Liberty, Verilog, CDL, datasheet),

@@ -2,26 +2,32 @@
 
 Function: `X = A & B & C`
 
-Area: 11.29 um2 (3.36 um x 3.36 um, site yarq8t). Schematic: `cells/AND3_X1.cdl`; recipe: `cells/AND3_X1.stick`.
+Area: 11.2896 um2 (3.36 um x 3.36 um, site yarq8t). Schematic: `cells/AND3_X1.cdl`; recipe: `cells/AND3_X1.stick`.
 
 ![AND3_X1 layout](img/AND3_X1.png)
 
 | input pin | C rise fF | C fall fF |
 |---|---|---|
-| A | 3.04 | 2.98 |
-| B | 3.04 | 2.98 |
-| C | 3.14 | 3.12 |
+| A | 3.044 | 2.979 |
+| B | 3.038 | 2.981 |
+| C | 3.144 | 3.124 |
 
-Leakage at typ_1p20V_25C (pW): !A&!B&!C: 136, !A&!B&C: 119, !A&B&!C: 116, !A&B&C: 113, A&!B&!C: 120, A&!B&C: 114, A&B&!C: 116, A&B&C: 200
+| output | max_capacitance pF | X1 inverter inputs (typ) |
+|---|---|---|
+| X | 0.3 | 95 |
+
+Limits: max_capacitance is the load at which this output's transition reaches 2.5074 ns (every input pin's max_transition, the last slew index) at slow_1p08V_125C with the slowest input ramp, capped at 0.3 pF (the last load index); the same in every corner's Liberty. Up to it, this cell drives its fanout inside the fanout's tables at every corner; beyond it the router must split the net or upsize (OpenROAD repair_design reads it).
+
+Leakage at typ_1p20V_25C (pW): !A&!B&!C: 136.2, !A&!B&C: 119.3, !A&B&!C: 115.8, !A&B&C: 113.4, A&!B&!C: 119.6, A&!B&C: 113.8, A&B&!C: 116.0, A&B&C: 199.6
 
 Delay A -> X (positive_unate), typ_1p20V_25C, ps, cell_rise / cell_fall:
 
 | slew ns \ load pF | 0.001 | 0.039 | 0.108 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 96.7 / 59.6 | 213 / 149 | 404 / 301 | 934 / 723 |
-| 0.3294 | 176 / 153 | 296 / 248 | 487 / 400 | 1020 / 822 |
-| 2.507 | 383 / 312 | 548 / 446 | 744 / 602 | 1280 / 1030 |
+| 0.0186 | 96.73 / 59.62 | 213.0 / 149.3 | 404.0 / 301.5 | 933.9 / 723.0 |
+| 0.3294 | 176.0 / 153.3 | 296.1 / 247.8 | 487.3 / 400.3 | 1017 / 821.6 |
+| 2.5074 | 383.4 / 312.1 | 548.5 / 446.1 | 744.3 / 601.9 | 1276 / 1025 |
 
-At slew 0.174 ns, load 0.039 pF by corner (ps, rise / fall): typ_1p20V_25C 260 / 209; slow_1p08V_125C 393 / 308; fast_1p32V_m40C 177 / 146
+At slew 0.174 ns, load 0.039 pF by corner (ps, rise / fall): typ_1p20V_25C 259.7 / 209.0; slow_1p08V_125C 392.9 / 307.7; fast_1p32V_m40C 177.0 / 146.2
 
 Full tables: `lib/yarq_<corner>.lib`. Timing arcs: A->X positive_unate, B->X positive_unate, C->X positive_unate.

@@ -2,24 +2,30 @@
 
 Function: `X = A`
 
-Area: 12.9 um2 (3.84 um x 3.36 um, site yarq8t). Schematic: `cells/BUF_X4.cdl`; recipe: `cells/BUF_X4.stick`.
+Area: 12.9024 um2 (3.84 um x 3.36 um, site yarq8t). Schematic: `cells/BUF_X4.cdl`; recipe: `cells/BUF_X4.stick`.
 
 ![BUF_X4 layout](img/BUF_X4.png)
 
 | input pin | C rise fF | C fall fF |
 |---|---|---|
-| A | 3.22 | 3.19 |
+| A | 3.222 | 3.195 |
 
-Leakage at typ_1p20V_25C (pW): !A: 352, A: 204
+| output | max_capacitance pF | X1 inverter inputs (typ) |
+|---|---|---|
+| X | 0.3 | 95 |
+
+Limits: max_capacitance is the load at which this output's transition reaches 2.5074 ns (every input pin's max_transition, the last slew index) at slow_1p08V_125C with the slowest input ramp, capped at 0.3 pF (the last load index); the same in every corner's Liberty. Up to it, this cell drives its fanout inside the fanout's tables at every corner; beyond it the router must split the net or upsize (OpenROAD repair_design reads it).
+
+Leakage at typ_1p20V_25C (pW): !A: 351.5, A: 204.0
 
 Delay A -> X (positive_unate), typ_1p20V_25C, ps, cell_rise / cell_fall:
 
 | slew ns \ load pF | 0.001 | 0.039 | 0.108 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 58.1 / 67.2 | 91.4 / 100 | 140 / 142 | 273 / 248 |
-| 0.3294 | 166 / 172 | 206 / 211 | 255 / 254 | 387 / 361 |
-| 2.507 | 414 / 388 | 486 / 455 | 555 / 520 | 690 / 637 |
+| 0.0186 | 58.07 / 67.21 | 91.38 / 100.1 | 140.1 / 141.6 | 272.9 / 248.0 |
+| 0.3294 | 166.2 / 172.4 | 205.8 / 211.0 | 254.6 / 254.0 | 386.7 / 360.7 |
+| 2.5074 | 413.9 / 388.5 | 485.7 / 455.1 | 555.0 / 519.8 | 689.5 / 636.6 |
 
-At slew 0.174 ns, load 0.039 pF by corner (ps, rise / fall): typ_1p20V_25C 158 / 164; slow_1p08V_125C 214 / 224; fast_1p32V_m40C 118 / 120
+At slew 0.174 ns, load 0.039 pF by corner (ps, rise / fall): typ_1p20V_25C 157.5 / 163.9; slow_1p08V_125C 214.1 / 223.6; fast_1p32V_m40C 117.9 / 119.6
 
 Full tables: `lib/yarq_<corner>.lib`. Timing arcs: A->X positive_unate.

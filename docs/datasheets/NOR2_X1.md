@@ -2,25 +2,31 @@
 
 Function: `Y = !(A | B)`
 
-Area: 6.451 um2 (1.92 um x 3.36 um, site yarq8t). Schematic: `cells/NOR2_X1.cdl`; recipe: `cells/NOR2_X1.stick`.
+Area: 6.4512 um2 (1.92 um x 3.36 um, site yarq8t). Schematic: `cells/NOR2_X1.cdl`; recipe: `cells/NOR2_X1.stick`.
 
 ![NOR2_X1 layout](img/NOR2_X1.png)
 
 | input pin | C rise fF | C fall fF |
 |---|---|---|
-| A | 3.06 | 3.05 |
-| B | 3.2 | 3.2 |
+| A | 3.055 | 3.055 |
+| B | 3.201 | 3.202 |
 
-Leakage at typ_1p20V_25C (pW): !A&!B: 75, !A&B: 72.3, A&!B: 45.3, A&B: 13.9
+| output | max_capacitance pF | X1 inverter inputs (typ) |
+|---|---|---|
+| Y | 0.1934 | 62 |
+
+Limits: max_capacitance is the load at which this output's transition reaches 2.5074 ns (every input pin's max_transition, the last slew index) at slow_1p08V_125C with the slowest input ramp, capped at 0.3 pF (the last load index); the same in every corner's Liberty. Up to it, this cell drives its fanout inside the fanout's tables at every corner; beyond it the router must split the net or upsize (OpenROAD repair_design reads it).
+
+Leakage at typ_1p20V_25C (pW): !A&!B: 74.96, !A&B: 72.33, A&!B: 45.26, A&B: 13.94
 
 Delay A -> Y (negative_unate), typ_1p20V_25C, ps, cell_rise / cell_fall:
 
 | slew ns \ load pF | 0.001 | 0.039 | 0.108 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 38.2 / 21.2 | 258 / 106 | 654 / 257 | 1760 / 678 |
-| 0.3294 | 91.3 / 85.1 | 357 / 246 | 754 / 399 | 1860 / 820 |
-| 2.507 | 179 / 193 | 789 / 693 | 1380 / 1130 | 2550 / 1800 |
+| 0.0186 | 38.21 / 21.23 | 258.1 / 105.9 | 654.4 / 257.3 | 1758 / 678.4 |
+| 0.3294 | 91.28 / 85.15 | 356.6 / 246.0 | 753.5 / 399.2 | 1857 / 820.1 |
+| 2.5074 | 178.7 / 193.4 | 788.9 / 692.9 | 1378 / 1127 | 2549 / 1796 |
 
-At slew 0.174 ns, load 0.039 pF by corner (ps, rise / fall): typ_1p20V_25C 308 / 177; slow_1p08V_125C 460 / 244; fast_1p32V_m40C 207 / 140
+At slew 0.174 ns, load 0.039 pF by corner (ps, rise / fall): typ_1p20V_25C 307.9 / 176.7; slow_1p08V_125C 459.5 / 244.1; fast_1p32V_m40C 207.2 / 139.8
 
 Full tables: `lib/yarq_<corner>.lib`. Timing arcs: A->Y negative_unate, B->Y negative_unate.

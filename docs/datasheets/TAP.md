@@ -2,7 +2,7 @@
 
 Well and substrate tap (no logic).
 
-Area: 3.226 um2 (0.96 um x 3.36 um, site yarq8t). Schematic: `cells/TAP.cdl`; recipe: `cells/TAP.stick`.
+Area: 3.2256 um2 (0.96 um x 3.36 um, site yarq8t). Schematic: `cells/TAP.cdl`; recipe: `cells/TAP.stick`.
 
 ![TAP layout](img/TAP.png)
 
