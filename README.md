@@ -135,8 +135,8 @@ near 0.19 pF, about 60 X1 inverter inputs; the table (from `lib/yarq_slow_1p08V_
 placed and routed with OpenROAD-flow-scripts on our platform `flow/platform/` (site yarq8t, TAP columns
 every 28.8 um, Metal1 followpins 0.28 um, Metal4 straps on the TAP columns). Each routed GDS: kit DRC
 (--no_density) 0, kit LVS match, Icarus equivalence with the reference. After OpenRCX extraction, typ:
-t_A_LT_B 0.875 / 0.938 ns, t_A_EQU_B 0.793 / 0.800 ns (tree / modified); ngspice on the extracted
-critical path within 2.5 % of that; the same RTL on the kit's cells
+t_A_LT_B 0.872 / 0.945 ns, t_A_EQU_B 0.801 / 0.817 ns (tree / modified); ngspice on the extracted
+critical path within 4 % of that; the same RTL on the kit's cells
 1.144 / 1.118 and 1.068 / 1.091 ns (docs/blocks-kit.md, `make kit-blocks`, not in CI).
 `make signoff` (docs/signoff.md): the kit's antenna check and our top-level label deck (decks/toplabels.drc)
 give 0 on every block; the kit's density rules are measured and reported per layer: a bare block stays

@@ -20,16 +20,17 @@ them equal above a random bit; a copy with A and B swapped at one CMPENC_X1 must
 
 | block | corner | t_A_LT_B ns | t_A_EQU_B ns | power uW (activity 0.1 at 500 MHz) |
 |---|---|---|---|---|
-| cmp64_tree | typ 1.20 V 25 C | 0.875 | 0.793 | 378.7 |
-| cmp64_tree | slow 1.08 V 125 C | 1.409 | 1.264 | 304.2 |
-| cmp64_mod | typ | 0.938 | 0.800 | 373.1 |
-| cmp64_mod | slow | 1.512 | 1.270 | 299.6 |
+| cmp64_tree | typ 1.20 V 25 C | 0.872 | 0.801 | 352.3 |
+| cmp64_tree | slow 1.08 V 125 C | 1.401 | 1.277 | 283.6 |
+| cmp64_mod | typ | 0.945 | 0.817 | 347.4 |
+| cmp64_mod | slow | 1.505 | 1.295 | 279.7 |
 
 The same RTL on the kit's cells (stock platform): tree 1.144 / 1.068 ns typ, modified 1.118 / 1.091 ns
-typ; ours is 16-27 % faster, 3-6 % larger in core area and about 51-53 % higher in power (docs/blocks-kit.md
-says where; its table was measured with the Liberty before the last regeneration, 1-4 % slower). The paper's "modified" design is not faster on our cells: one X1 merge output fans out to
+typ; ours is 15-25 % faster, 3-6 % larger in core area and about 41-42 % higher in power (docs/blocks-kit.md
+says where; its table was measured with an earlier Liberty: worst side state not yet on every arc, internal
+power then the worse of two side states where it is now their mean, hence its higher power). The paper's "modified" design is not faster on our cells: one X1 merge output fans out to
 seven AND inputs before a three-stage AND8 and an OR. The paper's 90 nm percentages are context only.
-ngspice on the extracted critical path agrees with STA within 2.5 % (next section).
+ngspice on the extracted critical path agrees with STA within 4 % (next section).
 
 ## ngspice on the extracted critical path (typical)
 `make` writes build/reports/blocks/spice.txt (scripts/block_spice.py, tests/suites/72_block_spice.py).
@@ -38,15 +39,16 @@ mos_tt, 1.2 V, 25 C; input ramps 0.05 ns 20-80 % (the Liberty's slew thresholds;
 
 | block | output | start | STA ns | ngspice ns (worse edge) | ratio | rise: ngspice / STA ns | fall: ngspice / STA ns |
 |---|---|---|---|---|---|---|---|
-| cmp64_tree | A_LT_B | A[1] | 0.875 | 0.885 | 1.011 | 0.835 / 0.826 | 0.885 / 0.873 |
-| cmp64_tree | A_EQU_B | A[63] | 0.793 | 0.797 | 1.005 | 0.797 / 0.793 | 0.658 / 0.656 |
-| cmp64_mod | A_LT_B | A[1] | 0.938 | 0.946 | 1.009 | 0.881 / 0.881 | 0.946 / 0.935 |
-| cmp64_mod | A_EQU_B | A[63] | 0.800 | 0.780 | 0.975 | 0.780 / 0.800 | 0.620 / 0.639 |
+| cmp64_tree | A_LT_B | A[11] | 0.872 | 0.874 | 1.002 | 0.776 / 0.775 | 0.874 / 0.869 |
+| cmp64_tree | A_EQU_B | A[63] | 0.801 | 0.782 | 0.976 | 0.782 / 0.801 | 0.647 / 0.663 |
+| cmp64_mod | A_LT_B | A[63] | 0.945 | 0.915 | 0.968 | 0.915 / 0.945 | 0.864 / 0.884 |
+| cmp64_mod | A_EQU_B | A[63] | 0.817 | 0.786 | 0.962 | 0.786 / 0.817 | 0.622 / 0.655 |
 
 STA is the worst max arrival of timing.txt (typ); the rise/fall columns put each simulated output edge
 next to OpenSTA's arrival for exactly that transition (`-rise_from/-fall_from` the start port,
-`-through` every path pin). ngspice and STA agree within 3.2 % on every path and edge (with the NAND8_X1 library and the
-cells re-routed on 16 Dec (access stacks with their Metal1 pad reserved); the first run, before them, agreed within 3.5 %).
+`-through` every path pin). ngspice and STA agree within 3.8 % on every path and edge with the Liberty that
+holds the worst side state on every arc (STA 1-4 % above ngspice: the CMPMRG_X1 G1->G tables now hold the
+slowest state, the vector exercises one); before it, within 3.2 %.
 
 Method: openroad (read_db, our typ Liberty, comb.sdc, `extract_parasitics` with the kit's
 rcx_patterns.rules, write_spef / read_spef) gives each output's worst path. A sensitising vector pair is
