@@ -1,12 +1,17 @@
 #!/usr/bin/env python3
-"""docs/compare.md: each Yarq cell after extraction next to the kit's nearest cell, same bench.
+"""docs/compare.md: each Yarq cell next to the kit's nearest cell, and our bench on the kit's cells next
+to the kit's own Liberty.
 
   compare.py OUT.md [CELL...]
 
-Both netlists go through the same deck generator as the Liberty (char/characterise.py) at the typical
-corner: our Magic-extracted netlist (pre_layout=0) and the kit's own schematic netlist from
-libs.ref/sg13g2_stdcell/spice (no parasitics, pre_layout=1 as the kit ships it). Point: input slew
-SLEW ns, load LOAD pF. Area: ours from the GDS boundary, the kit's from its LEF SIZE.
+Point: input slew SLEW ns, load LOAD pF, typical corner. Ours: read from the committed Liberty
+lib/yarq_typ_1p20V_25C.lib (made by char/characterise.py + char/liberty.py from our Magic-extracted
+netlists), no second simulation. The kit's column: our characterisation bench (the same deck generator,
+char/characterise.py) on the kit's own schematic netlist from libs.ref/sg13g2_stdcell/spice (no
+parasitics, pre_layout=1 as the kit ships it). That column is then set beside the kit's own Liberty
+(libs.ref/sg13g2_stdcell/lib, same point, bilinear between its indices) per kit cell, with the median
+ratio. Area: ours from the GDS boundary, the kit's from its LEF SIZE. The hand-written notes below the
+NOTES marker of OUT.md are carried over.
 """
 import os
 import re
@@ -20,11 +25,15 @@ import bench as B  # noqa: E402
 import cellinfo as ci  # noqa: E402
 import characterise as CH  # noqa: E402
 import liberty as LIB  # noqa: E402
+import libparse as LP  # noqa: E402
+import statistics  # noqa: E402
 from concurrent.futures import ThreadPoolExecutor  # noqa: E402
 
 CORNER = "typ_1p20V_25C"
 IS, JL = 2, 2  # SLEWS[2] = 0.174 ns, LOADS[2] = 0.039 pF
 KIT_LEF = os.path.join(B.PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+OUR_LIB = os.path.join(ROOT, "lib", f"yarq_{CORNER}.lib")
+KIT_LIB = os.path.join(B.PDK_ROOT, f"ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{CORNER}.lib")
 # our cell -> (kit cell, {our pin: kit pin})
 NEAREST = {
     "INV_X1": ("sg13g2_inv_1", {"A": "A", "Y": "Y"}),
@@ -96,8 +105,17 @@ def kit_area(kit):
     return float(m.group(1)) * float(m.group(2))
 
 
+# Our cells that do two functions, and the kit cells that together do the same (area only).
+SAME_FUNCTION = {
+    "CMPENC_X1": ("sg13g2_xnor2_1", "sg13g2_nor2b_1"),  # EQ = XNOR(A, B), G = A'B
+    "CMPMRGN_X1": ("sg13g2_a21oi_1", "sg13g2_nand2_1"),  # GN = !(G1 + EQ1 G0), EQN = !(EQ1 EQ0)
+    "CMPMRG_X1": ("sg13g2_a21o_1", "sg13g2_and2_1"),  # G = G1 + EQ1 G0, EQ = EQ1 EQ0
+}
+QUANTITIES = (("cin", "Cin fF"), ("delay", "delay ps"), ("leak", "leakage pW"), ("energy", "energy fJ"))
+
+
 def measure(c):
-    """Metrics of one cell object at the comparison point: dict."""
+    """Our bench on one cell object (the kit's, here) at the comparison point: dict."""
     arcs = c.arcs()[:1]
     jobs = []
     if arcs:
@@ -121,9 +139,86 @@ def measure(c):
     return out
 
 
+def _index(g, key):
+    v = g.attrs.get(key)
+    if not v:
+        raise ci.CellError(f"Liberty table {g.kind} without {key}")
+    return [float(x) for x in v[0].split(",")]
+
+
+def _bracket(xs, x):
+    """(k, f): x = xs[k] + f (xs[k+1] - xs[k]), 0 <= f <= 1; no extrapolation."""
+    if not xs[0] - 1e-12 <= x <= xs[-1] + 1e-12:
+        raise ci.CellError(f"point {x} outside the table index {xs[0]}..{xs[-1]}")
+    for k in range(len(xs) - 1):
+        if x <= xs[k + 1] + 1e-12:
+            return k, min(1.0, max(0.0, (x - xs[k]) / (xs[k + 1] - xs[k])))
+    return len(xs) - 2, 1.0
+
+
+def at_point(g, slew, load):
+    """A Liberty table at (input slew, output load): bilinear between its indices (the value itself on
+    an index point)."""
+    v = LP.table(g)
+    i, fi = _bracket(_index(g, "index_1"), slew)
+    j, fj = _bracket(_index(g, "index_2"), load)
+    return ((1 - fi) * (1 - fj) * v[i][j] + fi * (1 - fj) * v[i + 1][j] + (1 - fi) * fj * v[i][j + 1]
+            + fi * fj * v[i + 1][j + 1])
+
+
+def liberty_figures(lib, cell, arc, slew=None, load=None):
+    """The compare point's figures of one cell as a Liberty holds them: leakage = cell_leakage_power;
+    for the arc (input, output): delay = mean of cell_rise and cell_fall, each the worst over the arc's
+    timing groups (state-dependent and default, as STA takes them), energy = mean of rise_power and
+    fall_power, averaged over the arc's state-dependent internal_power groups (the single group where
+    there are none), Cin = the input pin's capacitance. Units as the table: ps, fJ, fF, pW."""
+    slew = B.SLEWS[IS] if slew is None else slew
+    load = B.LOADS[JL] if load is None else load
+    g = lib.sub("cell", cell)
+    if not g:
+        raise ci.CellError(f"Liberty {lib.args[0]}: no cell {cell}")
+    g = g[0]
+    leak = float(g.attrs.get("cell_leakage_power", 0))
+    out = {"leak": leak if abs(leak) >= 1e-3 else 0.0}
+    if arc:
+        inp, outp = arc
+        pins = g.sub("pin", outp)
+        ts = [t for t in pins[0].sub("timing") if t.attrs.get("related_pin") == inp] if pins else []
+        ps = [t for t in pins[0].sub("internal_power") if t.attrs.get("related_pin") == inp] if pins else []
+        ip = g.sub("pin", inp)
+        if not ts or not ps or not ip:
+            raise ci.CellError(f"Liberty {lib.args[0]}: {cell} has no timing/power/pin for {inp}->{outp}")
+        rise = max(at_point(t.sub("cell_rise")[0], slew, load) for t in ts)
+        fall = max(at_point(t.sub("cell_fall")[0], slew, load) for t in ts)
+        out["arc"] = f"{inp}->{outp}"
+        out["delay"] = (rise + fall) / 2 * 1000
+        cond = [t for t in ps if "when" in t.attrs] or ps
+        out["energy"] = sum((at_point(t.sub("rise_power")[0], slew, load) +
+                             at_point(t.sub("fall_power")[0], slew, load)) / 2 for t in cond) / len(cond) * 1000
+        out["cin"] = float(ip[0].attrs["capacitance"]) * 1000
+    return out
+
+
+def read_liberty(path):
+    try:
+        return LP.parse(open(path).read())
+    except (OSError, ValueError, IndexError) as e:
+        raise B.SimError(f"{path}: {e}")
+
+
+def first_arc(c):
+    a = c.arcs()[:1]
+    return (a[0][0], a[0][1]) if a else None
+
+
 def fmt(x):
     """Measured numbers and ratios with the Liberty's significant digits (trailing zeros kept)."""
     return "—" if x is None else LIB.num(x)
+
+
+def area_text(x):
+    """An area in um2 as both docs/compare.md and the README's cell table write it (exact to 1e-3 um2)."""
+    return LIB.exact(round(x, 3))
 
 
 NOTES = "<!-- notes: written by hand, kept by char/compare.py -->"
@@ -133,35 +228,47 @@ def ratio(a, b):
     return "—" if a is None or b is None or b == 0 else LIB.num(a / b)
 
 
+def median_range(rs):
+    return f"{LIB.num(statistics.median(rs))} ({LIB.num(min(rs))} to {LIB.num(max(rs))})" if rs else "—"
+
+
 def main(out, cells):
-    rows = []
+    rows, sims, users = [], {}, {}
     try:
-        todo = []
+        ours_lib, kit_lib = read_liberty(OUR_LIB), read_liberty(KIT_LIB)
         for name in cells:
             if name not in NEAREST:
                 rows.append((name, None))
                 continue
             ours = ci.load(name)
-            if not os.path.exists(os.path.join(ROOT, "build", "extract", name + ".spice")):
-                raise B.SimError(f"build/extract/{name}.spice: missing, run char/extract.py {name}")
             kit, pmap = NEAREST[name]
-            todo.append((name, ours, KitCell(ours, kit, pmap)))
+            key = (kit, tuple(sorted(pmap.items())))  # one simulation per kit cell and pin map
+            sims.setdefault(key, KitCell(ours, kit, pmap))
+            users.setdefault(key, []).append(name)
+            rows.append((name, (key, LIB.area_um2(name), kit_area(kit),
+                                liberty_figures(ours_lib, name, first_arc(ours)))))
+        keys = sorted(sims)
         with ThreadPoolExecutor(max_workers=int(os.environ.get("YARQ_JOBS", "2"))) as ex:
-            ms = list(ex.map(lambda t: (measure(t[1]), measure(t[2])), todo))
-        for (name, ours, kc), (a, b) in zip(todo, ms):
-            rows.append((name, (kc.name, LIB.area_um2(name), kit_area(kc.name), a, b)))
+            bench = dict(zip(keys, ex.map(lambda k: measure(sims[k]), keys)))
+        kitlib = {k: liberty_figures(kit_lib, k[0], first_arc(sims[k])) for k in keys}
+        two = {c: (LIB.area_um2(c), [(k, kit_area(k)) for k in ks]) for c, ks in SAME_FUNCTION.items() if c in cells}
     except (ci.CellError, B.SimError) as e:
         sys.exit(f"compare: {e}")
     rows.sort(key=lambda r: r[0])
     s, l = B.SLEWS[IS], B.LOADS[JL]
+    sec, vdd, temp = B.CORNERS[CORNER]
     o = ["# Yarq cells next to the kit's nearest cells\n\n",
-         "Generated by `char/compare.py` (`make compare`). Corner typ_1p20V_25C (mos_tt, 1.2 V, 25 C), ngspice 45,\n",
-         f"the same bench as the Liberty tables: input slew {s} ns (20-80 %), load {l} pF.\n",
-         "Ours: Magic-extracted netlist of the cell between two TAPs (pre_layout=0). Kit: its own schematic netlist\n",
-         "`libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (no wiring parasitics, pre_layout=1).\n",
+         f"Generated by `char/compare.py` (`make compare`). Corner {CORNER} ({sec}, {LIB.exact(vdd)} V, "
+         f"{LIB.exact(temp)} C), input slew {LIB.exact(s)} ns\n",
+         f"(20-80 %), load {LIB.exact(l)} pF: a point of the Liberty tables (index_1[{IS}], index_2[{JL}]).\n",
+         f"Ours: read from the committed `lib/yarq_{CORNER}.lib` (our ngspice characterisation of the\n",
+         "Magic-extracted netlist of each cell between two TAPs, pre_layout=0), no second simulation.\n",
+         "Kit: the same characterisation bench (char/characterise.py) on the kit's own schematic netlist\n",
+         "`libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (no wiring parasitics, pre_layout=1), ngspice 45.\n",
          "Delay: mean of cell_rise and cell_fall (50 %) of the first arc, each the worst over its sensitising states;\n",
-         "Cin: that arc's input, mean of rise/fall charge / VDD; leakage: mean over input states; energy: mean of\n",
-         "rise/fall internal energy per transition. Numbers with 4 significant digits, areas exact.\n",
+         "Cin: that arc's input (ours: the Liberty pin capacitance; kit: mean of rise/fall charge / VDD); leakage:\n",
+         "mean over input states (cell_leakage_power); energy: mean of rise/fall internal energy per transition\n",
+         "(rise_power, fall_power). Numbers with 4 significant digits, areas exact.\n",
          "Ratio = ours / kit. Multi-output cells (CMPMRG_X1, CMPMRGN_X1) are compared on one output; their leakage,\n",
          "area and energy include the second output's gate, which the kit cell does not have. TAP has no kit\n",
          "counterpart (the kit library has no tap cell): it is shown next to sg13g2_fill_2, the same width.\n\n",
@@ -171,13 +278,48 @@ def main(out, cells):
         if r is None:
             o.append(f"| {name} | no kit counterpart | | | | | |\n")
             continue
-        kit, aa, ka, a, b = r
+        key, aa, ka, a = r
+        b = bench[key]
 
         def cell(k):
             x, y = a.get(k), b.get(k)
             return f"{fmt(x)} / {fmt(y)} ({ratio(x, y)})" if x is not None else "—"
-        o.append(f"| {name} | {kit} | {LIB.exact(round(aa, 3))} / {LIB.exact(round(ka, 3))} ({ratio(aa, ka)}) | {cell('cin')} | "
+        o.append(f"| {name} | {key[0]} | {area_text(aa)} / {area_text(ka)} ({ratio(aa, ka)}) | {cell('cin')} | "
                  f"{cell('delay')} | {cell('leak')} | {cell('energy')} |\n")
+    if two:
+        o += ["\nCells that do two functions, against the kit cells that together do the same (area only):\n\n",
+              "| cell | kit cells | area um2 ours / kit sum (ratio) |\n", "|---|---|---|\n"]
+        for c in sorted(two):
+            aa, ks = two[c]
+            ka = sum(x for _, x in ks)
+            o.append(f"| {c} | {' + '.join(k for k, _ in ks)} | {area_text(aa)} / {area_text(ka)} ({ratio(aa, ka)}) |\n")
+    # The kit's column (our bench on its schematic) beside the kit's own Liberty, one row per kit cell.
+    o += ["\n## Our bench on the kit's schematic vs the kit's own Liberty\n\n",
+          "The kit's column above is our bench on the kit's schematic netlist. Here it stands beside the kit's own\n",
+          f"Liberty `libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{CORNER}.lib` at the same point (bilinear between\n",
+          "its indices where they differ from ours) and arc: delay = mean of cell_rise and cell_fall, each the worst\n",
+          "over the arc's timing groups (state-dependent and default, as STA takes them); Cin = the input pin's\n",
+          "capacitance; leakage = cell_leakage_power; energy = mean of rise_power and fall_power, averaged over the\n",
+          "arc's state-dependent internal_power groups. Ratio = our bench / the kit's Liberty; one row per kit\n",
+          "cell (fill cells, all zero, left out); last row: the median ratio over the rows, and its range.\n\n",
+          "| kit cell | our cells | arc | " + " | ".join(f"{h} bench / Liberty (ratio)" for _, h in QUANTITIES) + " |\n",
+          "|---|---|---|---|---|---|---|\n"]
+    rs = {q: [] for q, _ in QUANTITIES}
+    for k in sorted(keys, key=lambda k: (k[0], users[k][0])):
+        b, lb = bench[k], kitlib[k]
+        if not any(b.get(q) or lb.get(q) for q, _ in QUANTITIES):
+            continue
+        cols = []
+        for q, _ in QUANTITIES:
+            x, y = b.get(q), lb.get(q)
+            if x is None and y is None:
+                cols.append("—")
+                continue
+            cols.append(f"{fmt(x)} / {fmt(y)} ({ratio(x, y)})")
+            if x is not None and y:
+                rs[q].append(x / y)
+        o.append(f"| {k[0]} | {', '.join(users[k])} | {lb.get('arc', '—')} | " + " | ".join(cols) + " |\n")
+    o.append("| median (range) | | | " + " | ".join(median_range(rs[q]) for q, _ in QUANTITIES) + " |\n")
     # The hand-written reading of the table (why a cell loses) lives below NOTES and is carried over.
     if os.path.exists(out) and NOTES in open(out).read():
         o.append("\n" + NOTES + open(out).read().split(NOTES, 1)[1])

@@ -30,6 +30,13 @@ $(B)/reports/blocks/spice.txt: $(SPICE_ODB) $(CELLS:%=$(B)/extract/%.spice) lib/
 	@$(PY) scripts/block_spice.py $(TIMED_BLOCKS) --out $@
 	@cat $@
 
+# Maintainer target: rewrite the generated sections of docs/blocks.md, docs/blocks-kit.md and the README's
+# Blocks section (scripts/figures.py) from these reports, the signoff reports, build/flow/<b>/final.{v,def}
+# and the committed flow/kit/blocks_kit.txt (make kit-blocks); tests/suites/36_figures.py holds them to it.
+.PHONY: figures
+figures: $(B)/reports/blocks/timing.txt $(B)/reports/blocks/spice.txt $(BLOCK_REPORTS) $(BLOCKS:%=$(B)/reports/signoff/%.txt) scripts/figures.py scripts/block_cells.py
+	@$(PY) scripts/figures.py
+
 # Kit DRC (--no_density) and kit LVS (deep) of each routed block; the test suite judges the report.
 $(B)/reports/blocks/%.txt: $(B)/flow/%/final.gds scripts/check_block.py scripts/yarqkit.py lib/yarq.cdl
 	@$(PY) scripts/check_block.py $*

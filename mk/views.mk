@@ -53,11 +53,14 @@ lib: $(VIEWS)
 datasheets: $(CORNERS:%=$(B)/char/%.json) $(GDS) views/datasheet.py
 	@$(PY) views/datasheet.py $(CORNERS:%=$(B)/char/%.json) docs/datasheets $(CELLS)
 
-compare: $(EXTRACTED) char/compare.py $(CHAR_SRC)
+# docs/compare.md: ours read from the committed typical Liberty, the kit's cells simulated with our bench
+# and set beside the kit's own Liberty (char/compare.py); areas from our GDS and the kit's LEF.
+COMPARE_SRC := lib/yarq_typ_1p20V_25C.lib $(GDS) $(RECIPES) char/compare.py char/libparse.py char/liberty.py $(CHAR_SRC)
+compare: $(COMPARE_SRC)
 	@$(PY) char/compare.py docs/compare.md $(CELLS)
 
 # The kit comparison rebuilt in build/ on every run; tests/suites/50_views.py holds docs/compare.md to it.
 CHECK_TARGETS += $(B)/reports/compare.md
-$(B)/reports/compare.md: $(EXTRACTED) char/compare.py $(CHAR_SRC)
+$(B)/reports/compare.md: $(COMPARE_SRC)
 	@mkdir -p $(B)/reports
 	@$(PY) char/compare.py $@ $(CELLS)

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Markdown table: each cell's width, height and area next to the kit's nearest cell (from the kit LEF),
-with the typical delay of both from docs/compare.md (held to this build by tests/suites/50_views.py)."""
+with the typical delay of both from docs/compare.md (held to this build by tests/suites/50_views.py).
+Areas and ratios are written as docs/compare.md writes them (char/compare.py area_text, char/liberty.py num),
+from the same functions (char/liberty.py area_um2, char/compare.py kit_area)."""
 import os
 import re
 import sys
@@ -9,6 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import yarqkit as yk  # noqa: E402
 sys.path.insert(0, os.path.join(yk.ROOT, "char"))
 import compare  # noqa: E402
+import liberty as LIB  # noqa: E402
 
 import klayout.db as kdb  # noqa: E402
 
@@ -55,12 +58,15 @@ def table():
         b = layout.top_cell().bbox_per_layer(layout.find_layer(189, 4))
         w, h = b.width() / 1000, b.height() / 1000
         k = NEAREST.get(cell)
+        area = LIB.area_um2(cell)
         if k and k in kit:
             kw, kh = kit[k]
-            rows.append(f"| {cell} | {w:.2f} | {h:.2f} | {w * h:.3f} | sg13g2_{k} | {kw:.2f} x {kh:.2f} | "
-                        f"{kw * kh:.3f} | {w * h / (kw * kh):.3f} | {w / kw:.2f} | {delays.get(cell, '-')} |")
+            ka = compare.kit_area("sg13g2_" + k)
+            rows.append(f"| {cell} | {w:.2f} | {h:.2f} | {compare.area_text(area)} | sg13g2_{k} | {kw:.2f} x {kh:.2f} | "
+                        f"{compare.area_text(ka)} | {compare.ratio(area, ka)} | {compare.ratio(w, kw)} | "
+                        f"{delays.get(cell, '-')} |")
         else:
-            rows.append(f"| {cell} | {w:.2f} | {h:.2f} | {w * h:.3f} | - | - | - | - | - | - |")
+            rows.append(f"| {cell} | {w:.2f} | {h:.2f} | {compare.area_text(area)} | - | - | - | - | - | - |")
     return "\n".join(rows)
 
 

@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""Logic cells and port buffers of a routed block's netlist, with their area from the cells' LEF.
+
+    block_cells.py NETLIST.v LEF [LEF ...] [--name NAME]
+
+One line:
+  NAME netlist logic_cells=N logic_um2=A port_buffers=N port_buffer_cell=CELL port_buffer_um2=A
+Port buffers are the instances OpenROAD-flow-scripts puts on the ports (named inputN / outputN); the other
+instances of the netlist are the logic (a flow's final.v holds no tap, filler or decap cell). Areas from
+the LEF SIZE of each instance's cell, in um2 with one decimal (as scripts/block_timing.py writes them).
+NAME defaults to the netlist's folder name. A missing file or a cell without a LEF SIZE fails with one
+line naming it (exit 2). mk/kitblocks.mk writes it into flow/kit/blocks_kit.txt for the kit's blocks;
+scripts/figures.py calls counts() on our routed blocks.
+"""
+import argparse
+import os
+import re
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import block_spice  # noqa: E402  (its Verilog reader)
+
+PORT_BUFFER = re.compile(r"^(input|output)\d+$")
+
+
+def fail(msg):
+    print("block_cells: " + msg)
+    sys.exit(2)
+
+
+def lef_sizes(paths):
+    sizes, name = {}, None
+    for p in paths:
+        for line in open(p):
+            m = re.match(r"\s*MACRO\s+(\S+)", line)
+            if m:
+                name = m.group(1)
+            m = re.match(r"\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", line)
+            if m and name:
+                sizes[name] = float(m.group(1)) * float(m.group(2))
+    return sizes
+
+
+def counts(netlist, lefs):
+    """{'logic_cells', 'logic_um2', 'port_buffers', 'port_buffer_cell', 'port_buffer_um2', 'kinds'}:
+    kinds = {cell: instances} of the logic. Raises KeyError naming a cell without a LEF SIZE."""
+    sizes = lef_sizes(lefs)
+    _, insts = block_spice.read_verilog(netlist)
+    out = {"logic_cells": 0, "logic_um2": 0.0, "port_buffers": 0, "port_buffer_um2": 0.0, "kinds": {}}
+    bufs = set()
+    for name, cell, _ in insts:
+        if cell not in sizes:
+            raise KeyError(cell)
+        if PORT_BUFFER.match(name):
+            out["port_buffers"] += 1
+            out["port_buffer_um2"] += sizes[cell]
+            bufs.add(cell)
+        else:
+            out["logic_cells"] += 1
+            out["logic_um2"] += sizes[cell]
+            out["kinds"][cell] = out["kinds"].get(cell, 0) + 1
+    out["port_buffer_cell"] = "/".join(sorted(bufs)) or "-"
+    return out
+
+
+def line(name, c):
+    return ("%s netlist logic_cells=%d logic_um2=%.1f port_buffers=%d port_buffer_cell=%s port_buffer_um2=%.1f"
+            % (name, c["logic_cells"], c["logic_um2"], c["port_buffers"], c["port_buffer_cell"], c["port_buffer_um2"]))
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("netlist")
+    ap.add_argument("lef", nargs="+")
+    ap.add_argument("--name")
+    a = ap.parse_args()
+    for p in [a.netlist] + a.lef:
+        if not os.path.isfile(p):
+            fail("missing: %s" % p)
+    try:
+        c = counts(a.netlist, a.lef)
+    except KeyError as e:
+        fail("%s: cell %s has no SIZE in %s" % (a.netlist, e.args[0], " ".join(a.lef)))
+    print(line(a.name or os.path.basename(os.path.dirname(os.path.abspath(a.netlist))), c))
+
+
+if __name__ == "__main__":
+    main()

@@ -32,37 +32,37 @@ NWell/pSD from edge to edge, lower edge at 1.47 um; tapless cells with a `TAP` c
 <!-- area-table: made by scripts/area_table.py, checked by tests -->
 | cell | W um | H um | area um2 | kit cell | kit W x H | kit area | area ratio | width ratio | delay ps ours / kit (ratio) |
 |---|---|---|---|---|---|---|---|---|---|
-| AND2_X1 | 2.88 | 3.36 | 9.677 | sg13g2_and2_1 | 2.40 x 3.78 | 9.072 | 1.067 | 1.20 | 206.1 / 215.9 (0.9548) |
-| AND3_X1 | 3.36 | 3.36 | 11.290 | sg13g2_and3_1 | 3.36 x 3.78 | 12.701 | 0.889 | 1.00 | 234.4 / 233.9 (1.002) |
-| AND4_X1 | 4.80 | 3.36 | 16.128 | sg13g2_and4_1 | 3.84 x 3.78 | 14.515 | 1.111 | 1.25 | 278.3 / 253.2 (1.099) |
+| AND2_X1 | 2.88 | 3.36 | 9.677 | sg13g2_and2_1 | 2.40 x 3.78 | 9.072 | 1.067 | 1.200 | 206.2 / 215.9 (0.9550) |
+| AND3_X1 | 3.36 | 3.36 | 11.29 | sg13g2_and3_1 | 3.36 x 3.78 | 12.701 | 0.8889 | 1.000 | 234.4 / 233.9 (1.002) |
+| AND4_X1 | 4.80 | 3.36 | 16.128 | sg13g2_and4_1 | 3.84 x 3.78 | 14.515 | 1.111 | 1.250 | 278.3 / 253.2 (1.099) |
 | AND5_X1 | 6.24 | 3.36 | 20.966 | - | - | - | - | - | - |
 | AND8_X1 | 14.88 | 3.36 | 49.997 | - | - | - | - | - | - |
-| BUF_X2 | 2.88 | 3.36 | 9.677 | sg13g2_buf_2 | 2.40 x 3.78 | 9.072 | 1.067 | 1.20 | 159.1 / 165.5 (0.9614) |
-| BUF_X4 | 3.84 | 3.36 | 12.902 | sg13g2_buf_4 | 3.84 x 3.78 | 14.515 | 0.889 | 1.00 | 160.7 / 150.8 (1.066) |
-| BUF_X8 | 6.24 | 3.36 | 20.966 | sg13g2_buf_8 | 6.24 x 3.78 | 23.587 | 0.889 | 1.00 | 141.0 / 125.3 (1.125) |
-| CMPENC_X1 | 7.20 | 3.36 | 24.192 | sg13g2_xnor2_1 | 3.84 x 3.78 | 14.515 | 1.667 | 1.88 | - |
-| CMPMRGN_X1 | 4.32 | 3.36 | 14.515 | sg13g2_a21oi_1 | 2.40 x 3.78 | 9.072 | 1.600 | 1.80 | 248.3 / 249.0 (0.9974) |
-| CMPMRG_X1 | 6.24 | 3.36 | 20.966 | sg13g2_a21o_1 | 3.36 x 3.78 | 12.701 | 1.651 | 1.86 | 225.7 / 230.9 (0.9773) |
-| FILL1 | 0.48 | 3.36 | 1.613 | sg13g2_fill_1 | 0.48 x 3.78 | 1.814 | 0.889 | 1.00 | - |
-| FILL2 | 0.96 | 3.36 | 3.226 | sg13g2_fill_2 | 0.96 x 3.78 | 3.629 | 0.889 | 1.00 | - |
-| FILL4 | 1.92 | 3.36 | 6.451 | sg13g2_fill_4 | 1.92 x 3.78 | 7.258 | 0.889 | 1.00 | - |
-| INV_X1 | 1.44 | 3.36 | 4.838 | sg13g2_inv_1 | 1.44 x 3.78 | 5.443 | 0.889 | 1.00 | 182.6 / 183.1 (0.9975) |
-| INV_X2 | 1.92 | 3.36 | 6.451 | sg13g2_inv_2 | 1.92 x 3.78 | 7.258 | 0.889 | 1.00 | 131.8 / 131.9 (0.9990) |
-| INV_X4 | 2.88 | 3.36 | 9.677 | sg13g2_inv_4 | 2.88 x 3.78 | 10.886 | 0.889 | 1.00 | 98.71 / 98.14 (1.006) |
-| INV_X8 | 4.80 | 3.36 | 16.128 | sg13g2_inv_8 | 4.80 x 3.78 | 18.144 | 0.889 | 1.00 | 74.96 / 73.70 (1.017) |
-| MX2_X1 | 6.72 | 3.36 | 22.579 | sg13g2_mux2_1 | 4.80 x 3.78 | 18.144 | 1.244 | 1.40 | 221.5 / 253.3 (0.8743) |
-| NAND2_X1 | 1.92 | 3.36 | 6.451 | sg13g2_nand2_1 | 1.92 x 3.78 | 7.258 | 0.889 | 1.00 | 220.8 / 221.2 (0.9981) |
-| NAND2_X2 | 2.88 | 3.36 | 9.677 | sg13g2_nand2_2 | 2.88 x 3.78 | 10.886 | 0.889 | 1.00 | 153.5 / 152.6 (1.006) |
-| NAND3_X1 | 2.88 | 3.36 | 9.677 | sg13g2_nand3_1 | 2.40 x 3.78 | 9.072 | 1.067 | 1.20 | 266.7 / 262.3 (1.017) |
+| BUF_X2 | 2.88 | 3.36 | 9.677 | sg13g2_buf_2 | 2.40 x 3.78 | 9.072 | 1.067 | 1.200 | 159.2 / 165.5 (0.9616) |
+| BUF_X4 | 3.84 | 3.36 | 12.902 | sg13g2_buf_4 | 3.84 x 3.78 | 14.515 | 0.8889 | 1.000 | 160.7 / 150.8 (1.066) |
+| BUF_X8 | 6.24 | 3.36 | 20.966 | sg13g2_buf_8 | 6.24 x 3.78 | 23.587 | 0.8889 | 1.000 | 141.0 / 125.3 (1.125) |
+| CMPENC_X1 | 7.20 | 3.36 | 24.192 | sg13g2_xnor2_1 | 3.84 x 3.78 | 14.515 | 1.667 | 1.875 | - |
+| CMPMRGN_X1 | 4.32 | 3.36 | 14.515 | sg13g2_a21oi_1 | 2.40 x 3.78 | 9.072 | 1.600 | 1.800 | 248.4 / 249.0 (0.9977) |
+| CMPMRG_X1 | 6.24 | 3.36 | 20.966 | sg13g2_a21o_1 | 3.36 x 3.78 | 12.701 | 1.651 | 1.857 | 225.6 / 230.9 (0.9771) |
+| FILL1 | 0.48 | 3.36 | 1.613 | sg13g2_fill_1 | 0.48 x 3.78 | 1.814 | 0.8889 | 1.000 | - |
+| FILL2 | 0.96 | 3.36 | 3.226 | sg13g2_fill_2 | 0.96 x 3.78 | 3.629 | 0.8889 | 1.000 | - |
+| FILL4 | 1.92 | 3.36 | 6.451 | sg13g2_fill_4 | 1.92 x 3.78 | 7.258 | 0.8889 | 1.000 | - |
+| INV_X1 | 1.44 | 3.36 | 4.838 | sg13g2_inv_1 | 1.44 x 3.78 | 5.443 | 0.8889 | 1.000 | 182.6 / 183.1 (0.9975) |
+| INV_X2 | 1.92 | 3.36 | 6.451 | sg13g2_inv_2 | 1.92 x 3.78 | 7.258 | 0.8889 | 1.000 | 131.8 / 131.9 (0.9989) |
+| INV_X4 | 2.88 | 3.36 | 9.677 | sg13g2_inv_4 | 2.88 x 3.78 | 10.886 | 0.8889 | 1.000 | 98.69 / 98.14 (1.006) |
+| INV_X8 | 4.80 | 3.36 | 16.128 | sg13g2_inv_8 | 4.80 x 3.78 | 18.144 | 0.8889 | 1.000 | 74.96 / 73.70 (1.017) |
+| MX2_X1 | 6.72 | 3.36 | 22.579 | sg13g2_mux2_1 | 4.80 x 3.78 | 18.144 | 1.244 | 1.400 | 221.5 / 253.3 (0.8744) |
+| NAND2_X1 | 1.92 | 3.36 | 6.451 | sg13g2_nand2_1 | 1.92 x 3.78 | 7.258 | 0.8889 | 1.000 | 220.8 / 221.2 (0.9983) |
+| NAND2_X2 | 2.88 | 3.36 | 9.677 | sg13g2_nand2_2 | 2.88 x 3.78 | 10.886 | 0.8889 | 1.000 | 153.6 / 152.6 (1.006) |
+| NAND3_X1 | 2.88 | 3.36 | 9.677 | sg13g2_nand3_1 | 2.40 x 3.78 | 9.072 | 1.067 | 1.200 | 266.7 / 262.3 (1.017) |
 | NAND8_X1 | 13.92 | 3.36 | 46.771 | - | - | - | - | - | - |
-| NOR2_X1 | 1.92 | 3.36 | 6.451 | sg13g2_nor2_1 | 1.92 x 3.78 | 7.258 | 0.889 | 1.00 | 242.3 / 247.0 (0.9808) |
-| NOR2_X2 | 2.88 | 3.36 | 9.677 | sg13g2_nor2_2 | 2.88 x 3.78 | 10.886 | 0.889 | 1.00 | 163.5 / 164.7 (0.9929) |
+| NOR2_X1 | 1.92 | 3.36 | 6.451 | sg13g2_nor2_1 | 1.92 x 3.78 | 7.258 | 0.8889 | 1.000 | 242.3 / 247.0 (0.9808) |
+| NOR2_X2 | 2.88 | 3.36 | 9.677 | sg13g2_nor2_2 | 2.88 x 3.78 | 10.886 | 0.8889 | 1.000 | 163.6 / 164.7 (0.9930) |
 | TAP | 0.96 | 3.36 | 3.226 | - | - | - | - | - | - |
-| TIEHI | 1.44 | 3.36 | 4.838 | sg13g2_tiehi | 1.92 x 3.78 | 7.258 | 0.667 | 0.75 | - |
-| TIELO | 1.44 | 3.36 | 4.838 | sg13g2_tielo | 1.92 x 3.78 | 7.258 | 0.667 | 0.75 | - |
-| XNOR2_X1 | 4.32 | 3.36 | 14.515 | sg13g2_xnor2_1 | 3.84 x 3.78 | 14.515 | 1.000 | 1.13 | 298.8 / 309.6 (0.9652) |
-| XNOR2_X2 | 7.20 | 3.36 | 24.192 | sg13g2_xnor2_1 | 3.84 x 3.78 | 14.515 | 1.667 | 1.88 | 234.8 / 309.6 (0.7584) |
-| XOR2_X1 | 4.32 | 3.36 | 14.515 | sg13g2_xor2_1 | 3.84 x 3.78 | 14.515 | 1.000 | 1.13 | 296.6 / 306.2 (0.9689) |
+| TIEHI | 1.44 | 3.36 | 4.838 | sg13g2_tiehi | 1.92 x 3.78 | 7.258 | 0.6667 | 0.7500 | - |
+| TIELO | 1.44 | 3.36 | 4.838 | sg13g2_tielo | 1.92 x 3.78 | 7.258 | 0.6667 | 0.7500 | - |
+| XNOR2_X1 | 4.32 | 3.36 | 14.515 | sg13g2_xnor2_1 | 3.84 x 3.78 | 14.515 | 1.000 | 1.125 | 298.7 / 309.6 (0.9651) |
+| XNOR2_X2 | 7.20 | 3.36 | 24.192 | sg13g2_xnor2_1 | 3.84 x 3.78 | 14.515 | 1.667 | 1.875 | 234.5 / 309.6 (0.7577) |
+| XOR2_X1 | 4.32 | 3.36 | 14.515 | sg13g2_xor2_1 | 3.84 x 3.78 | 14.515 | 1.000 | 1.125 | 296.8 / 306.2 (0.9694) |
 <!-- /area-table -->
 
 Three cells lose width to the kit (AND2_X1, BUF_X2, NAND3_X1: 2.88 vs 2.40 um): on our lower row the band
@@ -133,14 +133,18 @@ near 0.19 pF, about 60 X1 inverter inputs; the table (from `lib/yarq_slow_1p08V_
 `make blocks`: both 64-bit comparators of the paper (`cmp64_tree`: G/EQ tree of CMPENC_X1/CMPMRG_X1;
 `cmp64_mod`: 8-bit trees, then AND8/AND5/AND4/AND3/AND2 and an OR) and `cells_all` (every cell),
 placed and routed with OpenROAD-flow-scripts on our platform `flow/platform/` (site yarq8t, TAP columns
-every 28.8 um, Metal1 followpins 0.28 um, Metal4 straps on the TAP columns). Each routed GDS: kit DRC
-(--no_density) 0, kit LVS match, Icarus equivalence with the reference. After OpenRCX extraction, typ:
-t_A_LT_B 0.872 / 0.945 ns, t_A_EQU_B 0.801 / 0.817 ns (tree / modified); ngspice on the extracted
-critical path within 4 % of that; the same RTL on the kit's cells
-1.144 / 1.118 and 1.068 / 1.091 ns (docs/blocks-kit.md, `make kit-blocks`, not in CI).
-`make signoff` (docs/signoff.md): the kit's antenna check and our top-level label deck (decks/toplabels.drc)
-give 0 on every block; the kit's density rules are measured and reported per layer: a bare block stays
-below the chip-level minimums (Activ/GatPoly fill is the chip's filler run inside the seal ring).
+every 28.8 um, Metal1 followpins 0.28 um, Metal4 straps on the TAP columns).
+Figures made by scripts/figures.py from build/reports (`make`) and flow/kit/blocks_kit.txt (`make kit-blocks`):
+<!-- figures:readme-blocks made by scripts/figures.py, checked by tests/suites/36_figures.py -->
+Each routed GDS: kit DRC (--no_density) 0 items on every block, kit LVS match on every block,
+Icarus equivalence with the reference. After OpenRCX extraction, typ: t_A_LT_B 0.872 / 0.945 ns,
+t_A_EQU_B 0.801 / 0.817 ns (tree / modified); ngspice / STA on the extracted critical paths 0.962 to 1.002;
+the same RTL on the kit's cells 1.144 / 1.118 and 1.068 / 1.091 ns (docs/blocks-kit.md, `make kit-blocks`, not in CI).
+`make signoff` (docs/signoff.md): the kit's antenna check gives 0 items on every block and our top-level
+label deck (decks/toplabels.drc) 0 items on every block; the kit's density rules are measured and reported per
+layer: a bare block stays below the chip-level minimums (Activ/GatPoly fill is the chip's filler run
+inside the seal ring).
+<!-- /figures:readme-blocks -->
 
 ## Views and reports
 `lib/`: yarq.lef, yarq_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib, yarq.v (with specify), yarq.cdl.
