@@ -4,7 +4,6 @@ with the typical delay of both from docs/compare.md (held to this build by tests
 Areas and ratios are written as docs/compare.md writes them (char/compare.py area_text, char/liberty.py num),
 from the same functions (char/liberty.py area_um2, char/compare.py kit_area)."""
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -24,15 +23,7 @@ NEAREST.update({"CMPENC_X1": "xnor2_1", "TAP": None})
 
 
 def kit_sizes():
-    sizes, name = {}, None
-    for line in open(KIT_LEF):
-        m = re.match(r"\s*MACRO\s+sg13g2_(\S+)", line)
-        if m:
-            name = m.group(1)
-        m = re.match(r"\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", line)
-        if m and name:
-            sizes[name] = (float(m.group(1)), float(m.group(2)))
-    return sizes
+    return {k.replace("sg13g2_", "", 1): v for k, v in yk.lef_sizes([KIT_LEF]).items()}
 
 
 def compare_delays():

@@ -20,6 +20,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import block_spice  # noqa: E402  (its Verilog reader)
+import yarqkit as yk  # noqa: E402
 
 PORT_BUFFER = re.compile(r"^(input|output)\d+$")
 
@@ -29,23 +30,15 @@ def fail(msg):
     sys.exit(2)
 
 
-def lef_sizes(paths):
-    sizes, name = {}, None
-    for p in paths:
-        for line in open(p):
-            m = re.match(r"\s*MACRO\s+(\S+)", line)
-            if m:
-                name = m.group(1)
-            m = re.match(r"\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", line)
-            if m and name:
-                sizes[name] = float(m.group(1)) * float(m.group(2))
-    return sizes
+def lef_areas(paths):
+    """{macro: area um2} from the LEF SIZE lines."""
+    return {k: w * h for k, (w, h) in yk.lef_sizes(paths).items()}
 
 
 def counts(netlist, lefs):
     """{'logic_cells', 'logic_um2', 'port_buffers', 'port_buffer_cell', 'port_buffer_um2', 'kinds'}:
     kinds = {cell: instances} of the logic. Raises KeyError naming a cell without a LEF SIZE."""
-    sizes = lef_sizes(lefs)
+    sizes = lef_areas(lefs)
     _, insts = block_spice.read_verilog(netlist)
     out = {"logic_cells": 0, "logic_um2": 0.0, "port_buffers": 0, "port_buffer_um2": 0.0, "kinds": {}}
     bufs = set()

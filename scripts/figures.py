@@ -31,9 +31,10 @@ ROOT = os.path.dirname(HERE)
 sys.path[:0] = [HERE, os.path.join(ROOT, "char")]
 import liberty as LIB  # noqa: E402  (num: 4 significant digits)
 import block_cells  # noqa: E402
+import yarqkit as yk  # noqa: E402
 
-REL_TOL = 0.005  # tests/suites/50_views.py REL_TOL (tests/suites/36_figures.py holds the two equal)
-NUM = re.compile(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?")  # as tests/suites/50_views.py
+REL_TOL = yk.REL_TOL  # the one regeneration tolerance (scripts/yarqkit.py)
+NUM = yk.NUM
 
 DOCS = {"blocks": "docs/blocks.md", "kit": "docs/blocks-kit.md", "readme": "README.md"}
 TIMING = "build/reports/blocks/timing.txt"
@@ -208,7 +209,7 @@ def site_height(site):
 
 
 def lef_area(cell):
-    return block_cells.lef_sizes([path(OUR_LEF)])[cell]
+    return block_cells.lef_areas([path(OUR_LEF)])[cell]
 
 
 # ---------------------------------------------------------------- one call per figure
@@ -429,15 +430,7 @@ def render(name, S=None):
 
 
 # ---------------------------------------------------------------- comparison
-def numbers_match(x, y, rel=REL_TOL):
-    """Same text outside numbers; each pair of numbers within rel of the larger of the two."""
-    if NUM.sub("#", x) != NUM.sub("#", y):
-        return False
-    for a, b in zip(NUM.findall(x), NUM.findall(y)):
-        fa, fb = float(a), float(b)
-        if a != b and abs(fa - fb) > rel * max(abs(fa), abs(fb)):
-            return False
-    return True
+numbers_match = yk.numbers_match
 
 
 def compare(committed, regenerated):

@@ -1,6 +1,7 @@
 """Shared helpers for Yarq's scripts and tests: cell list, kit DRC/LVS runners, report readers."""
 import glob
 import os
+import re
 import shutil
 import signal
 import subprocess
@@ -151,3 +152,36 @@ def sandwich_cdl(cell, out):
 def say(ok, name, why=""):
     print(("PASS " if ok else "FAIL ") + name + ("" if ok or not why else ": " + why), flush=True)
     return ok
+
+
+# One relative tolerance for every number of a committed document against its regenerated copy
+# (Liberty, datasheets, compare.md, block figures). ngspice is deterministic on one machine (extraction
+# writes one canonical order, char/extract.py); on another CPU it lands a few parts in 1e6 away, and the
+# 4-digit rounding adds at most 0.05 %.
+REL_TOL = 0.005
+NUM = re.compile(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?")
+
+
+def numbers_match(x, y, rel=REL_TOL):
+    """Same text outside numbers; each pair of numbers within rel of the larger of the two."""
+    if NUM.sub("#", x) != NUM.sub("#", y):
+        return False
+    for a, b in zip(NUM.findall(x), NUM.findall(y)):
+        fa, fb = float(a), float(b)
+        if a != b and abs(fa - fb) > rel * max(abs(fa), abs(fb)):
+            return False
+    return True
+
+
+def lef_sizes(paths):
+    """{macro: (width um, height um)} from the SIZE lines of LEF files."""
+    sizes, name = {}, None
+    for p in paths:
+        for line in open(p):
+            m = re.match(r"\s*MACRO\s+(\S+)", line)
+            if m:
+                name = m.group(1)
+            m = re.match(r"\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", line)
+            if m and name:
+                sizes[name] = (float(m.group(1)), float(m.group(2)))
+    return sizes

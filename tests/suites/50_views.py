@@ -48,22 +48,9 @@ def read(p):
         return f.read()
 
 
-NUM = re.compile(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?")
-# One relative tolerance for every number of a committed view against its regenerated copy. ngspice is
-# deterministic on one machine (extraction writes one canonical order, char/extract.py); on another CPU it
-# lands a few parts in 1e6 away, and the 4-digit rounding adds at most 0.05 %.
-REL_TOL = 0.005
-
-
-def lines_match_numeric(x, y, rel=REL_TOL):
-    """Same text outside numbers; each pair of numbers within rel of the larger of the two."""
-    if NUM.sub("#", x) != NUM.sub("#", y):
-        return False
-    for a, b in zip(NUM.findall(x), NUM.findall(y)):
-        fa, fb = float(a), float(b)
-        if a != b and abs(fa - fb) > rel * max(abs(fa), abs(fb)):
-            return False
-    return True
+NUM = yk.NUM
+REL_TOL = yk.REL_TOL  # one tolerance for every regenerated document (scripts/yarqkit.py)
+lines_match_numeric = yk.numbers_match
 
 
 def check_equal(name, committed, regenerated, numeric=False):

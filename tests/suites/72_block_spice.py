@@ -20,7 +20,7 @@ interpolation (our points sit in the tables' first slew and load interval, a few
 curve), (b) STA's ramp model of slews against the real gate waveforms between stages (the Liberty's
 inputs were linear ramps), (c) OpenSTA's reduced wire model and grounded coupling caps against the full
 RC network with real coupling, (d) the worst choice over non-unate arcs (XNOR) in STA against one vector,
-(e) ngspice's step control (about 2 % between trtol 0.05 and 7, docs/blocks.md). The path repeats one
+(e) ngspice's step control (about 2 % between trtol 0.05 and 7, measured once on the tree). The path repeats one
 cell (CMPMRG_X1) up to six times, so per-stage errors add rather than average: 10 % either way.
 The planted fault (one net of ~4 fF to ~39 fF) adds about 15 % and must fall outside.
 """
