@@ -6,8 +6,8 @@
 Per cell, one ngspice deck per (arc, side state): one copy of the cell, the 49 (input slew, load) points
 run one after another (sequential_deck); leakage decks hold one copy per input state (16 a deck).
 Measured: 50 % delays, 20-80 % output slews, supply and load charge per edge (internal energy = supply
-energy - leakage over the window - load energy on a rising output), input charge per edge (pin
-capacitance), leakage per input state. Runs two decks at a time (YARQ_JOBS). The netlists come from
+energy - the DC leakage of the state after the edge over the window - load energy on a rising output),
+input charge per edge (pin capacitance), leakage per input state. Runs two decks at a time (YARQ_JOBS). The netlists come from
 build/extract, or YARQ_EXTRACT.
 """
 import json
@@ -87,7 +87,6 @@ def _measures(corner, ssense, n, m, control=False):
                 out.append(f"let {k}{e}_{m} = ({k}{e}1_{m} - {k}{e}0_{m}) / {QGAIN:g}\nprint {k}{e}_{m}\n")
             else:
                 out.append(f"meas tran {k}{e}_{m} param='({k}{e}1_{m} - {k}{e}0_{m}) / {QGAIN:g}'\n")
-        out.append(f"meas tran i{e}_{m} avg i(Vdd{n}) from={tt - 2e-9:.6g} to={tt:.6g}\n")
         out.append(f"meas tran c{e}_{m} integ i(Vin{n}) from={tf:.6g} to={tt:.6g}\n")
         out.append(f"meas tran v{e}_{m} find v(o{n}) at={tt:.6g}\n")
     return out, a_dir
@@ -105,7 +104,7 @@ def timing_copies(c, corner, points, arcs, prefix="k"):
                 lines += _copy(c, corner, inp, out, side, i, j, n)
                 ms, a_dir = _measures(corner, ssense, n, n)
                 lines += ["." + x if x.startswith("meas") else x for x in ms]
-                meta.append(dict(n=n, arc=ai, sense=ssense, i=i, j=j, a_dir=a_dir))
+                meta.append(dict(n=n, arc=ai, sense=ssense, side=side, i=i, j=j, a_dir=a_dir))
                 k += 1
     return lines, meta
 
@@ -131,7 +130,7 @@ def sequential_deck(c, corner, arc, side, ssense, rows, prefix):
             ms, a_dir = _measures(corner, ssense, n, m, control=True)
             ctl += ms
             ctl.append("destroy all\n")
-            meta.append(dict(n=m, sense=ssense, i=i, j=j, a_dir=a_dir))
+            meta.append(dict(n=m, sense=ssense, side=side, i=i, j=j, a_dir=a_dir))
     ctl.append(".endc\n")
     return (B.header(corner, f"Yarq characterisation {c.name} {corner} (one copy, runs one after another)") +
             B.timing_options() +
@@ -168,10 +167,23 @@ def deck(c, corner, body):
             f".tran {B.TSTEP:.6g} {tend:.6g}\n.end\n")
 
 
-def reduce_timing(c, corner, res, meta, arcs, where):
+def state_key(vec):
+    return tuple(sorted(vec.items()))
+
+
+def leakage_watts(corner, res, lmeta, where):
+    """{state_key: DC leakage power in W} from the leakage copies' results."""
+    _, vdd, _ = B.CORNERS[corner]
+    return {state_key(m["vec"]): -B.need(res, f"lk_{m['n']}", where) * vdd for m in lmeta}
+
+
+def reduce_timing(c, corner, res, meta, arcs, where, leak=None):
     """Tables per arc: {cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power}
     (7x7 lists, ns and pJ) plus input-charge samples per pin (pF). Delays and transitions: the worst
-    (largest) over the arc's side states at each point; energies: their mean."""
+    (largest) over the arc's side states at each point; energies: their mean. leak (leakage_watts) is
+    the DC leakage per input state, subtracted from the supply energy over the window for the state after
+    the edge (an internal node may still be drifting at the window's end, so the supply current there is
+    not the leakage); without it no energy tables are made."""
     _, vdd, _ = B.CORNERS[corner]
     tabs = [dict() for _ in arcs]
     cin = {}
@@ -188,10 +200,11 @@ def reduce_timing(c, corner, res, meta, arcs, where):
                                  f"({final:.3f} V, wants {want} V) before the next edge")
             delay = B.need(res, f"d{e}_{n}", where) * 1e9
             slew = B.need(res, f"s{e}_{n}", where) * 1e9
-            window = B.HALF
-            energy = vdd * (-B.need(res, f"q{e}_{n}", where) + B.need(res, f"i{e}_{n}", where) * window)
-            if d == "rise":  # the energy the load took (C_L*VDD^2), measured with the same integration
-                energy -= vdd * B.need(res, f"m{e}_{n}", where)
+            if leak is not None:
+                after = {**m["side"], inp: 1 if e == "a" else 0}  # edge a: the input rises
+                energy = vdd * -B.need(res, f"q{e}_{n}", where) - leak[state_key(after)] * B.HALF
+                if d == "rise":  # the energy the load took (C_L*VDD^2), measured with the same integration
+                    energy -= vdd * B.need(res, f"m{e}_{n}", where)
             for key, val in ((f"cell_{d}", delay), (f"{d}_transition", slew)):
                 tab = t.setdefault(key, [[None] * len(B.LOADS) for _ in B.SLEWS])
                 old = tab[m["i"]][m["j"]]
@@ -199,7 +212,9 @@ def reduce_timing(c, corner, res, meta, arcs, where):
             # Energy: every side state's sample, averaged below (a sum over toggles wants the expected
             # value; the worst state of a shared input also switches the other output's gate, and an STA
             # power tool adds both arcs' internal power for that toggle).
-            t.setdefault(f"{d}_power", [[[] for _ in B.LOADS] for _ in B.SLEWS])[m["i"]][m["j"]].append(energy * 1e12)
+            if leak is not None:
+                t.setdefault(f"{d}_power", [[[] for _ in B.LOADS] for _ in B.SLEWS])[m["i"]][m["j"]].append(
+                    energy * 1e12)
             q = abs(B.need(res, f"c{e}_{n}", where))
             cin.setdefault(inp, {"rise": [], "fall": []})["rise" if e == "a" else "fall"].append(q / vdd * 1e12)
     for t in tabs:
@@ -254,7 +269,6 @@ def run_job(job, corner, workroot):
 def assemble_cell(name, corner, results, jobs):
     c = ci.load(name)
     arcs = c.arcs()
-    _, vdd, _ = B.CORNERS[corner]
     where = f"{name}@{corner}"
     res, tmeta, lmeta, secs = {}, [], [], 0.0
     for (n, tag, _, meta, _) in jobs:
@@ -264,10 +278,11 @@ def assemble_cell(name, corner, results, jobs):
         res.update(r)
         secs += dt
         (lmeta if "_leak" in tag else tmeta).extend(meta)
-    tabs, cin = reduce_timing(c, corner, res, tmeta, arcs, where)
+    watts = leakage_watts(corner, res, lmeta, where)
+    tabs, cin = reduce_timing(c, corner, res, tmeta, arcs, where, leak=watts)
     leak = []
     for m in lmeta:
-        p = -B.need(res, f"lk_{m['n']}", where) * vdd * 1e12  # pW
+        p = watts[state_key(m["vec"])] * 1e12  # pW
         leak.append({"vec": m["vec"], "pw": p if abs(p) >= 1e-3 else 0.0})  # below 1 fW: 0
     pins = {}
     for p in c.inputs:

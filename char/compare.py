@@ -128,7 +128,8 @@ def measure(c):
     leak = sum(-B.need(res, f"lk_{m['n']}", c.name) * vdd * 1e12 for m in lmeta) / len(lmeta)
     out = {"leak": leak if abs(leak) >= 1e-3 else 0.0}
     if arcs:
-        tabs, cin = CH.reduce_timing(c, CORNER, res, jobs[0][2], arcs, c.name)
+        tabs, cin = CH.reduce_timing(c, CORNER, res, jobs[0][2], arcs, c.name,
+                                     leak=CH.leakage_watts(CORNER, res, lmeta, c.name))
         t = tabs[0]
         out["arc"] = f"{arcs[0][0]}->{arcs[0][1]}"
         out["delay"] = (t["cell_rise"][IS][JL] + t["cell_fall"][IS][JL]) / 2 * 1000  # ps

@@ -150,7 +150,15 @@ inside the seal ring).
 `lib/`: yarq.lef, yarq_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib, yarq.v (with specify), yarq.cdl.
 `docs/`: template.md, compare.md (ours vs the kit's cells, after extraction), transistor-counts.md,
 characterisation.md, qa-v1.md / qa-v2.md (our decks), kit-qa.md (our decks on sg13g2_stdcell, `make kit-qa`),
-blocks.md, blocks-kit.md, signoff.md, datasheets/.
+blocks.md, blocks-kit.md, signoff.md, datasheets/, verify.md.
+
+How far to trust the Liberty (docs/verify.md): an independent bench (`tests/verify/`, `make verify`, in
+`make test`) that shares no code with the characteriser re-simulates every arc and side state of the
+committed files at the first, middle and last table point of every corner, with their pin capacitances,
+leakage per state, internal energy, timing senses, limits and corner order; the files agree with it
+within one stated tolerance per quantity (a few percent; docs/verify.md gives each and why), and planted
+faults (a doubled table, rise/fall swapped, a flipped sense, a halved capacitance, a wrong limit, the
+best side state instead of the worst, a wrong time unit, a delay just past the tolerance) are caught.
 
 ## Layout
 `gen/` generator (C++17, one CMakeLists.txt), `cells/` one stick recipe and one hand-written CDL per cell,

@@ -31,10 +31,10 @@ build/reports/blocks/timing.txt; power at input activity 0.1 per clock period of
 <!-- figures:blocks-timing made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 | block | corner | t_A_LT_B ns | t_A_EQU_B ns | power uW |
 |---|---|---|---|---|
-| cmp64_tree | typ (typ_1p20V_25C) | 0.872 | 0.801 | 352.3 |
-| cmp64_tree | slow (slow_1p08V_125C) | 1.401 | 1.277 | 283.6 |
-| cmp64_mod | typ (typ_1p20V_25C) | 0.945 | 0.817 | 347.4 |
-| cmp64_mod | slow (slow_1p08V_125C) | 1.505 | 1.295 | 279.6 |
+| cmp64_tree | typ (typ_1p20V_25C) | 0.872 | 0.801 | 352.8 |
+| cmp64_tree | slow (slow_1p08V_125C) | 1.401 | 1.277 | 284.1 |
+| cmp64_mod | typ (typ_1p20V_25C) | 0.945 | 0.817 | 347.9 |
+| cmp64_mod | slow (slow_1p08V_125C) | 1.505 | 1.295 | 280.2 |
 <!-- /figures:blocks-timing -->
 
 The same RTL on the kit's cells (stock platform; the kit's figures from flow/kit/blocks_kit.txt, written by
@@ -43,8 +43,8 @@ The same RTL on the kit's cells (stock platform; the kit's figures from flow/kit
 <!-- figures:blocks-vs-kit made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 | block | corner | t_A_LT_B ns ours / kit (ratio) | t_A_EQU_B ns ours / kit (ratio) | core um2 ours / kit (ratio) | power uW ours / kit (ratio) |
 |---|---|---|---|---|---|
-| cmp64_tree | typ (typ_1p20V_25C) | 0.872 / 1.144 (0.7622) | 0.801 / 1.068 (0.7500) | 6774 / 6592 (1.028) | 352.3 / 250.3 (1.408) |
-| cmp64_mod | typ (typ_1p20V_25C) | 0.945 / 1.118 (0.8453) | 0.817 / 1.091 (0.7489) | 6890 / 6477 (1.064) | 347.4 / 243.8 (1.425) |
+| cmp64_tree | typ (typ_1p20V_25C) | 0.872 / 1.144 (0.7622) | 0.801 / 1.068 (0.7500) | 6774 / 6592 (1.028) | 352.8 / 250.3 (1.410) |
+| cmp64_mod | typ (typ_1p20V_25C) | 0.945 / 1.118 (0.8453) | 0.817 / 1.091 (0.7489) | 6890 / 6477 (1.064) | 347.9 / 243.8 (1.427) |
 <!-- /figures:blocks-vs-kit -->
 
 Our blocks are faster, a little larger in core area and higher in power (docs/blocks-kit.md says where).

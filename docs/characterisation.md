@@ -70,12 +70,17 @@ stops if a CDL port is missing or if the total gate width per device model diffe
   used it. `YARQ_RELTOL`, `YARQ_TRTOL`, `YARQ_TSTEP`, `YARQ_QGAIN`, `YARQ_SPICE_OPTIONS` (e.g. `acct`)
   override single settings for such measurements.
 - Internal energy (pJ, Liberty rise_power/fall_power by output edge): supply energy VDD*Q(VDD) over the
-  25 ns edge window, minus the leakage over that window, minus on a rising output the energy the load
-  took (VDD times the charge through a 0 V source in series with the load, metered like the supply).
-  Small negative values at the fastest input slews are real: charge fed back through the gate-drain
-  capacitance returns to VDD.
-- Input pin capacitance: charge drawn from the input source over the edge / VDD, averaged over the 49
-  points of the pin's first arc's table (rise and fall separately; min/max as `*_capacitance_range`).
+  25 ns edge window, minus the leakage over that window (the DC leakage of the input state after the
+  edge, from the leakage decks), minus on a rising output the energy the load took (VDD times the charge
+  through a 0 V source in series with the load, metered like the supply). Small negative values at the
+  fastest input slews are real: charge fed back through the gate-drain capacitance returns to VDD.
+  Until the independent bench (docs/verify.md) found it, the leakage subtracted was the supply current
+  over the window's last 2 ns: in 17 cells an internal node is still drifting 25 ns after the edge and
+  that current was up to 56x the state's DC leakage, so near-zero fall_power entries of CMPMRGN_X1,
+  NOR2_X1 and NOR2_X2 were up to 14 % low (at most 1.4 % of a table's largest entry).
+- Input pin capacitance: charge drawn from the input source over the edge / VDD, averaged over every
+  simulated point and side state of every arc from the pin (rise and fall separately; min/max as
+  `*_capacitance_range`).
 - Leakage per input state: mean supply current over the last 5 ns at DC inputs, times VDD (pW; below
   1 fW written as 0), one copy per state, 16 states per deck (AND8_X1's 256 states: 16 decks, so both
   cores share them). `cell_leakage_power` is the mean over states.
