@@ -151,38 +151,39 @@ The planted tests below prove both sides of the delay tolerance.
 
 Ratio bench / Liberty at the compared points: median, worst (farthest from 1), and the largest
 |bench - Liberty| relative to the tolerance's base (|entry|; energy: max(|entry|, 10 % of the table's
-largest entry)), next to the tolerance.
+largest entry)), next to the tolerance. After the characteriser's fix below.
 
 | corner | quantity | n | median | worst ratio | where | largest dev | tol |
 |---|---|---|---|---|---|---|---|
 | typ_1p20V_25C | delay | 426 | 0.9998 | 1.0044 | BUF_X8 A->X cell_fall[0][0] | 0.44 % | 1.5 % |
 | typ_1p20V_25C | transition | 426 | 0.9974 | 0.9889 | BUF_X8 A->X fall_transition[6][6] | 1.11 % | 2.5 % |
-| typ_1p20V_25C | energy | 426 | 0.9997 | 0.5896 | NOR2_X1 A->Y fall_power[0][0] (near zero) | **5.00 %** (CMPMRGN_X1 G0->GN fall_power[3][3]) | 3 % |
+| typ_1p20V_25C | energy | 426 | 0.9992 | 0.9496 | CMPMRGN_X1 G1->GN fall_power[3][3] | 2.50 % (AND8_X1 H->X fall_power[6][6]) | 3 % |
 | typ_1p20V_25C | pin capacitance | 134 | 1.0011 | 1.0096 | NAND8_X1 E fall_capacitance | 0.96 % | 2.5 % |
 | typ_1p20V_25C | leakage | 693 | 0.9998 | 0.9989 | NAND2_X1 leakage '!A&B' | 0.11 % | 1 % |
 | slow_1p08V_125C | delay | 426 | 0.9998 | 1.0042 | BUF_X8 A->X cell_fall[3][3] | 0.42 % | 1.5 % |
 | slow_1p08V_125C | transition | 426 | 0.9977 | 0.9933 | BUF_X8 A->X fall_transition[6][6] | 0.67 % | 2.5 % |
-| slow_1p08V_125C | energy | 426 | 0.9999 | 0.3349 | CMPMRGN_X1 EQ1->GN fall_power[3][3] (near zero) | **14.1 %** (CMPMRGN_X1 EQ1->GN fall_power[0][0]) | 3 % |
+| slow_1p08V_125C | energy | 426 | 0.9994 | 0.5621 | CMPMRGN_X1 G1->GN fall_power[0][0] (near zero) | 2.53 % (CMPMRGN_X1 EQ1->EQN fall_power[6][6]) | 3 % |
 | slow_1p08V_125C | pin capacitance | 134 | 1.0011 | 1.0102 | BUF_X4 A fall_capacitance | 1.02 % | 2.5 % |
 | slow_1p08V_125C | leakage | 693 | 1.0000 | 0.9996 | NAND8_X1 one state | 0.04 % | 1 % |
 | slow_1p08V_125C | max_capacitance | 28 | 1.0000 | 1.0089 | CMPMRGN_X1 GN | 0.89 % | 3 % |
 | fast_1p32V_m40C | delay | 426 | 0.9998 | 1.0039 | BUF_X8 A->X cell_fall[3][3] | 0.39 % | 1.5 % |
 | fast_1p32V_m40C | transition | 426 | 0.9971 | 0.9898 | BUF_X8 A->X fall_transition[6][6] | 1.02 % | 2.5 % |
-| fast_1p32V_m40C | energy | 426 | 0.9991 | 1.1789 | NAND2_X1 B->Y fall_power[3][3] (near zero) | 2.05 % (CMPMRG_X1 EQ0->EQ fall_power[6][6]) | 3 % |
+| fast_1p32V_m40C | energy | 426 | 0.9988 | 1.1789 | NAND2_X1 B->Y fall_power[3][3] (near zero) | 2.13 % (XNOR2_X1 A->Y fall_power[6][6]) | 3 % |
 | fast_1p32V_m40C | pin capacitance | 134 | 1.0012 | 1.0101 | AND8_X1 C fall_capacitance | 1.01 % | 2.5 % |
 | fast_1p32V_m40C | leakage | 693 | 1.0000 | 0.9988 | AND5_X1 one state | 0.12 % | 1 % |
 
 Delays and transitions agree closely at every corner (the Liberty's transitions are 0.2-0.3 % larger
 in the median: char's coarser time steps), all 28 max_capacitance values are the crossing within 0.9 %,
 corner order holds for every entry, max_capacitance is the same in the three files. Result on the
-committed files: 89 of 93 cell/corner lines pass; the four failures are the internal-energy finding below.
+committed files: 93 of 93 cell/corner lines pass.
 
-## Finding: internal energy subtracts unsettled switching current as leakage
+## Finding (fixed): internal energy subtracted unsettled switching current as leakage
 
-FAIL `verify_typ_1p20V_25C_CMPMRGN_X1` (EQ1->GN, G0->GN fall_power), `verify_slow_1p08V_125C_CMPMRGN_X1`,
+The first run of the bench on the Liberty of the commit before it failed four cell/corner lines:
+`verify_typ_1p20V_25C_CMPMRGN_X1` (EQ1->GN, G0->GN fall_power), `verify_slow_1p08V_125C_CMPMRGN_X1`,
 `verify_slow_1p08V_125C_NOR2_X1`, `verify_slow_1p08V_125C_NOR2_X2` (A->Y, B->Y fall_power), e.g.
 
-| entry | bench (DC leakage) | Liberty | bench with the end-of-window current as leakage |
+| entry | bench (DC leakage) | Liberty then | bench with the end-of-window current as leakage |
 |---|---|---|---|
 | typ CMPMRGN_X1 G0->GN fall_power[3][3] | 0.0007900 pJ | 0.0007502 | 0.0007504 |
 | typ CMPMRGN_X1 EQ1->GN fall_power[3][3] | -0.0003281 | -0.0003616 | -0.0003679 |
@@ -190,24 +191,24 @@ FAIL `verify_typ_1p20V_25C_CMPMRGN_X1` (EQ1->GN, G0->GN fall_power), `verify_slo
 | slow NOR2_X1 A->Y fall_power[3][3] | 0.0001976 | 0.0001821 | 0.0001828 |
 | slow NOR2_X2 A->Y fall_power[6][6] | 0.0009756 | 0.0009316 | 0.0009402 |
 
-The characteriser subtracts, as "leakage over the window", the supply current averaged over the
+The characteriser subtracted, as "leakage over the window", the supply current averaged over the
 window's last 2 ns times 25 ns. In many cells an internal node is still drifting 25 ns after the edge:
 the supply current there is up to 56 times the state's DC leakage (the Liberty's own `leakage_power` of
-that state, which the bench reproduces within 0.12 %). Taking that current as leakage removes part of
+that state, which the bench reproduces within 0.12 %). Taking that current as leakage removed part of
 the switching energy: up to 1.5e-4 pJ per event (17 cells at every corner; AND5_X1, CMPENC_X1,
 XNOR2_X1, NAND3_X1 the largest, where it is below 1 % of the entry). With the end-of-window current
-the bench reproduces the Liberty's entries within 2 % (it averages the last 1 ns, char the last 2 ns),
-so the difference is this convention alone. It fails the tolerance only on small entries (fall_power
-near zero); it is at most 1.4 % of the table's largest entry. Suggested fix (in char/, not done
-here): subtract the state's DC leakage, which the leakage decks already measure. The energy is not
-converged at 25 ns either (CMPMRGN_X1 G0->GN fall_power[3][3] at typ: 0.00079 pJ in 25 ns, 0.00088 pJ
-in 240 ns with DC leakage); the 25 ns window is kept as the convention.
+the bench reproduced the Liberty's entries within 2 %, so the difference was this convention alone.
+Fixed in char/characterise.py: the DC leakage of the state after the edge (from the leakage decks) is
+subtracted; the moved entries are all fall/rise_power near zero (CMPMRGN_X1, NOR2_X1, NOR2_X2 up to
+35 % of such an entry, everything else within 1.7 %). The energy is not converged at 25 ns either
+(CMPMRGN_X1 G0->GN fall_power[3][3] at typ: 0.00079 pJ in 25 ns, 0.00088 pJ in 240 ns with DC
+leakage); the 25 ns window is kept as the convention.
 
 Within tolerance, for the record: fall_power at the last point `[6][6]` (2.5 ns slew, 300 fF) of the
 buffered cells is 1.5-2.5 % above the bench in the Liberty (AND8_X1 H->X typ: bench 0.02591 pJ, tight
 reference 0.02589, Liberty 0.02657; BUF_X2, AND3_X1, AND5_X1, CMPMRG_X1 G1->G similar at every corner):
 char's coarser time steps (its documented energy accuracy is 2.6-2.8 % of the table's largest entry).
-This is the closest the committed files come to the 3 % energy tolerance apart from the finding above.
+This is the closest the committed files come to the 3 % energy tolerance.
 
 ## Planted faults
 
@@ -236,6 +237,7 @@ Measured with `taskset -c 2,3` (two cores; other jobs on the other cores of the 
 | run | simulation wall | ngspice CPU typ / slow / fast | whole suite (wall) |
 |---|---|---|---|
 | final code | 155 s | 94 / 130 / 87 s | **160 s** |
+| after the energy fix, cores 2,3 (others busy) | 132 s | 80 / 106 / 77 s | 137 s |
 | earlier runs of the same decks | 158-181 s | 92-107 / 131-150 / 93-104 s | 163-188 s |
 
 The same decks took up to 15 % more CPU in some runs on this shared host (nothing else on cores 2,3;
