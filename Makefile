@@ -31,10 +31,7 @@ $(B)/gds/%.gds: cells/%.stick tech/yarq.tech $(GEN)
 $(B)/reports/cells/%.txt: $(B)/gds/%.gds $(B)/gds/TAP.gds cells/%.cdl scripts/check_cell.py
 	@$(PY) scripts/check_cell.py $*
 
-$(B)/reports/array.txt: $(GDS) scripts/check_array.py scripts/assemble.py
-	@$(PY) scripts/check_array.py $(CELLS)
-
-check: $(CELL_REPORTS) $(B)/reports/array.txt $(CHECK_TARGETS)
+check: $(CELL_REPORTS) $(CHECK_TARGETS)
 	@cat $(CELL_REPORTS) > $(B)/reports/cells.txt
 	@echo "--- kit DRC (TAP|cell|TAP, --no_density) and LVS per cell: build/reports/cells.txt"
 	@cat $(B)/reports/cells.txt

@@ -10,7 +10,8 @@
 #
 # Cells: the top cell and every cell below it (all cells when topcell is not given) are checked.
 #   std cell = a cell with its own prBoundary shape: rules boundary, rail_width, pin_on_track,
-#              well_edges, pin_label, offgrid, on the cell flattened from itself.
+#              well_edges, pin_label, offgrid and the edge margins (edge_margin_active, _poly, _cont,
+#              _metal1, _metal2, _via, _well), on the cell flattened from itself.
 #   array    = a cell with instances and no prBoundary of its own (a row, an abutment array, a
 #              block): rules rail_width (on every placed cell's boundary, so abutment is checked),
 #              tap_distance, offgrid (own shapes and placements).
@@ -71,9 +72,7 @@ def qa_li_of(name)
   LY.find_layer(l, d)
 end
 LI = {}
-%w(Metal1 Metal1.pin Metal1.text NWell pSD prBoundary GatPoly Cont Activ).each { |n| LI[n] = qa_li_of(n) }
-LI["Via1"] = LY.find_layer(19, 0)
-LI["Metal2"] = LY.find_layer(10, 0)
+%w(Metal1 Metal1.pin Metal1.text NWell pSD prBoundary GatPoly Cont Activ Via1 Metal2).each { |n| LI[n] = qa_li_of(n) }
 
 def qa_rec(cell, name)
   li = LI[name]
@@ -200,7 +199,7 @@ def qa_check_pins(cell, b, pins)
   end
 end
 
-# well_edges: NWell and the pSD over it span the whole cell: side edges on the left/right boundary at the template offset, lower edges at nwell_bottom_nm / psd_bottom_nm.
+# well_edges: NWell and the pSD over it span the whole cell: side edges on the left/right boundary at the template offset, lower edges at nwell_bottom_nm / psd_bottom_nm (a tap's pSD band over its N+ tie, Activ without GatPoly: tap_top_psd_bottom_nm).
 qa_rule("well_edges", "NWell / PMOS pSD side edges on the left/right boundary at the template offset; lower edges at nwell_bottom_nm / psd_bottom_nm")
 def qa_check_wells(cell, b, nw, psd)
   # 'The pSD over it' = pSD polygons touching NWell (the PMOS implant); tie implants elsewhere are not held to it.
@@ -209,8 +208,11 @@ def qa_check_wells(cell, b, nw, psd)
     qa_flag(cell, "well_edges", b, "no NWell: the template's NWell spans the whole cell width")
     return
   end
+  # A tap (ties: Activ and no GatPoly) has its pSD band over the N+ well tie, from tap_top_psd_bottom_nm.
+  tap = qa_rec(cell, "GatPoly").is_empty? && !qa_rec(cell, "Activ").is_empty?
   [["NWell", nw, NM.call(TECH["nwell_side_offset_nm"]), NM.call(TECH["nwell_bottom_nm"])],
-   ["pSD", psd.interacting(nw), NM.call(TECH["psd_side_offset_nm"]), NM.call(TECH["psd_bottom_nm"])]].each do |name, reg, off, bottom|
+   ["pSD", psd.interacting(nw), NM.call(TECH["psd_side_offset_nm"]),
+    NM.call(tap ? TECH["tap_top_psd_bottom_nm"] : TECH["psd_bottom_nm"])]].each do |name, reg, off, bottom|
     xl, xr, yb = b.left - off, b.right + off, b.bottom + bottom
     reg.edges.each do |e|
       if e.dx == 0 && e.x1 != xl && e.x1 != xr
@@ -353,6 +355,123 @@ def qa_check_taps(cell, boxes)
   end
 end
 
+# ---------------------------------------------------------------- edge margins (docs/template.md "Abutment margins")
+# A cell's neighbour may be any cell, in R0/MY beside it or across the shared rail in the mirrored row (MX/R180)
+# at any site offset. Each layer keeps from each edge of the cell the margin the template states, so that two
+# neighbours' shapes keep the kit's spacing between them. Distances are from the prBoundary's edges, measured
+# inward, per merged polygon. Half-spacing margins round up.
+def qa_half(key) = (NM.call(TECH[key]) + 1) / 2
+EDGE_NAMES = %w(left bottom right top)
+def qa_edge_dist(b, bb) = [bb.left - b.left, bb.bottom - b.bottom, b.right - bb.right, b.top - bb.top]
+
+# Flags each polygon of region closer to an edge than its margin: m = [left, bottom, right, top] in database
+# units (nil: no margin there); why = the kit rule the margin protects, one text or one per edge.
+def qa_margin_check(cell, rule, b, region, what, m, why)
+  region.merged.each do |p|
+    d = qa_edge_dist(b, p.bbox)
+    bad = (0..3).select { |i| m[i] && d[i] < m[i] }
+    next if bad.empty?
+    txt = bad.map { |i| "#{d[i]} nm from the #{EDGE_NAMES[i]} edge (want >= #{m[i]})" }.join(", ")
+    whys = why.is_a?(Array) ? bad.map { |i| why[i] }.uniq.join("; ") : why
+    qa_flag(cell, rule, p, "#{what} #{txt}: #{whys}")
+  end
+end
+
+# edge_margin_active: Activ >= side_margin_active_nm from the left/right edges and act_space_nm/2 from the bottom/top edges; transistor Activ (under GatPoly) >= n_active_min_bottom_nm from the bottom and row_height_nm - p_active_max_top_nm from the top.
+qa_rule("edge_margin_active", "Activ >= side_margin_active_nm from the side edges, >= act_space_nm/2 from the bottom/top edges; transistor Activ >= n_active_min_bottom_nm from the bottom, >= row_height_nm - p_active_max_top_nm from the top")
+def qa_check_margin_active(cell, b, act, poly)
+  s, h = NM.call(TECH["side_margin_active_nm"]), qa_half("act_space_nm")
+  side = "Act.b with the neighbour's Activ, pSD.d with a tie implant on the neighbour's edge"
+  across = "Act.b with the Activ of the row across the rail"
+  qa_margin_check(cell, "edge_margin_active", b, act, "Activ", [s, h, s, h], [side, across, side, across])
+  qa_margin_check(cell, "edge_margin_active", b, act.interacting(poly), "transistor Activ",
+                  [nil, NM.call(TECH["n_active_min_bottom_nm"]), nil, H - NM.call(TECH["p_active_max_top_nm"])],
+                  [nil, "pSD.j from a tie implant of the row below", nil, "pSD.i inside the pSD reaching psd_top_ext_nm across"])
+end
+
+# edge_margin_poly: GatPoly >= poly_space_nm/2 from every edge.
+qa_rule("edge_margin_poly", "GatPoly >= poly_space_nm/2 from every edge (Gat.b with the neighbour's poly)")
+def qa_check_margin_poly(cell, b, poly)
+  h = qa_half("poly_space_nm")
+  qa_margin_check(cell, "edge_margin_poly", b, poly, "GatPoly", [h, h, h, h], "Gat.b with the neighbour's poly")
+end
+
+# edge_margin_cont: Cont >= cont_space_nm/2 from every edge.
+qa_rule("edge_margin_cont", "Cont >= cont_space_nm/2 from every edge (Cnt.b with the neighbour's contacts)")
+def qa_check_margin_cont(cell, b, cont)
+  h = qa_half("cont_space_nm")
+  qa_margin_check(cell, "edge_margin_cont", b, cont, "Cont", [h, h, h, h], "Cnt.b with the neighbour's contacts")
+end
+
+# edge_margin_metal1: Metal1 outside the rail bands >= m1_space_nm/2 from the left/right edges; Metal1 not joined to a rail >= rail_width_nm/2 + m1_space_nm from the bottom/top edges; no Metal1 beyond the side edges or the rails' outer edges.
+qa_rule("edge_margin_metal1", "Metal1 outside the rails >= m1_space_nm/2 from the side edges; Metal1 not joined to a rail >= rail_width_nm/2 + m1_space_nm from the bottom/top edges; none beyond the side edges or the rails' outer edges")
+def qa_check_margin_metal1(cell, b, m1)
+  half = HW2 / 2
+  d, tb = qa_half("m1_space_nm"), half + M1S
+  bands = RBA::Region.new
+  [b.bottom, b.top].each { |yc| bands.insert(RBA::Box.new(b.left, yc - half, b.right, yc + half)) }
+  m1 = m1.merged
+  # A strip along the whole cell width outside a band is a rail drawn too wide: rail_width's item, not this rule's.
+  part = lambda { |r| qa_polys(r.merged).reject { |p| p.bbox.left <= b.left && p.bbox.right >= b.right } }
+  outline = RBA::Region.new(RBA::Box.new(b.left, b.bottom - half, b.right, b.top + half))
+  part.call(m1 - outline).each do |p|
+    qa_flag(cell, "edge_margin_metal1", p, "Metal1 beyond the cell's side edges or its rails' outer edges: the neighbour's shapes lie there")
+  end
+  straps = RBA::Region.new
+  part.call(m1.interacting(bands) - bands).each { |p| straps.insert(p) }
+  qa_margin_check(cell, "edge_margin_metal1", b, straps, "Metal1 joined to a rail", [d, nil, d, nil],
+                  "M1.b with the neighbour's Metal1")
+  qa_margin_check(cell, "edge_margin_metal1", b, m1.not_interacting(bands), "Metal1", [d, tb, d, tb],
+                  "M1.b with the neighbour's Metal1 beside it, and with the rail shared with the row across")
+end
+
+# edge_margin_metal2: Metal2 >= m2_space_nm/2 from every edge.
+qa_rule("edge_margin_metal2", "Metal2 >= m2_space_nm/2 from every edge (M2.b with the neighbour's Metal2)")
+def qa_check_margin_metal2(cell, b, m2)
+  h = qa_half("m2_space_nm")
+  qa_margin_check(cell, "edge_margin_metal2", b, m2, "Metal2", [h, h, h, h], "M2.b with the neighbour's Metal2")
+end
+
+# edge_margin_via: Via1 >= via1_space_nm/2 from every edge.
+qa_rule("edge_margin_via", "Via1 >= via1_space_nm/2 from every edge (V1.b with the neighbour's Via1)")
+def qa_check_margin_via(cell, b, via)
+  h = qa_half("via1_space_nm")
+  qa_margin_check(cell, "edge_margin_via", b, via, "Via1", [h, h, h, h], "V1.b with the neighbour's Via1")
+end
+
+# edge_margin_well: NWell top edge at row_height_nm + nwell_top_ext_nm, PMOS pSD (touching NWell) top edge at row_height_nm + psd_top_ext_nm; a tie implant (pSD off NWell) on a side edge or >= psd_space_nm from it, and >= psd_space_nm/2 from the bottom/top edges.
+qa_rule("edge_margin_well", "NWell top edge at row_height_nm + nwell_top_ext_nm, PMOS pSD top edge at row_height_nm + psd_top_ext_nm; a tie implant (pSD off NWell) on a side edge or >= psd_space_nm from it, >= psd_space_nm/2 from the bottom/top edges")
+def qa_check_margin_well(cell, b, nw, psd)
+  [["NWell", nw, "nwell_top_ext_nm", "the mirrored row's NWell overlaps it (NW.b: no gap or notch across the VDD rail)"],
+   ["PMOS pSD", psd.interacting(nw), "psd_top_ext_nm", "pSD.i around PFET gates; the row above keeps pSD.d1 from it"]].each do |name, reg, key, why|
+    yt = b.top + NM.call(TECH[key])
+    reg.merged.edges.each do |e|
+      next unless e.dy == 0 && e.dx > 0 && e.y1 != yt   # upper edges of the (clockwise) hull
+      qa_flag(cell, "edge_margin_well", e, "#{name} upper edge at y=#{e.y1 - b.bottom}, template #{yt - b.bottom} (#{key}): #{why}")
+    end
+  end
+  off, sp, h = NM.call(TECH["psd_side_offset_nm"]), NM.call(TECH["psd_space_nm"]), qa_half("psd_space_nm")
+  psd.merged.not_interacting(nw).each do |p|
+    d = qa_edge_dist(b, p.bbox)
+    bad = []
+    [0, 2].each { |i| bad << "#{d[i]} nm from the #{EDGE_NAMES[i]} edge (want #{-off} or >= #{sp})" unless d[i] == -off || d[i] >= sp }
+    [1, 3].each { |i| bad << "#{d[i]} nm from the #{EDGE_NAMES[i]} edge (want >= #{h})" if d[i] < h }
+    next if bad.empty?
+    qa_flag(cell, "edge_margin_well", p, "tie implant (pSD off NWell) #{bad.join(', ')}: pSD.b with the neighbour's pSD")
+  end
+end
+
+def qa_check_edge_margins(cell, b, m1, nw, psd)
+  poly = qa_rec(cell, "GatPoly")
+  qa_check_margin_active(cell, b, qa_rec(cell, "Activ"), poly)
+  qa_check_margin_poly(cell, b, poly)
+  qa_check_margin_cont(cell, b, qa_rec(cell, "Cont"))
+  qa_check_margin_metal1(cell, b, m1)
+  qa_check_margin_metal2(cell, b, qa_rec(cell, "Metal2"))
+  qa_check_margin_via(cell, b, qa_rec(cell, "Via1"))
+  qa_check_margin_well(cell, b, nw, psd)
+end
+
 # ---------------------------------------------------------------- run
 kinds = Hash.new(0)
 CHECK.each do |ci|
@@ -368,8 +487,10 @@ CHECK.each do |ci|
     pins = qa_rec(cell, "Metal1.pin").merged
     qa_check_rails(cell, [[b, cell.name]], m1)
     qa_check_pins(cell, b, pins)
-    qa_check_wells(cell, b, qa_rec(cell, "NWell"), qa_rec(cell, "pSD"))
+    nw, psd = qa_rec(cell, "NWell"), qa_rec(cell, "pSD")
+    qa_check_wells(cell, b, nw, psd)
     qa_check_labels(cell, b, pins)
+    qa_check_edge_margins(cell, b, m1, nw, psd)
   else
     kinds["array"] += 1
     boxes = qa_placed_boxes(cell)

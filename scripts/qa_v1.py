@@ -25,7 +25,9 @@ QA = os.path.join(yk.BUILD, "qa")
 GEN = os.path.join(yk.BUILD, "gen", "yarqgen")
 TECH = os.path.join(yk.ROOT, "tech", "yarq.tech")
 CASES = os.path.join(yk.ROOT, "tests", "cases")
-RULES = ["boundary", "rail_width", "pin_on_track", "well_edges", "pin_label", "offgrid", "tap_distance"]
+RULES = ["boundary", "rail_width", "pin_on_track", "well_edges", "pin_label", "offgrid", "tap_distance",
+         "edge_margin_active", "edge_margin_poly", "edge_margin_cont", "edge_margin_metal1", "edge_margin_metal2",
+         "edge_margin_via", "edge_margin_well"]
 
 
 def run_deck(gds, top, report, extra=None):

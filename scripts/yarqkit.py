@@ -185,3 +185,37 @@ def lef_sizes(paths):
             if m and name:
                 sizes[name] = (float(m.group(1)), float(m.group(2)))
     return sizes
+
+
+def run_drc_split(gds, top, run_dir):
+    """The kit's full deck (--no_density) on a large array in two runs of the kit's own code: its main
+    tables with run_drc.py --run_mode=flat --disable_extra_rules (flat: 53 s where deep takes 250 s on an
+    11 500-instance array, Metal1 M1.b alone 2 s vs 124 s), then the sg13g2_maximal deck, the rest of the
+    full rule set, through run_drc.py's own run_check() and switches in deep mode (57 s where flat takes
+    over 6 minutes). Together they are the rules run_drc.py runs by default. Returns (Counter rule ->
+    violations, [report paths]). No time limit: a run that fails raises."""
+    base = os.path.splitext(os.path.basename(gds))[0]
+    shutil.rmtree(run_dir, ignore_errors=True)
+    os.makedirs(run_dir)
+    with open(os.path.join(run_dir, "main_run.log"), "w") as out:
+        rc = subprocess.call([PYTHON, KIT_DRC, f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
+                              "--no_density", "--disable_extra_rules", "--run_mode=flat", "--density_thr=1"],
+                             stdout=out, stderr=subprocess.STDOUT, env=kit_env())
+    main = os.path.join(run_dir, f"{base}_{top}_main.lyrdb")
+    if not os.path.exists(main):
+        raise RuntimeError(f"kit DRC (main, flat) wrote no report for {gds} (exit {rc}, {run_dir}/main_run.log)")
+    code = ("import sys, types; sys.path.insert(0, sys.argv[1]); import run_drc as R; from pathlib import Path\n"
+            "a = types.SimpleNamespace(density_thr='1', drc_json=None, run_mode='deep', precheck_drc=False,\n"
+            "    disable_extra_rules=False, no_feol=False, no_beol=False, no_offgrid=False, no_angle=False,\n"
+            "    density_sanity=False, no_density=True, no_recommended=False, table=None, topcell=sys.argv[3])\n"
+            "sw = R.generate_klayout_switches(a, sys.argv[2])\n"
+            "R.run_check(Path(sys.argv[1]) / 'rule_decks' / 'sg13g2_maximal.drc', ['sg13g2_maximal'],\n"
+            "            sys.argv[2], Path(sys.argv[4]), sw)\n")
+    with open(os.path.join(run_dir, "maximal_run.log"), "w") as out:
+        rc = subprocess.call([PYTHON, "-c", code, os.path.dirname(KIT_DRC), os.path.abspath(gds), top,
+                              os.path.abspath(run_dir)], stdout=out, stderr=subprocess.STDOUT, env=kit_env())
+    maximal = os.path.join(run_dir, f"{base}_{top}_sg13g2_maximal.lyrdb")
+    if not os.path.exists(maximal):
+        raise RuntimeError(f"kit DRC (maximal, deep) wrote no report for {gds} (exit {rc}, "
+                           f"{run_dir}/maximal_run.log)")
+    return rdb_counts(main) + rdb_counts(maximal), [main, maximal]

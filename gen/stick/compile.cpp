@@ -100,6 +100,9 @@ class CellBuilder {
                         : Rect{strap_x0, yc - c / 2 - m1_endcap, strap_x1, height_};
       add("Metal1", strap, tie.net);
     }
+    // pSD across the top like every other cell's, so that pSD overhangs of two rows sharing this VDD rail
+    // never touch at a corner only (pSD.a); the N+ well tie below keeps pSD.d1 from it.
+    add("pSD", {0, tech_.num("tap_top_psd_bottom_nm"), w, height_ + tech_.num("psd_top_ext_nm")});
   }
 
   void build_fill() {

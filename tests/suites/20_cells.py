@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Every cell: kit DRC zero errors between TAPs, LVS match (or the structural check for TAP/FILL),
-the abutment array zero errors. Reads the reports `make` wrote this run (build/reports)."""
+(the all-pairs abutment array: 26_abut.py). Reads the reports `make` wrote this run (build/reports)."""
 import os
 import sys
 
@@ -24,8 +24,4 @@ for cell in yk.cells():
     want = "match" if yk.recipe_kind(cell) == "logic" else "structural-ok"
     yk.say(f.get("lvs") == want, f"{cell} LVS {want}", f.get("lvs", "missing"))
 
-rep = os.path.join(yk.BUILD, "reports", "array.txt")
-name, f, words = fields(rep)
-n_logic = len([c for c in yk.cells() if c != "TAP"])
-enough = int(f.get("instances", 0)) >= 2 * n_logic * n_logic
-yk.say(f.get("drc") == "0" and enough, "abutment array kit DRC zero errors", " ".join(words[1:]))
+# The abutment array (every pair, every orientation, across both rails): tests/suites/26_abut.py.

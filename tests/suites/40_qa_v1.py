@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """QA deck v1 (decks/qa_v1.drc):
 - each rule: tests/cases/<rule>_ok.stick gives no item at all, <rule>_bad.stick gives items under that
-  rule and under no other (both cells made by build/gen/yarqgen);
+  rule and under no other (both cells made by build/gen/yarqgen); where the generator cannot draw the
+  violation alone (HANDMADE), the violating case is a copy of the clean case cell with one shape added;
 - every real cell (cells/*.stick) and the library abutment array pass clean;
 - planted faults on copies of real cells/arrays are caught: a pin 5 nm off track, a rail narrowed at one
   edge (alone and in a row), a TAP removed from a long array;
@@ -11,6 +12,8 @@ import glob
 import os
 import re
 import sys
+
+import klayout.db as kdb
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "scripts"))
 import assemble  # noqa: E402
@@ -25,14 +28,59 @@ def fmt(c):
     return " ".join(f"{k}:{v}" for k, v in sorted(c.items())) or "none"
 
 
+# Violating cases the generator cannot draw without breaking another rule first (docs/qa-v1.md): a copy of
+# the clean case's cell with one shape added, box (x0, y0, x1, y1) in nm from the boundary's lower left
+# corner, given the cell width w.
+HANDMADE = {
+    # Via1 sits inside its Metal1 pad (>= rail_width/2 + M1.b from the bottom/top edges) on a column or a
+    # track (>= 0.33 um from the side edges): a lone cut 50 nm from the left edge.
+    "edge_margin_via_bad": ("edge_margin_via_ok", "Via1", lambda w: (50, 1585, 240, 1775)),
+    # The router keeps wires half a spacing from the side edges; a strap hanging from the VSS rail 40 nm
+    # from the right edge (the recipe case covers Metal1 near the rails).
+    "edge_margin_metal1_bad_side": ("edge_margin_metal1_ok", "Metal1", lambda w: (w - 200, 0, w - 40, 600)),
+    # Gates lie inside Activ, poly pads half a spacing from the side edges: a poly bar 40 nm from the left
+    # edge (the recipe case covers the endcap at the top edge).
+    "edge_margin_poly_bad_side": ("edge_margin_poly_ok", "GatPoly", lambda w: (40, 1200, 170, 1500)),
+}
+
+
+def handmade(case, out_dir):
+    """Builds HANDMADE[case] from its clean recipe; returns (gds, top cell)."""
+    base, layer, box = HANDMADE[case]
+    gds, cell = qa.generate(os.path.join(qa.CASES, base + ".stick"), out_dir)
+    t = yk.tech()
+    layout = kdb.Layout()
+    layout.read(gds)
+    c = layout.cell(cell)
+    b = c.bbox_per_layer(layout.find_layer(*t["layers"]["prBoundary"]))
+    x0, y0, x1, y1 = box(b.width())
+    c.shapes(layout.layer(*t["layers"][layer])).insert(kdb.Box(b.left + x0, b.bottom + y0, b.left + x1, b.bottom + y1))
+    c.name = case.upper()
+    out = os.path.join(out_dir, case + ".gds")
+    layout.write(out)
+    return out, c.name
+
+
 def case_checks():
     if not os.path.exists(qa.GEN):
         say(False, "qa_v1 cases", f"{qa.GEN} missing (run make)")
         return
     for rule in qa.RULES:
         for kind in ("ok", "bad"):
-            if not os.path.exists(os.path.join(qa.CASES, f"{rule}_{kind}.stick")):
+            if not os.path.exists(os.path.join(qa.CASES, f"{rule}_{kind}.stick")) and f"{rule}_{kind}" not in HANDMADE:
                 say(False, f"qa_v1 case {rule}_{kind}", "missing: every rule needs a clean and a violating recipe")
+    for case in sorted(HANDMADE):
+        rule = re.match(r"(.*)_bad(_\w+)?$", case).group(1)
+        name = f"qa_v1 case {case} (hand-made)"
+        try:
+            gds, top = handmade(case, os.path.join(OUT, "cases"))
+            counts, _ = qa.run_deck(gds, top, os.path.join(OUT, "cases", top + ".lyrdb"))
+        except Exception as e:  # noqa: BLE001
+            say(False, name, str(e))
+            continue
+        tot = qa.total(counts)
+        others = {k: v for k, v in tot.items() if k != rule}
+        say(rule in qa.RULES and tot[rule] >= 1 and not others, name, f"want items under {rule} only, got {fmt(tot)}")
     for recipe in sorted(glob.glob(os.path.join(qa.CASES, "*.stick"))):
         base = os.path.basename(recipe)[:-6]
         m = re.match(r"(.*)_(ok|bad)(_\w+)?$", base)
@@ -63,6 +111,34 @@ def case_checks():
                 others = {k: v for k, v in tot.items() if k != rule}
                 say(tot[rule] >= 1 and not others, name,
                     f"want items under {rule} only, got {fmt(tot)}")
+
+
+def template_margins():
+    """docs/template.md 'Abutment margins': each figure written 'value = `formula`' equals its formula of
+    tech/yarq.tech keys; the table names every edge_margin rule of the deck and no other."""
+    text = open(os.path.join(yk.ROOT, "docs", "template.md")).read()
+    m = re.search(r"## Abutment margins\n(.*?)\n## ", text, re.S)
+    if not m:
+        say(False, "qa_v1 docs/template.md abutment margins", "section '## Abutment margins' missing")
+        return
+    sec = m.group(1)
+    t = yk.tech()
+    bad, n = [], 0
+    for value, formula in re.findall(r"(-?\d+(?:\.\d+)?) = `([^`]+)`", sec):
+        n += 1
+        names = re.findall(r"[A-Za-z_]\w*", formula)
+        if not re.fullmatch(r"[\w\s+\-*/()]+", formula) or any(not isinstance(t.get(k), int) for k in names):
+            bad.append(f"{value} = `{formula}`: not a formula of tech/yarq.tech numbers")
+            continue
+        nm = eval(formula, {"__builtins__": {}}, {k: t[k] for k in names})  # noqa: S307 (checked above)
+        if abs(nm - float(value) * 1000) > 1e-6:
+            bad.append(f"{value} = `{formula}`: the table gives {nm / 1000:g}")
+    named = set(re.findall(r"\bedge_margin_\w+", sec.split("<!-- /abutment-margins -->")[0]))
+    want = {r for r in qa.RULES if r.startswith("edge_margin_")}
+    if named != want:
+        bad.append(f"table names {sorted(named - want)} not in the deck, misses {sorted(want - named)}")
+    say(n > 0 and not bad, f"qa_v1 docs/template.md abutment margins: {n} figures equal their tech/yarq.tech formulas",
+        "; ".join(bad[:4]) or "no figures found")
 
 
 def real_cells():
@@ -162,7 +238,9 @@ def speed():
         if not m:
             continue
         name, t = m.group(1), float(m.group(2))
-        kit = os.path.join(yk.BUILD, "reports", "array.txt" if name == "ARRAY" else f"cells/{name}.txt")
+        if name == "ARRAY":  # the kit's DRC runs on the all-pairs array (26_abut.py), not on this two-row one
+            continue
+        kit = os.path.join(yk.BUILD, "reports", f"cells/{name}.txt")
         kt = qa.kit_time(kit)
         if kt is None:
             say(False, f"qa_v1 speed {name}", f"no kit time in {kit}")
@@ -171,6 +249,7 @@ def speed():
 
 
 if __name__ == "__main__":
+    template_margins()
     case_checks()
     real_cells()
     faults()

@@ -38,10 +38,10 @@ NWell/pSD from edge to edge, lower edge at 1.47 um; tapless cells with a `TAP` c
 | AND5_X1 | 6.24 | 3.36 | 20.966 | - | - | - | - | - | - |
 | AND8_X1 | 14.88 | 3.36 | 49.997 | - | - | - | - | - | - |
 | BUF_X2 | 2.88 | 3.36 | 9.677 | sg13g2_buf_2 | 2.40 x 3.78 | 9.072 | 1.067 | 1.200 | 159.2 / 165.5 (0.9616) |
-| BUF_X4 | 3.84 | 3.36 | 12.902 | sg13g2_buf_4 | 3.84 x 3.78 | 14.515 | 0.8889 | 1.000 | 160.7 / 150.8 (1.066) |
+| BUF_X4 | 3.84 | 3.36 | 12.902 | sg13g2_buf_4 | 3.84 x 3.78 | 14.515 | 0.8889 | 1.000 | 160.8 / 150.8 (1.066) |
 | BUF_X8 | 6.24 | 3.36 | 20.966 | sg13g2_buf_8 | 6.24 x 3.78 | 23.587 | 0.8889 | 1.000 | 141.0 / 125.3 (1.125) |
 | CMPENC_X1 | 7.20 | 3.36 | 24.192 | sg13g2_xnor2_1 | 3.84 x 3.78 | 14.515 | 1.667 | 1.875 | - |
-| CMPMRGN_X1 | 4.32 | 3.36 | 14.515 | sg13g2_a21oi_1 | 2.40 x 3.78 | 9.072 | 1.600 | 1.800 | 248.4 / 249.0 (0.9977) |
+| CMPMRGN_X1 | 4.32 | 3.36 | 14.515 | sg13g2_a21oi_1 | 2.40 x 3.78 | 9.072 | 1.600 | 1.800 | 248.5 / 249.0 (0.9979) |
 | CMPMRG_X1 | 6.24 | 3.36 | 20.966 | sg13g2_a21o_1 | 3.36 x 3.78 | 12.701 | 1.651 | 1.857 | 225.6 / 230.9 (0.9771) |
 | FILL1 | 0.48 | 3.36 | 1.613 | sg13g2_fill_1 | 0.48 x 3.78 | 1.814 | 0.8889 | 1.000 | - |
 | FILL2 | 0.96 | 3.36 | 3.226 | sg13g2_fill_2 | 0.96 x 3.78 | 3.629 | 0.8889 | 1.000 | - |
@@ -122,11 +122,11 @@ near 0.19 pF, about 60 X1 inverter inputs; the table (from `lib/yarq_slow_1p08V_
 | NAND2_X2 | Y: 0.3 (95) |
 | NAND3_X1 | Y: 0.186 (59) |
 | NAND8_X1 | Y: 0.277 (88) |
-| NOR2_X1 | Y: 0.1934 (62) |
+| NOR2_X1 | Y: 0.1935 (62) |
 | NOR2_X2 | Y: 0.3 (95) |
 | XNOR2_X1 | Y: 0.1921 (61) |
 | XNOR2_X2 | Y: 0.3 (95) |
-| XOR2_X1 | Y: 0.1935 (62) |
+| XOR2_X1 | Y: 0.1934 (62) |
 <!-- /limits-table -->
 
 ## Blocks (docs/blocks.md)
@@ -137,8 +137,8 @@ every 28.8 um, Metal1 followpins 0.28 um, Metal4 straps on the TAP columns).
 Figures made by scripts/figures.py from build/reports (`make`) and flow/kit/blocks_kit.txt (`make kit-blocks`):
 <!-- figures:readme-blocks made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 Each routed GDS: kit DRC (--no_density) 0 items on every block, kit LVS match on every block,
-Icarus equivalence with the reference. After OpenRCX extraction, typ: t_A_LT_B 0.872 / 0.945 ns,
-t_A_EQU_B 0.801 / 0.817 ns (tree / modified); ngspice / STA on the extracted critical paths 0.962 to 1.002;
+Icarus equivalence with the reference. After OpenRCX extraction, typ: t_A_LT_B 0.876 / 0.951 ns,
+t_A_EQU_B 0.806 / 0.816 ns (tree / modified); ngspice / STA on the extracted critical paths 0.961 to 1.002;
 the same RTL on the kit's cells 1.144 / 1.118 and 1.068 / 1.091 ns (docs/blocks-kit.md, `make kit-blocks`, not in CI).
 `make signoff` (docs/signoff.md): the kit's antenna check gives 0 items on every block and our top-level
 label deck (decks/toplabels.drc) 0 items on every block; the kit's density rules are measured and reported per

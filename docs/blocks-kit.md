@@ -19,10 +19,10 @@ its source by tests/suites/36_figures.py.
 <!-- figures:kit-compare made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 | block | corner | t_A_LT_B ns ours / kit (ratio) | t_A_EQU_B ns ours / kit (ratio) | core um2 ours / kit (ratio) | power uW ours / kit (ratio) |
 |---|---|---|---|---|---|
-| cmp64_tree | typ (typ_1p20V_25C) | 0.872 / 1.144 (0.7622) | 0.801 / 1.068 (0.7500) | 6774 / 6592 (1.028) | 352.8 / 250.3 (1.410) |
-| cmp64_tree | slow (slow_1p08V_125C) | 1.401 / 1.806 (0.7757) | 1.277 / 1.687 (0.7570) | 6774 / 6592 (1.028) | 284.1 / 196.5 (1.446) |
-| cmp64_mod | typ (typ_1p20V_25C) | 0.945 / 1.118 (0.8453) | 0.817 / 1.091 (0.7489) | 6890 / 6477 (1.064) | 347.9 / 243.8 (1.427) |
-| cmp64_mod | slow (slow_1p08V_125C) | 1.505 / 1.766 (0.8522) | 1.295 / 1.721 (0.7525) | 6890 / 6477 (1.064) | 280.2 / 191.4 (1.464) |
+| cmp64_tree | typ (typ_1p20V_25C) | 0.876 / 1.144 (0.7657) | 0.806 / 1.068 (0.7547) | 6774 / 6592 (1.028) | 352.7 / 250.3 (1.409) |
+| cmp64_tree | slow (slow_1p08V_125C) | 1.407 / 1.806 (0.7791) | 1.285 / 1.687 (0.7617) | 6774 / 6592 (1.028) | 284.1 / 196.5 (1.446) |
+| cmp64_mod | typ (typ_1p20V_25C) | 0.951 / 1.118 (0.8506) | 0.816 / 1.091 (0.7479) | 6890 / 6477 (1.064) | 348.7 / 243.8 (1.431) |
+| cmp64_mod | slow (slow_1p08V_125C) | 1.522 / 1.766 (0.8618) | 1.294 / 1.721 (0.7519) | 6890 / 6477 (1.064) | 280.8 / 191.4 (1.467) |
 <!-- /figures:kit-compare -->
 
 Ratio = ours / kit. (Slow "power" is at the slow corner's lower voltage, so it is lower than typ.) The

@@ -31,10 +31,10 @@ build/reports/blocks/timing.txt; power at input activity 0.1 per clock period of
 <!-- figures:blocks-timing made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 | block | corner | t_A_LT_B ns | t_A_EQU_B ns | power uW |
 |---|---|---|---|---|
-| cmp64_tree | typ (typ_1p20V_25C) | 0.872 | 0.801 | 352.8 |
-| cmp64_tree | slow (slow_1p08V_125C) | 1.401 | 1.277 | 284.1 |
-| cmp64_mod | typ (typ_1p20V_25C) | 0.945 | 0.817 | 347.9 |
-| cmp64_mod | slow (slow_1p08V_125C) | 1.505 | 1.295 | 280.2 |
+| cmp64_tree | typ (typ_1p20V_25C) | 0.876 | 0.806 | 352.7 |
+| cmp64_tree | slow (slow_1p08V_125C) | 1.407 | 1.285 | 284.1 |
+| cmp64_mod | typ (typ_1p20V_25C) | 0.951 | 0.816 | 348.7 |
+| cmp64_mod | slow (slow_1p08V_125C) | 1.522 | 1.294 | 280.8 |
 <!-- /figures:blocks-timing -->
 
 The same RTL on the kit's cells (stock platform; the kit's figures from flow/kit/blocks_kit.txt, written by
@@ -43,8 +43,8 @@ The same RTL on the kit's cells (stock platform; the kit's figures from flow/kit
 <!-- figures:blocks-vs-kit made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 | block | corner | t_A_LT_B ns ours / kit (ratio) | t_A_EQU_B ns ours / kit (ratio) | core um2 ours / kit (ratio) | power uW ours / kit (ratio) |
 |---|---|---|---|---|---|
-| cmp64_tree | typ (typ_1p20V_25C) | 0.872 / 1.144 (0.7622) | 0.801 / 1.068 (0.7500) | 6774 / 6592 (1.028) | 352.8 / 250.3 (1.410) |
-| cmp64_mod | typ (typ_1p20V_25C) | 0.945 / 1.118 (0.8453) | 0.817 / 1.091 (0.7489) | 6890 / 6477 (1.064) | 347.9 / 243.8 (1.427) |
+| cmp64_tree | typ (typ_1p20V_25C) | 0.876 / 1.144 (0.7657) | 0.806 / 1.068 (0.7547) | 6774 / 6592 (1.028) | 352.7 / 250.3 (1.409) |
+| cmp64_mod | typ (typ_1p20V_25C) | 0.951 / 1.118 (0.8506) | 0.816 / 1.091 (0.7479) | 6890 / 6477 (1.064) | 348.7 / 243.8 (1.431) |
 <!-- /figures:blocks-vs-kit -->
 
 Our blocks are faster, a little larger in core area and higher in power (docs/blocks-kit.md says where).
@@ -59,12 +59,12 @@ mos_tt, 1.2 V, 25 C; input ramps 0.05 ns 20-80 % (the Liberty's slew thresholds;
 <!-- figures:blocks-spice made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 | block | output | start | STA ns | ngspice ns (worse edge) | ngspice / STA | rise: ngspice / STA ns | fall: ngspice / STA ns |
 |---|---|---|---|---|---|---|---|
-| cmp64_tree | A_LT_B | A[11] | 0.872 | 0.874 | 1.002 | 0.776 / 0.775 | 0.874 / 0.869 |
-| cmp64_tree | A_EQU_B | A[63] | 0.801 | 0.782 | 0.976 | 0.782 / 0.801 | 0.647 / 0.663 |
-| cmp64_mod | A_LT_B | A[63] | 0.945 | 0.915 | 0.968 | 0.915 / 0.945 | 0.864 / 0.884 |
-| cmp64_mod | A_EQU_B | A[63] | 0.817 | 0.786 | 0.962 | 0.786 / 0.817 | 0.622 / 0.655 |
+| cmp64_tree | A_LT_B | A[11] | 0.876 | 0.878 | 1.002 | 0.780 / 0.780 | 0.878 / 0.873 |
+| cmp64_tree | A_EQU_B | A[63] | 0.806 | 0.788 | 0.977 | 0.788 / 0.806 | 0.651 / 0.667 |
+| cmp64_mod | A_LT_B | A[63] | 0.951 | 0.922 | 0.969 | 0.922 / 0.951 | 0.873 / 0.893 |
+| cmp64_mod | A_EQU_B | A[63] | 0.816 | 0.784 | 0.961 | 0.784 / 0.816 | 0.622 / 0.654 |
 
-ngspice / STA on the worse edge: 0.962 to 1.002; edge by edge (rise and fall of every path): 0.9496 to 1.006.
+ngspice / STA on the worse edge: 0.961 to 1.002; edge by edge (rise and fall of every path): 0.9511 to 1.006.
 Devices in the cone decks: cmp64_tree 220, cmp64_mod 216.
 <!-- /figures:blocks-spice -->
 

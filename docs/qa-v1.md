@@ -6,9 +6,10 @@ read from `tech/yarq.tech` (the generator's table); any key can be overridden wi
     klayout -b -r decks/qa_v1.drc -rd input=X.gds [-rd topcell=TOP] -rd report=OUT.lyrdb [-rd KEY=VALUE ...]
 
 Without `topcell` every cell of the file is checked. A *std cell* (own prBoundary) gets boundary,
-rail_width, pin_on_track, well_edges, pin_label and offgrid; an *array* (instances, no own prBoundary:
-a row, the abutment array, a block) gets rail_width over every placed cell's boundary, tap_distance and
-offgrid (shapes and placements). Items land under the rule's name, in the cell they were found in.
+rail_width, pin_on_track, well_edges, pin_label, offgrid and the seven edge_margin rules; an *array*
+(instances, no own prBoundary: a row, the abutment array, a block) gets rail_width over every placed cell's
+boundary, tap_distance and offgrid (shapes and placements). Items land under the rule's name, in the cell
+they were found in.
 
 | rule | text |
 |---|---|
@@ -19,12 +20,44 @@ offgrid (shapes and placements). Items land under the rule's name, in the cell t
 | pin_label | each pin shape holds an 8/25 text; each 8/25 text is on a pin shape; no two distinct nets (traced through Metal1/2, Via1, Cont, GatPoly, S/D) share a label, rails excepted |
 | offgrid | every vertex on every layer, and every placement, on `grid_nm` (5 nm) |
 | tap_distance | in an array, no placed cell farther than `tap_max_pitch_nm`/2 (18 um) from a TAP in its own row; TAPs identified by cell name (`-rd tap_cells`, default `TAP`), boundary to boundary |
+| edge_margin_active | Activ >= `side_margin_active_nm` from the left/right edges and >= `act_space_nm`/2 from the bottom/top edges; Activ under GatPoly (transistors) >= `n_active_min_bottom_nm` from the bottom and >= `row_height_nm` - `p_active_max_top_nm` from the top edge |
+| edge_margin_poly | GatPoly >= `poly_space_nm`/2 from every edge |
+| edge_margin_cont | Cont >= `cont_space_nm`/2 from every edge |
+| edge_margin_metal1 | Metal1 outside the rail bands (straps hanging from a rail included) >= `m1_space_nm`/2 from the left/right edges; Metal1 not joined to a rail >= `rail_width_nm`/2 + `m1_space_nm` from the bottom/top edges; no Metal1 beyond a side edge or a rail's outer edge (a rail too wide along the whole cell is rail_width's item only) |
+| edge_margin_metal2 | Metal2 >= `m2_space_nm`/2 from every edge |
+| edge_margin_via | Via1 >= `via1_space_nm`/2 from every edge |
+| edge_margin_well | NWell's upper edge at `row_height_nm` + `nwell_top_ext_nm`, the PMOS pSD's (pSD touching NWell) at `row_height_nm` + `psd_top_ext_nm`; a tie implant (pSD off NWell) with each side edge on the boundary (`psd_side_offset_nm`) or >= `psd_space_nm` inside it, and >= `psd_space_nm`/2 from the bottom/top edges |
+
+The edge_margin rules hold each cell to the margins of docs/template.md "Abutment margins", which say for
+each layer and edge which kit rule the margin keeps between any two abutting cells (beside each other in
+R0/MY, or across a rail in the mirrored row at any site offset). Distances run inward from the prBoundary,
+per merged polygon; each item names the layer, the edge, the distance, the margin and the kit rule.
+Half-spacing margins round up to whole nm. NWell's and the PMOS pSD's side and lower edges stay well_edges'.
 
 ## Tests (tests/suites/40_qa_v1.py)
 
-- 15 case recipes in tests/cases/, built by `build/gen/yarqgen`: a clean and a violating one per rule
-  (`<rule>_ok.stick`, `<rule>_bad.stick`) plus `well_edges_bad_psd` (pSD half of well_edges). The clean
-  case must give no item at all; the violating case items under its rule and under no other.
+- 32 case recipes in tests/cases/, built by `build/gen/yarqgen`: a clean and a violating one per rule
+  (`<rule>_ok.stick`, `<rule>_bad.stick`) plus `well_edges_bad_psd` (pSD half of well_edges),
+  `edge_margin_active_bad_nmos` / `_bad_tie` (transistor Activ 0.28 um above the bottom edge; a TAP's N+ tie
+  60 nm below the top edge) and `edge_margin_well_bad_psd` / `_bad_tie` (PMOS pSD ending on the top edge; a
+  TAP's tie implant 130 nm above the bottom edge). The clean case must give no item at all; the violating
+  case items under its rule and under no other.
+- The edge_margin violating recipes override one or two tech keys with `set` (each recipe's comment says what it draws):
+  `side_margin_active_nm 60` (a TIEHI body 2 sites wide, Activ 75 nm from both side edges),
+  `poly_endcap_nm 200` (PMOS endcap 80 nm below the top edge), `m1_endcap_nm 80` (output straps 300 nm from
+  the bottom/top edges), `via1_m2_endcap_nm 660` (a NOR2_X2 body whose Metal2 pad comes 85 nm from the
+  bottom edge), `nwell_top_ext_nm 200`, and for Cont a TAP with `cont_active_encl_nm -200` and
+  `m1_endcap_nm -40` (tie contacts spread 60 nm from the side edges while Activ and straps keep theirs).
+- Hand-made violating cases (tests/suites/40_qa_v1.py HANDMADE; a copy of the clean case's generated cell
+  with one shape added): the generator cannot put Via1 near an edge without breaking another margin first
+  (a cut sits inside its Metal1 pad, which keeps M1.b from the rails, on a column or track >= 0.33 um from
+  the side edges), so `edge_margin_via_bad` is edge_margin_via_ok's NOR2_X2 body plus a lone 0.19 um Via1
+  cut 50 nm from the left edge. Two more cover side edges the router never approaches:
+  `edge_margin_metal1_bad_side` (a Metal1 strap hanging from the VSS rail 40 nm from the right edge) and
+  `edge_margin_poly_bad_side` (a GatPoly bar 40 nm from the left edge). Each must give items under its
+  rule only.
+- docs/template.md "Abutment margins": each figure written `value = formula` equals its formula of
+  tech/yarq.tech keys, and the table names each edge_margin rule of the deck and no other.
   tap_distance cases are fillers of 75 sites (36.0 um, exactly at the limit) and 76 sites, checked as
   TAP | cell | TAP.
 - Every real cell (cells/*.stick, picked up by glob) and the library abutment array: no item.
@@ -33,6 +66,11 @@ offgrid (shapes and placements). Items land under the rule's name, in the cell t
   long array whose TAPs sit at the maximum pitch (clean before, tap_distance only after); two pin nets
   given one label; a one-site gap in a row; a row placed 2 nm off grid.
 - The deck runs on the kit's sg13g2_stdcell (report only: docs/kit-qa-v1.md).
+  The edge_margin rules find the kit's own template there (84 cells): its tie Activ and contacts lie
+  under the rails, shared by the two rows, its transistors sit at other heights and some Activ 0.11 to
+  0.175 um from a side edge (edge_margin_active, edge_margin_cont); its NWell / pSD upper edges and
+  substrate-tie implants sit elsewhere (edge_margin_well); nor3_2 has a Metal1 strap 5 nm beyond its right
+  edge (edge_margin_metal1). docs/kit-qa-v1.md predates these rules.
 - Speed: each line of build/reports/qa_v1.txt must be faster than the kit DRC time of the same input.
 
 C++ additions used by the cases (gen/stick): `nudge_label NET DX DY` moves a pin's label but not the pin;

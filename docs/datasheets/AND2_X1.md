@@ -25,8 +25,8 @@ Delay A -> X (positive_unate), typ_1p20V_25C, ps, cell_rise / cell_fall:
 |---|---|---|---|---|
 | 0.0186 | 61.15 / 48.79 | 170.8 / 136.4 | 361.3 / 288.1 | 891.3 / 709.3 |
 | 0.3294 | 140.0 / 130.2 | 254.4 / 223.7 | 445.1 / 375.7 | 974.3 / 797.1 |
-| 2.5074 | 320.6 / 255.7 | 478.3 / 388.5 | 672.5 / 544.1 | 1204 / 967.7 |
+| 2.5074 | 320.6 / 255.7 | 478.3 / 388.6 | 672.5 / 544.1 | 1203 / 967.9 |
 
-At slew 0.174 ns, load 0.039 pF by corner (ps, rise / fall): typ_1p20V_25C 220.8 / 191.5; slow_1p08V_125C 327.0 / 284.9; fast_1p32V_m40C 150.3 / 132.7
+At slew 0.174 ns, load 0.039 pF by corner (ps, rise / fall): typ_1p20V_25C 220.8 / 191.5; slow_1p08V_125C 327.0 / 284.9; fast_1p32V_m40C 150.3 / 132.8
 
 Full tables: `lib/yarq_<corner>.lib`. Timing arcs: A->X positive_unate, B->X positive_unate.

@@ -8,9 +8,9 @@ Area: 11.2896 um2 (3.36 um x 3.36 um, site yarq8t). Schematic: `cells/AND3_X1.cd
 
 | input pin | C rise fF | C fall fF |
 |---|---|---|
-| A | 3.044 | 2.979 |
-| B | 3.038 | 2.981 |
-| C | 3.144 | 3.124 |
+| A | 3.044 | 2.976 |
+| B | 3.037 | 2.980 |
+| C | 3.145 | 3.121 |
 
 | output | max_capacitance pF | X1 inverter inputs (typ) |
 |---|---|---|
@@ -24,10 +24,10 @@ Delay A -> X (positive_unate), typ_1p20V_25C, ps, cell_rise / cell_fall:
 
 | slew ns \ load pF | 0.001 | 0.039 | 0.108 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 96.73 / 59.62 | 213.0 / 149.3 | 404.0 / 301.5 | 933.9 / 723.0 |
-| 0.3294 | 176.0 / 153.3 | 296.1 / 247.8 | 487.3 / 400.3 | 1017 / 821.6 |
-| 2.5074 | 383.4 / 312.1 | 548.5 / 446.1 | 744.3 / 601.9 | 1276 / 1025 |
+| 0.0186 | 96.75 / 59.63 | 213.0 / 149.3 | 404.0 / 301.5 | 933.4 / 722.6 |
+| 0.3294 | 176.0 / 153.3 | 296.1 / 247.9 | 487.3 / 400.1 | 1017 / 821.4 |
+| 2.5074 | 383.4 / 311.7 | 548.5 / 445.9 | 744.5 / 601.8 | 1276 / 1025 |
 
-At slew 0.174 ns, load 0.039 pF by corner (ps, rise / fall): typ_1p20V_25C 259.7 / 209.0; slow_1p08V_125C 392.9 / 307.7; fast_1p32V_m40C 177.0 / 146.2
+At slew 0.174 ns, load 0.039 pF by corner (ps, rise / fall): typ_1p20V_25C 259.7 / 209.0; slow_1p08V_125C 393.0 / 307.7; fast_1p32V_m40C 177.0 / 146.2
 
 Full tables: `lib/yarq_<corner>.lib`. Timing arcs: A->X positive_unate, B->X positive_unate, C->X positive_unate.

@@ -8,7 +8,7 @@ Area: 9.6768 um2 (2.88 um x 3.36 um, site yarq8t). Schematic: `cells/BUF_X2.cdl`
 
 | input pin | C rise fF | C fall fF |
 |---|---|---|
-| A | 3.222 | 3.193 |
+| A | 3.222 | 3.196 |
 
 | output | max_capacitance pF | X1 inverter inputs (typ) |
 |---|---|---|
@@ -22,10 +22,10 @@ Delay A -> X (positive_unate), typ_1p20V_25C, ps, cell_rise / cell_fall:
 
 | slew ns \ load pF | 0.001 | 0.039 | 0.108 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 45.04 / 50.56 | 101.4 / 99.92 | 196.9 / 176.2 | 461.9 / 387.0 |
-| 0.3294 | 135.4 / 137.2 | 197.7 / 194.3 | 293.0 / 271.3 | 557.7 / 482.0 |
-| 2.5074 | 318.6 / 286.5 | 425.7 / 385.5 | 526.8 / 474.3 | 791.0 / 686.9 |
+| 0.0186 | 45.04 / 50.57 | 101.4 / 99.88 | 196.9 / 176.2 | 461.9 / 387.0 |
+| 0.3294 | 135.4 / 137.2 | 197.7 / 194.3 | 293.0 / 271.4 | 558.0 / 481.9 |
+| 2.5074 | 318.6 / 286.4 | 425.8 / 385.4 | 526.8 / 474.3 | 791.0 / 687.0 |
 
-At slew 0.174 ns, load 0.039 pF by corner (ps, rise / fall): typ_1p20V_25C 160.2 / 158.1; slow_1p08V_125C 226.1 / 224.4; fast_1p32V_m40C 114.2 / 111.6
+At slew 0.174 ns, load 0.039 pF by corner (ps, rise / fall): typ_1p20V_25C 160.2 / 158.1; slow_1p08V_125C 226.2 / 224.4; fast_1p32V_m40C 114.2 / 111.6
 
 Full tables: `lib/yarq_<corner>.lib`. Timing arcs: A->X positive_unate.

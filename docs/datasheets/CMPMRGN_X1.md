@@ -28,10 +28,10 @@ Delay G1 -> GN (negative_unate), typ_1p20V_25C, ps, cell_rise / cell_fall:
 
 | slew ns \ load pF | 0.001 | 0.039 | 0.108 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 43.82 / 21.06 | 265.0 / 105.3 | 661.4 / 256.9 | 1765 / 678.5 |
-| 0.3294 | 116.9 / 80.60 | 378.5 / 245.2 | 775.1 / 398.8 | 1879 / 820.2 |
+| 0.0186 | 43.82 / 21.06 | 265.0 / 105.3 | 661.5 / 256.9 | 1764 / 678.5 |
+| 0.3294 | 116.9 / 80.60 | 378.6 / 245.2 | 775.1 / 398.8 | 1878 / 820.2 |
 | 2.5074 | 254.8 / 172.9 | 890.4 / 687.7 | 1531 / 1126 | 2692 / 1795 |
 
-At slew 0.174 ns, load 0.039 pF by corner (ps, rise / fall): typ_1p20V_25C 320.7 / 176.1; slow_1p08V_125C 471.9 / 243.2; fast_1p32V_m40C 221.1 / 139.5
+At slew 0.174 ns, load 0.039 pF by corner (ps, rise / fall): typ_1p20V_25C 320.8 / 176.1; slow_1p08V_125C 471.9 / 243.2; fast_1p32V_m40C 221.1 / 139.5
 
 Full tables: `lib/yarq_<corner>.lib`. Timing arcs: G1->GN negative_unate, EQ1->GN negative_unate, G0->GN negative_unate, EQ1->EQN negative_unate, EQ0->EQN negative_unate.

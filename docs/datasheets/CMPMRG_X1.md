@@ -11,7 +11,7 @@ Area: 20.9664 um2 (6.24 um x 3.36 um, site yarq8t). Schematic: `cells/CMPMRG_X1.
 | input pin | C rise fF | C fall fF |
 |---|---|---|
 | G1 | 3.246 | 3.218 |
-| EQ1 | 6.070 | 5.955 |
+| EQ1 | 6.070 | 5.954 |
 | G0 | 3.147 | 3.124 |
 | EQ0 | 3.239 | 3.214 |
 
@@ -28,10 +28,10 @@ Delay G1 -> G (positive_unate), typ_1p20V_25C, ps, cell_rise / cell_fall:
 
 | slew ns \ load pF | 0.001 | 0.039 | 0.108 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 47.38 / 84.46 | 155.7 / 183.0 | 346.2 / 335.3 | 875.5 / 757.0 |
-| 0.3294 | 134.6 / 175.3 | 250.2 / 279.7 | 440.7 / 432.4 | 970.5 / 853.9 |
-| 2.5074 | 292.4 / 371.3 | 466.4 / 519.9 | 659.2 / 678.4 | 1190 / 1103 |
+| 0.0186 | 47.38 / 84.49 | 155.7 / 183.0 | 346.2 / 335.3 | 875.5 / 757.1 |
+| 0.3294 | 134.6 / 175.3 | 250.2 / 279.7 | 440.7 / 432.5 | 970.5 / 854.0 |
+| 2.5074 | 292.4 / 371.5 | 466.4 / 519.8 | 659.2 / 678.4 | 1190 / 1103 |
 
-At slew 0.174 ns, load 0.039 pF by corner (ps, rise / fall): typ_1p20V_25C 213.6 / 237.7; slow_1p08V_125C 311.2 / 351.3; fast_1p32V_m40C 147.0 / 166.6
+At slew 0.174 ns, load 0.039 pF by corner (ps, rise / fall): typ_1p20V_25C 213.6 / 237.7; slow_1p08V_125C 311.2 / 351.3; fast_1p32V_m40C 147.0 / 166.5
 
 Full tables: `lib/yarq_<corner>.lib`. Timing arcs: G1->G positive_unate, EQ1->G positive_unate, G0->G positive_unate, EQ1->EQ positive_unate, EQ0->EQ positive_unate.

@@ -13,7 +13,7 @@ Area: 6.4512 um2 (1.92 um x 3.36 um, site yarq8t). Schematic: `cells/NOR2_X1.cdl
 
 | output | max_capacitance pF | X1 inverter inputs (typ) |
 |---|---|---|
-| Y | 0.1934 | 62 |
+| Y | 0.1935 | 62 |
 
 Limits: max_capacitance is the load at which this output's transition reaches 2.5074 ns (every input pin's max_transition, the last slew index) at slow_1p08V_125C with the slowest input ramp, capped at 0.3 pF (the last load index); the same in every corner's Liberty. Up to it, this cell drives its fanout inside the fanout's tables at every corner; beyond it the router must split the net or upsize (OpenROAD repair_design reads it).
 
@@ -23,10 +23,10 @@ Delay A -> Y (negative_unate), typ_1p20V_25C, ps, cell_rise / cell_fall:
 
 | slew ns \ load pF | 0.001 | 0.039 | 0.108 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 38.21 / 21.23 | 258.1 / 105.9 | 654.4 / 257.3 | 1758 / 678.4 |
-| 0.3294 | 91.28 / 85.15 | 356.6 / 246.0 | 753.5 / 399.2 | 1857 / 820.1 |
-| 2.5074 | 178.7 / 193.4 | 788.9 / 692.9 | 1378 / 1127 | 2549 / 1796 |
+| 0.0186 | 38.22 / 21.23 | 258.0 / 105.9 | 654.5 / 257.3 | 1758 / 678.4 |
+| 0.3294 | 91.34 / 85.16 | 356.7 / 246.0 | 753.5 / 399.2 | 1857 / 820.1 |
+| 2.5074 | 178.7 / 193.4 | 788.9 / 693.0 | 1378 / 1127 | 2550 / 1796 |
 
-At slew 0.174 ns, load 0.039 pF by corner (ps, rise / fall): typ_1p20V_25C 307.9 / 176.7; slow_1p08V_125C 459.5 / 244.1; fast_1p32V_m40C 207.2 / 139.8
+At slew 0.174 ns, load 0.039 pF by corner (ps, rise / fall): typ_1p20V_25C 307.9 / 176.7; slow_1p08V_125C 459.4 / 244.1; fast_1p32V_m40C 207.1 / 139.8
 
 Full tables: `lib/yarq_<corner>.lib`. Timing arcs: A->Y negative_unate, B->Y negative_unate.
