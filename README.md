@@ -27,6 +27,15 @@ about 60 % of it characterisation.
 Site `yarq8t`: **3.36 um high** (8 Metal1 tracks on 0.42; 0.889 x the kit's 3.78), **0.48 um wide**;
 Metal1 rails **0.28 um**; pins on Metal1 track crossings (0.42 horizontal x 0.48 vertical);
 NWell/pSD from edge to edge, lower edge at 1.47 um; tapless cells with a `TAP` cell at most **36 um** apart.
+Every offset abutment relies on (wells, implants, rails, poly/metal/active margins to each edge) and the
+kit rule it protects is in docs/template.md, and QA deck v1 holds every cell to it (`edge_margin_*`).
+
+**Abutment, proven (docs/abutment.md)**: `make` builds an all-pairs array - every ordered pair of cells
+(TAP, FILL, TIE and logic) side by side in every orientation pair a placer makes (R0/MY in a normal row,
+MX/R180 in a flipped row), and every pair across both shared rails at every site offset where their
+boundaries overlap - and the kit's full DRC (`--no_density`) must report 0 on it; the kit's LVS matches two
+rows holding every cell in all four orientations; planted faults (an implant edge pulled in, a poly bar
+that is clean alone but fails across the rail) must fail.
 
 ## Cells (area and typical delay vs the kit's nearest cell; docs/compare.md)
 <!-- area-table: made by scripts/area_table.py, checked by tests -->
