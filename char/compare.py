@@ -63,6 +63,7 @@ NEAREST = {
     "INV_X8": ("sg13g2_inv_8", {"A": "A", "Y": "Y"}),
     "BUF_X8": ("sg13g2_buf_8", {"A": "A", "X": "X"}),
     "XOR2_X1": ("sg13g2_xor2_1", {"A": "A", "B": "B", "Y": "X"}),
+    "CMPMRGP_X1": ("sg13g2_o21ai_1", {"GN1": "B1", "EQN1": "A1", "GN0": "A2", "G": "Y"}),
 }
 
 
@@ -110,6 +111,7 @@ SAME_FUNCTION = {
     "CMPENC_X1": ("sg13g2_xnor2_1", "sg13g2_nor2b_1"),  # EQ = XNOR(A, B), G = A'B
     "CMPMRGN_X1": ("sg13g2_a21oi_1", "sg13g2_nand2_1"),  # GN = !(G1 + EQ1 G0), EQN = !(EQ1 EQ0)
     "CMPMRG_X1": ("sg13g2_a21o_1", "sg13g2_and2_1"),  # G = G1 + EQ1 G0, EQ = EQ1 EQ0
+    "CMPMRGP_X1": ("sg13g2_o21ai_1", "sg13g2_nor2_1"),  # G = !(GN1 (EQN1 + GN0)), EQ = !(EQN1 + EQN0)
 }
 QUANTITIES = (("cin", "Cin fF"), ("delay", "delay ps"), ("leak", "leakage pW"), ("energy", "energy fJ"))
 

@@ -170,6 +170,23 @@ MP3 z G0 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 MP4 GN G1 z VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 .ENDS
 
+* CMPMRGP_X1: G = !(GN1 & (EQN1 | GN0)), EQ = !(EQN1 | EQN0)
+.SUBCKT CMPMRGP_X1 GN1 EQN1 GN0 EQN0 G EQ VDD VSS
+*.PININFO GN1:I EQN1:I GN0:I EQN0:I G:O EQ:O VDD:B VSS:B
+* NOR2 for EQ
+MP0 s1 EQN1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP1 EQ EQN0 s1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MN0 EQ EQN1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN1 EQ EQN0 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+* OAI21 for G
+MP2 G GN1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP3 s2 EQN1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP4 G GN0 s2 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MN2 z EQN1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN3 z GN0 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN4 G GN1 z VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+.ENDS
+
 * CMPMRG_X1: G = G1 | (EQ1 & G0), EQ = EQ1 & EQ0
 .SUBCKT CMPMRG_X1 G1 EQ1 G0 EQ0 G EQ VDD VSS
 *.PININFO G1:I EQ1:I G0:I EQ0:I G:O EQ:O VDD:B VSS:B

@@ -161,6 +161,26 @@ endmodule
 `endcelldefine
 
 `celldefine
+module CMPMRGP_X1 (GN1, EQN1, GN0, EQN0, G, EQ);
+  input GN1;
+  input EQN1;
+  input GN0;
+  input EQN0;
+  output G;
+  output EQ;
+  assign G = !(GN1 & (EQN1 | GN0));
+  assign EQ = !(EQN1 | EQN0);
+  specify
+    (GN1 -=> G) = (0, 0);
+    (EQN1 -=> G) = (0, 0);
+    (GN0 -=> G) = (0, 0);
+    (EQN1 -=> EQ) = (0, 0);
+    (EQN0 -=> EQ) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module CMPMRG_X1 (G1, EQ1, G0, EQ0, G, EQ);
   input G1;
   input EQ1;

@@ -3,7 +3,7 @@
 // cell can be optimised away; the test counts each master in the routed netlist.
 module cells_all (a, b, c, d, e, f, g, h, y);
   input  a, b, c, d, e, f, g, h;
-  output [30:0] y;
+  output [32:0] y;
   wire n1, n2, n3, gg, qq, gn, qn;
 
   INV_X1     u_inv1  (.A(a), .Y(y[0]));
@@ -38,6 +38,7 @@ module cells_all (a, b, c, d, e, f, g, h, y);
   INV_X8     u_inv8  (.A(d), .Y(y[28]));
   BUF_X8     u_buf8  (.A(f), .X(y[29]));
   XOR2_X1    u_xor1  (.A(b), .B(g), .Y(y[30]));
+  CMPMRGP_X1 u_mrgp  (.GN1(gn), .EQN1(qn), .GN0(g), .EQN0(h), .G(y[31]), .EQ(y[32]));
   TIEHI      u_hi    (.HI(y[22]));
   TIELO      u_lo    (.LO(y[23]));
 endmodule

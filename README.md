@@ -51,6 +51,7 @@ that is clean alone but fails across the rail) must fail.
 | BUF_X8 | 6.24 | 3.36 | 20.966 | sg13g2_buf_8 | 6.24 x 3.78 | 23.587 | 0.8889 | 1.000 | 141.0 / 125.3 (1.125) |
 | CMPENC_X1 | 7.20 | 3.36 | 24.192 | sg13g2_xnor2_1 | 3.84 x 3.78 | 14.515 | 1.667 | 1.875 | - |
 | CMPMRGN_X1 | 4.32 | 3.36 | 14.515 | sg13g2_a21oi_1 | 2.40 x 3.78 | 9.072 | 1.600 | 1.800 | 248.5 / 249.0 (0.9979) |
+| CMPMRGP_X1 | 4.32 | 3.36 | 14.515 | sg13g2_o21ai_1 | 2.40 x 3.78 | 9.072 | 1.600 | 1.800 | 224.6 / 239.5 (0.9379) |
 | CMPMRG_X1 | 6.24 | 3.36 | 20.966 | sg13g2_a21o_1 | 3.36 x 3.78 | 12.701 | 1.651 | 1.857 | 225.6 / 230.9 (0.9771) |
 | FILL1 | 0.48 | 3.36 | 1.613 | sg13g2_fill_1 | 0.48 x 3.78 | 1.814 | 0.8889 | 1.000 | - |
 | FILL2 | 0.96 | 3.36 | 3.226 | sg13g2_fill_2 | 0.96 x 3.78 | 3.629 | 0.8889 | 1.000 | - |
@@ -94,6 +95,9 @@ Metal2 inside): 2.88 um wide like the kit's nand2_2/nor2_2, 0.89x their area at 
 INV_X8 and BUF_X8 have the kit's widths (4.80, 6.24); BUF_X8's input stage has two fingers where the
 kit's has three (a third routes only one site wider), so it is 1.13x the kit's delay at 39 fF with 0.62x its Cin.
 XOR2_X1 is the dual of XNOR2_X1 (NOR2 into an AOI21, 10 T): the kit's area, 0.97x its delay.
+CMPMRGP_X1 is the merge stage in the other polarity, inverted inputs to true outputs (OAI21 + NOR2, 10 T,
+the width of CMPMRGN_X1): with CMPMRGN_X1 it makes the paper's alternating tree with no inverter between
+levels (the blocks do not use it yet).
 NAND8_X1 is the paper's 28 T NAND8 (four NAND2, two NOR2, NAND2); AND8_X1 adds the output inverter (30 T).
 Delay, power and leakage per cell, and why a cell loses where it does: docs/compare.md.
 
@@ -121,6 +125,7 @@ near 0.19 pF, about 60 X1 inverter inputs; the table (from `lib/yarq_slow_1p08V_
 | BUF_X8 | X: 0.3 (95) |
 | CMPENC_X1 | G: 0.1937 (62), EQ: 0.1918 (61) |
 | CMPMRGN_X1 | GN: 0.1918 (61), EQN: 0.2734 (87) |
+| CMPMRGP_X1 | G: 0.1912 (61), EQ: 0.1934 (62) |
 | CMPMRG_X1 | G: 0.3 (95), EQ: 0.3 (95) |
 | INV_X1 | Y: 0.3 (95) |
 | INV_X2 | Y: 0.3 (95) |

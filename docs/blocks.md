@@ -17,7 +17,7 @@ final.def), kit DRC and LVS from build/reports/blocks/<b>.txt:
 |---|---|---|---|---|---|---|---|---|
 | cmp64_tree | G/EQ tree: a CMPENC_X1 per bit pair, CMPMRG_X1 merge levels, NOR2 for A_GT_B | 64 CMPENC_X1, 63 CMPMRG_X1, 1 NOR2_X1 (128) | 131 BUF_X2 | 96 | 6774 | 0 | match | directed cases and 20000 random pairs (tb_cmp64.v) |
 | cmp64_mod | byte trees, Y0 AND8, Y3..Y6 AND5/4/3/2, Y1/Y2/OR by ABC, YE AND8 | 64 CMPENC_X1, 56 CMPMRG_X1, 4 NOR2_X1, 3 NAND2_X1, 2 AND3_X1, 2 AND4_X1, 2 AND8_X1, 1 AND2_X1, 1 AND5_X1, 1 INV_X1, 1 NAND3_X1 (137) | 131 BUF_X2 | 96 | 6890 | 0 | match | directed cases and 20000 random pairs (tb_cmp64.v) |
-| cells_all | every cell of the library once (TAP/FILL by the flow) | 34 instances; 31 of the library's 31 cells placed | 0 | 30 | 1968 | 0 | match | all 256 input vectors against its RTL (tb_cells_all.v) |
+| cells_all | every cell of the library once (TAP/FILL by the flow) | 35 instances; 32 of the library's 32 cells placed | 0 | 30 | 1968 | 0 | match | all 256 input vectors against its RTL (tb_cells_all.v) |
 <!-- /figures:blocks-table -->
 
 Equivalence is simulated (Icarus on the routed netlist with lib/yarq.v models): directed cases (equal,

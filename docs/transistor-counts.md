@@ -15,6 +15,7 @@ against the hand-written schematic and, for the decomposed wide ANDs, the paper'
 | BUF_X8 | - | 20 | 20 |
 | CMPENC_X1 | - | 16 | 16 |
 | CMPMRGN_X1 | - | 10 | 10 |
+| CMPMRGP_X1 | - | 10 | 10 |
 | CMPMRG_X1 | - | 14 | 14 |
 | INV_X1 | - | 2 | 2 |
 | INV_X2 | - | 4 | 4 |
