@@ -46,7 +46,8 @@ BLOCKS = ("cmp64_tree", "cmp64_mod", "cells_all")
 OUTPUTS = ("A_LT_B", "A_EQU_B")
 CORNERS = (("typ", "typ_1p20V_25C"), ("slow", "slow_1p08V_125C"))
 NICK = {"cmp64_tree": "tree", "cmp64_mod": "modified"}
-RTL = {"cmp64_tree": "G/EQ tree: a CMPENC_X1 per bit pair, CMPMRG_X1 merge levels, NOR2 for A_GT_B",
+RTL = {"cmp64_tree": "G/EQ tree: a CMPENC_X1 per bit pair, merge levels alternating CMPMRGN_X1 / CMPMRGP_X1 "
+                     "(no inverter between levels), NOR2 for A_GT_B",
        "cmp64_mod": "byte trees, Y0 AND8, Y3..Y6 AND5/4/3/2, Y1/Y2/OR by ABC, YE AND8",
        "cells_all": "every cell of the library once (TAP/FILL by the flow)"}
 

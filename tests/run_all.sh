@@ -17,6 +17,9 @@ for suite in tests/suites/*; do
   [ "$rc" -ne 0 ] && ! grep -q "^FAIL" <(sed -n "/^== ${suite//\//\\/}/,\$p" "$log") && echo "FAIL $suite: exited $rc" | tee -a "$log"
 done
 [ "${BUILD_RC:-0}" -ne 0 ] && echo "FAIL make all: exited $BUILD_RC (see its output above)" | tee -a "$log"
+# Figures not yet met (docs/open-goals.md): printed on every run, never counted as passed or failed.
+echo "== open goals (docs/open-goals.md)"
+grep '^| ' docs/open-goals.md | grep -v '^| goal \|^|---' | sed 's/^/  open: /'
 passed=$(grep -c '^PASS' "$log")
 failed=$(grep -c '^FAIL' "$log")
 echo "time $(( $(date +%s) - start )) s"

@@ -15,6 +15,20 @@ module CMPMRG_X1 (G1, EQ1, G0, EQ0, G, EQ);
   assign EQ = EQ1 & EQ0;
 endmodule
 
+module CMPMRGN_X1 (G1, EQ1, G0, EQ0, GN, EQN);
+  input G1, EQ1, G0, EQ0;
+  output GN, EQN;
+  assign GN  = ~(G1 | (EQ1 & G0));
+  assign EQN = ~(EQ1 & EQ0);
+endmodule
+
+module CMPMRGP_X1 (GN1, EQN1, GN0, EQN0, G, EQ);
+  input GN1, EQN1, GN0, EQN0;
+  output G, EQ;
+  assign G  = ~(GN1 & (EQN1 | GN0));
+  assign EQ = ~(EQN1 | EQN0);
+endmodule
+
 module AND8_X1 (A, B, C, D, E, F, G, H, X);
   input A, B, C, D, E, F, G, H;
   output X;

@@ -97,7 +97,7 @@ kit's has three (a third routes only one site wider), so it is 1.13x the kit's d
 XOR2_X1 is the dual of XNOR2_X1 (NOR2 into an AOI21, 10 T): the kit's area, 0.97x its delay.
 CMPMRGP_X1 is the merge stage in the other polarity, inverted inputs to true outputs (OAI21 + NOR2, 10 T,
 the width of CMPMRGN_X1): with CMPMRGN_X1 it makes the paper's alternating tree with no inverter between
-levels (the blocks do not use it yet).
+levels: cmp64_tree is built that way (docs/blocks.md).
 NAND8_X1 is the paper's 28 T NAND8 (four NAND2, two NOR2, NAND2); AND8_X1 adds the output inverter (30 T).
 Delay, power and leakage per cell, and why a cell loses where it does: docs/compare.md.
 
@@ -151,8 +151,8 @@ every 28.8 um, Metal1 followpins 0.28 um, Metal4 straps on the TAP columns).
 Figures made by scripts/figures.py from build/reports (`make`) and flow/kit/blocks_kit.txt (`make kit-blocks`):
 <!-- figures:readme-blocks made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 Each routed GDS: kit DRC (--no_density) 0 items on every block, kit LVS match on every block,
-Icarus equivalence with the reference. After OpenRCX extraction, typ: t_A_LT_B 0.876 / 0.951 ns,
-t_A_EQU_B 0.806 / 0.816 ns (tree / modified); ngspice / STA on the extracted critical paths 0.961 to 1.002;
+Icarus equivalence with the reference. After OpenRCX extraction, typ: t_A_LT_B 0.790 / 0.951 ns,
+t_A_EQU_B 0.767 / 0.816 ns (tree / modified); ngspice / STA on the extracted critical paths 0.955 to 0.969;
 the same RTL on the kit's cells 1.144 / 1.118 and 1.068 / 1.091 ns (docs/blocks-kit.md, `make kit-blocks`, not in CI).
 `make signoff` (docs/signoff.md): the kit's antenna check gives 0 items on every block and our top-level
 label deck (decks/toplabels.drc) 0 items on every block; the kit's density rules are measured and reported per
@@ -164,7 +164,8 @@ inside the seal ring).
 `lib/`: yarq.lef, yarq_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib, yarq.v (with specify), yarq.cdl.
 `docs/`: template.md, compare.md (ours vs the kit's cells, after extraction), transistor-counts.md,
 characterisation.md, qa-v1.md / qa-v2.md (our decks), kit-qa.md (our decks on sg13g2_stdcell, `make kit-qa`),
-blocks.md, blocks-kit.md, signoff.md, datasheets/, verify.md.
+blocks.md, blocks-kit.md, signoff.md, datasheets/, verify.md, abutment.md; open-goals.md lists the figures
+not yet met (`make test` prints it at the end).
 
 How far to trust the Liberty (docs/verify.md): an independent bench (`tests/verify/`, `make verify`, in
 `make test`) that shares no code with the characteriser re-simulates every arc and side state of the

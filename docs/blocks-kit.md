@@ -19,8 +19,8 @@ its source by tests/suites/36_figures.py.
 <!-- figures:kit-compare made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 | block | corner | t_A_LT_B ns ours / kit (ratio) | t_A_EQU_B ns ours / kit (ratio) | core um2 ours / kit (ratio) | power uW ours / kit (ratio) |
 |---|---|---|---|---|---|
-| cmp64_tree | typ (typ_1p20V_25C) | 0.876 / 1.144 (0.7657) | 0.806 / 1.068 (0.7547) | 6774 / 6592 (1.028) | 352.7 / 250.3 (1.409) |
-| cmp64_tree | slow (slow_1p08V_125C) | 1.407 / 1.806 (0.7791) | 1.285 / 1.687 (0.7617) | 6774 / 6592 (1.028) | 284.1 / 196.5 (1.446) |
+| cmp64_tree | typ (typ_1p20V_25C) | 0.790 / 1.144 (0.6906) | 0.767 / 1.068 (0.7182) | 5784 / 6592 (0.8774) | 304.2 / 250.3 (1.215) |
+| cmp64_tree | slow (slow_1p08V_125C) | 1.256 / 1.806 (0.6955) | 1.224 / 1.687 (0.7255) | 5784 / 6592 (0.8774) | 244.8 / 196.5 (1.246) |
 | cmp64_mod | typ (typ_1p20V_25C) | 0.951 / 1.118 (0.8506) | 0.816 / 1.091 (0.7479) | 6890 / 6477 (1.064) | 348.7 / 243.8 (1.431) |
 | cmp64_mod | slow (slow_1p08V_125C) | 1.522 / 1.766 (0.8618) | 1.294 / 1.721 (0.7519) | 6890 / 6477 (1.064) | 280.8 / 191.4 (1.467) |
 <!-- /figures:kit-compare -->
@@ -28,7 +28,8 @@ its source by tests/suites/36_figures.py.
 Ratio = ours / kit. (Slow "power" is at the slow corner's lower voltage, so it is lower than typ.) The
 paper's percentages (another process and simulator) are context only; note its "modified" design is not
 faster here on our cells: the byte EQ drives seven AND inputs from an X1 CMPMRG into the three-stage
-AND8_X1, and the 8-input OR is three more gates, while the plain tree is CMPENC and six CMPMRG levels.
+AND8_X1, and the 8-input OR is three more gates, while the plain tree is CMPENC and six single-stage merge
+levels alternating CMPMRGN_X1 (AOI21 + NAND2) and CMPMRGP_X1 (OAI21 + NOR2), as the paper draws it.
 
 Where the area goes (logic cells without port buffers and taps; port buffers are the ones ORFS puts on
 every port):
@@ -37,21 +38,22 @@ every port):
 | | tree ours | tree kit | modified ours | modified kit |
 |---|---|---|---|---|
 | logic cells | 128 | 279 | 137 | 272 |
-| logic cell area um2 | 2876 | 2798 | 2968 | 2694 |
+| logic cell area um2 | 2469 | 2798 | 2968 | 2694 |
 | port buffers | 131 BUF_X2 | 131 sg13g2_buf_1 | 131 BUF_X2 | 131 sg13g2_buf_1 |
 | port buffer area um2 | 1268 | 950.7 | 1268 | 950.7 |
-| TAP cells (area um2) | 96 (309.7) | none (tapped cells) | 96 (309.7) | none (tapped cells) |
-| core area um2 | 6774 | 6592 | 6890 | 6477 |
+| TAP cells (area um2) | 88 (283.9) | none (tapped cells) | 96 (309.7) | none (tapped cells) |
+| core area um2 | 5784 | 6592 | 6890 | 6477 |
 <!-- /figures:kit-cells -->
 
 ## Where ours loses, and why
-- **Power** (ratio above 1 in the table): our G/EQ cells are non-inverting multi-stage cells
-  (CMPENC 16 T, CMPMRG 14 T with output inverters): each input toggle moves more internal nodes than
+- **Power** (ratio above 1 in the table): our CMPENC_X1 (16 T) and, in the modified design, CMPMRG_X1
+  (14 T with output inverters) are non-inverting multi-stage cells: each input toggle moves more internal nodes than
   ABC's single-stage inverting gates (xor2, nor2b, nand2b), and our BUF_X2 port buffers switch more
   than the kit's buf_1. Part of the gap may be method: our internal power comes from our own ngspice
   characterisation (docs/characterisation.md), the kit's from IHP's Liberty; docs/compare.md sets our
   bench on the kit's own schematics beside that Liberty, cell by cell.
-- **Area** (core ratio above 1): CMPENC_X1/CMPMRG_X1 are larger than their nearest kit cell (README cell
+- **Area**: the alternating tree (10 T merges, no inverters) brings cmp64_tree below the kit's core area;
+  in cmp64_mod, CMPENC_X1/CMPMRG_X1 are larger than their nearest kit cell (README cell
   table, docs/compare.md), the TAP columns hold cells that the kit's tapped cells do not need, and our
   minimum buffer (BUF_X2) is larger than the kit's buf_1 (table above); our lower rows win back part of it.
 - **Delay**: ours wins; the kit netlist is restructured by ABC (xor2 + nor4/nand4 EQ chains with slow
@@ -65,7 +67,7 @@ python3 scripts/block_timing.py build/kitflow/cmp64_tree/final.odb --kit        
 make figures        # rewrite the generated sections of this file, docs/blocks.md and the README
 ```
 <!-- figures:kit-flow made by scripts/figures.py, checked by tests/suites/36_figures.py -->
-Kit flow wall time of the run that wrote the committed report (flow_s of flow/kit/run_kit_block.sh): 263 s (tree) and 263 s (modified).
+Kit flow wall time of the run that wrote the committed report (flow_s of flow/kit/run_kit_block.sh): 89 s (tree) and 90 s (modified).
 <!-- /figures:kit-flow -->
 Missing inputs of block_timing.py fail with one line (`block_timing: routed odb missing: ...`). Not in
 `make`/CHECK_TARGETS: the kit side does not depend on our cells, so its report is committed and changes

@@ -15,7 +15,7 @@ final.def), kit DRC and LVS from build/reports/blocks/<b>.txt:
 <!-- figures:blocks-table made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 | block | RTL | logic cells | port buffers | TAP | core um2 | kit DRC | kit LVS | Icarus vs reference |
 |---|---|---|---|---|---|---|---|---|
-| cmp64_tree | G/EQ tree: a CMPENC_X1 per bit pair, CMPMRG_X1 merge levels, NOR2 for A_GT_B | 64 CMPENC_X1, 63 CMPMRG_X1, 1 NOR2_X1 (128) | 131 BUF_X2 | 96 | 6774 | 0 | match | directed cases and 20000 random pairs (tb_cmp64.v) |
+| cmp64_tree | G/EQ tree: a CMPENC_X1 per bit pair, merge levels alternating CMPMRGN_X1 / CMPMRGP_X1 (no inverter between levels), NOR2 for A_GT_B | 64 CMPENC_X1, 42 CMPMRGN_X1, 21 CMPMRGP_X1, 1 NOR2_X1 (128) | 131 BUF_X2 | 88 | 5784 | 0 | match | directed cases and 20000 random pairs (tb_cmp64.v) |
 | cmp64_mod | byte trees, Y0 AND8, Y3..Y6 AND5/4/3/2, Y1/Y2/OR by ABC, YE AND8 | 64 CMPENC_X1, 56 CMPMRG_X1, 4 NOR2_X1, 3 NAND2_X1, 2 AND3_X1, 2 AND4_X1, 2 AND8_X1, 1 AND2_X1, 1 AND5_X1, 1 INV_X1, 1 NAND3_X1 (137) | 131 BUF_X2 | 96 | 6890 | 0 | match | directed cases and 20000 random pairs (tb_cmp64.v) |
 | cells_all | every cell of the library once (TAP/FILL by the flow) | 35 instances; 32 of the library's 32 cells placed | 0 | 30 | 1968 | 0 | match | all 256 input vectors against its RTL (tb_cells_all.v) |
 <!-- /figures:blocks-table -->
@@ -31,8 +31,8 @@ build/reports/blocks/timing.txt; power at input activity 0.1 per clock period of
 <!-- figures:blocks-timing made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 | block | corner | t_A_LT_B ns | t_A_EQU_B ns | power uW |
 |---|---|---|---|---|
-| cmp64_tree | typ (typ_1p20V_25C) | 0.876 | 0.806 | 352.7 |
-| cmp64_tree | slow (slow_1p08V_125C) | 1.407 | 1.285 | 284.1 |
+| cmp64_tree | typ (typ_1p20V_25C) | 0.790 | 0.767 | 304.2 |
+| cmp64_tree | slow (slow_1p08V_125C) | 1.256 | 1.224 | 244.8 |
 | cmp64_mod | typ (typ_1p20V_25C) | 0.951 | 0.816 | 348.7 |
 | cmp64_mod | slow (slow_1p08V_125C) | 1.522 | 1.294 | 280.8 |
 <!-- /figures:blocks-timing -->
@@ -43,7 +43,7 @@ The same RTL on the kit's cells (stock platform; the kit's figures from flow/kit
 <!-- figures:blocks-vs-kit made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 | block | corner | t_A_LT_B ns ours / kit (ratio) | t_A_EQU_B ns ours / kit (ratio) | core um2 ours / kit (ratio) | power uW ours / kit (ratio) |
 |---|---|---|---|---|---|
-| cmp64_tree | typ (typ_1p20V_25C) | 0.876 / 1.144 (0.7657) | 0.806 / 1.068 (0.7547) | 6774 / 6592 (1.028) | 352.7 / 250.3 (1.409) |
+| cmp64_tree | typ (typ_1p20V_25C) | 0.790 / 1.144 (0.6906) | 0.767 / 1.068 (0.7182) | 5784 / 6592 (0.8774) | 304.2 / 250.3 (1.215) |
 | cmp64_mod | typ (typ_1p20V_25C) | 0.951 / 1.118 (0.8506) | 0.816 / 1.091 (0.7479) | 6890 / 6477 (1.064) | 348.7 / 243.8 (1.431) |
 <!-- /figures:blocks-vs-kit -->
 
@@ -59,20 +59,20 @@ mos_tt, 1.2 V, 25 C; input ramps 0.05 ns 20-80 % (the Liberty's slew thresholds;
 <!-- figures:blocks-spice made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 | block | output | start | STA ns | ngspice ns (worse edge) | ngspice / STA | rise: ngspice / STA ns | fall: ngspice / STA ns |
 |---|---|---|---|---|---|---|---|
-| cmp64_tree | A_LT_B | A[11] | 0.876 | 0.878 | 1.002 | 0.780 / 0.780 | 0.878 / 0.873 |
-| cmp64_tree | A_EQU_B | A[63] | 0.806 | 0.788 | 0.977 | 0.788 / 0.806 | 0.651 / 0.667 |
+| cmp64_tree | A_LT_B | A[31] | 0.790 | 0.754 | 0.955 | 0.754 / 0.790 | 0.594 / 0.605 |
+| cmp64_tree | A_EQU_B | A[63] | 0.767 | 0.733 | 0.955 | 0.733 / 0.767 | 0.508 / 0.521 |
 | cmp64_mod | A_LT_B | A[63] | 0.951 | 0.922 | 0.969 | 0.922 / 0.951 | 0.873 / 0.893 |
 | cmp64_mod | A_EQU_B | A[63] | 0.816 | 0.784 | 0.961 | 0.784 / 0.816 | 0.622 / 0.654 |
 
-ngspice / STA on the worse edge: 0.961 to 1.002; edge by edge (rise and fall of every path): 0.9511 to 1.006.
-Devices in the cone decks: cmp64_tree 220, cmp64_mod 216.
+ngspice / STA on the worse edge: 0.955 to 0.969; edge by edge (rise and fall of every path): 0.9511 to 0.9818.
+Devices in the cone decks: cmp64_tree 176, cmp64_mod 216.
 <!-- /figures:blocks-spice -->
 
 STA is the worst max arrival of timing.txt (typ); the rise/fall columns put each simulated output edge
 next to OpenSTA's arrival for exactly that transition (`-rise_from/-fall_from` the start port,
 `-through` every path pin), both from spice.txt. The Liberty holds the worst side state on every arc,
-so STA is at or above ngspice on most paths: the CMPMRG_X1 G1->G tables hold the slowest state, the
-vector exercises one.
+so STA is at or above ngspice on most paths: the merge cells' G1->G (GN1->G) tables hold the slowest
+state, the vector exercises one.
 
 Method: openroad (read_db, our typ Liberty, comb.sdc, `extract_parasitics` with the kit's
 rcx_patterns.rules, write_spef / read_spef) gives each output's worst path. A sensitising vector pair is
@@ -96,7 +96,7 @@ from the result: the Liberty comes from the same extracted cells, ngspice, model
 differences are table interpolation (our points sit in the first slew and load interval), STA's ramp
 model of real inter-stage waveforms, OpenSTA's reduced wire model with grounded coupling, the worst
 choice over non-unate (XNOR) arcs against one vector, and step control; the path repeats
-CMPMRG_X1 up to six times, so per-stage errors add up rather than average. Planted fault: the SPEF caps
+a merge cell up to six times, so per-stage errors add up rather than average. Planted fault: the SPEF caps
 of the path net with the most capacitance (tree A_LT_B) multiplied by the test's factor move the ratio
 outside the band, and the test fails as it must.
 
