@@ -75,6 +75,21 @@ def violations(lib):
     return bad
 
 
+def looseness(slow):
+    """(outputs whose limit below the last load index is not the max_transition crossing, count below)."""
+    loose, below = [], 0
+    for (cell, pin), (cap, limit, rows) in sorted(transitions_at(slow).items()):
+        last_load = max(floats(slow.sub("cell", cell)[0].sub("pin", pin)[0].sub("timing")[0]
+                               .sub("rise_transition")[0].attrs["index_2"]))
+        if cap is None or cap >= last_load:  # capped: the cell meets max_transition at every load
+            continue
+        below += 1
+        worst = max(r[3] for r in rows)
+        if worst < (1 - TIGHT) * limit:
+            loose.append(f"{cell}.{pin}: {cap} pF reaches only {worst:.4g} ns of {limit} ns")
+    return loose, below
+
+
 def main():
     libs, texts = {}, {}
     for k in CORNERS:
@@ -98,16 +113,7 @@ def main():
     if SLOWEST not in libs:
         return
     slow = libs[SLOWEST]
-    loose, below = [], 0
-    for (cell, pin), (cap, limit, rows) in sorted(transitions_at(slow).items()):
-        last_load = max(floats(slow.sub("cell", cell)[0].sub("pin", pin)[0].sub("timing")[0]
-                               .sub("rise_transition")[0].attrs["index_2"]))
-        if cap is None or cap >= last_load:  # capped: the cell meets max_transition at every load
-            continue
-        below += 1
-        worst = max(r[3] for r in rows)
-        if worst < (1 - TIGHT) * limit:
-            loose.append(f"{cell}.{pin}: {cap} pF reaches only {worst:.4g} ns of {limit} ns")
+    loose, below = looseness(slow)
     say(not loose, f"limits_tight_{SLOWEST}", "; ".join(loose[:3]))
     print(f"  {SLOWEST}: {below} outputs limited below the last load index")
     # planted: the first output limited below the last load index, raised to it, must break the check
@@ -124,6 +130,15 @@ def main():
     damaged = text[:m.start(2)] + repr(top) + text[m.end(2):]
     say(bool(violations(LP.parse(damaged))), "planted_limit_raised",
         f"max_capacitance {m.group(2)} -> {top} at offset {m.start(2)} of the slow Liberty was not caught")
+    # just past each side of the two gates: the same limit 1 % up breaks limits_hold, 1 % down breaks
+    # limits_tight (TIGHT 0.5 %); 0.1 % down passes both
+    for tag, factor, hold_ok, tight_ok in (("1pct_up", 1.01, False, True), ("1pct_down", 0.99, True, False),
+                                           ("0p1pct_down", 0.999, True, True)):
+        lib = LP.parse(text[:m.start(2)] + f"{float(m.group(2)) * factor:.6g}" + text[m.end(2):])
+        got = (not violations(lib), not looseness(lib)[0])
+        say(got == (hold_ok, tight_ok), f"planted_limit_{tag}",
+            f"max_capacitance {m.group(2)} x{factor}: hold ok={got[0]}, tight ok={got[1]}; "
+            f"want {hold_ok}, {tight_ok}")
 
 
 if __name__ == "__main__":

@@ -138,15 +138,28 @@ def time_unit_ps(lib):
     return edit_spans(lib.text, [(s, e, '"1ps"')])
 
 
-def closest_delay(lib, report):
-    """The compared delay entry whose bench/Liberty ratio is closest to 1: (cell, rel, out, kind, i, j)."""
+def closest_delay(lib, report, quantity="delay", kinds="cell_rise|cell_fall"):
+    """The compared table entry of `quantity` whose bench/Liberty ratio is closest to 1:
+    (cell, rel, out, kind, i, j)."""
     best = None
-    for ratio, _, label in report.ratios.get("delay", []):
-        m = re.match(r"(\S+) (\S+)->(\S+) (cell_rise|cell_fall)\[(\d+)\]\[(\d+)\]$", label)
+    for ratio, _, label in report.ratios.get(quantity, []):
+        m = re.match(r"(\S+) (\S+)->(\S+) (" + kinds + r")\[(\d+)\]\[(\d+)\]$", label)
         if m and (best is None or abs(ratio - 1) < best[0]):
             best = (abs(ratio - 1), m.group(1), m.group(2), m.group(3), m.group(4), int(m.group(5)), int(m.group(6)))
     if best is None:
-        raise B.BenchError(f"{lib.path}: no compared delay to scale")
+        raise B.BenchError(f"{lib.path}: no compared {quantity} to scale")
+    return best[1:]
+
+
+def closest_pincap(lib, report):
+    """The compared pin capacitance whose bench/Liberty ratio is closest to 1: (cell, pin, attribute)."""
+    best = None
+    for ratio, _, label in report.ratios.get("pincap", []):
+        m = re.match(r"(\S+) (\S+) (rise_capacitance|fall_capacitance)$", label)
+        if m and (best is None or abs(ratio - 1) < best[0]):
+            best = (abs(ratio - 1), m.group(1), m.group(2), m.group(3))
+    if best is None:
+        raise B.BenchError(f"{lib.path}: no compared pin capacitance to scale")
     return best[1:]
 
 

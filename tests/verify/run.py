@@ -96,12 +96,21 @@ def planted(libs, results, ports, reports):
         judge("planted_best_state", typ, F.best_state(L, results, typ, "CMPMRG_X1", "G1", "G"), "CMPMRG_X1",
               what="CMPMRG_X1 G1->G written from its fastest side state")
     judge("planted_time_unit_1ps", typ, F.time_unit_ps(L), None, what="time_unit 1ps")
-    cell, rel, out, kind, i, j = F.closest_delay(L, rep[typ])
-    tol = B.TOL["delay"]
-    for k, expect, tag in ((1 + tol + 0.01, True, "over_fails"), (1 - tol - 0.01, True, "under_fails"),
-                           (1 + tol - 0.01, False, "over_passes"), (1 - tol + 0.01, False, "under_passes")):
-        judge(f"planted_delay_tol_{tag}", typ, F.scale_entry(L, cell, rel, out, kind, i, j, k), cell, expect,
-              what=f"{cell} {rel}->{out} {kind}[{i}][{j}] x{k:.3f}")
+    # just past each tolerance on each side, just inside on each side: delays, transitions, pin capacitance
+    edges = ((1, True, "over_fails"), (-1, True, "under_fails"), (1, False, "over_passes"), (-1, False, "under_passes"))
+    for quantity, kinds in (("delay", "cell_rise|cell_fall"), ("transition", "rise_transition|fall_transition")):
+        cell, rel, out, kind, i, j = F.closest_delay(L, rep[typ], quantity, kinds)
+        tol = B.TOL[quantity]
+        for sign, expect, tag in edges:
+            k = 1 + sign * (tol + 0.01 if expect else tol - 0.01)
+            judge(f"planted_{quantity}_tol_{tag}", typ, F.scale_entry(L, cell, rel, out, kind, i, j, k), cell,
+                  expect, what=f"{cell} {rel}->{out} {kind}[{i}][{j}] x{k:.3f}")
+    cell, pin, attr = F.closest_pincap(L, rep[typ])
+    tol = B.TOL["pincap"]
+    for sign, expect, tag in edges:
+        k = 1 + sign * (tol + 0.01 if expect else tol - 0.01)
+        judge(f"planted_pincap_tol_{tag}", typ, F.scale_attr(L, cell, pin, attr, k), cell, expect,
+              what=f"{cell}.{pin} {attr} x{k:.3f}")
 
 
 def main(argv):

@@ -227,7 +227,11 @@ already made (no re-simulation). Each must add a problem to the target cell (or 
 | planted_delay_tol_over_fails / under_fails | the delay entry where bench and Liberty agree best (XNOR2_X2 A->Y cell_fall[6][6] at typ), x (1 + 1.5 % + 1 %) / x (1 - 1.5 % - 1 %) | ratio 0.976 / a state above the table |
 | planted_delay_tol_over_passes / under_passes | the same entry x 1.005 / x 0.995 | nothing (must pass) |
 
-All eleven pass (the fault is caught, the two in-tolerance copies are not flagged).
+| planted_transition_tol_* / planted_pincap_tol_* | the same four edges on the transition entry and the pin capacitance whose bench/Liberty ratio is closest to 1 (x (1 +- (tol + 1 %)) fail, x (1 +- (tol - 1 %)) pass) | tolerance |
+
+All nineteen pass (the faults are caught, the in-tolerance copies are not flagged). Energy, leakage and
+max_capacitance have planted faults far past their tolerance (max_capacitance at the first load index) but
+no just-past pair yet (issue 20).
 
 ## Runtime
 
