@@ -23,6 +23,8 @@ sys.path.insert(0, HERE)
 import cellinfo as ci  # noqa: E402
 
 SIG = 4
+# The corner each output's max_capacitance comes from (the slowest); mk/views.mk passes its JSON, main() checks it.
+LIMIT_CORNER = "slow_1p08V_125C"
 
 
 def _round(x, sig, mode):
@@ -208,6 +210,8 @@ def load_json(js):
 
 def main(js, limits_js, out):
     data, limits = load_json(js), load_json(limits_js)
+    if limits.get("corner") != LIMIT_CORNER:
+        sys.exit(f"liberty: {limits_js}: limits must come from {LIMIT_CORNER}, not {limits.get('corner')}")
     libname = os.path.splitext(os.path.basename(out))[0]
     try:
         text = write(data, libname, limits)

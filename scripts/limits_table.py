@@ -9,8 +9,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import yarqkit as yk  # noqa: E402
 sys.path.insert(0, os.path.join(yk.ROOT, "char"))
 import libparse as LP  # noqa: E402
+import liberty as LIB  # noqa: E402
 
-SLOW = os.path.join(yk.ROOT, "lib", "yarq_slow_1p08V_125C.lib")
+SLOW = os.path.join(yk.ROOT, "lib", f"yarq_{LIB.LIMIT_CORNER}.lib")
 TYP = os.path.join(yk.ROOT, "lib", "yarq_typ_1p20V_25C.lib")
 
 

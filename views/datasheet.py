@@ -21,7 +21,7 @@ import cellinfo as ci  # noqa: E402
 import liberty as LIB  # noqa: E402
 import yarqkit as yk  # noqa: E402
 
-LIMIT_CORNER = "slow_1p08V_125C"  # as mk/views.mk: the corner the Liberty's max_capacitance comes from
+LIMIT_CORNER = LIB.LIMIT_CORNER  # the corner the Liberty's max_capacitance comes from
 
 COLORS = {(1, 0): 0x00cc66, (5, 0): 0xff3333, (6, 0): 0x000000, (8, 0): 0x3366ff, (8, 2): 0x3366ff,
           (31, 0): 0xcccc00, (14, 0): 0xff9900, (189, 4): 0x888888}
