@@ -6,7 +6,8 @@
 Per cell, one ngspice deck per (arc, side state): one copy of the cell, the 49 (input slew, load) points
 run one after another (sequential_deck); leakage decks hold one copy per input state (16 a deck).
 Measured: 50 % delays, 20-80 % output slews, supply and load charge per edge (internal energy = supply
-energy - the DC leakage of the state after the edge over the window - load energy on a rising output),
+energy - the DC leakage of the state after the edge over the window - load energy on a rising output,
+split evenly over the outputs the edge switches),
 input charge per edge (pin capacitance), leakage per input state. Runs two decks at a time (YARQ_JOBS). The netlists come from
 build/extract, or YARQ_EXTRACT.
 """
@@ -177,10 +178,16 @@ def leakage_watts(corner, res, lmeta, where):
     return {state_key(m["vec"]): -B.need(res, f"lk_{m['n']}", where) * vdd for m in lmeta}
 
 
+def switching_outputs(c, inp, side):
+    """How many outputs of c change when inp toggles with the other inputs at side (at least 1)."""
+    return max(1, sum(1 for o in c.outputs if c.eval[o]({**side, inp: 0}) != c.eval[o]({**side, inp: 1})))
+
+
 def reduce_timing(c, corner, res, meta, arcs, where, leak=None):
     """Tables per arc: {cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power}
     (7x7 lists, ns and pJ) plus input-charge samples per pin (pF). Delays and transitions: the worst
-    (largest) over the arc's side states at each point; energies: their mean. leak (leakage_watts) is
+    (largest) over the arc's side states at each point; energies: their mean, each state's event energy
+    divided by the number of outputs it switches (switching_outputs). leak (leakage_watts) is
     the DC leakage per input state, subtracted from the supply energy over the window for the state after
     the edge (an internal node may still be drifting at the window's end, so the supply current there is
     not the leakage); without it no energy tables are made."""
@@ -205,6 +212,9 @@ def reduce_timing(c, corner, res, meta, arcs, where, leak=None):
                 energy = vdd * -B.need(res, f"q{e}_{n}", where) - leak[state_key(after)] * B.HALF
                 if d == "rise":  # the energy the load took (C_L*VDD^2), measured with the same integration
                     energy -= vdd * B.need(res, f"m{e}_{n}", where)
+                # An STA power tool adds the internal energy of every output that toggles: an event that
+                # switches k outputs of a multi-output cell is split evenly over their k tables.
+                energy /= switching_outputs(c, inp, m["side"])
             for key, val in ((f"cell_{d}", delay), (f"{d}_transition", slew)):
                 tab = t.setdefault(key, [[None] * len(B.LOADS) for _ in B.SLEWS])
                 old = tab[m["i"]][m["j"]]

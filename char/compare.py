@@ -64,6 +64,11 @@ NEAREST = {
     "BUF_X8": ("sg13g2_buf_8", {"A": "A", "X": "X"}),
     "XOR2_X1": ("sg13g2_xor2_1", {"A": "A", "B": "B", "Y": "X"}),
     "CMPMRGP_X1": ("sg13g2_o21ai_1", {"GN1": "B1", "EQN1": "A1", "GN0": "A2", "G": "Y"}),
+    "BUF_X1": ("sg13g2_buf_1", {"A": "A", "X": "X"}),
+    "CMPENC_X1": ("sg13g2_xnor2_1", {"A": "A", "B": "B", "EQ": "Y"}),
+    "CMPENCN_X1": ("sg13g2_xor2_1", {"A": "A", "B": "B", "EQN": "X"}),
+    # the X2 is there for EQ's fan-out: compared on EQ; the kit has no o21ai_2
+    "CMPMRGP_X2": ("sg13g2_nor2_2", {"EQN1": "A", "EQN0": "B", "EQ": "Y"}),
 }
 
 
@@ -112,6 +117,8 @@ SAME_FUNCTION = {
     "CMPMRGN_X1": ("sg13g2_a21oi_1", "sg13g2_nand2_1"),  # GN = !(G1 + EQ1 G0), EQN = !(EQ1 EQ0)
     "CMPMRG_X1": ("sg13g2_a21o_1", "sg13g2_and2_1"),  # G = G1 + EQ1 G0, EQ = EQ1 EQ0
     "CMPMRGP_X1": ("sg13g2_o21ai_1", "sg13g2_nor2_1"),  # G = !(GN1 (EQN1 + GN0)), EQ = !(EQN1 + EQN0)
+    "CMPENCN_X1": ("sg13g2_xor2_1", "sg13g2_nand2b_1"),  # EQN = XOR(A, B), GN = !(A'B)
+    "CMPMRGP_X2": ("sg13g2_o21ai_1", "sg13g2_nor2_2"),  # as CMPMRGP_X1; the kit has no o21ai_2
 }
 QUANTITIES = (("cin", "Cin fF"), ("delay", "delay ps"), ("leak", "leakage pW"), ("energy", "energy fJ"))
 
@@ -209,8 +216,9 @@ def read_liberty(path):
         raise B.SimError(f"{path}: {e}")
 
 
-def first_arc(c):
-    a = c.arcs()[:1]
+def first_arc(c, outputs=None):
+    """The first arc of c (to one of `outputs`, when given: the pins a kit cell is compared on)."""
+    a = [x for x in c.arcs() if outputs is None or x[1] in outputs][:1]
     return (a[0][0], a[0][1]) if a else None
 
 
@@ -249,7 +257,7 @@ def main(out, cells):
             sims.setdefault(key, KitCell(ours, kit, pmap))
             users.setdefault(key, []).append(name)
             rows.append((name, (key, LIB.area_um2(name), kit_area(kit),
-                                liberty_figures(ours_lib, name, first_arc(ours)))))
+                                liberty_figures(ours_lib, name, first_arc(ours, pmap)))))
         keys = sorted(sims)
         with ThreadPoolExecutor(max_workers=int(os.environ.get("YARQ_JOBS", "2"))) as ex:
             bench = dict(zip(keys, ex.map(lambda k: measure(sims[k]), keys)))

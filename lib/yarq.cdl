@@ -101,6 +101,15 @@ MN14 X nx VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP14 X nx VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 .ENDS
 
+* BUF_X1: X = A; input inverter to n1 (0.55/0.84 um), output inverter (0.74/1.12 um)
+.SUBCKT BUF_X1 A X VDD VSS
+*.PININFO A:I X:O VDD:B VSS:B
+MN0 n1 A VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
+MP0 n1 A VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+MN1 X n1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP1 X n1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ENDS
+
 * BUF_X2: X = A; input inverter to n1, two-finger output inverter
 .SUBCKT BUF_X2 A X VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
@@ -128,29 +137,44 @@ MN1 X n1 VSS VSS sg13_lv_nmos w=5.92u l=0.13u ng=8 m=1
 MP1 X n1 VDD VDD sg13_lv_pmos w=8.96u l=0.13u ng=8 m=1
 .ENDS
 
+* CMPENCN_X1: GN = !(!A & B), EQN = A ^ B
+.SUBCKT CMPENCN_X1 A B GN EQN VDD VSS
+*.PININFO A:I B:I GN:O EQN:O VDD:B VSS:B
+* An = !A
+MN0 An A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP0 An A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+* GN = NAND2(An, B)
+MN1 s1 An VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN2 GN B s1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP1 GN An VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP2 GN B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+* EQN = OAI21(An, B, GN) = !((An | B) & GN)
+MN3 y An VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN4 y B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN5 EQN GN y VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP3 s2 An VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP4 EQN B s2 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP5 EQN GN VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ENDS
+
 * CMPENC_X1: G = !A & B, EQ = !(A ^ B)
 .SUBCKT CMPENC_X1 A B G EQ VDD VSS
 *.PININFO A:I B:I G:O EQ:O VDD:B VSS:B
 * Bn = !B
 MN0 Bn B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP0 Bn B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-* G = NOR2(Bn, A)
-MN1 G Bn VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MN2 G A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MP1 s1 Bn VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-MP2 G A s1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-* n = NAND2(A, B)
-MN3 s2 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MN4 n B s2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MP3 n A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-MP4 n B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-* EQ = OAI21(A, B, n) = !((A | B) & n)
-MN5 m A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MN6 m B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MN7 EQ n m VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MP5 s3 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-MP6 EQ B s3 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-MP7 EQ n VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+* G = NOR2(A, Bn)
+MN1 G A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN2 G Bn VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP1 s1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP2 G Bn s1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+* EQ = AOI21(A, Bn, G) = !(A & Bn | G)
+MN3 s2 Bn VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN4 EQ A s2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN5 EQ G VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP3 z A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP4 z Bn VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP5 EQ G z VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 .ENDS
 
 * CMPMRGN_X1: GN = !(G1 | (EQ1 & G0)), EQN = !(EQ1 & EQ0)
@@ -182,6 +206,25 @@ MN1 EQ EQN0 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP2 G GN1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 MP3 s2 EQN1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 MP4 G GN0 s2 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MN2 z EQN1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN3 z GN0 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN4 G GN1 z VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+.ENDS
+
+* CMPMRGP_X2: G = !(GN1 & (EQN1 | GN0)), EQ = !(EQN1 | EQN0) with EQ at twice the drive
+.SUBCKT CMPMRGP_X2 GN1 EQN1 GN0 EQN0 G EQ VDD VSS
+*.PININFO GN1:I EQN1:I GN0:I EQN0:I G:O EQ:O VDD:B VSS:B
+* NOR2 for EQ, two fingers
+MP0 s1 EQN1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP1 EQ EQN0 s1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP2 s4 EQN1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP3 EQ EQN0 s4 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MN0 EQ EQN1 VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
+MN1 EQ EQN0 VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
+* OAI21 for G
+MP4 G GN1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP5 s2 EQN1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP6 G GN0 s2 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 MN2 z EQN1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MN3 z GN0 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MN4 G GN1 z VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1

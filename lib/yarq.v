@@ -91,6 +91,17 @@ endmodule
 `endcelldefine
 
 `celldefine
+module BUF_X1 (A, X);
+  input A;
+  output X;
+  assign X = A;
+  specify
+    (A +=> X) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module BUF_X2 (A, X);
   input A;
   output X;
@@ -119,6 +130,23 @@ module BUF_X8 (A, X);
   assign X = A;
   specify
     (A +=> X) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module CMPENCN_X1 (A, B, GN, EQN);
+  input A;
+  input B;
+  output GN;
+  output EQN;
+  assign GN = A | !B;
+  assign EQN = A ^ B;
+  specify
+    (A +=> GN) = (0, 0);
+    (B -=> GN) = (0, 0);
+    (A => EQN) = (0, 0);
+    (B => EQN) = (0, 0);
   endspecify
 endmodule
 `endcelldefine
@@ -162,6 +190,26 @@ endmodule
 
 `celldefine
 module CMPMRGP_X1 (GN1, EQN1, GN0, EQN0, G, EQ);
+  input GN1;
+  input EQN1;
+  input GN0;
+  input EQN0;
+  output G;
+  output EQ;
+  assign G = !(GN1 & (EQN1 | GN0));
+  assign EQ = !(EQN1 | EQN0);
+  specify
+    (GN1 -=> G) = (0, 0);
+    (EQN1 -=> G) = (0, 0);
+    (GN0 -=> G) = (0, 0);
+    (EQN1 -=> EQ) = (0, 0);
+    (EQN0 -=> EQ) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module CMPMRGP_X2 (GN1, EQN1, GN0, EQN0, G, EQ);
   input GN1;
   input EQN1;
   input GN0;

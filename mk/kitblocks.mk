@@ -12,6 +12,7 @@ KIT_BLOCKS := $(sort $(basename $(notdir $(wildcard flow/kit/*.mk))))
 KIT_BLOCK_ODB := $(KIT_BLOCKS:%=$(B)/kitflow/%/final.odb)
 KIT_BLOCKS_REPORT := flow/kit/blocks_kit.txt
 KIT_CELLS_LEF := $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef
+KIT_CELLS_CDL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 .PHONY: kit-blocks
 kit-blocks: $(KIT_BLOCKS_REPORT)
 	@cat $(KIT_BLOCKS_REPORT)
@@ -24,7 +25,7 @@ $(KIT_BLOCKS_REPORT): $(KIT_BLOCK_ODB) scripts/block_timing.py scripts/block_cel
 	@{ echo "# Kit-cell blocks, written by make kit-blocks (mk/kitblocks.mk); the source of the kit's block figures."; \
 	   for b in $(KIT_BLOCKS); do \
 	     $(PY) scripts/block_timing.py $(B)/kitflow/$$b/final.odb --kit --name $$b-kit || exit 1; \
-	     $(PY) scripts/block_cells.py $(B)/kitflow/$$b/final.v $(KIT_CELLS_LEF) --name $$b-kit || exit 1; \
+	     $(PY) scripts/block_cells.py $(B)/kitflow/$$b/final.v $(KIT_CELLS_LEF) --cdl $(KIT_CELLS_CDL) --name $$b-kit || exit 1; \
 	     sed "s/^$$b /$$b-kit /" $(B)/kitflow/$$b/flow_time.txt || exit 1; \
 	   done; } > $@.tmp && mv $@.tmp $@ || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 .DEFAULT_GOAL := $(KIT_BLOCKS_GOAL)

@@ -15,11 +15,10 @@ import liberty as LIB  # noqa: E402
 import klayout.db as kdb  # noqa: E402
 
 KIT_LEF = os.path.join(yk.KIT, "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
-# The kit's nearest cell of each of ours, from the one map char/compare.py simulates against, with two
-# area-only differences: CMPENC_X1 (no single kit counterpart, compare.py skips it) is sized against
-# xnor2_1, and TAP (simulated beside fill_2) has no kit counterpart in this table.
+# The kit's nearest cell of each of ours, from the one map char/compare.py simulates against, with one
+# area-only difference: TAP (simulated beside fill_2) has no kit counterpart in this table.
 NEAREST = {ours: kit.replace("sg13g2_", "") for ours, (kit, _) in compare.NEAREST.items()}
-NEAREST.update({"CMPENC_X1": "xnor2_1", "TAP": None})
+NEAREST.update({"TAP": None})
 
 
 def kit_sizes():

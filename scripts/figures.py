@@ -39,8 +39,12 @@ NUM = yk.NUM
 DOCS = {"blocks": "docs/blocks.md", "kit": "docs/blocks-kit.md", "readme": "README.md"}
 TIMING = "build/reports/blocks/timing.txt"
 SPICE = "build/reports/blocks/spice.txt"
+POWER = "build/reports/blocks/power.txt"
 KIT_REPORT = "flow/kit/blocks_kit.txt"
 OUR_LEF = "lib/yarq.lef"
+OUR_CDL = "lib/yarq.cdl"
+# The paper's transistor counts of the logic (../shared/seeds/000_...: 64 x 9 T + 63 x 10 T; the modified design)
+PAPER_T = {"cmp64_tree": 1206, "cmp64_mod": 1300}
 TIMED = ("cmp64_tree", "cmp64_mod")
 BLOCKS = ("cmp64_tree", "cmp64_mod", "cells_all")
 OUTPUTS = ("A_LT_B", "A_EQU_B")
@@ -48,7 +52,8 @@ CORNERS = (("typ", "typ_1p20V_25C"), ("slow", "slow_1p08V_125C"))
 NICK = {"cmp64_tree": "tree", "cmp64_mod": "modified"}
 RTL = {"cmp64_tree": "G/EQ tree: a CMPENC_X1 per bit pair, merge levels alternating CMPMRGN_X1 / CMPMRGP_X1 "
                      "(no inverter between levels), NOR2 for A_GT_B",
-       "cmp64_mod": "byte trees, Y0 AND8, Y3..Y6 AND5/4/3/2, Y1/Y2/OR by ABC, YE AND8",
+       "cmp64_mod": "byte trees on the alternating tree (CMPENCN_X1, CMPMRGP_X1 / CMPMRGN_X1 / CMPMRGP_X2), "
+                    "Y0 AND8, Y3..Y6 AND5/4/3/2, Y1/Y2/OR by ABC, YE AND8",
        "cells_all": "every cell of the library once (TAP/FILL by the flow)"}
 
 
@@ -125,6 +130,13 @@ class Sources:
         except KeyError:
             raise SourceError("%s: no %s for %s %s" % (SPICE, key, block, out))
 
+    def power(self, key):
+        t = self._get("power", lambda: {n: kv for n, kv, _ in kv_lines(POWER, "make")})
+        try:
+            return next(iter(t.values()))[key]
+        except (KeyError, StopIteration):
+            raise SourceError("%s: no %s" % (POWER, key))
+
     def kit(self, block, kind, key):
         """kind: a corner ('typ', 'slow'), 'netlist' or 'flow'."""
         def read():
@@ -159,11 +171,11 @@ class Sources:
     def cells(self, block):
         def read():
             v = "build/flow/%s/final.v" % block
-            for rel in (v, OUR_LEF):
+            for rel in (v, OUR_LEF, OUR_CDL):
                 if not os.path.isfile(path(rel)):
                     raise SourceError("%s missing (make)" % rel)
             try:
-                return block_cells.counts(path(v), [path(OUR_LEF)])
+                return block_cells.counts(path(v), [path(OUR_LEF)], [path(OUR_CDL)])
             except KeyError as e:
                 raise SourceError("%s: cell %s not in %s" % (v, e.args[0], OUR_LEF))
         return self._get("cells_" + block, read)
@@ -335,6 +347,9 @@ def sec_kit_cells(S):
         lambda b: T(("kitcells", b, "logic"), S.kit(b, "netlist", "logic_cells")))
     row("logic cell area um2", lambda b: T(("cells", b, "logic_um2"), num(S.cells(b)["logic_um2"])),
         lambda b: T(("kitcells", b, "logic_um2"), fig(S.kit(b, "netlist", "logic_um2"))))
+    row("logic transistors (paper)", lambda b: "%s (%s)" % (T(("cells", b, "logic_T"), S.cells(b)["logic_transistors"]),
+                                                           PAPER_T[b]),
+        lambda b: T(("kitcells", b, "logic_T"), S.kit(b, "netlist", "logic_transistors")))
     row("port buffers", lambda b: "%s %s" % (T(("cells", b, "port_buffers"), S.cells(b)["port_buffers"]),
                                              S.cells(b)["port_buffer_cell"]),
         lambda b: "%s %s" % (T(("kitcells", b, "port_buffers"), S.kit(b, "netlist", "port_buffers")),
@@ -373,6 +388,12 @@ def sec_blocks_spice(S):
     return "\n".join(rows)
 
 
+def sec_blocks_power(S):
+    p = lambda k: T(("power", k), fig(S.power(k)))  # noqa: E731
+    return ("OpenSTA %s uW, ngspice %s uW: OpenSTA / ngspice = %s (%s single-input toggles, %s cells)."
+            % (p("sta_uW"), p("spice_uW"), p("ratio"), S.power("toggles"), S.power("cells")))
+
+
 def sec_readme_blocks(S):
     drc, lvs = drc_lvs(S)
     ant = {b: S.signoff(b, "antenna") for b in BLOCKS}
@@ -400,6 +421,7 @@ SECTIONS = {
     "blocks-timing": ("blocks", sec_blocks_timing),
     "blocks-vs-kit": ("blocks", sec_blocks_vs_kit),
     "blocks-spice": ("blocks", sec_blocks_spice),
+    "blocks-power": ("blocks", sec_blocks_power),
     "kit-cells": ("kit", sec_kit_cells),
     "kit-compare": ("kit", sec_kit_compare),
     "kit-flow": ("kit", sec_kit_flow),

@@ -3,8 +3,8 @@
 // cell can be optimised away; the test counts each master in the routed netlist.
 module cells_all (a, b, c, d, e, f, g, h, y);
   input  a, b, c, d, e, f, g, h;
-  output [32:0] y;
-  wire n1, n2, n3, gg, qq, gn, qn;
+  output [36:0] y;
+  wire n1, n2, n3, gg, qq, gn, qn, en, eq;
 
   INV_X1     u_inv1  (.A(a), .Y(y[0]));
   INV_X2     u_inv2  (.A(b), .Y(y[1]));
@@ -39,6 +39,10 @@ module cells_all (a, b, c, d, e, f, g, h, y);
   BUF_X8     u_buf8  (.A(f), .X(y[29]));
   XOR2_X1    u_xor1  (.A(b), .B(g), .Y(y[30]));
   CMPMRGP_X1 u_mrgp  (.GN1(gn), .EQN1(qn), .GN0(g), .EQN0(h), .G(y[31]), .EQ(y[32]));
+  BUF_X1     u_buf1  (.A(c), .X(y[33]));
+  CMPENCN_X1 u_encn  (.A(e), .B(a), .GN(en), .EQN(eq));
+  CMPMRGP_X2 u_mrgp2 (.GN1(en), .EQN1(eq), .GN0(d), .EQN0(b), .G(y[35]), .EQ(y[36]));
+  assign y[34] = en;
   TIEHI      u_hi    (.HI(y[22]));
   TIELO      u_lo    (.LO(y[23]));
 endmodule

@@ -7,20 +7,23 @@
 module cmp8_tree (A, B, LT, EQ);
   input [7:0] A, B;
   output LT, EQ;
-  wire [14:0] g, q;   // 8 bits, 4 pairs, 2 nibbles, 1 byte
+  // The paper's alternating tree on a byte: inverted encoders, then merges P (inverted in, true out),
+  // N (true in, inverted out), P again, so the byte's LT/EQ come out true with no inverter between levels.
+  // The last merge drives the byte EQ's fan-out of up to eight AND inputs: the X2 drive.
+  wire [14:0] g, q;   // 8 bits (inverted), 4 pairs (true), 2 nibbles (inverted), 1 byte (true)
   genvar i;
   generate
     for (i = 0; i < 8; i = i + 1) begin : enc
-      CMPENC_X1 u (.A(A[i]), .B(B[i]), .G(g[i]), .EQ(q[i]));
+      CMPENCN_X1 u (.A(A[i]), .B(B[i]), .GN(g[i]), .EQN(q[i]));
     end
     for (i = 0; i < 4; i = i + 1) begin : m1
-      CMPMRG_X1 u (.G1(g[2*i+1]), .EQ1(q[2*i+1]), .G0(g[2*i]), .EQ0(q[2*i]), .G(g[8+i]), .EQ(q[8+i]));
+      CMPMRGP_X1 u (.GN1(g[2*i+1]), .EQN1(q[2*i+1]), .GN0(g[2*i]), .EQN0(q[2*i]), .G(g[8+i]), .EQ(q[8+i]));
     end
     for (i = 0; i < 2; i = i + 1) begin : m2
-      CMPMRG_X1 u (.G1(g[8+2*i+1]), .EQ1(q[8+2*i+1]), .G0(g[8+2*i]), .EQ0(q[8+2*i]), .G(g[12+i]), .EQ(q[12+i]));
+      CMPMRGN_X1 u (.G1(g[8+2*i+1]), .EQ1(q[8+2*i+1]), .G0(g[8+2*i]), .EQ0(q[8+2*i]), .GN(g[12+i]), .EQN(q[12+i]));
     end
   endgenerate
-  CMPMRG_X1 m3 (.G1(g[13]), .EQ1(q[13]), .G0(g[12]), .EQ0(q[12]), .G(LT), .EQ(EQ));
+  CMPMRGP_X2 m3 (.GN1(g[13]), .EQN1(q[13]), .GN0(g[12]), .EQN0(q[12]), .G(LT), .EQ(EQ));
 endmodule
 
 module cmp64_mod (A, B, A_LT_B, A_EQU_B, A_GT_B);

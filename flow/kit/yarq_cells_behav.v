@@ -8,6 +8,13 @@ module CMPENC_X1 (A, B, G, EQ);
   assign EQ = ~(A ^ B);
 endmodule
 
+module CMPENCN_X1 (A, B, GN, EQN);
+  input A, B;
+  output GN, EQN;
+  assign GN  = A | ~B;
+  assign EQN = A ^ B;
+endmodule
+
 module CMPMRG_X1 (G1, EQ1, G0, EQ0, G, EQ);
   input G1, EQ1, G0, EQ0;
   output G, EQ;
@@ -23,6 +30,13 @@ module CMPMRGN_X1 (G1, EQ1, G0, EQ0, GN, EQN);
 endmodule
 
 module CMPMRGP_X1 (GN1, EQN1, GN0, EQN0, G, EQ);
+  input GN1, EQN1, GN0, EQN0;
+  output G, EQ;
+  assign G  = ~(GN1 & (EQN1 | GN0));
+  assign EQ = ~(EQN1 | EQN0);
+endmodule
+
+module CMPMRGP_X2 (GN1, EQN1, GN0, EQN0, G, EQ);
   input GN1, EQN1, GN0, EQN0;
   output G, EQ;
   assign G  = ~(GN1 & (EQN1 | GN0));

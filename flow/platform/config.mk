@@ -20,7 +20,7 @@ export TAP_CELL_NAME = TAP
 
 export TIEHI_CELL_AND_PORT = TIEHI HI
 export TIELO_CELL_AND_PORT = TIELO LO
-export MIN_BUF_CELL_AND_PORTS = BUF_X2 A X
+export MIN_BUF_CELL_AND_PORTS = BUF_X1 A X
 export ABC_DRIVER_CELL = BUF_X2
 export ABC_LOAD_IN_FF = 4.0
 # No sequential cells yet: the latch and clock-gate maps are empty modules of ours.

@@ -345,6 +345,19 @@ def _corner_op(corner):
     return float(f"{m.group(1)}.{m.group(2)}"), (-1 if m.group(3) else 1) * float(m.group(4))
 
 
+def toggled_outputs(cell, p, state, where):
+    """How many outputs of the cell (their Liberty functions) change when p toggles in `state`: the
+    event's internal energy is shared by that many internal_power tables, since STA adds them all."""
+    k = 0
+    for o in cell["outputs"]:
+        fn = cell["pins"][o]["function"]
+        if fn in (None, "0", "1"):
+            continue
+        f, _ = LG.compile_fn(fn, where)
+        k += f(dict(state, **{p: 0})) != f(dict(state, **{p: 1}))
+    return max(1, k)
+
+
 def _compare_arc(R, cname, cell, out, p, sens, arc, pwarc, ev, vdd, caps, leak):
     label = f"{p}->{out}"
     tabs = arc["tables"]
@@ -390,8 +403,9 @@ def _compare_arc(R, cname, cell, out, p, sens, arc, pwarc, ev, vdd, caps, leak):
                                      f"{_g(libv * 1e9)} ns + {pct(TOL[qty])}")
                     if kind not in worst or val > worst[kind][0]:
                         worst[kind] = (val, skey(state))
-                energy[v["dir"]].append(v["energy"])
-                energy_end[v["dir"]].append(v["energy_end"])
+                k = toggled_outputs(cell, p, state, cname)
+                energy[v["dir"]].append(v["energy"] / k)
+                energy_end[v["dir"]].append(v["energy_end"] / k)
                 caps[p]["rise" if e == 0 else "fall"].append(v["cap"])
         for kind, (val, st) in sorted(worst.items()):
             qty = "delay" if kind.startswith("cell_") else "transition"

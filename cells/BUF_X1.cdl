@@ -1,0 +1,8 @@
+* BUF_X1: X = A; input inverter to n1 (0.55/0.84 um), output inverter (0.74/1.12 um)
+.SUBCKT BUF_X1 A X VDD VSS
+*.PININFO A:I X:O VDD:B VSS:B
+MN0 n1 A VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
+MP0 n1 A VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+MN1 X n1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP1 X n1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ENDS

@@ -100,6 +100,30 @@ a merge cell up to six times, so per-stage errors add up rather than average. Pl
 of the path net with the most capacitance (tree A_LT_B) multiplied by the test's factor move the ratio
 outside the band, and the test fails as it must.
 
+## Power two ways: OpenSTA against ngspice (typical)
+The block power figures are OpenSTA's report_power on our Liberty. `make` checks that model against a
+transistor-level simulation that shares no code with the characteriser: scripts/block_power.py
+(tests/suites/74_block_power.py) takes tests/cases/power/pwr16.v (two bytes of the comparator trees as
+the blocks build them: CMPENC_X1 / CMPMRGN_X1 / CMPMRGP_X1 as in cmp64_tree, CMPENCN_X1 / CMPMRGP_X1 /
+CMPMRGN_X1 / CMPMRGP_X2 as in cmp64_mod's bytes, two BUF_X1 port buffers), flattened by Yosys, and drives
+200 periods of 1 ns in each of which exactly one input, drawn with a fixed seed, toggles. ngspice runs the
+Magic-extracted cells (mos_tt, 1.2 V, 25 C, 0.1 ns input ramps, 5 fF on each output) and gives VDD times
+the mean supply current; OpenSTA reads the same netlist, the typical Liberty and Icarus's VCD of the same
+vectors (exact toggle counts: one input at a time leaves no glitch for a zero-delay count to miss):
+
+<!-- figures:blocks-power made by scripts/figures.py, checked by tests/suites/36_figures.py -->
+<!-- /figures:blocks-power -->
+
+Band 0.90-1.10, from what differs: the Liberty's mean over side states and its table interpolation,
+OpenSTA's ramp model of the slews between cells, and glitches inside the trees (G and EQ of one cell
+reach the next level at different times) that a toggle count does not see. Planted: every internal
+energy of the Liberty doubled or halved leaves the band; STA's total 1 % past either limit fails.
+**What it found**: the characteriser put the whole energy of an edge that switches both outputs of a
+multi-output cell (CMPENC_X1, the merges) in both outputs' tables, and OpenSTA adds every toggling
+output's table: with those tables OpenSTA gave 1.33x ngspice here. Each table now holds the event's
+energy divided by the number of outputs it switches (docs/characterisation.md); the independent Liberty
+bench (docs/verify.md) divides the same way.
+
 ## What the blocks found (each fixed at its source: generator, LEF or platform)
 - **Pin access**: in-cell Metal2 of CMPENC/CMPMRG crossed or hemmed in input pins, so the detailed
   router found no access point (DRT-0073). The generator now keeps, for every pin, one track crossing

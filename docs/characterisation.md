@@ -78,6 +78,12 @@ stops if a CDL port is missing or if the total gate width per device model diffe
   over the window's last 2 ns: in 17 cells an internal node is still drifting 25 ns after the edge and
   that current was up to 56x the state's DC leakage, so near-zero fall_power entries of CMPMRGN_X1,
   NOR2_X1 and NOR2_X2 were up to 14 % low (at most 1.4 % of a table's largest entry).
+  **Shared events** (issue 14): an edge that switches k outputs of a multi-output cell (CMPENC_X1 A with
+  B=1: G and EQ; CMPMRG*_X1 EQ1 in some states: both outputs) puts its energy in k tables, and an STA power
+  tool (OpenSTA: every output's internal power at that output's toggle rate) adds all k. Each table now
+  holds the event's energy divided by k (`switching_outputs`); before, the whole event stood in every
+  table. scripts/block_power.py found it: OpenSTA with the old tables gave 1.33x ngspice's supply power on
+  the same netlist and toggles, 1.05x with the split (docs/blocks.md, "Power two ways").
 - Input pin capacitance: charge drawn from the input source over the edge / VDD, averaged over every
   simulated point and side state of every arc from the pin (rise and fall separately; min/max as
   `*_capacitance_range`).

@@ -76,7 +76,9 @@ and ngspice logs are in `build/verify/<corner>/`.
   operating points, x 25 ns), minus on a rising output the energy that went into the load
   (VDD x C x the output's voltage step). The deck also reports the supply current over the window's
   last ns; the energy computed with that current as the "leakage" is shown in a FAIL message as a
-  diagnostic only (see Findings).
+  diagnostic only (see Findings). An event that switches k outputs (the Liberty functions, the bench's
+  own evaluator) is shared by k internal_power tables, since STA adds every toggling output's table:
+  each sample is the event's energy / k.
 - **Pin capacitance**: charge drawn from the input source over the window of the rising edge (returned
   over the falling one) / VDD.
 - **Leakage**: one `op` per input state (all 2^n) in a deck per cell, supply current x VDD.
