@@ -82,6 +82,12 @@ CELLS_CLAIMS = [  # (phrase with one group per figure, [[source values of group 
      lambda: [[cmp_ratio("BUF_X8", "delay")], [B.LOADS[compare.JL] * 1000], [cmp_ratio("BUF_X8", "Cin")]]),
     (r"XOR2_X1 is the dual of XNOR2_X1 .*?: the kit's area, (\d+\.\d+)x its delay",
      lambda: [[cmp_ratio("XOR2_X1", "delay")]]),
+    (r"BUF_X1 \(the blocks'\s+port buffer, the kit's buf_1 transistor sizes\) is (\d+\.\d+) um against buf_1's (\d+\.\d+)",
+     lambda: [[width("BUF_X1")], [kit_width("BUF_X1")]]),
+    (r"shares it; the paper's 9 T\s+encoder is pass-transistor logic\), (\d+\.\d+) um \(was 16 T",
+     lambda: [[width("CMPENC_X1")]]),
+    (r"EQN = OAI21\(An, B, GN\),\s+12 T, (\d+\.\d+) um\.", lambda: [[width("CMPENCN_X1")]]),
+    (r"G the X1 OAI21 \(it feeds one gate\), 14 T, (\d+\.\d+) um;", lambda: [[width("CMPMRGP_X2")]]),
 ]
 
 

@@ -81,10 +81,17 @@ that is clean alone but fails across the rail) must fail.
 
 Three cells lose width to the kit (AND2_X1, BUF_X2, NAND3_X1: 2.88 vs 2.40 um): on our lower row the band
 between the actives holds two poly-contact rows only, and each contact must sit 0.34 um from any
-P-to-N Metal1 strap, so three gate contacts beside two straps need one more site.
+P-to-N Metal1 strap, so three gate contacts beside two straps need one more site. BUF_X1 (the blocks'
+port buffer, the kit's buf_1 transistor sizes) is 2.40 um against buf_1's 1.92 for the same reason.
 The comparator cells use Metal2 inside (the recipe says `route metal2`) and are wider than one kit cell:
-CMPENC_X1 holds an XNOR2 and a NOR2 with its inverter (16 T; compared with sg13g2_xnor2_1 alone, so its
-ratio over-states the loss), CMPMRG_X1 holds an AOI21, a NAND2 and two inverters (14 T, vs sg13g2_a21o_1
+CMPENC_X1 is 12 T of static complementary CMOS: Bn = !B, G = NOR2(A, Bn), EQ = AOI21(A, Bn, G) (an XNOR
+is not unate, so one input inverter is the least any such gate needs, and G shares it; the paper's 9 T
+encoder is pass-transistor logic), 5.76 um (was 16 T and 7.20 um; compared with sg13g2_xnor2_1 alone, so
+its area ratio over-states the loss: against xnor2_1 + nor2b_1 it is 0.82). CMPENCN_X1 is its inverted-output
+twin for a tree whose first merge level is CMPMRGP_X1: An = !A, GN = NAND2(An, B), EQN = OAI21(An, B, GN),
+12 T, 5.28 um. CMPMRGP_X2 drives the byte EQ of cmp64_mod (up to eight AND inputs): EQ as two NOR2
+fingers (NOR2_X2's layout), G the X1 OAI21 (it feeds one gate), 14 T, 5.28 um; a two-finger OAI21 for G
+as well did not route in any arrangement tried. CMPMRG_X1 holds an AOI21, a NAND2 and two inverters (14 T, vs sg13g2_a21o_1
 which has one output), XNOR2_X2 is the X1 core plus a two-finger buffer. In-cell Metal2 must leave every
 pin one crossing with room for a block router's Via1 and Metal2 stub (found when the blocks were routed,
 docs/blocks.md): AND3_X1, CMPMRGN_X1 and XNOR2_X2 paid one site each for it.
