@@ -280,8 +280,9 @@ def main(out, cells):
          "Cin: that arc's input (ours: the Liberty pin capacitance; kit: mean of rise/fall charge / VDD); leakage:\n",
          "mean over input states (cell_leakage_power); energy: mean of rise/fall internal energy per transition\n",
          "(rise_power, fall_power). Numbers with 4 significant digits, areas exact.\n",
-         "Ratio = ours / kit. Multi-output cells (CMPMRG_X1, CMPMRGN_X1) are compared on one output; their leakage,\n",
-         "area and energy include the second output's gate, which the kit cell does not have. TAP has no kit\n",
+         "Ratio = ours / kit. Multi-output cells (CMPENC_X1, CMPENCN_X1, CMPMRG_X1, CMPMRGN_X1, CMPMRGP_X1,\n",
+         "CMPMRGP_X2) are compared on one output; their leakage, area and energy include the second output's\n",
+         "gate, which the kit cell does not have. TAP has no kit\n",
          "counterpart (the kit library has no tap cell): it is shown next to sg13g2_fill_2, the same width.\n\n",
          "| cell | kit cell | area um2 (ratio) | Cin fF (ratio) | delay ps (ratio) | leakage pW (ratio) | energy fJ (ratio) |\n",
          "|---|---|---|---|---|---|---|\n"]

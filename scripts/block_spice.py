@@ -10,7 +10,8 @@ For each block (build/flow/<BLOCK>/final.{odb,v}), typical corner only:
      (find_timing_paths -rise_from/-fall_from START -through every path pin -rise_to/-fall_to OUT).
   2. A sensitising vector pair from the logic: final.v evaluated with the cells' functions (cells/*.stick); every
      bit pair (A[i], B[i]) and the start bit's partner is chosen (greedy coordinate search, then seeded
-     restarts) until every net of the STA path toggles when the start port toggles.
+     restarts) until every net of the STA path toggles when the start port toggles and no other input of the
+     path's gates does (else the first vector found that toggles every path net).
   3. The deck: the start ports' fan-out cone (every instance reading a switching net, transitively)
      as X instances of their Magic-extracted subckts (build/extract/<CELL>.spice; --whole: every logic
      instance of final.v), with every net's SPEF RC network: R as R, ground C as C to 0, coupling C as
@@ -195,13 +196,23 @@ def sensitise(logic, start, path_nets, out):
                 v["A[%d]" % i], v["B[%d]" % i] = states[choice[i]]
         return v
 
+    # Side inputs of the path's gates: a vector that toggles one of them too lets another path decide the
+    # output edge (the start bit's G and EQ both reach the top merge), so the search asks for none.
+    side = {n for o, _, ins in logic.order if o in nets for n in ins.values()} - set(nets) - {start}
+    goal = (len(nets), len(nets))
+    full = []
+
     def score(choice):
         v = vec(choice)
         v[start] = 0
         r0 = logic.run(v)
         v[start] = 1
         r1 = logic.run(v)
-        return sum(1 for n in nets if r0[n] != r1[n])
+        toggled = sum(1 for n in nets if r0[n] != r1[n])
+        stray = sum(1 for n in side if r0[n] != r1[n])
+        if toggled == len(nets) and not full:
+            full.append(vec(choice))  # the fallback: every path net toggles, and a side input too
+        return (toggled - stray, toggled)  # climb on the first; the second tells a full path
 
     def climb(choice):
         best = score(choice)
@@ -218,7 +229,7 @@ def sensitise(logic, start, path_nets, out):
                         best, improved = sc, True
                     else:
                         choice[i] = old
-                if best == len(nets):
+                if best == goal:
                     return best
             if not improved:
                 break
@@ -230,9 +241,9 @@ def sensitise(logic, start, path_nets, out):
         choice = [0] * nbits if attempt == 0 else [rng.randrange(4) for _ in range(nbits)]
         if attempt:
             choice[k] = rng.randrange(2)
-        if climb(choice) == len(nets):
+        if climb(choice) == goal:
             return vec(choice)
-    return None
+    return full[0] if full else None
 
 
 def cone(insts, funcs, starts):

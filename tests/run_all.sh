@@ -19,7 +19,8 @@ done
 [ "${BUILD_RC:-0}" -ne 0 ] && echo "FAIL make all: exited $BUILD_RC (see its output above)" | tee -a "$log"
 # Figures not yet met (docs/open-goals.md): printed on every run, never counted as passed or failed.
 echo "== open goals (docs/open-goals.md)"
-grep '^| ' docs/open-goals.md | grep -v '^| goal \|^|---' | sed 's/^/  open: /'
+open_rows=$(grep '^| ' docs/open-goals.md | grep -v '^| goal \|^|---')
+if [ -n "$open_rows" ]; then echo "$open_rows" | sed 's/^/  open: /'; else echo "  none"; fi
 passed=$(grep -c '^PASS' "$log")
 failed=$(grep -c '^FAIL' "$log")
 echo "time $(( $(date +%s) - start )) s"

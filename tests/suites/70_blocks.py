@@ -5,7 +5,8 @@
   (deep) matches it against OpenROAD's write_cdl netlist with our hand-written cell schematics.
 - block_<B>_equiv: Icarus runs the routed netlist (final.v on lib/yarq.v models) against the behavioural
   reference (cmp64: directed + 20000 random pairs; cells_all: all 256 inputs against its RTL).
-- block_<B>_equiv_fault: the same bench on a copy with A and B swapped at one CMPENC_X1 must fail.
+- block_<B>_equiv_fault: the same bench on a copy with A and B swapped at one encoder (CMPENC_X1 or
+  CMPENCN_X1) must fail.
 - block_cells_all_uses_every_cell: every cell of cells/*.stick is an instance of the routed cells_all.
 - block_<B>_tap_pitch: in every row, TAPs at most tap_max_pitch_nm apart and the row ends within half.
 - block_<B>_timing: OpenRCX + OpenSTA (build/reports/blocks/timing.txt) gives t_A_LT_B and t_A_EQU_B at
@@ -49,9 +50,9 @@ def icarus(name, sources, top_define=None):
 
 
 def swap_ab_at_one_encoder(netlist, out):
-    """Copy of a routed netlist with .A and .B swapped at the first CMPENC_X1 instance."""
+    """Copy of a routed netlist with .A and .B swapped at the first encoder (CMPENC_X1 / CMPENCN_X1)."""
     text = open(netlist).read()
-    m = re.search(r"CMPENC_X1\s+\S+\s*\((.*?)\);", text, re.S)
+    m = re.search(r"CMPENCN?_X1\s+\S+\s*\((.*?)\);", text, re.S)
     if not m:
         return False
     body = m.group(1)
@@ -111,9 +112,9 @@ def main():
             bad = os.path.join(WORK, b + "_swapped.v")
             if swap_ab_at_one_encoder(net, bad):
                 ok, why = icarus(b + "_swapped", [models, bad, os.path.join(CASES, "tb_cmp64.v")], top_define=b)
-                say(not ok and "mismatches" in why and "mismatches 0" not in why, f"block_{b}_equiv_fault", f"A/B swapped at one CMPENC_X1: {why}")
+                say(not ok and "mismatches" in why and "mismatches 0" not in why, f"block_{b}_equiv_fault", f"A/B swapped at one encoder: {why}")
             else:
-                say(False, f"block_{b}_equiv_fault", "no CMPENC_X1 instance to damage")
+                say(False, f"block_{b}_equiv_fault", "no CMPENC_X1 / CMPENCN_X1 instance to damage")
         elif b == "cells_all":
             ref = os.path.join(WORK, "cells_all_ref.v")
             open(ref, "w").write(open(os.path.join(ROOT, "flow", "blocks", "cells_all.v")).read()

@@ -50,12 +50,15 @@ that is clean alone but fails across the rail) must fail.
 | AND4_X1 | 4.80 | 3.36 | 16.128 | sg13g2_and4_1 | 3.84 x 3.78 | 14.515 | 1.111 | 1.250 | 278.3 / 253.2 (1.099) |
 | AND5_X1 | 6.24 | 3.36 | 20.966 | - | - | - | - | - | - |
 | AND8_X1 | 14.88 | 3.36 | 49.997 | - | - | - | - | - | - |
+| BUF_X1 | 2.40 | 3.36 | 8.064 | sg13g2_buf_1 | 1.92 x 3.78 | 7.258 | 1.111 | 1.250 | 196.0 / 201.1 (0.9747) |
 | BUF_X2 | 2.88 | 3.36 | 9.677 | sg13g2_buf_2 | 2.40 x 3.78 | 9.072 | 1.067 | 1.200 | 159.2 / 165.5 (0.9616) |
 | BUF_X4 | 3.84 | 3.36 | 12.902 | sg13g2_buf_4 | 3.84 x 3.78 | 14.515 | 0.8889 | 1.000 | 160.8 / 150.8 (1.066) |
 | BUF_X8 | 6.24 | 3.36 | 20.966 | sg13g2_buf_8 | 6.24 x 3.78 | 23.587 | 0.8889 | 1.000 | 141.0 / 125.3 (1.125) |
-| CMPENC_X1 | 7.20 | 3.36 | 24.192 | sg13g2_xnor2_1 | 3.84 x 3.78 | 14.515 | 1.667 | 1.875 | - |
+| CMPENCN_X1 | 5.28 | 3.36 | 17.741 | sg13g2_xor2_1 | 3.84 x 3.78 | 14.515 | 1.222 | 1.375 | 334.0 / 306.2 (1.091) |
+| CMPENC_X1 | 5.76 | 3.36 | 19.354 | sg13g2_xnor2_1 | 3.84 x 3.78 | 14.515 | 1.333 | 1.500 | 296.5 / 309.6 (0.9578) |
 | CMPMRGN_X1 | 4.32 | 3.36 | 14.515 | sg13g2_a21oi_1 | 2.40 x 3.78 | 9.072 | 1.600 | 1.800 | 248.5 / 249.0 (0.9979) |
 | CMPMRGP_X1 | 4.32 | 3.36 | 14.515 | sg13g2_o21ai_1 | 2.40 x 3.78 | 9.072 | 1.600 | 1.800 | 224.6 / 239.5 (0.9379) |
+| CMPMRGP_X2 | 5.28 | 3.36 | 17.741 | sg13g2_nor2_2 | 2.88 x 3.78 | 10.886 | 1.630 | 1.833 | 163.4 / 164.7 (0.9921) |
 | CMPMRG_X1 | 6.24 | 3.36 | 20.966 | sg13g2_a21o_1 | 3.36 x 3.78 | 12.701 | 1.651 | 1.857 | 225.6 / 230.9 (0.9771) |
 | FILL1 | 0.48 | 3.36 | 1.613 | sg13g2_fill_1 | 0.48 x 3.78 | 1.814 | 0.8889 | 1.000 | - |
 | FILL2 | 0.96 | 3.36 | 3.226 | sg13g2_fill_2 | 0.96 x 3.78 | 3.629 | 0.8889 | 1.000 | - |
@@ -131,12 +134,15 @@ near 0.19 pF, about 60 X1 inverter inputs; the table (from `lib/yarq_slow_1p08V_
 | AND4_X1 | X: 0.197 (63) |
 | AND5_X1 | X: 0.1972 (63) |
 | AND8_X1 | X: 0.3 (95) |
+| BUF_X1 | X: 0.3 (95) |
 | BUF_X2 | X: 0.3 (95) |
 | BUF_X4 | X: 0.3 (95) |
 | BUF_X8 | X: 0.3 (95) |
-| CMPENC_X1 | G: 0.1937 (62), EQ: 0.1918 (61) |
+| CMPENCN_X1 | GN: 0.269 (86), EQN: 0.192 (61) |
+| CMPENC_X1 | G: 0.1906 (61), EQ: 0.1946 (62) |
 | CMPMRGN_X1 | GN: 0.1918 (61), EQN: 0.2734 (87) |
 | CMPMRGP_X1 | G: 0.1912 (61), EQ: 0.1934 (62) |
+| CMPMRGP_X2 | G: 0.1912 (61), EQ: 0.3 (95) |
 | CMPMRG_X1 | G: 0.3 (95), EQ: 0.3 (95) |
 | INV_X1 | Y: 0.3 (95) |
 | INV_X2 | Y: 0.3 (95) |
@@ -162,8 +168,8 @@ every 28.8 um, Metal1 followpins 0.28 um, Metal4 straps on the TAP columns).
 Figures made by scripts/figures.py from build/reports (`make`) and flow/kit/blocks_kit.txt (`make kit-blocks`):
 <!-- figures:readme-blocks made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 Each routed GDS: kit DRC (--no_density) 0 items on every block, kit LVS match on every block,
-Icarus equivalence with the reference. After OpenRCX extraction, typ: t_A_LT_B 0.790 / 0.951 ns,
-t_A_EQU_B 0.767 / 0.816 ns (tree / modified); ngspice / STA on the extracted critical paths 0.955 to 0.969;
+Icarus equivalence with the reference. After OpenRCX extraction, typ: t_A_LT_B 0.835 / 0.924 ns,
+t_A_EQU_B 0.802 / 0.786 ns (tree / modified); ngspice / STA on the extracted critical paths 0.948 to 0.971;
 the same RTL on the kit's cells 1.144 / 1.118 and 1.068 / 1.091 ns (docs/blocks-kit.md, `make kit-blocks`, not in CI).
 `make signoff` (docs/signoff.md): the kit's antenna check gives 0 items on every block and our top-level
 label deck (decks/toplabels.drc) 0 items on every block; the kit's density rules are measured and reported per

@@ -19,17 +19,18 @@ its source by tests/suites/36_figures.py.
 <!-- figures:kit-compare made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 | block | corner | t_A_LT_B ns ours / kit (ratio) | t_A_EQU_B ns ours / kit (ratio) | core um2 ours / kit (ratio) | power uW ours / kit (ratio) |
 |---|---|---|---|---|---|
-| cmp64_tree | typ (typ_1p20V_25C) | 0.790 / 1.144 (0.6906) | 0.767 / 1.068 (0.7182) | 5784 / 6592 (0.8774) | 304.2 / 250.3 (1.215) |
-| cmp64_tree | slow (slow_1p08V_125C) | 1.256 / 1.806 (0.6955) | 1.224 / 1.687 (0.7255) | 5784 / 6592 (0.8774) | 244.8 / 196.5 (1.246) |
-| cmp64_mod | typ (typ_1p20V_25C) | 0.951 / 1.118 (0.8506) | 0.816 / 1.091 (0.7479) | 6890 / 6477 (1.064) | 348.7 / 243.8 (1.431) |
-| cmp64_mod | slow (slow_1p08V_125C) | 1.522 / 1.766 (0.8618) | 1.294 / 1.721 (0.7519) | 6890 / 6477 (1.064) | 280.8 / 191.4 (1.467) |
+| cmp64_tree | typ (typ_1p20V_25C) | 0.835 / 1.144 (0.7299) | 0.802 / 1.068 (0.7509) | 5148 / 6592 (0.7810) | 217.7 / 250.3 (0.8699) |
+| cmp64_tree | slow (slow_1p08V_125C) | 1.333 / 1.806 (0.7381) | 1.280 / 1.687 (0.7587) | 5148 / 6592 (0.7810) | 174.6 / 196.5 (0.8887) |
+| cmp64_mod | typ (typ_1p20V_25C) | 0.924 / 1.118 (0.8265) | 0.786 / 1.091 (0.7204) | 5216 / 6477 (0.8052) | 219.6 / 243.8 (0.9008) |
+| cmp64_mod | slow (slow_1p08V_125C) | 1.475 / 1.766 (0.8352) | 1.251 / 1.721 (0.7269) | 5216 / 6477 (0.8052) | 176.0 / 191.4 (0.9198) |
 <!-- /figures:kit-compare -->
 
 Ratio = ours / kit. (Slow "power" is at the slow corner's lower voltage, so it is lower than typ.) The
 paper's percentages (another process and simulator) are context only; note its "modified" design is not
-faster here on our cells: the byte EQ drives seven AND inputs from an X1 CMPMRG into the three-stage
-AND8_X1, and the 8-input OR is three more gates, while the plain tree is CMPENC and six single-stage merge
-levels alternating CMPMRGN_X1 (AOI21 + NAND2) and CMPMRGP_X1 (OAI21 + NOR2), as the paper draws it.
+faster here on our cells: after the byte trees (CMPENCN_X1 and three single-stage merge levels) the byte EQ
+drives up to eight AND inputs (CMPMRGP_X2) into the three-stage AND8_X1, and the 8-input OR is three more
+gates, while the plain tree is CMPENC_X1 and six single-stage merge levels alternating CMPMRGN_X1
+(AOI21 + NAND2) and CMPMRGP_X1 (OAI21 + NOR2), as the paper draws it.
 
 Where the area goes (logic cells without port buffers and taps; port buffers are the ones ORFS puts on
 every port):
@@ -38,26 +39,35 @@ every port):
 | | tree ours | tree kit | modified ours | modified kit |
 |---|---|---|---|---|
 | logic cells | 128 | 279 | 137 | 272 |
-| logic cell area um2 | 2469 | 2798 | 2968 | 2694 |
-| port buffers | 131 BUF_X2 | 131 sg13g2_buf_1 | 131 BUF_X2 | 131 sg13g2_buf_1 |
-| port buffer area um2 | 1268 | 950.7 | 1268 | 950.7 |
-| TAP cells (area um2) | 88 (283.9) | none (tapped cells) | 96 (309.7) | none (tapped cells) |
-| core area um2 | 5784 | 6592 | 6890 | 6477 |
+| logic cell area um2 | 2160 | 2798 | 2219 | 2694 |
+| logic transistors (paper) | 1402 (1206) | 1828 | 1516 (1300) | 1760 |
+| port buffers | 131 BUF_X1 | 131 sg13g2_buf_1 | 131 BUF_X1 | 131 sg13g2_buf_1 |
+| port buffer area um2 | 1056 | 950.7 | 1056 | 950.7 |
+| TAP cells (area um2) | 84 (271.0) | none (tapped cells) | 84 (271.0) | none (tapped cells) |
+| core area um2 | 5148 | 6592 | 5216 | 6477 |
 <!-- /figures:kit-cells -->
 
-## Where ours loses, and why
-- **Power** (ratio above 1 in the table): our CMPENC_X1 (16 T) and, in the modified design, CMPMRG_X1
-  (14 T with output inverters) are non-inverting multi-stage cells: each input toggle moves more internal nodes than
-  ABC's single-stage inverting gates (xor2, nor2b, nand2b), and our BUF_X2 port buffers switch more
-  than the kit's buf_1. Part of the gap may be method: our internal power comes from our own ngspice
-  characterisation (docs/characterisation.md), the kit's from IHP's Liberty; docs/compare.md sets our
-  bench on the kit's own schematics beside that Liberty, cell by cell.
-- **Area**: the alternating tree (10 T merges, no inverters) brings cmp64_tree below the kit's core area;
-  in cmp64_mod, CMPENC_X1/CMPMRG_X1 are larger than their nearest kit cell (README cell
-  table, docs/compare.md), the TAP columns hold cells that the kit's tapped cells do not need, and our
-  minimum buffer (BUF_X2) is larger than the kit's buf_1 (table above); our lower rows win back part of it.
-- **Delay**: ours wins; the kit netlist is restructured by ABC (xor2 + nor4/nand4 EQ chains with slow
-  edges on the nor4_2/nand4_1 nodes), not a cell-for-cell copy of the tree.
+## Where the figures come from (issue 14: every goal met, docs/open-goals.md)
+Goals at typ, both blocks: core area <= 0.90x, power <= 1.00x, t_A_LT_B and t_A_EQU_B <= 0.85x the kit's
+(held by tests/suites/37_block_goals.py). What moved them, in the order it was done:
+- **Port buffers**: ORFS buffers every port with MIN_BUF_CELL_AND_PORTS; it was BUF_X2 (two-finger output),
+  now BUF_X1 (the kit's buf_1 sizes), the smallest buffer, which meets the 2 ns SDC with over 1 ns of slack.
+  Its internal power is about half of BUF_X2's, and the lean encoder below loads it with less input
+  capacitance.
+- **Lean encoder**: CMPENC_X1 went from 16 T (XNOR2 + NOR2 + inverter) to 12 T (Bn, NOR2, AOI21 sharing Bn
+  and G) and from 7.20 to 5.76 um; cmp64_mod's bytes use its inverted twin CMPENCN_X1 (12 T, 5.28 um) so
+  their first merge level is CMPMRGP_X1.
+- **The modified design on the alternating tree**: its byte trees were CMPENC_X1 + three levels of the
+  14 T, two-stage CMPMRG_X1; now CMPENCN_X1, CMPMRGP_X1, CMPMRGN_X1 and CMPMRGP_X2 (EQ at X2 for its fan-out
+  of up to eight AND inputs): 10 T single-stage merges, no inverter between levels, byte outputs true.
+- **Internal energy of two-output events** (a characterisation fix, not a design change): an edge that
+  switched both outputs of a multi-output cell stood in full in both outputs' tables, and OpenSTA adds them;
+  split over the outputs it switches, OpenSTA on our Liberty is within 6 % of ngspice on the same netlist
+  and toggles (docs/blocks.md, "Power two ways"); before, it was 1.33x.
+The kit's side is unchanged by these (ABC flattens our cells' behavioural models and maps the same logic).
+Our TAP columns and row-end TAPs hold cells that the kit's tapped cells do not need; our lower rows win it back.
+The kit's delay is longer because ABC restructures the tree (xor2 + nor4/nand4 EQ chains with slow edges on
+the nor4_2/nand4_1 nodes) rather than mapping it cell for cell.
 
 ## Commands
 ```
@@ -67,7 +77,7 @@ python3 scripts/block_timing.py build/kitflow/cmp64_tree/final.odb --kit        
 make figures        # rewrite the generated sections of this file, docs/blocks.md and the README
 ```
 <!-- figures:kit-flow made by scripts/figures.py, checked by tests/suites/36_figures.py -->
-Kit flow wall time of the run that wrote the committed report (flow_s of flow/kit/run_kit_block.sh): 89 s (tree) and 90 s (modified).
+Kit flow wall time of the run that wrote the committed report (flow_s of flow/kit/run_kit_block.sh): 175 s (tree) and 171 s (modified).
 <!-- /figures:kit-flow -->
 Missing inputs of block_timing.py fail with one line (`block_timing: routed odb missing: ...`). Not in
 `make`/CHECK_TARGETS: the kit side does not depend on our cells, so its report is committed and changes

@@ -15,9 +15,9 @@ final.def), kit DRC and LVS from build/reports/blocks/<b>.txt:
 <!-- figures:blocks-table made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 | block | RTL | logic cells | port buffers | TAP | core um2 | kit DRC | kit LVS | Icarus vs reference |
 |---|---|---|---|---|---|---|---|---|
-| cmp64_tree | G/EQ tree: a CMPENC_X1 per bit pair, merge levels alternating CMPMRGN_X1 / CMPMRGP_X1 (no inverter between levels), NOR2 for A_GT_B | 64 CMPENC_X1, 42 CMPMRGN_X1, 21 CMPMRGP_X1, 1 NOR2_X1 (128) | 131 BUF_X2 | 88 | 5784 | 0 | match | directed cases and 20000 random pairs (tb_cmp64.v) |
-| cmp64_mod | byte trees, Y0 AND8, Y3..Y6 AND5/4/3/2, Y1/Y2/OR by ABC, YE AND8 | 64 CMPENC_X1, 56 CMPMRG_X1, 4 NOR2_X1, 3 NAND2_X1, 2 AND3_X1, 2 AND4_X1, 2 AND8_X1, 1 AND2_X1, 1 AND5_X1, 1 INV_X1, 1 NAND3_X1 (137) | 131 BUF_X2 | 96 | 6890 | 0 | match | directed cases and 20000 random pairs (tb_cmp64.v) |
-| cells_all | every cell of the library once (TAP/FILL by the flow) | 35 instances; 32 of the library's 32 cells placed | 0 | 30 | 1968 | 0 | match | all 256 input vectors against its RTL (tb_cells_all.v) |
+| cmp64_tree | G/EQ tree: a CMPENC_X1 per bit pair, merge levels alternating CMPMRGN_X1 / CMPMRGP_X1 (no inverter between levels), NOR2 for A_GT_B | 64 CMPENC_X1, 42 CMPMRGN_X1, 21 CMPMRGP_X1, 1 NOR2_X1 (128) | 131 BUF_X1 | 84 | 5148 | 0 | match | directed cases and 20000 random pairs (tb_cmp64.v) |
+| cmp64_mod | byte trees on the alternating tree (CMPENCN_X1, CMPMRGP_X1 / CMPMRGN_X1 / CMPMRGP_X2), Y0 AND8, Y3..Y6 AND5/4/3/2, Y1/Y2/OR by ABC, YE AND8 | 64 CMPENCN_X1, 32 CMPMRGP_X1, 16 CMPMRGN_X1, 8 CMPMRGP_X2, 4 NOR2_X1, 3 NAND2_X1, 2 AND3_X1, 2 AND4_X1, 2 AND8_X1, 1 AND2_X1, 1 AND5_X1, 1 INV_X1, 1 NAND3_X1 (137) | 131 BUF_X1 | 84 | 5216 | 0 | match | directed cases and 20000 random pairs (tb_cmp64.v) |
+| cells_all | every cell of the library once (TAP/FILL by the flow) | 39 instances; 35 of the library's 35 cells placed | 0 | 30 | 1968 | 0 | match | all 256 input vectors against its RTL (tb_cells_all.v) |
 <!-- /figures:blocks-table -->
 
 Equivalence is simulated (Icarus on the routed netlist with lib/yarq.v models): directed cases (equal,
@@ -31,10 +31,10 @@ build/reports/blocks/timing.txt; power at input activity 0.1 per clock period of
 <!-- figures:blocks-timing made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 | block | corner | t_A_LT_B ns | t_A_EQU_B ns | power uW |
 |---|---|---|---|---|
-| cmp64_tree | typ (typ_1p20V_25C) | 0.790 | 0.767 | 304.2 |
-| cmp64_tree | slow (slow_1p08V_125C) | 1.256 | 1.224 | 244.8 |
-| cmp64_mod | typ (typ_1p20V_25C) | 0.951 | 0.816 | 348.7 |
-| cmp64_mod | slow (slow_1p08V_125C) | 1.522 | 1.294 | 280.8 |
+| cmp64_tree | typ (typ_1p20V_25C) | 0.835 | 0.802 | 217.7 |
+| cmp64_tree | slow (slow_1p08V_125C) | 1.333 | 1.280 | 174.6 |
+| cmp64_mod | typ (typ_1p20V_25C) | 0.924 | 0.786 | 219.6 |
+| cmp64_mod | slow (slow_1p08V_125C) | 1.475 | 1.251 | 176.0 |
 <!-- /figures:blocks-timing -->
 
 The same RTL on the kit's cells (stock platform; the kit's figures from flow/kit/blocks_kit.txt, written by
@@ -43,13 +43,13 @@ The same RTL on the kit's cells (stock platform; the kit's figures from flow/kit
 <!-- figures:blocks-vs-kit made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 | block | corner | t_A_LT_B ns ours / kit (ratio) | t_A_EQU_B ns ours / kit (ratio) | core um2 ours / kit (ratio) | power uW ours / kit (ratio) |
 |---|---|---|---|---|---|
-| cmp64_tree | typ (typ_1p20V_25C) | 0.790 / 1.144 (0.6906) | 0.767 / 1.068 (0.7182) | 5784 / 6592 (0.8774) | 304.2 / 250.3 (1.215) |
-| cmp64_mod | typ (typ_1p20V_25C) | 0.951 / 1.118 (0.8506) | 0.816 / 1.091 (0.7479) | 6890 / 6477 (1.064) | 348.7 / 243.8 (1.431) |
+| cmp64_tree | typ (typ_1p20V_25C) | 0.835 / 1.144 (0.7299) | 0.802 / 1.068 (0.7509) | 5148 / 6592 (0.7810) | 217.7 / 250.3 (0.8699) |
+| cmp64_mod | typ (typ_1p20V_25C) | 0.924 / 1.118 (0.8265) | 0.786 / 1.091 (0.7204) | 5216 / 6477 (0.8052) | 219.6 / 243.8 (0.9008) |
 <!-- /figures:blocks-vs-kit -->
 
-Our blocks are faster, a little larger in core area and higher in power (docs/blocks-kit.md says where).
-The paper's "modified" design is not faster on our cells: one X1 merge output fans out to seven AND
-inputs before a three-stage AND8 and an OR. The paper's percentages (another process and simulator) are context only.
+Our blocks are faster, smaller in core area and lower in power than the same RTL on the kit's cells
+(docs/blocks-kit.md says what moved each figure). The paper's "modified" design is not faster on our cells:
+one byte EQ (CMPMRGP_X2) fans out to up to eight AND inputs before a three-stage AND8 and an OR. The paper's percentages (another process and simulator) are context only.
 
 ## ngspice on the extracted critical path (typical)
 `make` writes build/reports/blocks/spice.txt (scripts/block_spice.py, tests/suites/72_block_spice.py).
@@ -59,13 +59,13 @@ mos_tt, 1.2 V, 25 C; input ramps 0.05 ns 20-80 % (the Liberty's slew thresholds;
 <!-- figures:blocks-spice made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 | block | output | start | STA ns | ngspice ns (worse edge) | ngspice / STA | rise: ngspice / STA ns | fall: ngspice / STA ns |
 |---|---|---|---|---|---|---|---|
-| cmp64_tree | A_LT_B | A[31] | 0.790 | 0.754 | 0.955 | 0.754 / 0.790 | 0.594 / 0.605 |
-| cmp64_tree | A_EQU_B | A[63] | 0.767 | 0.733 | 0.955 | 0.733 / 0.767 | 0.508 / 0.521 |
-| cmp64_mod | A_LT_B | A[63] | 0.951 | 0.922 | 0.969 | 0.922 / 0.951 | 0.873 / 0.893 |
-| cmp64_mod | A_EQU_B | A[63] | 0.816 | 0.784 | 0.961 | 0.784 / 0.816 | 0.622 / 0.654 |
+| cmp64_tree | A_LT_B | B[63] | 0.835 | 0.811 | 0.971 | 0.811 / 0.835 | 0.592 / 0.611 |
+| cmp64_tree | A_EQU_B | B[63] | 0.802 | 0.760 | 0.948 | 0.760 / 0.801 | 0.538 / 0.554 |
+| cmp64_mod | A_LT_B | A[63] | 0.924 | 0.888 | 0.961 | 0.888 / 0.924 | 0.813 / 0.819 |
+| cmp64_mod | A_EQU_B | A[63] | 0.786 | 0.747 | 0.951 | 0.747 / 0.786 | 0.565 / 0.584 |
 
-ngspice / STA on the worse edge: 0.955 to 0.969; edge by edge (rise and fall of every path): 0.9511 to 0.9818.
-Devices in the cone decks: cmp64_tree 176, cmp64_mod 216.
+ngspice / STA on the worse edge: 0.948 to 0.971; edge by edge (rise and fall of every path): 0.9488 to 0.9927.
+Devices in the cone decks: cmp64_tree 92, cmp64_mod 196.
 <!-- /figures:blocks-spice -->
 
 STA is the worst max arrival of timing.txt (typ); the rise/fall columns put each simulated output edge
@@ -77,8 +77,10 @@ state, the vector exercises one.
 Method: openroad (read_db, our typ Liberty, comb.sdc, `extract_parasitics` with the kit's
 rcx_patterns.rules, write_spef / read_spef) gives each output's worst path. A sensitising vector pair is
 searched on final.v evaluated with the cells' functions (cells/*.stick, which the Liberty functions equal): every bit pair (A[i], B[i]) and the start bit's
-partner are chosen until every net of the STA path toggles with the start port (the tree's A_LT_B path
-needs bit 0 at A<B, since it runs through EQ1 -> G of the first merge); ngspice must then show the output
+partner are chosen until every net of the STA path toggles with the start port and no other input of the
+path's gates does (the tree's A_LT_B path from B[63] runs up the EQ chain, so it needs A[63] = 1: with
+A[63] = 0 the bit's G toggles too and decides the output 0.3 ns earlier, which the search first took, giving
+ngspice / STA 0.66 when the 12 T CMPENC_X1 came in); ngspice must then show the output
 at the logic levels before and after each edge. The deck holds the start ports' fan-out cone (every cell
 reading a switching net, transitively, both outputs) as Magic-extracted
 transistors (build/extract; device counts above), and every net's SPEF RC (R as R, ground C to ground, coupling C between the
@@ -112,6 +114,7 @@ the mean supply current; OpenSTA reads the same netlist, the typical Liberty and
 vectors (exact toggle counts: one input at a time leaves no glitch for a zero-delay count to miss):
 
 <!-- figures:blocks-power made by scripts/figures.py, checked by tests/suites/36_figures.py -->
+OpenSTA 21.37 uW, ngspice 20.13 uW: OpenSTA / ngspice = 1.062 (200 single-input toggles, 32 cells).
 <!-- /figures:blocks-power -->
 
 Band 0.90-1.10, from what differs: the Liberty's mean over side states and its table interpolation,

@@ -10,8 +10,9 @@ Delay: mean of cell_rise and cell_fall (50 %) of the first arc, each the worst o
 Cin: that arc's input (ours: the Liberty pin capacitance; kit: mean of rise/fall charge / VDD); leakage:
 mean over input states (cell_leakage_power); energy: mean of rise/fall internal energy per transition
 (rise_power, fall_power). Numbers with 4 significant digits, areas exact.
-Ratio = ours / kit. Multi-output cells (CMPMRG_X1, CMPMRGN_X1) are compared on one output; their leakage,
-area and energy include the second output's gate, which the kit cell does not have. TAP has no kit
+Ratio = ours / kit. Multi-output cells (CMPENC_X1, CMPENCN_X1, CMPMRG_X1, CMPMRGN_X1, CMPMRGP_X1,
+CMPMRGP_X2) are compared on one output; their leakage, area and energy include the second output's
+gate, which the kit cell does not have. TAP has no kit
 counterpart (the kit library has no tap cell): it is shown next to sg13g2_fill_2, the same width.
 
 | cell | kit cell | area um2 (ratio) | Cin fF (ratio) | delay ps (ratio) | leakage pW (ratio) | energy fJ (ratio) |
@@ -21,12 +22,15 @@ counterpart (the kit library has no tap cell): it is shown next to sg13g2_fill_2
 | AND4_X1 | sg13g2_and4_1 | 16.128 / 14.515 (1.111) | 3.058 / 2.987 (1.024) | 278.3 / 253.2 (1.099) | 181.9 / 123.7 (1.471) | 8.694 / 7.241 (1.201) |
 | AND5_X1 | no kit counterpart | | | | | |
 | AND8_X1 | no kit counterpart | | | | | |
+| BUF_X1 | sg13g2_buf_1 | 8.064 / 7.258 (1.111) | 2.449 / 2.788 (0.8784) | 196.0 / 201.1 (0.9747) | 92.65 / 95.95 (0.9656) | 5.413 / 5.798 (0.9335) |
 | BUF_X2 | sg13g2_buf_2 | 9.677 / 9.072 (1.067) | 3.209 / 3.295 (0.9740) | 159.2 / 165.5 (0.9616) | 161.8 / 162.4 (0.9964) | 9.218 / 9.063 (1.017) |
 | BUF_X4 | sg13g2_buf_4 | 12.902 / 14.515 (0.8889) | 3.208 / 4.507 (0.7117) | 160.8 / 150.8 (1.066) | 277.7 / 308.4 (0.9005) | 15.80 / 15.75 (1.003) |
 | BUF_X8 | sg13g2_buf_8 | 20.966 / 23.587 (0.8889) | 6.010 / 9.684 (0.6206) | 141.0 / 125.3 (1.125) | 555.5 / 622.6 (0.8922) | 29.66 / 30.47 (0.9734) |
-| CMPENC_X1 | no kit counterpart | | | | | |
+| CMPENCN_X1 | sg13g2_xor2_1 | 17.741 / 14.515 (1.222) | 3.316 / 5.842 (0.5676) | 334.0 / 306.2 (1.091) | 220.8 / 139.3 (1.585) | 8.427 / 6.481 (1.300) |
+| CMPENC_X1 | sg13g2_xnor2_1 | 19.354 / 14.515 (1.333) | 5.313 / 5.768 (0.9212) | 296.5 / 309.6 (0.9578) | 209.5 / 144.6 (1.449) | 3.890 / 6.448 (0.6034) |
 | CMPMRGN_X1 | sg13g2_a21oi_1 | 14.515 / 9.072 (1.600) | 3.259 / 3.750 (0.8691) | 248.5 / 249.0 (0.9979) | 127.1 / 75.76 (1.678) | 2.982 / 2.697 (1.106) |
 | CMPMRGP_X1 | sg13g2_o21ai_1 | 14.515 / 9.072 (1.600) | 3.038 / 4.098 (0.7413) | 224.6 / 239.5 (0.9379) | 123.5 / 69.25 (1.783) | 3.010 / 3.022 (0.9960) |
+| CMPMRGP_X2 | sg13g2_nor2_2 | 17.741 / 10.886 (1.630) | 8.917 / 6.523 (1.367) | 163.4 / 164.7 (0.9921) | 175.1 / 107.5 (1.629) | 5.352 / 5.718 (0.9361) |
 | CMPMRG_X1 | sg13g2_a21o_1 | 20.966 / 12.701 (1.651) | 3.232 / 3.288 (0.9828) | 225.6 / 230.9 (0.9771) | 248.2 / 122.6 (2.025) | 7.087 / 6.719 (1.055) |
 | FILL1 | sg13g2_fill_1 | 1.613 / 1.814 (0.8889) | — | — | 0 / 0 (—) | — |
 | FILL2 | sg13g2_fill_2 | 3.226 / 3.629 (0.8889) | — | — | 0 / 0 (—) | — |
@@ -53,9 +57,11 @@ Cells that do two functions, against the kit cells that together do the same (ar
 
 | cell | kit cells | area um2 ours / kit sum (ratio) |
 |---|---|---|
-| CMPENC_X1 | sg13g2_xnor2_1 + sg13g2_nor2b_1 | 24.192 / 23.587 (1.026) |
+| CMPENCN_X1 | sg13g2_xor2_1 + sg13g2_nand2b_1 | 17.741 / 23.587 (0.7521) |
+| CMPENC_X1 | sg13g2_xnor2_1 + sg13g2_nor2b_1 | 19.354 / 23.587 (0.8205) |
 | CMPMRGN_X1 | sg13g2_a21oi_1 + sg13g2_nand2_1 | 14.515 / 16.33 (0.8889) |
 | CMPMRGP_X1 | sg13g2_o21ai_1 + sg13g2_nor2_1 | 14.515 / 16.33 (0.8889) |
+| CMPMRGP_X2 | sg13g2_o21ai_1 + sg13g2_nor2_2 | 17.741 / 19.958 (0.8889) |
 | CMPMRG_X1 | sg13g2_a21o_1 + sg13g2_and2_1 | 20.966 / 21.773 (0.9630) |
 
 ## Our bench on the kit's schematic vs the kit's own Liberty
@@ -75,6 +81,7 @@ cell (fill cells, all zero, left out); last row: the median ratio over the rows,
 | sg13g2_and2_1 | AND2_X1 | A->X | 2.994 / 2.543 (1.177) | 215.9 / 219.5 (0.9833) | 115.3 / 137.6 (0.8381) | 6.339 / 6.152 (1.030) |
 | sg13g2_and3_1 | AND3_X1 | A->X | 2.987 / 2.536 (1.178) | 233.9 / 239.7 (0.9757) | 120.9 / 146.7 (0.8240) | 6.781 / 6.635 (1.022) |
 | sg13g2_and4_1 | AND4_X1 | A->X | 2.987 / 2.370 (1.260) | 253.2 / 258.0 (0.9811) | 123.7 / 151.9 (0.8143) | 7.241 / 7.116 (1.018) |
+| sg13g2_buf_1 | BUF_X1 | A->X | 2.788 / 2.263 (1.232) | 201.1 / 206.4 (0.9741) | 95.95 / 110.3 (0.8698) | 5.798 / 5.759 (1.007) |
 | sg13g2_buf_2 | BUF_X2 | A->X | 3.295 / 2.619 (1.258) | 165.5 / 176.5 (0.9379) | 162.4 / 181.5 (0.8944) | 9.063 / 9.827 (0.9223) |
 | sg13g2_buf_4 | BUF_X4 | A->X | 4.507 / 3.702 (1.218) | 150.8 / 163.4 (0.9231) | 308.4 / 337.4 (0.9141) | 15.75 / 18.33 (0.8592) |
 | sg13g2_buf_8 | BUF_X8 | A->X | 9.684 / 8.566 (1.131) | 125.3 / 136.4 (0.9190) | 622.6 / 692.7 (0.8988) | 30.47 / 36.56 (0.8334) |
@@ -87,13 +94,16 @@ cell (fill cells, all zero, left out); last row: the median ratio over the rows,
 | sg13g2_nand2_2 | NAND2_X2 | A->Y | 6.641 / 5.592 (1.188) | 152.6 / 162.2 (0.9405) | 115.9 / 160.6 (0.7216) | 3.620 / 3.966 (0.9127) |
 | sg13g2_nand3_1 | NAND3_X1 | A->Y | 3.749 / 2.880 (1.302) | 262.3 / 282.0 (0.9299) | 60.39 / 87.18 (0.6927) | 3.110 / 2.882 (1.079) |
 | sg13g2_nor2_1 | NOR2_X1 | A->Y | 3.634 / 3.041 (1.195) | 247.0 / 262.2 (0.9420) | 53.96 / 82.92 (0.6508) | 3.565 / 3.130 (1.139) |
+| sg13g2_nor2_2 | CMPMRGP_X2 | A->Y | 6.523 / 5.803 (1.124) | 164.7 / 178.3 (0.9236) | 107.5 / 165.9 (0.6481) | 5.718 / 6.309 (0.9063) |
 | sg13g2_nor2_2 | NOR2_X2 | A->Y | 6.523 / 5.803 (1.124) | 164.7 / 178.3 (0.9236) | 107.5 / 165.9 (0.6481) | 5.718 / 6.309 (0.9063) |
 | sg13g2_o21ai_1 | CMPMRGP_X1 | B1->Y | 4.098 / 3.210 (1.277) | 239.5 / 254.8 (0.9402) | 69.25 / 126.6 (0.5468) | 3.022 / 2.298 (1.315) |
 | sg13g2_tiehi | TIEHI | — | — | — | 58.03 / 58.07 (0.9994) | — |
 | sg13g2_tielo | TIELO | — | — | — | 57.83 / 57.85 (0.9997) | — |
+| sg13g2_xnor2_1 | CMPENC_X1 | A->Y | 5.768 / 5.622 (1.026) | 309.6 / 314.7 (0.9836) | 144.6 / 194.8 (0.7425) | 6.448 / 6.199 (1.040) |
 | sg13g2_xnor2_1 | XNOR2_X1, XNOR2_X2 | A->Y | 5.768 / 5.622 (1.026) | 309.6 / 314.7 (0.9836) | 144.6 / 194.8 (0.7425) | 6.448 / 6.199 (1.040) |
+| sg13g2_xor2_1 | CMPENCN_X1 | A->X | 5.842 / 5.745 (1.017) | 306.2 / 316.2 (0.9682) | 139.3 / 184.8 (0.7539) | 6.481 / 6.337 (1.023) |
 | sg13g2_xor2_1 | XOR2_X1 | A->X | 5.842 / 5.745 (1.017) | 306.2 / 316.2 (0.9682) | 139.3 / 184.8 (0.7539) | 6.481 / 6.337 (1.023) |
-| median (range) | | | 1.195 (1.017 to 1.308) | 0.9420 (0.8986 to 1.191) | 0.7520 (0.5468 to 0.9997) | 1.022 (0.8105 to 1.315) |
+| median (range) | | | 1.188 (1.017 to 1.308) | 0.9679 (0.8986 to 1.191) | 0.7520 (0.5468 to 0.9997) | 1.022 (0.8105 to 1.315) |
 
 <!-- notes: written by hand, kept by char/compare.py -->
 ## Where our cell loses, why, and what would win
@@ -117,9 +127,19 @@ cells that do two functions) and the cell it follows; tests/suites/36_figures.py
   CMPMRG_X1 two-gate area 0.9630; leakage likewise counts two gates.
 - **CMPMRGN_X1 (area 1.600, leakage 1.678)**: AOI21 + NAND2 in one cell; against a21oi_1 + nand2_1,
   CMPMRGN_X1 two-gate area 0.8889.
-- **CMPENC_X1** (no single kit counterpart, README lists xnor2_1 for size): G = A'B and EQ = XNOR(A, B),
-  16 T; the kit needs xnor2_1 + nor2b_1, CMPENC_X1 two-gate area 1.026. Sharing the inverted inputs
-  between the two functions is where a tighter cell would gain.
+- **CMPENC_X1 (area 1.333 against xnor2_1 alone)**: G = A'B and EQ = XNOR(A, B) in 12 T (Bn, NOR2,
+  AOI21 sharing Bn and G), compared on EQ with xnor2_1: delay 0.9578, energy 0.6034, Cin 0.9212. Against
+  xnor2_1 + nor2b_1, which do the same, its area is 0.8205. Its A->EQ and B->EQ arcs are non-unate with
+  two states each; the slower (B falling with A = 0, through G) is what STA sees on every B->EQ edge.
+- **CMPENCN_X1 (area 1.222 against xor2_1 alone, 0.7521 against xor2_1 + nand2b_1)**: GN = !(A'B) and
+  EQN = XOR(A, B) in 12 T (An, NAND2, OAI21 sharing An and GN). Compared on EQN with xor2_1: delay 1.091
+  (A reaches EQN through An and GN, three stages, where xor2_1 has two) at 0.5676 of its Cin.
+- **CMPMRGP_X2 (area 1.630 against nor2_2)**: EQ at X2 (two NOR2 fingers) and G at X1 (OAI21); compared on
+  EQ with nor2_2: delay 0.9921, energy 0.9361; Cin 1.367 because EQN1 also drives the OAI21. Against
+  o21ai_1 + nor2_2 (the kit has no o21ai_2) its area is 0.8889.
+- **BUF_X1 (area 1.111, width 2.40 um against buf_1's 1.92)**: the kit's transistor sizes, delay 0.9747,
+  energy 0.9335; the band between the actives of our lower row holds the two gate contacts and the n1
+  strap only one site wider.
 - **XNOR2_X2 (area 1.667, leakage 2.247)** is compared with xnor2_1 because the kit has no xnor2_2; its
   delay 0.7577 at this load is the drive it was built for.
 - **AND3_X1 energy 1.336, NAND3_X1 energy 1.412**: the 3-high NMOS stack of our template's devices; the

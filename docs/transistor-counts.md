@@ -10,12 +10,15 @@ against the hand-written schematic and, for the decomposed wide ANDs, the paper'
 | AND4_X1 | 12 | 12 | 12 |
 | AND5_X1 | 14 | 14 | 14 |
 | AND8_X1 | 30 | 30 | 30 |
+| BUF_X1 | - | 4 | 4 |
 | BUF_X2 | - | 6 | 6 |
 | BUF_X4 | - | 10 | 10 |
 | BUF_X8 | - | 20 | 20 |
-| CMPENC_X1 | - | 16 | 16 |
+| CMPENCN_X1 | - | 12 | 12 |
+| CMPENC_X1 | - | 12 | 12 |
 | CMPMRGN_X1 | - | 10 | 10 |
 | CMPMRGP_X1 | - | 10 | 10 |
+| CMPMRGP_X2 | - | 14 | 14 |
 | CMPMRG_X1 | - | 14 | 14 |
 | INV_X1 | - | 2 | 2 |
 | INV_X2 | - | 4 | 4 |
