@@ -526,6 +526,14 @@ def _block_spice(name):
     return getattr(block_spice, name)
 
 
+def _block_power(name):
+    import block_power
+    return getattr(block_power, name)
+
+
+GOALS_SRC = "tests/suites/37_block_goals.py"
+
+
 def _lib_pct(key):
     return _re("lib/yarq_typ_1p20V_25C.lib", r"^\s*%s\s*:\s*([\d.]+);" % key)
 
@@ -567,6 +575,16 @@ CONSTANTS = [
     (("blocks",), r"Band of the test, (\d+\.\d+)-(\d+\.\d+)", "tests/suites/72_block_spice.py BAND",
      lambda: [_re("tests/suites/72_block_spice.py", r"^BAND = \(([\d.]+),"),
               _re("tests/suites/72_block_spice.py", r"^BAND = \([\d.]+, ([\d.]+)\)")]),
+    (("blocks",), r"drives\s+\d+ periods of (\d+\.\d+) ns", "scripts/block_power.py PERIOD_NS",
+     lambda: [_block_power("PERIOD_NS")]),
+    (("blocks",), r"(\d+\.\d+) ns input ramps", "scripts/block_power.py RAMP_NS", lambda: [_block_power("RAMP_NS")]),
+    (("blocks",), r"Band (\d+\.\d+)-(\d+\.\d+), from what differs", "tests/suites/74_block_power.py BAND",
+     lambda: [_re("tests/suites/74_block_power.py", r"^BAND = \(([\d.]+),"),
+              _re("tests/suites/74_block_power.py", r"^BAND = \([\d.]+, ([\d.]+)\)")]),
+    (("kit",), r"core area <= (\d+\.\d+)x, power <= (\d+\.\d+)x, t_A_LT_B and t_A_EQU_B <= (\d+\.\d+)x",
+     "tests/suites/37_block_goals.py GOALS",
+     lambda: [_re(GOALS_SRC, r'"core_area": \("area_um2", ([\d.]+)\)'), _re(GOALS_SRC, r'"power": \("power_uW", ([\d.]+)\)'),
+              _re(GOALS_SRC, r'"t_A_LT_B": \("t_A_LT_B_ns", ([\d.]+)\)')]),
     (("kit",), r"vclk (\d+\.\d+) ns", SDC, lambda: [_re(SDC, r"create_clock -name vclk -period ([\d.]+)")]),
     (("kit",), r"input\s+transition (\d+\.\d+) ns", SDC, lambda: [_re(SDC, r"set_input_transition ([\d.]+)")]),
     (("kit",), r"output load (\d+) fF", SDC, lambda: [round(_re(SDC, r"set_load ([\d.]+)") * 1000, 9)]),

@@ -176,7 +176,7 @@ def check_compare(text):
         if r[1] == "no kit counterpart":
             continue
         try:
-            want = C.liberty_figures(ours_lib, cell, C.first_arc(ci.load(cell)))
+            want = C.liberty_figures(ours_lib, cell, C.first_arc(ci.load(cell), C.NEAREST[cell][1]))
         except ci.CellError as e:
             out["ours"].append(f"{cell}: {e}")
             continue

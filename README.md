@@ -191,6 +191,9 @@ leakage per state, internal energy, timing senses, limits and corner order; the 
 within one stated tolerance per quantity (a few percent; docs/verify.md gives each and why), and planted
 faults (a doubled table, rise/fall swapped, a flipped sense, a halved capacitance, a wrong limit, the
 best side state instead of the worst, a wrong time unit, a delay just past the tolerance) are caught.
+The block power figures are checked the same way (docs/blocks.md, "Power two ways", `make`): OpenSTA on our
+Liberty against ngspice on the same netlist of extracted cells under the same toggles, within 10 %; that
+check found internal energy counted twice for edges that switch both outputs of a multi-output cell.
 
 ## Layout
 `gen/` generator (C++17, one CMakeLists.txt), `cells/` one stick recipe and one hand-written CDL per cell,

@@ -51,19 +51,19 @@ every port):
 Goals at typ, both blocks: core area <= 0.90x, power <= 1.00x, t_A_LT_B and t_A_EQU_B <= 0.85x the kit's
 (held by tests/suites/37_block_goals.py). What moved them, in the order it was done:
 - **Port buffers**: ORFS buffers every port with MIN_BUF_CELL_AND_PORTS; it was BUF_X2 (two-finger output),
-  now BUF_X1 (the kit's buf_1 sizes), the smallest buffer, which meets the 2 ns SDC with over 1 ns of slack.
+  now BUF_X1 (the kit's buf_1 sizes), the smallest buffer, which meets comb.sdc with room to spare.
   Its internal power is about half of BUF_X2's, and the lean encoder below loads it with less input
   capacitance.
 - **Lean encoder**: CMPENC_X1 went from 16 T (XNOR2 + NOR2 + inverter) to 12 T (Bn, NOR2, AOI21 sharing Bn
-  and G) and from 7.20 to 5.76 um; cmp64_mod's bytes use its inverted twin CMPENCN_X1 (12 T, 5.28 um) so
-  their first merge level is CMPMRGP_X1.
+  and G) and three sites narrower; cmp64_mod's bytes use its inverted twin CMPENCN_X1 (12 T) so their first
+  merge level is CMPMRGP_X1 (widths in the README cell table).
 - **The modified design on the alternating tree**: its byte trees were CMPENC_X1 + three levels of the
   14 T, two-stage CMPMRG_X1; now CMPENCN_X1, CMPMRGP_X1, CMPMRGN_X1 and CMPMRGP_X2 (EQ at X2 for its fan-out
   of up to eight AND inputs): 10 T single-stage merges, no inverter between levels, byte outputs true.
 - **Internal energy of two-output events** (a characterisation fix, not a design change): an edge that
   switched both outputs of a multi-output cell stood in full in both outputs' tables, and OpenSTA adds them;
-  split over the outputs it switches, OpenSTA on our Liberty is within 6 % of ngspice on the same netlist
-  and toggles (docs/blocks.md, "Power two ways"); before, it was 1.33x.
+  split over the outputs it switches, OpenSTA on our Liberty agrees with ngspice on the same netlist and
+  toggles within the check's band (docs/blocks.md, "Power two ways"); before, it was a third above.
 The kit's side is unchanged by these (ABC flattens our cells' behavioural models and maps the same logic).
 Our TAP columns and row-end TAPs hold cells that the kit's tapped cells do not need; our lower rows win it back.
 The kit's delay is longer because ABC restructures the tree (xor2 + nor4/nand4 EQ chains with slow edges on

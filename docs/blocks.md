@@ -79,8 +79,8 @@ rcx_patterns.rules, write_spef / read_spef) gives each output's worst path. A se
 searched on final.v evaluated with the cells' functions (cells/*.stick, which the Liberty functions equal): every bit pair (A[i], B[i]) and the start bit's
 partner are chosen until every net of the STA path toggles with the start port and no other input of the
 path's gates does (the tree's A_LT_B path from B[63] runs up the EQ chain, so it needs A[63] = 1: with
-A[63] = 0 the bit's G toggles too and decides the output 0.3 ns earlier, which the search first took, giving
-ngspice / STA 0.66 when the 12 T CMPENC_X1 came in); ngspice must then show the output
+A[63] = 0 the bit's G toggles too and decides the output much earlier, a vector the search first took,
+which put ngspice a third below STA when the 12 T CMPENC_X1 came in); ngspice must then show the output
 at the logic levels before and after each edge. The deck holds the start ports' fan-out cone (every cell
 reading a switching net, transitively, both outputs) as Magic-extracted
 transistors (build/extract; device counts above), and every net's SPEF RC (R as R, ground C to ground, coupling C between the
@@ -108,7 +108,7 @@ transistor-level simulation that shares no code with the characteriser: scripts/
 (tests/suites/74_block_power.py) takes tests/cases/power/pwr16.v (two bytes of the comparator trees as
 the blocks build them: CMPENC_X1 / CMPMRGN_X1 / CMPMRGP_X1 as in cmp64_tree, CMPENCN_X1 / CMPMRGP_X1 /
 CMPMRGN_X1 / CMPMRGP_X2 as in cmp64_mod's bytes, two BUF_X1 port buffers), flattened by Yosys, and drives
-200 periods of 1 ns in each of which exactly one input, drawn with a fixed seed, toggles. ngspice runs the
+200 periods of 1.0 ns in each of which exactly one input, drawn with a fixed seed, toggles. ngspice runs the
 Magic-extracted cells (mos_tt, 1.2 V, 25 C, 0.1 ns input ramps, 5 fF on each output) and gives VDD times
 the mean supply current; OpenSTA reads the same netlist, the typical Liberty and Icarus's VCD of the same
 vectors (exact toggle counts: one input at a time leaves no glitch for a zero-delay count to miss):
@@ -120,10 +120,10 @@ OpenSTA 21.37 uW, ngspice 20.13 uW: OpenSTA / ngspice = 1.062 (200 single-input 
 Band 0.90-1.10, from what differs: the Liberty's mean over side states and its table interpolation,
 OpenSTA's ramp model of the slews between cells, and glitches inside the trees (G and EQ of one cell
 reach the next level at different times) that a toggle count does not see. Planted: every internal
-energy of the Liberty doubled or halved leaves the band; STA's total 1 % past either limit fails.
+energy of the Liberty doubled or halved leaves the band; STA's total just past either limit fails.
 **What it found**: the characteriser put the whole energy of an edge that switches both outputs of a
 multi-output cell (CMPENC_X1, the merges) in both outputs' tables, and OpenSTA adds every toggling
-output's table: with those tables OpenSTA gave 1.33x ngspice here. Each table now holds the event's
+output's table: with those tables OpenSTA gave a third more than ngspice here. Each table now holds the event's
 energy divided by the number of outputs it switches (docs/characterisation.md); the independent Liberty
 bench (docs/verify.md) divides the same way.
 

@@ -129,17 +129,17 @@ cells that do two functions) and the cell it follows; tests/suites/36_figures.py
   CMPMRGN_X1 two-gate area 0.8889.
 - **CMPENC_X1 (area 1.333 against xnor2_1 alone)**: G = A'B and EQ = XNOR(A, B) in 12 T (Bn, NOR2,
   AOI21 sharing Bn and G), compared on EQ with xnor2_1: delay 0.9578, energy 0.6034, Cin 0.9212. Against
-  xnor2_1 + nor2b_1, which do the same, its area is 0.8205. Its A->EQ and B->EQ arcs are non-unate with
-  two states each; the slower (B falling with A = 0, through G) is what STA sees on every B->EQ edge.
-- **CMPENCN_X1 (area 1.222 against xor2_1 alone, 0.7521 against xor2_1 + nand2b_1)**: GN = !(A'B) and
-  EQN = XOR(A, B) in 12 T (An, NAND2, OAI21 sharing An and GN). Compared on EQN with xor2_1: delay 1.091
-  (A reaches EQN through An and GN, three stages, where xor2_1 has two) at 0.5676 of its Cin.
+  xnor2_1 + nor2b_1, which do the same, its two-gate area 0.8205. Its A->EQ and B->EQ arcs are non-unate
+  with two states each; the slower (B falling with A = 0, through G) is what STA sees on every B->EQ edge.
+- **CMPENCN_X1 (area 1.222 against xor2_1 alone)**: GN = !(A'B) and EQN = XOR(A, B) in 12 T (An, NAND2,
+  OAI21 sharing An and GN); against xor2_1 + nand2b_1 its two-gate area 0.7521. Compared on EQN with
+  xor2_1: delay 1.091 (A reaches EQN through An and GN, three stages, where xor2_1 has two), Cin 0.5676.
 - **CMPMRGP_X2 (area 1.630 against nor2_2)**: EQ at X2 (two NOR2 fingers) and G at X1 (OAI21); compared on
   EQ with nor2_2: delay 0.9921, energy 0.9361; Cin 1.367 because EQN1 also drives the OAI21. Against
-  o21ai_1 + nor2_2 (the kit has no o21ai_2) its area is 0.8889.
-- **BUF_X1 (area 1.111, width 2.40 um against buf_1's 1.92)**: the kit's transistor sizes, delay 0.9747,
-  energy 0.9335; the band between the actives of our lower row holds the two gate contacts and the n1
-  strap only one site wider.
+  o21ai_1 + nor2_2 (the kit has no o21ai_2) its two-gate area 0.8889.
+- **BUF_X1 (area 1.111)**: the kit's buf_1 transistor sizes, delay 0.9747, energy 0.9335; one site wider
+  than buf_1, since the band between the actives of our lower row holds the two gate contacts beside the
+  n1 strap only one site further apart.
 - **XNOR2_X2 (area 1.667, leakage 2.247)** is compared with xnor2_1 because the kit has no xnor2_2; its
   delay 0.7577 at this load is the drive it was built for.
 - **AND3_X1 energy 1.336, NAND3_X1 energy 1.412**: the 3-high NMOS stack of our template's devices; the
