@@ -1,13 +1,14 @@
 // A routed 64-bit comparator (netlist written by OpenROAD, cells from lib/yarq.v) against the
 // behavioural reference: directed cases (equal; a single differing bit at every position, both ways;
-// all-ones/all-zeros) and NRAND random pairs, half of them sharing a random-length top prefix so the
+// all-ones/all-zeros) and NRAND random pairs from the fixed SEED, half of them sharing a random-length top prefix so the
 // deep merge levels are exercised. Prints 'CMP64 checked=<n> mismatches=<m>'; any mismatch -> $fatal.
 `timescale 1ns/1ps
 module tb_cmp64;
   parameter NRAND = 20000;
+  parameter SEED = 14;  // the random pairs are the same on every run and machine
   reg  [63:0] A, B;
   wire lt, eq, gt;
-  integer i, k, checked, bad;
+  integer i, k, checked, bad, seed;
 
   `DUT dut (.A(A), .B(B), .A_LT_B(lt), .A_EQU_B(eq), .A_GT_B(gt));
 
@@ -23,20 +24,20 @@ module tb_cmp64;
   endtask
 
   initial begin
-    checked = 0; bad = 0;
+    checked = 0; bad = 0; seed = SEED;
     A = 0; B = 0; check;
     A = ~64'd0; B = ~64'd0; check;
     A = 0; B = ~64'd0; check;
     A = ~64'd0; B = 0; check;
     for (k = 0; k < 64; k = k + 1) begin
-      A = {$random, $random}; B = A ^ (64'd1 << k); check;
+      A = {$random(seed), $random(seed)}; B = A ^ (64'd1 << k); check;
       B = A; check;
     end
     for (i = 0; i < NRAND; i = i + 1) begin
-      A = {$random, $random};
-      B = {$random, $random};
+      A = {$random(seed), $random(seed)};
+      B = {$random(seed), $random(seed)};
       if (i % 2) begin
-        k = {$random} % 64;
+        k = {$random(seed)} % 64;
         B = (A & ~((64'd1 << k) - 1)) | (B & ((64'd1 << k) - 1));  // equal above bit k
       end
       check;
