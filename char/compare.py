@@ -69,6 +69,10 @@ NEAREST = {
     "CMPENCN_X1": ("sg13g2_xor2_1", {"A": "A", "B": "B", "EQN": "X"}),
     # the X2 is there for EQ's fan-out: compared on EQ; the kit has no o21ai_2
     "CMPMRGP_X2": ("sg13g2_nor2_2", {"EQN1": "A", "EQN0": "B", "EQ": "Y"}),
+    "A21OI_X1": ("sg13g2_a21oi_1", {"A1": "A1", "A2": "A2", "B1": "B1", "Y": "Y"}),
+    "A21O_X1": ("sg13g2_a21o_1", {"A1": "A1", "A2": "A2", "B1": "B1", "X": "X"}),
+    "O21AI_X1": ("sg13g2_o21ai_1", {"A1": "A1", "A2": "A2", "B1": "B1", "Y": "Y"}),
+    "A22OI_X1": ("sg13g2_a22oi_1", {"A1": "A1", "A2": "A2", "B1": "B1", "B2": "B2", "Y": "Y"}),
 }
 
 

@@ -1,5 +1,42 @@
 * Yarq standard cells: hand-written schematics (cells/*.cdl), concatenated by views/cdl.py.
 
+* A21OI_X1: Y = !((A1 & A2) | B1)
+.SUBCKT A21OI_X1 A1 A2 B1 Y VDD VSS
+*.PININFO A1:I A2:I B1:I Y:O VDD:B VSS:B
+MP0 z A1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP1 z A2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP2 Y B1 z VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MN0 s1 A1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN1 Y A2 s1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN2 Y B1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+.ENDS
+
+* A21O_X1: X = (A1 & A2) | B1; n = AOI21, X = !n
+.SUBCKT A21O_X1 A1 A2 B1 X VDD VSS
+*.PININFO A1:I A2:I B1:I X:O VDD:B VSS:B
+MP0 z A1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP1 z A2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP2 n B1 z VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MN0 s1 A1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN1 n A2 s1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN2 n B1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP3 X n VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MN3 X n VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+.ENDS
+
+* A22OI_X1: Y = !((A1 & A2) | (B1 & B2))
+.SUBCKT A22OI_X1 A1 A2 B1 B2 Y VDD VSS
+*.PININFO A1:I A2:I B1:I B2:I Y:O VDD:B VSS:B
+MP0 z A1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP1 z A2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP2 Y B1 z VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP3 Y B2 z VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MN0 s1 A2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN1 Y A1 s1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN2 s2 B2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN3 Y B1 s2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+.ENDS
+
 * AND2_X1: X = A & B; NAND2 to nx, then an inverter
 .SUBCKT AND2_X1 A B X VDD VSS
 *.PININFO A:I B:I X:O VDD:B VSS:B
@@ -398,6 +435,17 @@ MP0 s1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 MP1 Y B s1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 MP2 s2 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 MP3 Y B s2 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ENDS
+
+* O21AI_X1: Y = !((A1 | A2) & B1)
+.SUBCKT O21AI_X1 A1 A2 B1 Y VDD VSS
+*.PININFO A1:I A2:I B1:I Y:O VDD:B VSS:B
+MP0 s1 A1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP1 Y A2 s1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP2 Y B1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MN0 z A1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN1 z A2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN2 Y B1 z VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 .ENDS
 
 * TAP: well and substrate ties only, no devices

@@ -2,6 +2,53 @@
 `timescale 1ns/1ps
 
 `celldefine
+module A21OI_X1 (A1, A2, B1, Y);
+  input A1;
+  input A2;
+  input B1;
+  output Y;
+  assign Y = !((A1 & A2) | B1);
+  specify
+    (A1 -=> Y) = (0, 0);
+    (A2 -=> Y) = (0, 0);
+    (B1 -=> Y) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module A21O_X1 (A1, A2, B1, X);
+  input A1;
+  input A2;
+  input B1;
+  output X;
+  assign X = (A1 & A2) | B1;
+  specify
+    (A1 +=> X) = (0, 0);
+    (A2 +=> X) = (0, 0);
+    (B1 +=> X) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module A22OI_X1 (A1, A2, B1, B2, Y);
+  input A1;
+  input A2;
+  input B1;
+  input B2;
+  output Y;
+  assign Y = !((A1 & A2) | (B1 & B2));
+  specify
+    (A1 -=> Y) = (0, 0);
+    (A2 -=> Y) = (0, 0);
+    (B1 -=> Y) = (0, 0);
+    (B2 -=> Y) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module AND2_X1 (A, B, X);
   input A;
   input B;
@@ -410,6 +457,21 @@ module NOR2_X2 (A, B, Y);
   specify
     (A -=> Y) = (0, 0);
     (B -=> Y) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module O21AI_X1 (A1, A2, B1, Y);
+  input A1;
+  input A2;
+  input B1;
+  output Y;
+  assign Y = !((A1 | A2) & B1);
+  specify
+    (A1 -=> Y) = (0, 0);
+    (A2 -=> Y) = (0, 0);
+    (B1 -=> Y) = (0, 0);
   endspecify
 endmodule
 `endcelldefine

@@ -3,7 +3,7 @@
 // cell can be optimised away; the test counts each master in the routed netlist.
 module cells_all (a, b, c, d, e, f, g, h, y);
   input  a, b, c, d, e, f, g, h;
-  output [36:0] y;
+  output [40:0] y;
   wire n1, n2, n3, gg, qq, gn, qn, en, eq;
 
   INV_X1     u_inv1  (.A(a), .Y(y[0]));
@@ -43,6 +43,10 @@ module cells_all (a, b, c, d, e, f, g, h, y);
   CMPENCN_X1 u_encn  (.A(e), .B(a), .GN(en), .EQN(eq));
   CMPMRGP_X2 u_mrgp2 (.GN1(en), .EQN1(eq), .GN0(d), .EQN0(b), .G(y[35]), .EQ(y[36]));
   assign y[34] = en;
+  A21OI_X1   u_a21oi (.A1(a), .A2(d), .B1(g), .Y(y[37]));
+  A21O_X1    u_a21o  (.A1(b), .A2(e), .B1(h), .X(y[38]));
+  O21AI_X1   u_o21ai (.A1(c), .A2(f), .B1(a), .Y(y[39]));
+  A22OI_X1   u_a22oi (.A1(d), .A2(g), .B1(b), .B2(h), .Y(y[40]));
   TIEHI      u_hi    (.HI(y[22]));
   TIELO      u_lo    (.LO(y[23]));
 endmodule

@@ -113,6 +113,10 @@ CMPMRGP_X1 is the merge stage in the other polarity, inverted inputs to true out
 the width of CMPMRGN_X1): with CMPMRGN_X1 it makes the paper's alternating tree with no inverter between
 levels: cmp64_tree is built that way (docs/blocks.md).
 NAND8_X1 is the paper's 28 T NAND8 (four NAND2, two NOR2, NAND2); AND8_X1 adds the output inverter (30 T).
+The AND-OR-invert family (issue 15, in progress): A21OI_X1 and A21O_X1 have the kit's widths (2.40, 3.36 um);
+O21AI_X1 is one site wider than o21ai_1 (2.88 um) and A22OI_X1 two sites wider than a22oi_1 (3.84 um): in
+every arrangement tried the router needs the extra tracks for the gate contacts of a 3- or 4-input cell with
+Metal2 inside (docs/open-goals.md).
 Delay, power and leakage per cell, and why a cell loses where it does: docs/compare.md.
 
 ## Limits (what a cell can drive)
