@@ -49,6 +49,12 @@ module AND8_X1 (A, B, C, D, E, F, G, H, X);
   assign X = A & B & C & D & E & F & G & H;
 endmodule
 
+module NAND8_X1 (A, B, C, D, E, F, G, H, Y);
+  input A, B, C, D, E, F, G, H;
+  output Y;
+  assign Y = ~(A & B & C & D & E & F & G & H);
+endmodule
+
 module AND5_X1 (A, B, C, D, E, X);
   input A, B, C, D, E;
   output X;

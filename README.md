@@ -45,6 +45,9 @@ that is clean alone but fails across the rail) must fail.
 <!-- area-table: made by scripts/area_table.py, checked by tests -->
 | cell | W um | H um | area um2 | kit cell | kit W x H | kit area | area ratio | width ratio | delay ps ours / kit (ratio) |
 |---|---|---|---|---|---|---|---|---|---|
+| A21OI_X1 | 2.40 | 3.36 | 8.064 | sg13g2_a21oi_1 | 2.40 x 3.78 | 9.072 | 0.8889 | 1.000 | 287.0 / 289.0 (0.9932) |
+| A21O_X1 | 3.36 | 3.36 | 11.29 | sg13g2_a21o_1 | 3.36 x 3.78 | 12.701 | 0.8889 | 1.000 | 233.8 / 210.6 (1.111) |
+| A22OI_X1 | 3.84 | 3.36 | 12.902 | sg13g2_a22oi_1 | 2.88 x 3.78 | 10.886 | 1.185 | 1.333 | 297.4 / 304.0 (0.9782) |
 | AND2_X1 | 2.88 | 3.36 | 9.677 | sg13g2_and2_1 | 2.40 x 3.78 | 9.072 | 1.067 | 1.200 | 206.2 / 215.9 (0.9550) |
 | AND3_X1 | 3.36 | 3.36 | 11.29 | sg13g2_and3_1 | 3.36 x 3.78 | 12.701 | 0.8889 | 1.000 | 234.4 / 233.9 (1.002) |
 | AND4_X1 | 4.80 | 3.36 | 16.128 | sg13g2_and4_1 | 3.84 x 3.78 | 14.515 | 1.111 | 1.250 | 278.3 / 253.2 (1.099) |
@@ -74,6 +77,7 @@ that is clean alone but fails across the rail) must fail.
 | NAND8_X1 | 13.92 | 3.36 | 46.771 | - | - | - | - | - | - |
 | NOR2_X1 | 1.92 | 3.36 | 6.451 | sg13g2_nor2_1 | 1.92 x 3.78 | 7.258 | 0.8889 | 1.000 | 242.3 / 247.0 (0.9808) |
 | NOR2_X2 | 2.88 | 3.36 | 9.677 | sg13g2_nor2_2 | 2.88 x 3.78 | 10.886 | 0.8889 | 1.000 | 163.6 / 164.7 (0.9930) |
+| O21AI_X1 | 2.88 | 3.36 | 9.677 | sg13g2_o21ai_1 | 2.40 x 3.78 | 9.072 | 1.067 | 1.200 | 290.3 / 322.8 (0.8994) |
 | TAP | 0.96 | 3.36 | 3.226 | - | - | - | - | - | - |
 | TIEHI | 1.44 | 3.36 | 4.838 | sg13g2_tiehi | 1.92 x 3.78 | 7.258 | 0.6667 | 0.7500 | - |
 | TIELO | 1.44 | 3.36 | 4.838 | sg13g2_tielo | 1.92 x 3.78 | 7.258 | 0.6667 | 0.7500 | - |
@@ -133,6 +137,9 @@ near 0.19 pF, about 60 X1 inverter inputs; the table (from `lib/yarq_slow_1p08V_
 <!-- limits-table: made by scripts/limits_table.py, checked by tests -->
 | cell | output: max_capacitance pF (INV_X1 inputs) |
 |---|---|
+| A21OI_X1 | Y: 0.1927 (61) |
+| A21O_X1 | X: 0.3 (95) |
+| A22OI_X1 | Y: 0.1908 (61) |
 | AND2_X1 | X: 0.3 (95) |
 | AND3_X1 | X: 0.3 (95) |
 | AND4_X1 | X: 0.197 (63) |
@@ -159,6 +166,7 @@ near 0.19 pF, about 60 X1 inverter inputs; the table (from `lib/yarq_slow_1p08V_
 | NAND8_X1 | Y: 0.277 (88) |
 | NOR2_X1 | Y: 0.1935 (62) |
 | NOR2_X2 | Y: 0.3 (95) |
+| O21AI_X1 | Y: 0.1914 (61) |
 | XNOR2_X1 | Y: 0.1921 (61) |
 | XNOR2_X2 | Y: 0.3 (95) |
 | XOR2_X1 | Y: 0.1934 (62) |
@@ -172,9 +180,9 @@ every 28.8 um, Metal1 followpins 0.28 um, Metal4 straps on the TAP columns).
 Figures made by scripts/figures.py from build/reports (`make`) and flow/kit/blocks_kit.txt (`make kit-blocks`):
 <!-- figures:readme-blocks made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 Each routed GDS: kit DRC (--no_density) 0 items on every block, kit LVS match on every block,
-Icarus equivalence with the reference. After OpenRCX extraction, typ: t_A_LT_B 0.835 / 0.924 ns,
-t_A_EQU_B 0.802 / 0.786 ns (tree / modified); ngspice / STA on the extracted critical paths 0.948 to 0.971;
-the same RTL on the kit's cells 1.144 / 1.118 and 1.068 / 1.091 ns (docs/blocks-kit.md, `make kit-blocks`, not in CI).
+Icarus equivalence with the reference. After OpenRCX extraction, typ: t_A_LT_B 0.835 / 0.911 ns,
+t_A_EQU_B 0.802 / 0.800 ns (tree / modified); ngspice / STA on the extracted critical paths 0.948 to 0.971;
+the same RTL on the kit's cells 1.144 / 1.125 and 1.068 / 1.087 ns (docs/blocks-kit.md, `make kit-blocks`, not in CI).
 `make signoff` (docs/signoff.md): the kit's antenna check gives 0 items on every block and our top-level
 label deck (decks/toplabels.drc) 0 items on every block; the kit's density rules are measured and reported per
 layer: a bare block stays below the chip-level minimums (Activ/GatPoly fill is the chip's filler run

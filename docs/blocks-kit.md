@@ -21,8 +21,8 @@ its source by tests/suites/36_figures.py.
 |---|---|---|---|---|---|
 | cmp64_tree | typ (typ_1p20V_25C) | 0.835 / 1.144 (0.7299) | 0.802 / 1.068 (0.7509) | 5148 / 6592 (0.7810) | 217.7 / 250.3 (0.8699) |
 | cmp64_tree | slow (slow_1p08V_125C) | 1.333 / 1.806 (0.7381) | 1.280 / 1.687 (0.7587) | 5148 / 6592 (0.7810) | 174.6 / 196.5 (0.8887) |
-| cmp64_mod | typ (typ_1p20V_25C) | 0.924 / 1.118 (0.8265) | 0.786 / 1.091 (0.7204) | 5216 / 6477 (0.8052) | 219.6 / 243.8 (0.9008) |
-| cmp64_mod | slow (slow_1p08V_125C) | 1.475 / 1.766 (0.8352) | 1.251 / 1.721 (0.7269) | 5216 / 6477 (0.8052) | 176.0 / 191.4 (0.9198) |
+| cmp64_mod | typ (typ_1p20V_25C) | 0.911 / 1.125 (0.8098) | 0.800 / 1.087 (0.7360) | 5216 / 6477 (0.8052) | 219.8 / 239.8 (0.9164) |
+| cmp64_mod | slow (slow_1p08V_125C) | 1.459 / 1.795 (0.8128) | 1.278 / 1.731 (0.7383) | 5216 / 6477 (0.8052) | 176.2 / 188.4 (0.9352) |
 <!-- /figures:kit-compare -->
 
 Ratio = ours / kit. (Slow "power" is at the slow corner's lower voltage, so it is lower than typ.) The
@@ -38,9 +38,9 @@ every port):
 <!-- figures:kit-cells made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 | | tree ours | tree kit | modified ours | modified kit |
 |---|---|---|---|---|
-| logic cells | 128 | 279 | 137 | 272 |
-| logic cell area um2 | 2160 | 2798 | 2219 | 2694 |
-| logic transistors (paper) | 1402 (1206) | 1828 | 1516 (1300) | 1760 |
+| logic cells | 128 | 279 | 135 | 277 |
+| logic cell area um2 | 2160 | 2798 | 2208 | 2687 |
+| logic transistors (paper) | 1402 (1206) | 1828 | 1510 (1300) | 1734 |
 | port buffers | 131 BUF_X1 | 131 sg13g2_buf_1 | 131 BUF_X1 | 131 sg13g2_buf_1 |
 | port buffer area um2 | 1056 | 950.7 | 1056 | 950.7 |
 | TAP cells (area um2) | 84 (271.0) | none (tapped cells) | 84 (271.0) | none (tapped cells) |
@@ -77,7 +77,7 @@ python3 scripts/block_timing.py build/kitflow/cmp64_tree/final.odb --kit        
 make figures        # rewrite the generated sections of this file, docs/blocks.md and the README
 ```
 <!-- figures:kit-flow made by scripts/figures.py, checked by tests/suites/36_figures.py -->
-Kit flow wall time of the run that wrote the committed report (flow_s of flow/kit/run_kit_block.sh): 175 s (tree) and 171 s (modified).
+Kit flow wall time of the run that wrote the committed report (flow_s of flow/kit/run_kit_block.sh): 254 s (tree) and 306 s (modified).
 <!-- /figures:kit-flow -->
 Missing inputs of block_timing.py fail with one line (`block_timing: routed odb missing: ...`). Not in
 `make`/CHECK_TARGETS: the kit side does not depend on our cells, so its report is committed and changes

@@ -16,8 +16,8 @@ final.def), kit DRC and LVS from build/reports/blocks/<b>.txt:
 | block | RTL | logic cells | port buffers | TAP | core um2 | kit DRC | kit LVS | Icarus vs reference |
 |---|---|---|---|---|---|---|---|---|
 | cmp64_tree | G/EQ tree: a CMPENC_X1 per bit pair, merge levels alternating CMPMRGN_X1 / CMPMRGP_X1 (no inverter between levels), NOR2 for A_GT_B | 64 CMPENC_X1, 42 CMPMRGN_X1, 21 CMPMRGP_X1, 1 NOR2_X1 (128) | 131 BUF_X1 | 84 | 5148 | 0 | match | directed cases and 20000 random pairs (tb_cmp64.v) |
-| cmp64_mod | byte trees on the alternating tree (CMPENCN_X1, CMPMRGP_X1 / CMPMRGN_X1 / CMPMRGP_X2), Y0 AND8, Y3..Y6 AND5/4/3/2, Y1/Y2/OR by ABC, YE AND8 | 64 CMPENCN_X1, 32 CMPMRGP_X1, 16 CMPMRGN_X1, 8 CMPMRGP_X2, 4 NOR2_X1, 3 NAND2_X1, 2 AND3_X1, 2 AND4_X1, 2 AND8_X1, 1 AND2_X1, 1 AND5_X1, 1 INV_X1, 1 NAND3_X1 (137) | 131 BUF_X1 | 84 | 5216 | 0 | match | directed cases and 20000 random pairs (tb_cmp64.v) |
-| cells_all | every cell of the library once (TAP/FILL by the flow) | 39 instances; 35 of the library's 35 cells placed | 0 | 30 | 1968 | 0 | match | all 256 input vectors against its RTL (tb_cells_all.v) |
+| cmp64_mod | byte trees on the alternating tree (CMPENCN_X1, CMPMRGP_X1 / CMPMRGN_X1 / CMPMRGP_X2), Y0 AND8, Y3..Y6 AND5/4/3/2, Y1/Y2/OR by ABC, YE AND8 | 64 CMPENCN_X1, 32 CMPMRGP_X1, 16 CMPMRGN_X1, 8 CMPMRGP_X2, 3 NOR2_X1, 2 AND3_X1, 2 AND4_X1, 1 A21OI_X1, 1 AND2_X1, 1 AND5_X1, 1 AND8_X1, 1 INV_X1, 1 NAND3_X1, 1 NAND8_X1, 1 O21AI_X1 (135) | 131 BUF_X1 | 84 | 5216 | 0 | match | directed cases and 20000 random pairs (tb_cmp64.v) |
+| cells_all | every cell of the library once (TAP/FILL by the flow) | 43 instances; 39 of the library's 39 cells placed | 0 | 30 | 1968 | 0 | match | all 256 input vectors against its RTL (tb_cells_all.v) |
 <!-- /figures:blocks-table -->
 
 Equivalence is simulated (Icarus on the routed netlist with lib/yarq.v models): directed cases (equal,
@@ -33,8 +33,8 @@ build/reports/blocks/timing.txt; power at input activity 0.1 per clock period of
 |---|---|---|---|---|
 | cmp64_tree | typ (typ_1p20V_25C) | 0.835 | 0.802 | 217.7 |
 | cmp64_tree | slow (slow_1p08V_125C) | 1.333 | 1.280 | 174.6 |
-| cmp64_mod | typ (typ_1p20V_25C) | 0.924 | 0.786 | 219.6 |
-| cmp64_mod | slow (slow_1p08V_125C) | 1.475 | 1.251 | 176.0 |
+| cmp64_mod | typ (typ_1p20V_25C) | 0.911 | 0.800 | 219.8 |
+| cmp64_mod | slow (slow_1p08V_125C) | 1.459 | 1.278 | 176.2 |
 <!-- /figures:blocks-timing -->
 
 The same RTL on the kit's cells (stock platform; the kit's figures from flow/kit/blocks_kit.txt, written by
@@ -44,7 +44,7 @@ The same RTL on the kit's cells (stock platform; the kit's figures from flow/kit
 | block | corner | t_A_LT_B ns ours / kit (ratio) | t_A_EQU_B ns ours / kit (ratio) | core um2 ours / kit (ratio) | power uW ours / kit (ratio) |
 |---|---|---|---|---|---|
 | cmp64_tree | typ (typ_1p20V_25C) | 0.835 / 1.144 (0.7299) | 0.802 / 1.068 (0.7509) | 5148 / 6592 (0.7810) | 217.7 / 250.3 (0.8699) |
-| cmp64_mod | typ (typ_1p20V_25C) | 0.924 / 1.118 (0.8265) | 0.786 / 1.091 (0.7204) | 5216 / 6477 (0.8052) | 219.6 / 243.8 (0.9008) |
+| cmp64_mod | typ (typ_1p20V_25C) | 0.911 / 1.125 (0.8098) | 0.800 / 1.087 (0.7360) | 5216 / 6477 (0.8052) | 219.8 / 239.8 (0.9164) |
 <!-- /figures:blocks-vs-kit -->
 
 Our blocks are faster, smaller in core area and lower in power than the same RTL on the kit's cells
@@ -61,11 +61,11 @@ mos_tt, 1.2 V, 25 C; input ramps 0.05 ns 20-80 % (the Liberty's slew thresholds;
 |---|---|---|---|---|---|---|---|
 | cmp64_tree | A_LT_B | B[63] | 0.835 | 0.811 | 0.971 | 0.811 / 0.835 | 0.592 / 0.611 |
 | cmp64_tree | A_EQU_B | B[63] | 0.802 | 0.760 | 0.948 | 0.760 / 0.801 | 0.538 / 0.554 |
-| cmp64_mod | A_LT_B | A[63] | 0.924 | 0.888 | 0.961 | 0.888 / 0.924 | 0.813 / 0.819 |
-| cmp64_mod | A_EQU_B | A[63] | 0.786 | 0.747 | 0.951 | 0.747 / 0.786 | 0.565 / 0.584 |
+| cmp64_mod | A_LT_B | A[47] | 0.911 | 0.865 | 0.950 | 0.865 / 0.910 | 0.784 / 0.812 |
+| cmp64_mod | A_EQU_B | A[55] | 0.800 | 0.769 | 0.961 | 0.769 / 0.800 | 0.585 / 0.598 |
 
-ngspice / STA on the worse edge: 0.948 to 0.971; edge by edge (rise and fall of every path): 0.9488 to 0.9927.
-Devices in the cone decks: cmp64_tree 92, cmp64_mod 196.
+ngspice / STA on the worse edge: 0.948 to 0.971; edge by edge (rise and fall of every path): 0.9488 to 0.9783.
+Devices in the cone decks: cmp64_tree 92, cmp64_mod 256.
 <!-- /figures:blocks-spice -->
 
 STA is the worst max arrival of timing.txt (typ); the rise/fall columns put each simulated output edge

@@ -5,6 +5,9 @@ against the hand-written schematic and, for the decomposed wide ANDs, the paper'
 
 | cell | paper | CDL | extracted |
 |---|---|---|---|
+| A21OI_X1 | - | 6 | 6 |
+| A21O_X1 | - | 8 | 8 |
+| A22OI_X1 | - | 8 | 8 |
 | AND2_X1 | - | 6 | 6 |
 | AND3_X1 | 8 | 8 | 8 |
 | AND4_X1 | 12 | 12 | 12 |
@@ -31,6 +34,7 @@ against the hand-written schematic and, for the decomposed wide ANDs, the paper'
 | NAND8_X1 | 28 | 28 | 28 |
 | NOR2_X1 | - | 4 | 4 |
 | NOR2_X2 | - | 8 | 8 |
+| O21AI_X1 | - | 6 | 6 |
 | TIEHI | - | 2 | 2 |
 | TIELO | - | 2 | 2 |
 | XNOR2_X1 | - | 10 | 10 |
