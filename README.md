@@ -174,7 +174,7 @@ near 0.19 pF, about 60 X1 inverter inputs; the table (from `lib/yarq_slow_1p08V_
 
 ## Blocks (docs/blocks.md)
 `make blocks`: both 64-bit comparators of the paper (`cmp64_tree`: G/EQ tree of CMPENC_X1/CMPMRG_X1;
-`cmp64_mod`: 8-bit trees, then AND8/AND5/AND4/AND3/AND2 and an OR) and `cells_all` (every cell),
+`cmp64_mod`: 8-bit trees, then NAND8 (Y0), AND8/AND5/AND4/AND3/AND2 and an OR) and `cells_all` (every cell),
 placed and routed with OpenROAD-flow-scripts on our platform `flow/platform/` (site yarq8t, TAP columns
 every 28.8 um, Metal1 followpins 0.28 um, Metal4 straps on the TAP columns).
 Figures made by scripts/figures.py from build/reports (`make`) and flow/kit/blocks_kit.txt (`make kit-blocks`):

@@ -64,7 +64,11 @@ Goals at typ, both blocks: core area <= 0.90x, power <= 1.00x, t_A_LT_B and t_A_
   switched both outputs of a multi-output cell stood in full in both outputs' tables, and OpenSTA adds them;
   split over the outputs it switches, OpenSTA on our Liberty agrees with ngspice on the same netlist and
   toggles within the check's band (docs/blocks.md, "Power two ways"); before, it was a third above.
-The kit's side is unchanged by these (ABC flattens our cells' behavioural models and maps the same logic).
+- **Y0 without its inverter**: with the AND-OR-invert cells of issue 15 in the library, ABC's OR of the Y
+  terms moved cmp64_mod's t_A_LT_B to just past its goal; Y0, on the critical path, is now NAND8_X1 (the
+  paper's AND8 without its output inverter) and the OR takes it inverted, one stage less.
+The kit's side maps the same logic (ABC flattens our cells' behavioural models); the Y0 change moved its
+cmp64_mod mapping a little, and `make kit-blocks` re-ran it.
 Our TAP columns and row-end TAPs hold cells that the kit's tapped cells do not need; our lower rows win it back.
 The kit's delay is longer because ABC restructures the tree (xor2 + nor4/nand4 EQ chains with slow edges on
 the nor4_2/nand4_1 nodes) rather than mapping it cell for cell.
