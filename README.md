@@ -22,10 +22,11 @@ OpenSTA, cmake/g++ 12); nothing is fetched from a registry. Parasitics come from
 klayout-pex (named in the request, installable from PyPI) because Magic is on the machine, works offline
 and names the extracted nets by our labels (docs/characterisation.md).
 `make test` re-runs the characterisation at three corners and the three block flows (OpenROAD-flow-scripts
-from `$FLOW_HOME`): 32-35 min on two cores of this machine kind for 32 cells (fresh clone, empty HOME,
-`taskset -c 0,1`; 35 min 21 s on the last run): characterisation 396 + 479 + 294 s for the three corners,
-the all-pairs abutment DRC 701 s of CPU beside it, the independent Liberty bench 152 s, the tests after
-`make` 424 s.
+from `$FLOW_HOME`). Last measured on a fresh clone with an empty HOME on two cores (`taskset -c 2,3`), 39
+cells: 1 h 10 min 01 s, the first 20 min with another CI run on two other cores of the machine; characterisation
+958 + 766 + 547 s for the three corners. That is over the 60-minute budget on 2 cores (35 min for 32 cells on an idle
+machine before this); docs/open-goals.md holds it, and issue 16 (characterisation at a fraction of the CPU)
+is the fix.
 
 ## Template (docs/template.md, numbers from tech/yarq.tech)
 Site `yarq8t`: **3.36 um high** (8 Metal1 tracks on 0.42; 0.889 x the kit's 3.78), **0.48 um wide**;
