@@ -3,5 +3,5 @@
 # tests/suites/74_block_power.py; docs/blocks.md).
 POWER_REPORT := $(B)/reports/blocks/power.txt
 CHECK_TARGETS += $(POWER_REPORT)
-$(POWER_REPORT): tests/cases/power/pwr16.v lib/yarq_typ_1p20V_25C.lib lib/yarq.v scripts/block_power.py $(CELLS:%=$(B)/extract/%.spice)
+$(POWER_REPORT): tests/cases/power/pwr16.v lib/yarq_typ_1p20V_25C.lib lib/yarq.v flow/blocks/comb.sdc scripts/block_power.py $(CELLS:%=$(B)/extract/%.spice)
 	@$(PY) scripts/block_power.py --out $@

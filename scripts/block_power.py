@@ -10,10 +10,10 @@ the deck, write_verilog for OpenSTA and Icarus); no wires between the cells, on 
 Vectors: random.Random(SEED); the 32 inputs start at random levels, then in each PERIOD exactly one input,
 drawn at random, toggles at the middle of the period (NVEC periods). One toggle at a time keeps the logic's
 toggle counts exact on both sides (zero-delay Icarus counts no glitch that simultaneous inputs would make).
-  - ngspice (typ: mos_tt, 1.2 V, 25 C; gear; MAX_STEP): each input an ideal PWL source with linear ramps of
-    RAMP_NS (0-100 %), 5 fF on each output, the cells as their build/extract subckts; power = VDD x the
+  - ngspice (mos_tt at the Liberty's nom_voltage and nom_temperature; gear; MAX_STEP): each input an
+    ideal PWL source with linear ramps of RAMP_NS (0-100 %), comb.sdc's set_load on each output, the cells as their build/extract subckts; power = VDD x the
     mean supply current over the NVEC periods.
-  - OpenSTA: the same netlist, the Liberty, set_load 0.005 on the outputs, set_input_transition the ramp's
+  - OpenSTA: the same netlist, the Liberty, comb.sdc's set_load on the outputs, set_input_transition the ramp's
     20-80 % time, read_vcd of Icarus's run of the same vectors on lib/yarq.v; report_power's total.
 Planted faults (tests/suites/74_block_power.py): --scale-internal F multiplies every rise_power/fall_power
 value of a copy of the Liberty by F; --scale-total F multiplies STA's total by F; --spice-from REPORT takes
@@ -43,8 +43,14 @@ SEED = 14
 NVEC = 200
 PERIOD_NS = 1.0      # the 8-bit trees settle in about 0.4 ns (typ)
 RAMP_NS = 0.1        # 0-100 % input ramp; 20-80 % = 0.06 ns
-LOAD_PF = 0.005      # comb.sdc set_load
-VDD = 1.2
+SDC = os.path.join(ROOT, "flow", "blocks", "comb.sdc")   # its set_load is the load on each output
+
+
+def read_number(path, pattern, what):
+    m = re.search(pattern, open(path).read(), re.M)
+    if not m:
+        fail(f"{path}: no {what}")
+    return float(m.group(1))
 MAX_STEP_PS = 20
 
 
@@ -102,11 +108,11 @@ def subckt_ports(cell):
     fail(f"{path}: no .subckt {cell}")
 
 
-def spice_deck(inputs, outputs, cells, start, toggles):
+def spice_deck(inputs, outputs, cells, start, toggles, vdd, temp, load_pf):
     t_end = NVEC * PERIOD_NS
     lines = [f"* block_power {TOP}: {NVEC} single-input toggles, seed {SEED}\n",
-             ".lib cornerMOSlv.lib mos_tt\n", ".temp 25\n", ".option method=gear reltol=1e-4\n",
-             f"Vdd vdd 0 {VDD}\n"]
+             ".lib cornerMOSlv.lib mos_tt\n", f".temp {temp:g}\n", ".option method=gear reltol=1e-4\n",
+             f"Vdd vdd 0 {vdd:g}\n"]
     for cell in sorted({c[1] for c in cells}):
         path, _ = subckt_ports(cell)
         lines.append(f".include {path}\n")
@@ -117,7 +123,7 @@ def spice_deck(inputs, outputs, cells, start, toggles):
         pwl[n] += [(t, level[n]), (t + RAMP_NS, 1 - level[n])]
         level[n] = 1 - level[n]
     for n in inputs:
-        pts = " ".join(f"{t:g}n {v * VDD:g}" for t, v in pwl[n])
+        pts = " ".join(f"{t:g}n {v * vdd:g}" for t, v in pwl[n])
         lines.append(f"V{spice_node(n)} {spice_node(n)} 0 PWL({pts})\n")
     for iname, cell, conn in cells:
         _, ports = subckt_ports(cell)
@@ -133,13 +139,13 @@ def spice_deck(inputs, outputs, cells, start, toggles):
                 fail(f"{cell}: extracted port {p} not in the netlist's connections of {iname}")
         lines.append(f"X{spice_node(iname)} {' '.join(nodes)} {cell}\n")
     for n in outputs:
-        lines.append(f"C{spice_node(n)} {spice_node(n)} 0 {LOAD_PF}p\n")
+        lines.append(f"C{spice_node(n)} {spice_node(n)} 0 {load_pf:g}p\n")
     lines += [f".tran 1p {t_end:g}n 0 {MAX_STEP_PS}p\n",
               f".meas tran qsup INTEG i(Vdd) from=0 to={t_end:g}n\n", ".end\n"]
     return "".join(lines)
 
 
-def spice_power(work, deck):
+def spice_power(work, deck, vdd):
     init = os.path.join(work, ".spiceinit")
     shutil.copy(os.path.join(KIT_NGSPICE, ".spiceinit"), init)
     with open(init, "a") as f:
@@ -152,7 +158,7 @@ def spice_power(work, deck):
     if not m:
         fail(f"ngspice gave no qsup (log {work}/ngspice.log)")
     q = float(m.group(1))  # charge into the + terminal: negative when the supply delivers
-    return -q * VDD / (NVEC * PERIOD_NS * 1e-9), secs
+    return -q * vdd / (NVEC * PERIOD_NS * 1e-9), secs
 
 
 def icarus_vcd(work, inputs, start, toggles):
@@ -184,9 +190,9 @@ def icarus_vcd(work, inputs, start, toggles):
             f.write(f"#{int(round(t_end * 1000))}\n")
 
 
-def sta_power(work, lib):
+def sta_power(work, lib, load_pf):
     tcl = (f"read_liberty {lib}\nread_verilog flat.v\nlink_design {TOP}\n"
-           f"create_clock -name vclk -period {PERIOD_NS:g}\nset_load {LOAD_PF} [all_outputs]\nset_input_transition {RAMP_NS * 0.6:g} [all_inputs]\n"
+           f"create_clock -name vclk -period {PERIOD_NS:g}\nset_load {load_pf:g} [all_outputs]\nset_input_transition {RAMP_NS * 0.6:g} [all_inputs]\n"
            f"read_vcd -scope tb/dut pwr.vcd\nreport_power -digits 6\n")
     open(os.path.join(work, "pwr.tcl"), "w").write(tcl)
     run(["sta", "-no_init", "-no_splash", "-exit", "pwr.tcl"], work, "sta.log", "OpenSTA")
@@ -224,7 +230,7 @@ def main():
     for tool in ("yosys", "iverilog", "vvp", "sta", "ngspice"):
         if not shutil.which(tool):
             fail(f"{tool} not found")
-    for f in (a.lib, BLOCK, MODELS):
+    for f in (a.lib, BLOCK, MODELS, SDC):
         if not os.path.exists(f):
             fail(f"{f}: missing")
     work = os.path.join(a.work, a.name)
@@ -237,14 +243,19 @@ def main():
         lib = os.path.join(work, "scaled.lib")
         scaled_liberty(a.lib, a.scale_internal, lib)
     icarus_vcd(work, inputs, start, toggles)
-    sta = sta_power(work, lib) * a.scale_total
+    # The operating point is the Liberty's (the corner it was characterised at), the load comb.sdc's.
+    vdd = read_number(a.lib, r"^\s*nom_voltage\s*:\s*([\d.]+)", "nom_voltage")
+    temp = read_number(a.lib, r"^\s*nom_temperature\s*:\s*(-?[\d.]+)", "nom_temperature")
+    load_pf = read_number(SDC, r"^set_load\s+([\d.]+)", "set_load")
+    sta = sta_power(work, lib, load_pf) * a.scale_total
     if a.spice_from:
         m = re.search(r"spice_uW=(\S+)", open(a.spice_from).read()) if os.path.exists(a.spice_from) else None
         if not m:
             fail(f"{a.spice_from}: no spice_uW")
         spice, secs = float(m.group(1)) * 1e-6, 0.0
     else:
-        spice, secs = spice_power(work, spice_deck(inputs, outputs, cells, start, toggles))
+        spice, secs = spice_power(work, spice_deck(inputs, outputs, cells, start, toggles, vdd, temp, load_pf),
+                                  vdd)
     line = (f"{a.name} vectors={NVEC} toggles={len(toggles)} cells={len(cells)} sta_uW={sta * 1e6:.3f} "
             f"spice_uW={spice * 1e6:.3f} ratio={sta / spice:.4f} spice_s={secs:.0f}")
     print(line)

@@ -57,7 +57,7 @@ def planted(name, args, want_inside):
 
 def main():
     inputs = [SCRIPT, os.path.join(ROOT, "lib", "yarq_typ_1p20V_25C.lib"), os.path.join(ROOT, "lib", "yarq.v"),
-              os.path.join(ROOT, "tests", "cases", "power", "pwr16.v")]
+              os.path.join(ROOT, "tests", "cases", "power", "pwr16.v"), os.path.join(ROOT, "flow", "blocks", "comb.sdc")]
     inputs += glob.glob(os.path.join(ROOT, "build", "extract", "*.spice"))
     if not os.path.exists(REPORT):
         say(False, "block_power_report_fresh", f"{REPORT} missing (make)")
