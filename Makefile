@@ -28,12 +28,16 @@ $(B)/gds/%.gds: cells/%.stick tech/yarq.tech $(GEN)
 	@mkdir -p $(B)/gds
 	$(GEN) --tech tech/yarq.tech --outdir $(B)/gds --dump $(B)/gds $<
 
-$(B)/reports/cells/%.txt: $(B)/gds/%.gds $(B)/gds/TAP.gds cells/%.cdl scripts/check_cell.py
+# Kit DRC of every TAP | CELL | TAP in one run (the deck's set-up dominates a run on one cell), then kit LVS per cell.
+$(B)/reports/cells_drc.txt: $(GDS) scripts/check_cells_drc.py scripts/assemble.py scripts/yarqkit.py
+	@$(PY) scripts/check_cells_drc.py $(CELLS)
+
+$(B)/reports/cells/%.txt: $(B)/gds/%.gds $(B)/gds/TAP.gds cells/%.cdl scripts/check_cell.py $(B)/reports/cells_drc.txt
 	@$(PY) scripts/check_cell.py $*
 
 check: $(CELL_REPORTS) $(CHECK_TARGETS)
 	@cat $(CELL_REPORTS) > $(B)/reports/cells.txt
-	@echo "--- kit DRC (TAP|cell|TAP, --no_density) and LVS per cell: build/reports/cells.txt"
+	@echo "--- kit DRC (TAP|cell|TAP, --no_density, one run: build/reports/cells_drc.txt) and LVS per cell: build/reports/cells.txt"
 	@cat $(B)/reports/cells.txt
 
 # The suites run even when a build step failed (make -k), so CI always ends with 'N passed, N failed'

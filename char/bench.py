@@ -111,7 +111,7 @@ def run(deck, workdir, tag):
         f.write(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
     r = subprocess.run(["ngspice", "-b", tag + ".sp"], cwd=workdir, capture_output=True, text=True,
-                       env=env, timeout=3600)
+                       env=env)
     log = os.path.join(workdir, tag + ".log")
     with open(log, "w") as f:
         f.write(r.stdout + r.stderr)

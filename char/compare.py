@@ -73,6 +73,10 @@ NEAREST = {
     "A21O_X1": ("sg13g2_a21o_1", {"A1": "A1", "A2": "A2", "B1": "B1", "X": "X"}),
     "O21AI_X1": ("sg13g2_o21ai_1", {"A1": "A1", "A2": "A2", "B1": "B1", "Y": "Y"}),
     "A22OI_X1": ("sg13g2_a22oi_1", {"A1": "A1", "A2": "A2", "B1": "B1", "B2": "B2", "Y": "Y"}),
+    "A221OI_X1": ("sg13g2_a221oi_1", {"A1": "A1", "A2": "A2", "B1": "B1", "B2": "B2", "C1": "C1", "Y": "Y"}),
+    "A21OI_X2": ("sg13g2_a21oi_2", {"A1": "A1", "A2": "A2", "B1": "B1", "Y": "Y"}),
+    # the kit has no o21ai_2: compared with o21ai_1
+    "O21AI_X2": ("sg13g2_o21ai_1", {"A1": "A1", "A2": "A2", "B1": "B1", "Y": "Y"}),
 }
 
 
@@ -127,16 +131,18 @@ SAME_FUNCTION = {
 QUANTITIES = (("cin", "Cin fF"), ("delay", "delay ps"), ("leak", "leakage pW"), ("energy", "energy fJ"))
 
 
-def measure(c):
-    """Our bench on one cell object (the kit's, here) at the comparison point: dict."""
+def measure(c, tag=None):
+    """Our bench on one cell object (the kit's, here) at the comparison point: dict. tag names the run
+    folder and deck (default c.name): one kit cell is simulated under several pin maps, side by side."""
     arcs = c.arcs()[:1]
     jobs = []
     if arcs:
         lines, meta = CH.timing_copies(c, CORNER, [(IS, JL)], arcs, prefix="k")
         jobs.append(("t", lines, meta))
     lines, lmeta = CH.leakage_copies(c, CORNER)
-    work = os.path.join(ROOT, "build", "char", "compare", c.name)
-    res = B.run(CH.deck(c, CORNER, (jobs[0][1] if jobs else []) + lines), work, c.name)
+    tag = tag or c.name
+    work = os.path.join(ROOT, "build", "char", "compare", tag)
+    res = B.run(CH.deck(c, CORNER, (jobs[0][1] if jobs else []) + lines), work, tag)
     _, vdd, _ = B.CORNERS[CORNER]
     leak = sum(-B.need(res, f"lk_{m['n']}", c.name) * vdd * 1e12 for m in lmeta) / len(lmeta)
     out = {"leak": leak if abs(leak) >= 1e-3 else 0.0}
@@ -264,7 +270,9 @@ def main(out, cells):
                                 liberty_figures(ours_lib, name, first_arc(ours, pmap)))))
         keys = sorted(sims)
         with ThreadPoolExecutor(max_workers=int(os.environ.get("YARQ_JOBS", "2"))) as ex:
-            bench = dict(zip(keys, ex.map(lambda k: measure(sims[k]), keys)))
+            # One run folder per simulation: a kit cell under two pin maps (a21oi_1 for A21OI_X1 and for
+            # CMPMRGN_X1) ran in one folder with one deck name, and the two runs overwrote each other.
+            bench = dict(zip(keys, ex.map(lambda k: measure(sims[k], "%s_%s" % (k[0], users[k][0])), keys)))
         kitlib = {k: liberty_figures(kit_lib, k[0], first_arc(sims[k])) for k in keys}
         two = {c: (LIB.area_um2(c), [(k, kit_area(k)) for k in ks]) for c, ks in SAME_FUNCTION.items() if c in cells}
     except (ci.CellError, B.SimError) as e:

@@ -48,7 +48,7 @@ quit -noprompt
 """)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
     r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, "extract.tcl"], cwd=work,
-                       capture_output=True, text=True, env=env, timeout=300)
+                       capture_output=True, text=True, env=env)
     out = os.path.join(work, f"F_{cell}.spice")
     if r.returncode != 0 or not os.path.exists(out):
         die(f"{gds}: Magic extraction failed (log in {work})")

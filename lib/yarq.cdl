@@ -11,6 +11,19 @@ MN1 Y A2 s1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MN2 Y B1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 .ENDS
 
+* A21OI_X2: Y = !((A1 & A2) | B1), two fingers: NMOS A1-A2 series stacks (s1, s2), PMOS parallel pairs
+.SUBCKT A21OI_X2 A1 A2 B1 Y VDD VSS
+*.PININFO A1:I A2:I B1:I Y:O VDD:B VSS:B
+MP0 z A1 VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
+MP1 z A2 VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
+MP2 Y B1 z VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
+MN0 s1 A2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN1 Y A1 s1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN2 s2 A2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN3 Y A1 s2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN4 Y B1 VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
+.ENDS
+
 * A21O_X1: X = (A1 & A2) | B1; n = AOI21, X = !n
 .SUBCKT A21O_X1 A1 A2 B1 X VDD VSS
 *.PININFO A1:I A2:I B1:I X:O VDD:B VSS:B
@@ -22,6 +35,21 @@ MN1 n A2 s1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MN2 n B1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP3 X n VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 MN3 X n VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+.ENDS
+
+* A221OI_X1: Y = !((A1 & A2) | (B1 & B2) | C1)
+.SUBCKT A221OI_X1 A1 A2 B1 B2 C1 Y VDD VSS
+*.PININFO A1:I A2:I B1:I B2:I C1:I Y:O VDD:B VSS:B
+MP0 za A1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP1 za A2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP2 zb B1 za VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP3 zb B2 za VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP4 Y C1 zb VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MN0 s1 A2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN1 Y A1 s1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN2 s2 B2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN3 Y B1 s2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN4 Y C1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 .ENDS
 
 * A22OI_X1: Y = !((A1 & A2) | (B1 & B2))
@@ -446,6 +474,19 @@ MP2 Y B1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 MN0 z A1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MN1 z A2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MN2 Y B1 z VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+.ENDS
+
+* O21AI_X2: Y = !((A1 | A2) & B1), two fingers: PMOS A1-A2 series stacks (s1, s2), NMOS parallel pairs
+.SUBCKT O21AI_X2 A1 A2 B1 Y VDD VSS
+*.PININFO A1:I A2:I B1:I Y:O VDD:B VSS:B
+MP0 s1 A1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP1 Y A2 s1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP2 s2 A1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP3 Y A2 s2 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP4 Y B1 VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
+MN0 z A1 VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
+MN1 z A2 VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
+MN2 Y B1 z VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
 .ENDS
 
 * TAP: well and substrate ties only, no devices

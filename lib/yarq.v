@@ -17,6 +17,21 @@ endmodule
 `endcelldefine
 
 `celldefine
+module A21OI_X2 (A1, A2, B1, Y);
+  input A1;
+  input A2;
+  input B1;
+  output Y;
+  assign Y = !((A1 & A2) | B1);
+  specify
+    (A1 -=> Y) = (0, 0);
+    (A2 -=> Y) = (0, 0);
+    (B1 -=> Y) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module A21O_X1 (A1, A2, B1, X);
   input A1;
   input A2;
@@ -27,6 +42,25 @@ module A21O_X1 (A1, A2, B1, X);
     (A1 +=> X) = (0, 0);
     (A2 +=> X) = (0, 0);
     (B1 +=> X) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module A221OI_X1 (A1, A2, B1, B2, C1, Y);
+  input A1;
+  input A2;
+  input B1;
+  input B2;
+  input C1;
+  output Y;
+  assign Y = !((A1 & A2) | (B1 & B2) | C1);
+  specify
+    (A1 -=> Y) = (0, 0);
+    (A2 -=> Y) = (0, 0);
+    (B1 -=> Y) = (0, 0);
+    (B2 -=> Y) = (0, 0);
+    (C1 -=> Y) = (0, 0);
   endspecify
 endmodule
 `endcelldefine
@@ -463,6 +497,21 @@ endmodule
 
 `celldefine
 module O21AI_X1 (A1, A2, B1, Y);
+  input A1;
+  input A2;
+  input B1;
+  output Y;
+  assign Y = !((A1 | A2) & B1);
+  specify
+    (A1 -=> Y) = (0, 0);
+    (A2 -=> Y) = (0, 0);
+    (B1 -=> Y) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module O21AI_X2 (A1, A2, B1, Y);
   input A1;
   input A2;
   input B1;

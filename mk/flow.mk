@@ -12,8 +12,9 @@ CHECK_TARGETS += $(BLOCK_GDS) $(BLOCK_REPORTS)
 .PHONY: blocks
 blocks: $(BLOCK_GDS) $(BLOCK_REPORTS)
 
-# Post-route delay and power after OpenRCX extraction (scripts/block_timing.py, typ and slow).
-TIMED_BLOCKS := $(filter cmp64%,$(BLOCKS))
+# Post-route delay and power after OpenRCX extraction (scripts/block_timing.py, typ and slow): every block
+# whose config names the outputs to time (YARQ_OUTPUTS; cells_all's outputs are single cells and two ties).
+TIMED_BLOCKS := $(sort $(basename $(notdir $(shell grep -l '^export YARQ_OUTPUTS' flow/blocks/*.mk))))
 CHECK_TARGETS += $(B)/reports/blocks/timing.txt
 $(B)/reports/blocks/timing.txt: $(TIMED_BLOCKS:%=$(B)/flow/%/final.gds) scripts/block_timing.py
 	@mkdir -p $(@D)
@@ -23,11 +24,12 @@ $(B)/reports/blocks/timing.txt: $(TIMED_BLOCKS:%=$(B)/flow/%/final.gds) scripts/
 # ngspice on the extracted critical paths (scripts/block_spice.py, typ): the fan-out cone of each worst
 # path's start port as Magic-extracted transistors, every net's OpenRCX SPEF RC; docs/blocks.md.
 # final.odb is written by the flow together with final.gds (the empty rule orders them).
-SPICE_ODB := $(TIMED_BLOCKS:%=$(B)/flow/%/final.odb)
+SPICE_BLOCKS := $(TIMED_BLOCKS)
+TIMED_ODB := $(TIMED_BLOCKS:%=$(B)/flow/%/final.odb)
 CHECK_TARGETS += $(B)/reports/blocks/spice.txt
-$(SPICE_ODB): $(B)/flow/%/final.odb: $(B)/flow/%/final.gds ;
-$(B)/reports/blocks/spice.txt: $(SPICE_ODB) $(CELLS:%=$(B)/extract/%.spice) lib/yarq_typ_1p20V_25C.lib char/bench.py scripts/block_spice.py
-	@$(PY) scripts/block_spice.py $(TIMED_BLOCKS) --out $@
+$(TIMED_ODB): $(B)/flow/%/final.odb: $(B)/flow/%/final.gds ;
+$(B)/reports/blocks/spice.txt: $(SPICE_BLOCKS:%=$(B)/flow/%/final.odb) $(CELLS:%=$(B)/extract/%.spice) lib/yarq_typ_1p20V_25C.lib char/bench.py scripts/block_spice.py
+	@$(PY) scripts/block_spice.py $(SPICE_BLOCKS) --out $@
 	@cat $@
 
 # Maintainer target: rewrite the generated sections of docs/blocks.md, docs/blocks-kit.md and the README's

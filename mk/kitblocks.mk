@@ -25,7 +25,7 @@ $(KIT_BLOCKS_REPORT): $(KIT_BLOCK_ODB) scripts/block_timing.py scripts/block_cel
 	@{ echo "# Kit-cell blocks, written by make kit-blocks (mk/kitblocks.mk); the source of the kit's block figures."; \
 	   for b in $(KIT_BLOCKS); do \
 	     $(PY) scripts/block_timing.py $(B)/kitflow/$$b/final.odb --kit --name $$b-kit || exit 1; \
-	     $(PY) scripts/block_cells.py $(B)/kitflow/$$b/final.v $(KIT_CELLS_LEF) --cdl $(KIT_CELLS_CDL) --name $$b-kit || exit 1; \
+	     $(PY) scripts/block_cells.py $(B)/kitflow/$$b/final.v $(KIT_CELLS_LEF) --cdl $(KIT_CELLS_CDL) --name $$b-kit --kinds || exit 1; \
 	     sed "s/^$$b /$$b-kit /" $(B)/kitflow/$$b/flow_time.txt || exit 1; \
 	   done; } > $@.tmp && mv $@.tmp $@ || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 .DEFAULT_GOAL := $(KIT_BLOCKS_GOAL)

@@ -3,6 +3,7 @@
 
   assemble.py sandwich CELL OUTDIR        -> OUTDIR/T_CELL.gds  : TAP | CELL | TAP
   assemble.py array OUT.gds CELL...       -> two rows, second mirrored, every pair of cells abutting
+  batch() (scripts/check_cells_drc.py)   -> every cell's TAP | CELL | TAP in one layout, set apart
 Cells are read from build/gds/<CELL>.gds; the frame holds references, not copies of shapes.
 """
 import os
@@ -58,10 +59,32 @@ def sandwich(cell_name, outdir):
     for n in {"TAP", cell_name}:
         load(layout, n)
     top = layout.create_cell("T_" + cell_name)
-    place_row(top, layout, ["TAP", cell_name, "TAP"], 0, False, 3360)
+    place_row(top, layout, ["TAP", cell_name, "TAP"], 0, False, tech_number("row_height_nm"))
     out = os.path.join(outdir, "T_" + cell_name + ".gds")
     layout.write(out)
     return out
+
+
+def batch(cells, out, gap_nm, per_row=8):
+    """Every cell's TAP | CELL | TAP (cells T_<CELL>, as sandwich() makes them) in one layout, top cell
+    named after out, gap_nm apart in both directions. Returns {CELL: its sandwich's box in nm}."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for n in set(cells) | {"TAP"}:
+        load(layout, n)
+    top = layout.create_cell(os.path.splitext(os.path.basename(out))[0])
+    h = tech_number("row_height_nm")
+    boxes, x, y = {}, 0, 0
+    for k, name in enumerate(cells):
+        if k and k % per_row == 0:
+            x, y = 0, y + h + gap_nm
+        frame = layout.create_cell("T_" + name)
+        w = place_row(frame, layout, ["TAP", name, "TAP"], 0, False, h)
+        top.insert(db.CellInstArray(frame.cell_index(), db.Trans(db.Vector(x, y))))
+        boxes[name] = (x, y, x + w, y + h)
+        x += w + gap_nm
+    layout.write(out)
+    return boxes
 
 
 def pair_sequence(cells):

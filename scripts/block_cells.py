@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Logic cells and port buffers of a routed block's netlist, with their area from the cells' LEF.
 
-    block_cells.py NETLIST.v LEF [LEF ...] [--name NAME] [--cdl CDL ...]
+    block_cells.py NETLIST.v LEF [LEF ...] [--name NAME] [--cdl CDL ...] [--kinds]
 
 One line:
   NAME netlist logic_cells=N logic_um2=A port_buffers=N port_buffer_cell=CELL port_buffer_um2=A
        [logic_transistors=N]
+and with --kinds a second line, the logic instances of each cell:
+  NAME kinds CELL=N CELL=N ...
 logic_transistors (with --cdl): the devices of the logic instances' subcircuits in the CDL files, each
 M line counted m x ng times (a two-finger device is two transistors).
 Port buffers are the instances OpenROAD-flow-scripts puts on the ports (named inputN / outputN); the other
@@ -89,12 +91,17 @@ def line(name, c):
             + (" logic_transistors=%d" % c["logic_transistors"] if "logic_transistors" in c else ""))
 
 
+def kinds_line(name, c):
+    return "%s kinds %s" % (name, " ".join("%s=%d" % kv for kv in sorted(c["kinds"].items())))
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("netlist")
     ap.add_argument("lef", nargs="+")
     ap.add_argument("--name")
     ap.add_argument("--cdl", action="append", default=[])
+    ap.add_argument("--kinds", action="store_true", help="a second line: instances of each logic cell")
     a = ap.parse_args()
     for p in [a.netlist] + a.lef + a.cdl:
         if not os.path.isfile(p):
@@ -104,7 +111,10 @@ def main():
     except KeyError as e:
         fail("%s: cell %s has no SIZE in %s (or no subcircuit in %s)" % (a.netlist, e.args[0], " ".join(a.lef),
                                                                      " ".join(a.cdl) or "-"))
-    print(line(a.name or os.path.basename(os.path.dirname(os.path.abspath(a.netlist))), c))
+    name = a.name or os.path.basename(os.path.dirname(os.path.abspath(a.netlist)))
+    print(line(name, c))
+    if a.kinds:
+        print(kinds_line(name, c))
 
 
 if __name__ == "__main__":

@@ -46,10 +46,11 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "char"))
 import bench as B  # noqa: E402
 import cellinfo as ci  # noqa: E402
+sys.path.insert(0, HERE)
+from yarqkit import block_outputs  # noqa: E402
 
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 KIT = os.path.join(FLOW_HOME, "platforms", "ihp-sg13g2")
-OUTPUTS = ("A_LT_B", "A_EQU_B")
 CORNER = "typ_1p20V_25C"
 SLEW_NS = 0.05      # comb.sdc set_input_transition (Liberty slew thresholds 20-80 %)
 LOAD_F = 5e-15      # comb.sdc set_load 0.005 pF
@@ -65,10 +66,21 @@ extract_parasitics -ext_model_file {rules}
 write_spef {spef}
 read_spef {spef}
 foreach out {{{outputs}}} {{
-  set port [get_ports -quiet $out]
-  if {{[llength $port] == 0}} {{ puts "BS error no output port $out"; exit 1 }}
+  # The output port, or of a bus (Y for Y[31:0]) the bit with the worst arrival.
+  set port ""
+  set best -1e30
+  foreach q [get_ports *] {{
+    if {{[get_property $q direction] ne "output"}} {{ continue }}
+    regsub {{\[[0-9]+\]$}} [get_full_name $q] {{}} bus
+    if {{$bus ne $out}} {{ continue }}
+    set e [find_timing_paths -to $q -path_delay max]
+    if {{[llength $e] == 0}} {{ continue }}
+    set a [[[lindex $e 0] path] arrival]
+    if {{$a > $best}} {{ set best $a; set port $q }}
+  }}
+  if {{$port eq ""}} {{ puts "BS error no output port or path $out"; exit 1 }}
+  puts "BS port $out [get_full_name $port]"
   set ends [find_timing_paths -to $port -path_delay max]
-  if {{[llength $ends] == 0}} {{ puts "BS error no path to $out"; exit 1 }}
   set p [[lindex $ends 0] path]
   puts [format "BS arrival %s %.5f" $out [expr {{[$p arrival] * 1e9}}]]
   set pins [$p pins]
@@ -180,8 +192,8 @@ def bit_of(port):
 def sensitise(logic, start, path_nets, out):
     """Vector (dict input->0/1, start excluded) under which start toggles every path net and out."""
     word, k = bit_of(start)
-    if word is None:
-        raise ValueError("start %s is not A[i]/B[i]" % start)
+    if word is None or any(bit_of(p)[0] is None for p in logic.inputs):
+        return sensitise_any(logic, start, path_nets, out)
     other = "B" if word == "A" else "A"
     nbits = 1 + max(bit_of(p)[1] for p in logic.inputs if bit_of(p)[0])
     states = ((0, 0), (1, 1), (0, 1), (1, 0))
@@ -243,6 +255,48 @@ def sensitise(logic, start, path_nets, out):
             choice[k] = rng.randrange(2)
         if climb(choice) == goal:
             return vec(choice)
+    return full[0] if full else None
+
+
+def sensitise_any(logic, start, path_nets, out):
+    """sensitise() for a block with inputs besides A/B bit pairs (alu32: CI, OP): the same climb and seeded
+    restarts over every other input bit on its own."""
+    others = sorted(p for p in logic.inputs if p != start)
+    nets = list(path_nets) + [out]
+    side = {n for o, _, ins in logic.order if o in nets for n in ins.values()} - set(nets) - {start}
+    goal = (len(nets), len(nets))
+    full = []
+
+    def score(v):
+        v = dict(v)
+        v[start] = 0
+        r0 = logic.run(v)
+        v[start] = 1
+        r1 = logic.run(v)
+        toggled = sum(1 for n in nets if r0[n] != r1[n])
+        stray = sum(1 for n in side if r0[n] != r1[n])
+        if toggled == len(nets) and not full:
+            full.append({p: v[p] for p in others})
+        return (toggled - stray, toggled)
+
+    import random
+    rng = random.Random(7)
+    for attempt in range(40):
+        v = {p: (0 if attempt == 0 else rng.randrange(2)) for p in others}
+        best = score(v)
+        for _ in range(6):
+            improved = False
+            for p in others:
+                v[p] ^= 1
+                sc = score(v)
+                if sc > best:
+                    best, improved = sc, True
+                else:
+                    v[p] ^= 1
+                if best == goal:
+                    return v
+            if not improved:
+                break
     return full[0] if full else None
 
 
@@ -315,11 +369,11 @@ def read_spef(path):
 
 
 # ---------------------------------------------------------------- openroad
-def run_sta(odb, lib, sdc, rules, work, name):
+def run_sta(odb, lib, sdc, rules, work, name, outputs):
     spef = os.path.join(work, name + ".spef")
     tcl = os.path.join(work, name + "_sta.tcl")
     open(tcl, "w").write(TCL.format(odb=odb, lib=lib, sdc=sdc, rules=rules, spef=spef,
-                                    outputs=" ".join(OUTPUTS)))
+                                    outputs=" ".join(outputs)))
     proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", tcl],
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = proc.stdout
@@ -328,10 +382,11 @@ def run_sta(odb, lib, sdc, rules, work, name):
     if err:
         fail("%s: %s" % (name, err.group(1)))
     sta = {}
-    for out in OUTPUTS:
+    for out in outputs:
+        port = re.search(r"^BS port %s (\S+)" % re.escape(out), log, re.M)
         arr = re.search(r"^BS arrival %s (\S+)" % out, log, re.M)
         st = re.search(r"^BS start %s (\S+)" % out, log, re.M)
-        if proc.returncode != 0 or not arr or not st or not os.path.isfile(spef):
+        if proc.returncode != 0 or not port or not arr or not st or not os.path.isfile(spef):
             first = re.search(r"^\[?ERROR.*$|^Error.*$", log, re.M)
             fail("%s: openroad failed (%s)" % (name, first.group(0) if first else "rc=%d" % proc.returncode))
         pins = re.findall(r"^BS pin %s (\S+) (\S+)" % out, log, re.M)
@@ -341,7 +396,8 @@ def run_sta(odb, lib, sdc, rules, work, name):
             if n not in nets:
                 nets.append(n)
         sta[out] = {"arrival": float(arr.group(1)), "start": st.group(1), "pins": [p for p, _ in pins],
-                    "nets": [n for n in nets if n not in (st.group(1), out)], "edges": edges}
+                    "port": port.group(1), "nets": [n for n in nets if n not in (st.group(1), port.group(1))],
+                    "edges": edges}
     return sta, spef
 
 
@@ -515,7 +571,7 @@ def main():
     ap.add_argument("--rules", default=os.path.join(KIT, "rcx_patterns.rules"))
     ap.add_argument("--whole", action="store_true",
                     help="every logic instance as transistors (default: the start ports' fan-out cone)")
-    ap.add_argument("--only", choices=OUTPUTS, help="simulate this output only")
+    ap.add_argument("--only", help="simulate this output only (one of the block's YARQ_OUTPUTS)")
     ap.add_argument("--scale-path-cap", type=float, default=1.0,
                     help="planted fault: scale the SPEF caps of the biggest path net of --only's path")
     args = ap.parse_args()
@@ -537,25 +593,28 @@ def main():
         t_start = time.time()
         work = os.path.join(args.work, b)
         os.makedirs(work, exist_ok=True)
-        sta, spef = run_sta(os.path.join(args.flow, b, "final.odb"), args.lib, args.sdc, args.rules, work, b)
+        outputs = block_outputs(b)
+        if args.only and args.only not in outputs:
+            fail("%s: --only %s is none of its outputs %s" % (b, args.only, " ".join(outputs)))
+        outs = [args.only] if args.only else list(outputs)
+        sta, spef = run_sta(os.path.join(args.flow, b, "final.odb"), args.lib, args.sdc, args.rules, work, b, outs)
         ports, insts = read_verilog(os.path.join(args.flow, b, "final.v"))
         logic = Logic(ports, insts, funcs)
         spef_nets = read_spef(spef)
-        outs = [args.only] if args.only else list(OUTPUTS)
         phases, info = [], {}
         for out in outs:
             s = sta[out]
-            vec = sensitise(logic, s["start"], s["nets"], out)
+            vec = sensitise(logic, s["start"], s["nets"], s["port"])
             if vec is None:
                 fail("%s %s: no vector found that toggles every net of the STA path from %s"
                      % (b, out, s["start"]))
             v = dict(vec)
             v[s["start"]] = 0
-            lo = logic.run(v)[out]
+            lo = logic.run(v)[s["port"]]
             v[s["start"]] = 1
-            hi = logic.run(v)[out]
+            hi = logic.run(v)[s["port"]]
             info[out] = {"vec": vec, "out_when_start_high": hi, "out_when_start_low": lo}
-            phases.append((out, s["start"], vec))
+            phases.append((s["port"], s["start"], vec))
         scale_net = None
         if args.scale_path_cap != 1.0:
             cands = [n for n in sta[args.only]["nets"] if n in spef_nets]
@@ -597,9 +656,9 @@ def main():
             sta_fall = s["edges"].get(("fall" if up_is_rise else "rise", "fall"))
             spice = max(rise_ns, fall_ns)
             fault = "" if scale_net is None else " fault=cap_x%g:%s" % (args.scale_path_cap, scale_net)
-            rows.append("%s %s start=%s sta_ns=%.3f spice_ns=%.3f ratio=%.3f spice_rise_ns=%.3f spice_fall_ns=%.3f "
+            rows.append("%s %s start=%s port=%s sta_ns=%.3f spice_ns=%.3f ratio=%.3f spice_rise_ns=%.3f spice_fall_ns=%.3f "
                         "sta_rise_ns=%s sta_fall_ns=%s path_nets=%d deck=%s devices=%d sim_s=%.1f runtime_s=%.1f%s"
-                        % (b, out, s["start"], s["arrival"], spice, spice / s["arrival"], rise_ns, fall_ns,
+                        % (b, out, s["start"], s["port"], s["arrival"], spice, spice / s["arrival"], rise_ns, fall_ns,
                            "%.3f" % sta_rise if sta_rise is not None else "none",
                            "%.3f" % sta_fall if sta_fall is not None else "none",
                            len(s["nets"]), "whole" if args.whole else "cone", devices, sim_s, time.time() - t_start, fault))

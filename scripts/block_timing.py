@@ -7,13 +7,14 @@
 For each routed odb and each corner (typ, slow: one `openroad -exit` run each, about 0.5 s): OpenRCX
 (extract_parasitics with the kit's rcx_patterns.rules) writes a SPEF, OpenSTA reads it back with that
 corner's Liberty and reports
-  - t_A_LT_B / t_A_EQU_B: the worst (max) arrival time at each output over all input-to-output paths,
-    with the SDC's input delay 0, input transition and output load (flow/blocks/comb.sdc);
+  - t_<OUT>_ns for each output port (a bus as one, e.g. t_Y_ns for Y[31:0]), in name order: the worst
+    (max) arrival time there over all input-to-output paths, with the SDC's input delay 0, input
+    transition and output load (flow/blocks/comb.sdc);
   - power: report_power total after `set_power_activity -input -activity A` (default 0.1) relative to
     the SDC clock (vclk 2.0 ns in comb.sdc: 0.1 means 0.05 toggles/ns = 50 M transitions/s per input);
   - area_um2: core area; cell_um2 / cells: placed logic cells (fillers, decaps and taps left out).
 One line per block and corner:
-  cmp64_tree corner=typ area_um2=.. t_A_LT_B_ns=.. t_A_EQU_B_ns=.. power_uW=.. cells=.. cell_um2=..
+  cmp64_tree corner=typ area_um2=.. t_A_EQU_B_ns=.. t_A_GT_B_ns=.. t_A_LT_B_ns=.. power_uW=.. cells=.. cell_um2=..
 Defaults: our Liberty lib/yarq_{typ_1p20V_25C,slow_1p08V_125C}.lib; --kit takes the stock platform's
 sg13g2_stdcell typ/slow Liberty instead. Any missing input fails with one line naming it (exit 2).
 """
@@ -28,7 +29,6 @@ import tempfile
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 KIT = os.path.join(FLOW_HOME, "platforms", "ihp-sg13g2")
-OUTPUTS = ("A_LT_B", "A_EQU_B")
 
 TCL = r"""
 read_db {odb}
@@ -52,13 +52,19 @@ extract_parasitics -ext_model_file {rules}
 write_spef {spef}
 read_spef {spef}
 set_power_activity -input -activity {activity}
-foreach out {{{outputs}}} {{
-  set pin [get_ports -quiet $out]
-  if {{[llength $pin] == 0}} {{ puts "BT error no output port $out"; exit 1 }}
-  set ends [find_timing_paths -to $pin -path_delay max]
-  if {{[llength $ends] == 0}} {{ puts "BT error no path to $out"; exit 1 }}
+# Worst (max) arrival per output bus: Y[0..31] report as Y.
+set worst [dict create]
+foreach p [get_ports *] {{
+  if {{[get_property $p direction] ne "output"}} {{ continue }}
+  regsub {{\[[0-9]+\]$}} [get_full_name $p] {{}} bus
+  set ends [find_timing_paths -to $p -path_delay max]
+  if {{[llength $ends] == 0}} {{ puts "BT error no path to [get_full_name $p]"; exit 1 }}
   set arr [[[lindex $ends 0] path] arrival]
-  puts [format "BT delay %s %.4f" $out [expr {{$arr * 1e9}}]]
+  if {{![dict exists $worst $bus] || $arr > [dict get $worst $bus]}} {{ dict set worst $bus $arr }}
+}}
+if {{[dict size $worst] == 0}} {{ puts "BT error no output port"; exit 1 }}
+foreach bus [lsort [dict keys $worst]] {{
+  puts [format "BT delay %s %.4f" $bus [expr {{[dict get $worst $bus] * 1e9}}]]
 }}
 report_power -digits 6
 """
@@ -77,7 +83,7 @@ def need(path, what):
 def run_corner(odb, name, corner, lib, args, tmp):
     spef = os.path.join(tmp, "%s_%s.spef" % (name, corner))
     tcl = TCL.format(odb=odb, lib=lib, sdc=args.sdc, rules=args.rules, spef=spef,
-                     activity=args.activity, outputs=" ".join(OUTPUTS))
+                     activity=args.activity)
     tcl_file = os.path.join(tmp, "%s_%s.tcl" % (name, corner))
     with open(tcl_file, "w") as f:
         f.write(tcl)
@@ -93,11 +99,11 @@ def run_corner(odb, name, corner, lib, args, tmp):
     delays = dict(re.findall(r"^BT delay (\S+) (\S+)", log, re.M))
     # report_power's "Total" row: internal, switching, leakage, total (W).
     totals = [float(t.split()[4]) for t in re.findall(r"^Total\s.*$", log, re.M)]
-    if proc.returncode != 0 or not m or len(delays) != len(OUTPUTS) or len(totals) != 1:
+    if proc.returncode != 0 or not m or not delays or len(totals) != 1:
         first = re.search(r"^\[?ERROR.*$|^Error.*$", log, re.M)
         fail("%s %s: openroad failed (%s)" % (name, corner, first.group(0) if first else "rc=%d" % proc.returncode))
-    print("%s corner=%s area_um2=%s t_A_LT_B_ns=%.3f t_A_EQU_B_ns=%.3f power_uW=%.2f cells=%s cell_um2=%s"
-          % (name, corner, m.group(1), float(delays["A_LT_B"]), float(delays["A_EQU_B"]),
+    print("%s corner=%s area_um2=%s %s power_uW=%.2f cells=%s cell_um2=%s"
+          % (name, corner, m.group(1), " ".join("t_%s_ns=%.3f" % (o, float(t)) for o, t in delays.items()),
              totals[0] * 1e6, m.group(2), m.group(3)))
     sys.stdout.flush()
 

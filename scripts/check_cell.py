@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Kit DRC (TAP | CELL | TAP, --no_density) and LVS (against cells/CELL.cdl) for one cell.
+"""Kit LVS (TAP | CELL | TAP against cells/CELL.cdl) for one cell, beside its kit DRC (--no_density) line
+of the batch run (scripts/check_cells_drc.py, build/reports/cells_drc.txt).
 
-Writes build/reports/cells/CELL.txt: one line 'CELL drc=<n> <rule:count...> lvs=<result> drc_s=<t> lvs_s=<t>'.
+Writes build/reports/cells/CELL.txt: one line 'CELL drc=<n> <rule:count...> lvs=<result> lvs_s=<t>'.
 Cells without devices (TAP, FILL) get a structural check instead of a device match:
 no device extracted and both rails continuous across the cell.
 """
@@ -31,14 +32,23 @@ def rails_continuous(gds, cell):
     return True
 
 
+def cells_drc_line(cell):
+    """'CELL drc=<n> <rule:count...>' of the batch kit DRC (scripts/check_cells_drc.py)."""
+    import check_cells_drc
+    if os.path.exists(check_cells_drc.REPORT):
+        for line in open(check_cells_drc.REPORT):
+            if line.split()[:1] == [cell]:
+                return line.strip()
+    sys.exit(f"check_cell: {check_cells_drc.REPORT}: no line for {cell} (run scripts/check_cells_drc.py)")
+
+
 def main(cell):
     work = os.path.join(yk.BUILD, "check", cell)
     os.makedirs(work, exist_ok=True)
     assemble.GDS_DIR = yk.GDS_DIR
     gds = assemble.sandwich(cell, work)
     top = "T_" + cell
-    t0 = time.time()
-    counts = yk.run_drc(gds, top, os.path.join(work, "drc"))
+    drc = cells_drc_line(cell)
     t1 = time.time()
     cdl = yk.sandwich_cdl(cell, os.path.join(work, top + ".cdl"))
     matched, extracted = yk.run_lvs(gds, cdl, top, os.path.join(work, "lvs"))
@@ -49,8 +59,7 @@ def main(cell):
         devices = sum(1 for l in open(extracted) if l.startswith("M")) if extracted else -1
         rails = rails_continuous(os.path.join(yk.GDS_DIR, cell + ".gds"), cell)
         lvs = "structural-ok" if devices == 0 and rails else f"structural-bad(devices={devices},rails={rails})"
-    rules = " ".join(f"{k}:{v}" for k, v in sorted(counts.items()))
-    line = f"{cell} drc={sum(counts.values())} {rules} lvs={lvs} drc_s={t1 - t0:.1f} lvs_s={t2 - t1:.1f}".replace("  ", " ")
+    line = f"{drc} lvs={lvs} lvs_s={t2 - t1:.1f}"
     os.makedirs(os.path.join(yk.BUILD, "reports", "cells"), exist_ok=True)
     with open(os.path.join(yk.BUILD, "reports", "cells", cell + ".txt"), "w") as f:
         f.write(line + "\n")

@@ -46,14 +46,21 @@ OUR_CDL = "lib/yarq.cdl"
 # The paper's transistor counts of the logic (../shared/seeds/000_...: 64 x 9 T + 63 x 10 T; the modified design)
 PAPER_T = {"cmp64_tree": 1206, "cmp64_mod": 1300}
 TIMED = ("cmp64_tree", "cmp64_mod")
-BLOCKS = ("cmp64_tree", "cmp64_mod", "cells_all")
-OUTPUTS = ("A_LT_B", "A_EQU_B")
+BLOCKS = ("cmp64_tree", "cmp64_mod", "alu32", "cells_all")
+# The blocks whose logic ABC maps from RTL on both libraries (docs/blocks-kit.md, "alu32"), their outputs.
+MAPPED = {"alu32": yk.block_outputs("alu32")}
+# The AND-OR-invert family of issue 15: how many of each ABC chose in a mapped block.
+AOI_FAMILY = ("A21OI_X1", "A21OI_X2", "A21O_X1", "O21AI_X1", "O21AI_X2", "A22OI_X1", "A221OI_X1")
+OUTPUTS = yk.block_outputs("cmp64_tree")  # the comparators' tables: A_LT_B, A_EQU_B
+# The blocks ngspice checks on their extracted critical paths (scripts/block_spice.py), each at its outputs.
+SPICED = TIMED + tuple(MAPPED)
 CORNERS = (("typ", "typ_1p20V_25C"), ("slow", "slow_1p08V_125C"))
 NICK = {"cmp64_tree": "tree", "cmp64_mod": "modified"}
 RTL = {"cmp64_tree": "G/EQ tree: a CMPENC_X1 per bit pair, merge levels alternating CMPMRGN_X1 / CMPMRGP_X1 "
                      "(no inverter between levels), NOR2 for A_GT_B",
        "cmp64_mod": "byte trees on the alternating tree (CMPENCN_X1, CMPMRGP_X1 / CMPMRGN_X1 / CMPMRGP_X2), "
                     "Y0 AND8, Y3..Y6 AND5/4/3/2, Y1/Y2/OR by ABC, YE AND8",
+       "alu32": "32-bit ALU slice (add with carry, AND, OR, XOR) in plain RTL, mapped by Yosys/ABC",
        "cells_all": "every cell of the library once (TAP/FILL by the flow)"}
 
 
@@ -150,6 +157,14 @@ class Sources:
             return t[(block + "-kit", kind)][key]
         except KeyError:
             raise SourceError("%s: no %s %s for %s (run make kit-blocks)" % (KIT_REPORT, kind, key, block))
+
+    def kit_kinds(self, block):
+        """{kit cell: instances} of a kit block's logic (the 'kinds' line of block_cells.py --kinds)."""
+        self.kit(block, "netlist", "logic_cells")
+        t = self._c["kit"]
+        if (block + "-kit", "kinds") not in t:
+            raise SourceError("%s: no kinds line for %s (run make kit-blocks)" % (KIT_REPORT, block))
+        return t[(block + "-kit", "kinds")]
 
     def check(self, block, key):
         def read(b):
@@ -262,15 +277,15 @@ def every(values, key, unit=""):
 def spice_edges(S):
     """Per-edge ngspice / STA ratios of every path."""
     rs = []
-    for b in TIMED:
-        for o in OUTPUTS:
+    for b in SPICED:
+        for o in yk.block_outputs(b):
             for e in ("rise", "fall"):
                 rs.append(float(S.spice(b, o, "spice_%s_ns" % e)) / float(S.spice(b, o, "sta_%s_ns" % e)))
     return rs
 
 
 def spice_range(S):
-    rs = [(float(S.spice(b, o, "ratio")), S.spice(b, o, "ratio")) for b in TIMED for o in OUTPUTS]
+    rs = [(float(S.spice(b, o, "ratio")), S.spice(b, o, "ratio")) for b in SPICED for o in yk.block_outputs(b)]
     lo, hi = min(rs)[1], max(rs)[1]
     return "%s to %s" % (T(("spice", "ratio", "min"), fig(lo)), T(("spice", "ratio", "max"), fig(hi)))
 
@@ -285,12 +300,15 @@ def sec_blocks_table(S):
     for b in BLOCKS:
         c, d = S.cells(b), S.def_(b)
         taps = d["masters"].get("TAP", 0)
-        if b in TIMED:
+        if b in TIMED or b in MAPPED:
             kinds = ", ".join("%s %s" % (T(("cells", b, k), n), k)
                               for k, n in sorted(c["kinds"].items(), key=lambda kv: (-kv[1], kv[0])))
             logic = "%s (%s)" % (kinds, T(("cells", b, "logic"), c["logic_cells"]))
             core = T(("ours", b, "typ", "area"), fig(S.timing(b, "typ", "area_um2")))
             eq = "directed cases and %s random pairs (tb_cmp64.v)" % T(("tb", "NRAND"), nrand)
+            if b in MAPPED:
+                eq = "directed cases and %s random operands (tb_alu32.v)" % T(
+                    ("tb", "alu32"), S.bench("tb_alu32.v", r"parameter\s+NRAND\s*=\s*(\d+)"))
         else:
             import cellinfo as ci
             lib_cells = ci.all_cells()
@@ -366,22 +384,64 @@ def sec_kit_cells(S):
 
 def sec_kit_flow(S):
     return ("Kit flow wall time of the run that wrote the committed report (flow_s of flow/kit/run_kit_block.sh): "
-            "%s s (tree) and %s s (modified)." % (
+            "%s s (tree), %s s (modified) and %s s (alu32)." % (
                 T(("kitflow", "cmp64_tree"), S.kit("cmp64_tree", "flow", "flow_s")),
-                T(("kitflow", "cmp64_mod"), S.kit("cmp64_mod", "flow", "flow_s"))))
+                T(("kitflow", "cmp64_mod"), S.kit("cmp64_mod", "flow", "flow_s")),
+                T(("kitflow", "alu32"), S.kit("alu32", "flow", "flow_s"))))
+
+
+def sec_kit_mapped(S):
+    """The RTL blocks that ABC maps on both libraries: delay, area, power and cells, ours against the kit's."""
+    rows = ["| block | figure | ours | kit | ours / kit |", "|---|---|---|---|---|"]
+    for b, outs in MAPPED.items():
+        for c, lib in CORNERS:
+            for q in outs + ("power",):
+                label = ("t_%s ns" % q if q != "power" else "power uW") + " %s (%s)" % (c, lib)
+                rows.append("| %s | %s | %s | %s | %s |" % (b, label, t_ours(S, b, c, q), t_kit(S, b, c, q),
+                                                           t_ratio(S, b, c, q)))
+        rows.append("| %s | core area um2 | %s | %s | %s |" % (b, t_ours(S, b, "typ", "area"),
+                                                                t_kit(S, b, "typ", "area"), t_ratio(S, b, "typ", "area")))
+        c = S.cells(b)
+        for key, label, fmt in (("logic_cells", "logic cells", str), ("logic_um2", "logic cell area um2", num),
+                                ("logic_transistors", "logic transistors", str),
+                                ("port_buffer_um2", "port buffer area um2", num)):
+            ours, kit = float(c[key]), float(S.kit(b, "netlist", key))
+            rows.append("| %s | %s | %s | %s | %s |" % (
+                b, label, T(("cells", b, key), fmt(c[key])), T(("kitcells", b, key), fig(S.kit(b, "netlist", key))),
+                T(("cellratio", b, key), num(ours / kit))))
+    return "\n".join(rows)
+
+
+def sec_kit_mapped_kinds(S):
+    """Cells by type in the mapped blocks: ours, the kit's, and the AND-OR-invert family's share."""
+    out = []
+    for b in MAPPED:
+        c = S.cells(b)
+        kit = S._get("kitkinds_" + b, lambda: {k: int(v) for k, v in S.kit_kinds(b).items()})
+        ours = ", ".join("%s %s" % (k, T(("kinds", b, k), n)) for k, n in sorted(c["kinds"].items(), key=lambda kv: (-kv[1], kv[0])))
+        kits = ", ".join("%s %s" % (k.replace("sg13g2_", ""), T(("kitkinds", b, k), n))
+                         for k, n in sorted(kit.items(), key=lambda kv: (-kv[1], kv[0])))
+        fam = sum(c["kinds"].get(k, 0) for k in AOI_FAMILY)
+        out += ["**%s, ours** (%s logic cells): %s." % (b, T(("cells", b, "logic"), c["logic_cells"]), ours), "",
+                "**%s, kit** (%s logic cells): %s." % (b, T(("kitcells", b, "logic_cells"), S.kit(b, "netlist", "logic_cells")), kits), "",
+                "AND-OR-invert family (issue 15) in ours: %s of %s logic cells (%s)." % (
+                    T(("family", b), fam), T(("cells", b, "logic2"), c["logic_cells"]),
+                    ", ".join("%s %s" % (k, T(("family", b, k), c["kinds"].get(k, 0))) for k in AOI_FAMILY))]
+    return "\n".join(out)
 
 
 def sec_blocks_spice(S):
     rows = ["| block | output | start | STA ns | ngspice ns (worse edge) | ngspice / STA | "
             "rise: ngspice / STA ns | fall: ngspice / STA ns |", "|---|---|---|---|---|---|---|---|"]
-    for b in TIMED:
-        for o in OUTPUTS:
+    for b in SPICED:
+        for o in yk.block_outputs(b):
             sp = lambda k: T(("spice", b, o, k), fig(S.spice(b, o, k)))  # noqa: E731
             rows.append("| %s | %s | %s | %s | %s | %s | %s / %s | %s / %s |" % (
                 b, o, S.spice(b, o, "start"), t_ours(S, b, "typ", o), sp("spice_ns"), sp("ratio"),
                 sp("spice_rise_ns"), sp("sta_rise_ns"), sp("spice_fall_ns"), sp("sta_fall_ns")))
     rs = spice_edges(S)
-    devs = ", ".join("%s %s" % (b, T(("spice", b, "devices"), S.spice(b, OUTPUTS[0], "devices"))) for b in TIMED)
+    devs = ", ".join("%s %s" % (b, T(("spice", b, "devices"), S.spice(b, yk.block_outputs(b)[0], "devices")))
+                     for b in SPICED)
     rows += ["", "ngspice / STA on the worse edge: %s; edge by edge (rise and fall of every path): %s to %s.\n"
              "Devices in the cone decks: %s." % (spice_range(S), T(("spice", "edge", "min"), num(min(rs))),
                                                  T(("spice", "edge", "max"), num(max(rs))), devs)]
@@ -406,6 +466,8 @@ def sec_readme_blocks(S):
             "Icarus equivalence with the reference. After OpenRCX extraction, typ: t_A_LT_B %s ns,\n"
             "t_A_EQU_B %s ns (tree / modified); ngspice / STA on the extracted critical paths %s;\n"
             "the same RTL on the kit's cells %s and %s ns (docs/blocks-kit.md, `make kit-blocks`, not in CI).\n"
+            "alu32 (our RTL, mapped by ABC on both libraries): t_Y %s ns against the kit's %s ns, core area\n"
+            "%s x the kit's, %s of its %s logic cells from the AND-OR-invert family.\n"
             "`make signoff` (docs/signoff.md): the kit's antenna check gives %s and our top-level\n"
             "label deck (decks/toplabels.drc) %s; the kit's density rules are measured and reported per\n"
             "layer: a bare block stays below the chip-level minimums (Activ/GatPoly fill is the chip's filler run\n"
@@ -413,6 +475,9 @@ def sec_readme_blocks(S):
             % (every(drc, "drc", "items"), every(lvs, "lvs"),
                pair("A_LT_B", "ours"), pair("A_EQU_B", "ours"), spice_range(S),
                pair("A_LT_B", "kit"), pair("A_EQU_B", "kit"),
+               t_ours(S, "alu32", "typ", "Y"), t_kit(S, "alu32", "typ", "Y"), t_ratio(S, "alu32", "typ", "area"),
+               T(("family", "alu32"), sum(S.cells("alu32")["kinds"].get(k, 0) for k in AOI_FAMILY)),
+               T(("cells", "alu32", "logic"), S.cells("alu32")["logic_cells"]),
                every(ant, "antenna", "items"), every(lab, "labels", "items")))
 
 
@@ -425,6 +490,8 @@ SECTIONS = {
     "kit-cells": ("kit", sec_kit_cells),
     "kit-compare": ("kit", sec_kit_compare),
     "kit-flow": ("kit", sec_kit_flow),
+    "kit-mapped": ("kit", sec_kit_mapped),
+    "kit-mapped-kinds": ("kit", sec_kit_mapped_kinds),
     "readme-blocks": ("readme", sec_readme_blocks),
 }
 
@@ -539,11 +606,11 @@ def _lib_pct(key):
 
 
 def _setting(key):
-    """One value of an ORFS setting, the same in every flow/blocks/cmp64*.mk and flow/kit/*.mk."""
+    """One value of an ORFS setting, the same in every flow/blocks/*.mk but cells_all.mk and flow/kit/*.mk."""
     vals = set()
     for d in ("flow/blocks", "flow/kit"):
         for f in sorted(os.listdir(path(d))):
-            if f.endswith(".mk") and f.startswith("cmp64"):
+            if f.endswith(".mk") and not f.startswith("cells_all"):
                 vals.add(_re(os.path.join(d, f), r"^export %s\s*=\s*([\d.]+)" % key))
     if len(vals) != 1:
         raise SourceError("%s differs between the block configs: %s" % (key, sorted(vals)))
@@ -588,9 +655,9 @@ CONSTANTS = [
     (("kit",), r"vclk (\d+\.\d+) ns", SDC, lambda: [_re(SDC, r"create_clock -name vclk -period ([\d.]+)")]),
     (("kit",), r"input\s+transition (\d+\.\d+) ns", SDC, lambda: [_re(SDC, r"set_input_transition ([\d.]+)")]),
     (("kit",), r"output load (\d+) fF", SDC, lambda: [round(_re(SDC, r"set_load ([\d.]+)") * 1000, 9)]),
-    (("kit",), r"CORE_UTILIZATION (\d+)", "flow/blocks/cmp64*.mk, flow/kit/*.mk",
+    (("kit",), r"CORE_UTILIZATION (\d+)", "flow/blocks/*.mk but cells_all.mk, flow/kit/*.mk",
      lambda: [_setting("CORE_UTILIZATION")]),
-    (("kit",), r"PLACE_DENSITY (\d+\.\d+)", "flow/blocks/cmp64*.mk, flow/kit/*.mk", lambda: [_setting("PLACE_DENSITY")]),
+    (("kit",), r"PLACE_DENSITY (\d+\.\d+)", "flow/blocks/*.mk but cells_all.mk, flow/kit/*.mk", lambda: [_setting("PLACE_DENSITY")]),
 ]
 
 

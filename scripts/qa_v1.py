@@ -240,6 +240,15 @@ def cmd_cells(cells):
         rules = " ".join(f"{k}:{v}" for k, v in sorted(tot.items()))
         lines.append(f"{cell} qa={sum(tot.values())} {rules} qa_s={dt:.1f}".replace("  ", " "))
         print(lines[-1], flush=True)
+    # The same one-run layout the kit's DRC gets (scripts/check_cells_drc.py): the speed comparison's input.
+    import check_cells_drc
+    gds = os.path.join(QA, check_cells_drc.TOP + ".gds")
+    assemble.batch(cells, gds, check_cells_drc.BATCH_GAP_NM)
+    counts, dt = run_deck(gds, check_cells_drc.TOP, os.path.join(QA, check_cells_drc.TOP + ".lyrdb"))
+    tot = total(counts)
+    rules = " ".join(f"{k}:{v}" for k, v in sorted(tot.items()))
+    lines.append(f"{check_cells_drc.TOP} qa={sum(tot.values())} {rules} qa_s={dt:.1f}".replace("  ", " "))
+    print(lines[-1])
     gds = os.path.join(QA, "ARRAY.gds")
     assemble.array(gds, cells)
     counts, dt = run_deck(gds, "ARRAY", os.path.join(QA, "ARRAY.lyrdb"))
@@ -269,8 +278,11 @@ def cmd_kit():
     print("\n".join(lines))
 
 
-def kit_time(path):
-    m = re.search(r"drc_s=([\d.]+)", open(path).read()) if os.path.exists(path) else None
+def kit_time_of(path, name):
+    """drc_s of the line named name in a kit DRC report (None when missing)."""
+    if not os.path.exists(path):
+        return None
+    m = re.search(r"^%s .*drc_s=([\d.]+)" % re.escape(name), open(path).read(), re.M)
     return float(m.group(1)) if m else None
 
 

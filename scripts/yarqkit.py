@@ -60,6 +60,17 @@ def kit_env():
     return env
 
 
+def block_outputs(block):
+    """The outputs a block's delay is measured and checked at (YARQ_OUTPUTS of flow/blocks/<block>.mk; a bus
+    by its name: Y for Y[31:0]); () when it names none."""
+    path = os.path.join(ROOT, "flow", "blocks", block + ".mk")
+    for line in open(path):
+        m = re.match(r"\s*export\s+YARQ_OUTPUTS\s*=\s*(.*)$", line)
+        if m:
+            return tuple(m.group(1).split())
+    return ()
+
+
 def rdb_counts(path):
     import klayout.rdb as rdb
     db = rdb.ReportDatabase("")

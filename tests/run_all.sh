@@ -1,21 +1,51 @@
 #!/usr/bin/env bash
 # Runs every suite in tests/suites (each prints PASS/FAIL lines) and ends with 'N passed, N failed'.
+# Suites are independent (each has its own work folder under build/): YARQ_TEST_JOBS of them run at once
+# (default 2, CI's two cores); each suite's output is printed whole, in suite order, as it completes.
 cd "$(dirname "$0")/.." || exit 2
 PY=${PY:-/opt/eda/bin/python3}
+JOBS=${YARQ_TEST_JOBS:-2}
 log=build/reports/tests.log
+out=build/reports/tests
 mkdir -p build/reports
+rm -rf "$out"; mkdir -p "$out"
 : > "$log"
 start=$(date +%s)
-for suite in tests/suites/*; do
-  echo "== $suite" | tee -a "$log"
+suites=(tests/suites/*)
+
+run_suite() {
+  local suite=$1 name t0
+  name=$(basename "$suite")
+  t0=$(date +%s)
   case "$suite" in
-    *.py) "$PY" "$suite" 2>&1 | tee -a "$log" ;;
-    *.sh) bash "$suite" 2>&1 | tee -a "$log" ;;
+    *.py) "$PY" "$suite" > "$out/$name.out" 2>&1 ;;
+    *.sh) bash "$suite" > "$out/$name.out" 2>&1 ;;
   esac
-  rc=${PIPESTATUS[0]}
+  echo "$? $(( $(date +%s) - t0 ))" > "$out/$name.rc.tmp" && mv "$out/$name.rc.tmp" "$out/$name.rc"
+}
+
+(
+  for suite in "${suites[@]}"; do
+    while [ "$(jobs -rp | wc -l)" -ge "$JOBS" ]; do wait -n; done
+    run_suite "$suite" &
+  done
+  wait
+) &
+launcher=$!
+
+for suite in "${suites[@]}"; do
+  name=$(basename "$suite")
+  # Waits for this suite's end (its rc file), however long it runs: no time limit decides a result.
+  while [ ! -f "$out/$name.rc" ]; do
+    kill -0 "$launcher" 2>/dev/null || [ -f "$out/$name.rc" ] || { echo "0 0" > "$out/$name.rc"; echo "FAIL $suite: never ran" > "$out/$name.out"; }
+    sleep 1
+  done
+  read -r rc secs < "$out/$name.rc"
+  { echo "== $suite (${secs} s)"; cat "$out/$name.out"; } | tee -a "$log"
   # A suite that crashes before reporting counts as a failure of its own.
-  [ "$rc" -ne 0 ] && ! grep -q "^FAIL" <(sed -n "/^== ${suite//\//\\/}/,\$p" "$log") && echo "FAIL $suite: exited $rc" | tee -a "$log"
+  [ "$rc" -ne 0 ] && ! grep -q "^FAIL" "$out/$name.out" && echo "FAIL $suite: exited $rc" | tee -a "$log"
 done
+wait "$launcher"
 [ "${BUILD_RC:-0}" -ne 0 ] && echo "FAIL make all: exited $BUILD_RC (see its output above)" | tee -a "$log"
 # Figures not yet met (docs/open-goals.md): printed on every run, never counted as passed or failed.
 echo "== open goals (docs/open-goals.md)"

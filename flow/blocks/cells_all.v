@@ -3,7 +3,7 @@
 // cell can be optimised away; the test counts each master in the routed netlist.
 module cells_all (a, b, c, d, e, f, g, h, y);
   input  a, b, c, d, e, f, g, h;
-  output [40:0] y;
+  output [43:0] y;
   wire n1, n2, n3, gg, qq, gn, qn, en, eq;
 
   INV_X1     u_inv1  (.A(a), .Y(y[0]));
@@ -47,6 +47,9 @@ module cells_all (a, b, c, d, e, f, g, h, y);
   A21O_X1    u_a21o  (.A1(b), .A2(e), .B1(h), .X(y[38]));
   O21AI_X1   u_o21ai (.A1(c), .A2(f), .B1(a), .Y(y[39]));
   A22OI_X1   u_a22oi (.A1(d), .A2(g), .B1(b), .B2(h), .Y(y[40]));
+  A221OI_X1  u_a221oi (.A1(a), .A2(e), .B1(c), .B2(g), .C1(h), .Y(y[41]));
+  A21OI_X2   u_a21oi2 (.A1(b), .A2(f), .B1(d), .Y(y[42]));
+  O21AI_X2   u_o21ai2 (.A1(e), .A2(g), .B1(c), .Y(y[43]));
   TIEHI      u_hi    (.HI(y[22]));
   TIELO      u_lo    (.LO(y[23]));
 endmodule

@@ -33,8 +33,9 @@ Rect notch_fill(const Rect& a, const Rect& b) {
 }
 
 Router::Router(const Tech& tech, RouteGrid grid, std::vector<Obstacle> fixed, std::vector<Rect> actives,
-               bool allow_metal2)
-    : grid_(std::move(grid)), fixed_(std::move(fixed)), actives_(std::move(actives)), allow_metal2_(allow_metal2) {
+               bool allow_metal2, bool metal2_vertical)
+    : grid_(std::move(grid)), fixed_(std::move(fixed)), actives_(std::move(actives)), allow_metal2_(allow_metal2),
+      metal2_vertical_(metal2_vertical) {
   half_[idx(RouteLayer::Poly)] = tech.num("gate_length_nm") / 2;
   half_[idx(RouteLayer::Metal1)] = tech.num("m1_width_nm") / 2;
   half_[idx(RouteLayer::Metal2)] = tech.num("m2_width_nm") / 2;
@@ -173,7 +174,10 @@ bool Router::search(const std::set<Node>& from, const std::set<Node>& to, const 
     if (a.layer != b.layer) return via_cost_;
     Coord len = std::abs(x(a) - x(b)) + std::abs(y(a) - y(b));
     if (a.layer == RouteLayer::Poly) return 2 * len;
-    if (a.layer == RouteLayer::Metal2) return 2 * len;  // Metal2 is the block router's: use it sparingly
+    if (a.layer == RouteLayer::Metal2) {  // Metal2 is the block router's: use it sparingly
+      bool across = y(a) == y(b);
+      return (metal2_vertical_ && across ? 8 : 2) * len;
+    }
     // Metal1 running along the band between the actives takes the room gate contacts need.
     if (y(a) == y(b) && y(a) > grid_.band_low && y(a) < grid_.band_high) return 6 * len;
     return len;

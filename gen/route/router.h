@@ -60,7 +60,7 @@ struct RoutedNet {
 class Router {
  public:
   Router(const Tech& tech, RouteGrid grid, std::vector<Obstacle> fixed, std::vector<Rect> actives,
-         bool allow_metal2);
+         bool allow_metal2, bool metal2_vertical = false);
   // Routes every net; throws std::runtime_error naming the first net that cannot be routed.
   std::map<std::string, RoutedNet> route(const std::vector<NetRequest>& nets);
   Coord x(const Node& n) const { return grid_.xs[n.xi]; }
@@ -95,6 +95,7 @@ class Router {
   std::vector<Obstacle> fixed_;
   std::vector<Rect> actives_;
   bool allow_metal2_;
+  bool metal2_vertical_;
 };
 
 }  // namespace yarq

@@ -336,7 +336,7 @@ void CellBuilder::place_and_route(Coord off, Coord width, std::vector<Shape> bod
     reqs.push_back(req);
   }
 
-  Router router(tech_, grid_def, fixed, actives, recipe_.metal2);
+  Router router(tech_, grid_def, fixed, actives, recipe_.metal2, recipe_.metal2_vertical);
   std::map<std::string, RoutedNet> routed;
   try {
     routed = router.route(reqs);

@@ -84,9 +84,12 @@ Recipe Recipe::load(const std::string& path) {
       if (run.wn_nm <= 0 || run.wp_nm <= 0) throw std::runtime_error(where + "run needs wn= and wp=");
       r.runs.push_back(run);
     } else if (key == "route") {
-      need(2, "route metal2");
+      if (w.size() != 2 && w.size() != 3) throw std::runtime_error(where + "expected 'route metal2 [vertical]'");
       if (w[1] != "metal2") throw std::runtime_error(where + "route takes 'metal2', got '" + w[1] + "'");
+      if (w.size() > 2 && w[2] != "vertical")
+        throw std::runtime_error(where + "route metal2 takes only 'vertical' after it, got '" + w[2] + "'");
       r.metal2 = true;
+      r.metal2_vertical = w.size() > 2;
     } else if (key == "gap") {
       need(2, "gap NM");
       pending_gap = parse_coord(w[1], where, "gap");

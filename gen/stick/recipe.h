@@ -35,6 +35,10 @@ struct Recipe {
   std::string cell;
   std::string kind = "logic";    // logic | tap | fill
   bool metal2 = false;           // 'route metal2': the cell may use Metal2 inside (multi-stage cells)
+  // 'route metal2 vertical': Metal2 across the cell costs four times Metal2 along it. A block router's
+  // Metal2 runs vertically; a horizontal in-cell strap closes every track it crosses (issue 15: alu32's
+  // detailed route stalled on A221OI_X1's two straps).
+  bool metal2_vertical = false;
   int width_sites = 0;           // fixed width for tap/fill, minimum for logic
   std::vector<Pin> pins;
   std::vector<Run> runs;

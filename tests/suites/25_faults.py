@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Planted faults on copies of real cells; the kit's DRC or LVS must catch each, under the named rule.
   - INV_X1: Metal1 of Y brought 120 nm from A's Metal1 (M1.b 0.18)
-  - NAND2_X1: an Activ strip 120 nm from the NMOS active (Act.b 0.21)
+  - NAND2_X1: an Activ strip 120 nm from the NMOS active (Act.b 0.21), between INV_X1 and NOR2_X1 in the
+    one-run layout of scripts/check_cells_drc.py: caught, and only on NAND2_X1's line
   - INV_X1: the only contact of net A (its poly contact) removed -> LVS mismatch
   - BUF_X2: the only contact of inner node n1 onto its gates removed -> LVS mismatch
   - CMPENC_X1 (asymmetric: G = !A & B): inputs A and B swapped at the pins -> LVS mismatch
@@ -87,6 +88,32 @@ def drc_fault(name, cell, mutate, rule):
     gds, top, d = sandwich_with(cell, layout, name)
     counts = yk.run_drc(gds, top, os.path.join(d, "drc"))
     yk.say(counts.get(rule, 0) > 0, f"planted fault caught by kit DRC: {name} -> {rule}", str(dict(counts)))
+
+
+def batch_drc_fault(name, cell, mutate, rule, neighbours=("INV_X1", "NOR2_X1")):
+    """The damaged cell among clean ones in the one-run layout of scripts/check_cells_drc.py: the kit's DRC
+    finds the rule and the attribution puts every item on the damaged cell's line, none on its neighbours'."""
+    import check_cells_drc
+    layout, c = load(cell)
+    mutate(layout, c)
+    d = os.path.join(WORK, name)
+    os.makedirs(d, exist_ok=True)
+    layout.write(os.path.join(d, cell + ".gds"))
+    for n in ("TAP",) + tuple(neighbours):
+        other = kdb.Layout()
+        other.read(os.path.join(yk.GDS_DIR, n + ".gds"))
+        other.write(os.path.join(d, n + ".gds"))
+    assemble.GDS_DIR = d
+    top = check_cells_drc.TOP
+    gds = os.path.join(d, top + ".gds")
+    order = [neighbours[0], cell] + list(neighbours[1:])
+    boxes = assemble.batch(order, gds, check_cells_drc.BATCH_GAP_NM, per_row=2)
+    yk.run_drc(gds, top, os.path.join(d, "drc"))
+    per, lost = check_cells_drc.attribute(os.path.join(d, "drc", f"{top}_{top}_full.lyrdb"), boxes)
+    clean = all(not per[n] for n in neighbours)
+    yk.say(per[cell].get(rule, 0) > 0 and clean and lost == 0,
+           f"planted fault caught by kit DRC in the one-run layout, on its own cell's line: {name} -> {rule}",
+           "; ".join(f"{k}: {dict(v)}" for k, v in per.items()) + f"; unattributed {lost}")
 
 
 def lvs_fault(name, cell, mutate):
@@ -334,7 +361,7 @@ def and8_faults():
 
 for name, fn in [
     ("INV_X1 Metal1 space 0.12", lambda: drc_fault("inv_m1_space", "INV_X1", m1_space_cut, "M1.b")),
-    ("NAND2_X1 Activ space 0.12", lambda: drc_fault("nand2_act_space", "NAND2_X1", act_space_cut, "Act.b")),
+    ("NAND2_X1 Activ space 0.12", lambda: batch_drc_fault("nand2_act_space", "NAND2_X1", act_space_cut, "Act.b")),
     ("INV_X1 contact of A removed", lambda: lvs_fault("inv_no_contact", "INV_X1", remove_contact_of("A"))),
     ("BUF_X2 contact of n1 removed", lambda: lvs_fault("buf2_inner_contact", "BUF_X2", remove_inner_contact)),
     ("CMPENC_X1 inputs A and B swapped", lambda: lvs_fault("cmpenc_ab_swapped", "CMPENC_X1", swap_labels("A", "B"))),

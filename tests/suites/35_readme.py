@@ -88,8 +88,9 @@ CELLS_CLAIMS = [  # (phrase with one group per figure, [[source values of group 
      lambda: [[width("CMPENC_X1")]]),
     (r"EQN = OAI21\(An, B, GN\),\s+12 T, (\d+\.\d+) um\.", lambda: [[width("CMPENCN_X1")]]),
     (r"G the X1 OAI21 \(it feeds one gate\), 14 T, (\d+\.\d+) um;", lambda: [[width("CMPMRGP_X2")]]),
-    (r"A21OI_X1 and A21O_X1 have the kit's widths \((\d+\.\d+), (\d+\.\d+) um\)",
-     lambda: [[width("A21OI_X1"), kit_width("A21OI_X1")], [width("A21O_X1"), kit_width("A21O_X1")]]),
+    (r"A21OI_X1, A21O_X1, A221OI_X1 and A21OI_X2 have the kit's widths\s+\((\d+\.\d+), (\d+\.\d+), (\d+\.\d+), (\d+\.\d+) um\)",
+     lambda: [[width(c), kit_width(c)] for c in ("A21OI_X1", "A21O_X1", "A221OI_X1", "A21OI_X2")]),
+    (r"O21AI_X2 is (\d+\.\d+) um \(the kit has no o21ai_2\)", lambda: [[width("O21AI_X2")]]),
     (r"O21AI_X1 is one site wider than o21ai_1 \((\d+\.\d+) um\) and A22OI_X1 two sites wider than a22oi_1 \((\d+\.\d+) um\)",
      lambda: [[width("O21AI_X1"), kit_width("O21AI_X1") + 0.48], [width("A22OI_X1"), kit_width("A22OI_X1") + 0.96]]),
 ]

@@ -233,19 +233,17 @@ def speed():
     if not os.path.exists(qa_rep):
         say(False, "qa_v1 speed", "build/reports/qa_v1.txt missing (run make)")
         return
-    for line in open(qa_rep):
-        m = re.match(r"(\S+) .*qa_s=([\d.]+)", line)
-        if not m:
-            continue
-        name, t = m.group(1), float(m.group(2))
-        if name == "ARRAY":  # the kit's DRC runs on the all-pairs array (26_abut.py), not on this two-row one
-            continue
-        kit = os.path.join(yk.BUILD, "reports", f"cells/{name}.txt")
-        kt = qa.kit_time(kit)
-        if kt is None:
-            say(False, f"qa_v1 speed {name}", f"no kit time in {kit}")
-            continue
-        say(t < kt, f"qa_v1 speed {name} ({t:.1f} s vs kit {kt:.1f} s)", "deck slower than the kit's DRC")
+    # The kit's DRC runs once on every cell's TAP | CELL | TAP (scripts/check_cells_drc.py); the deck's run on
+    # that same layout is the ALLCELLS line.
+    import check_cells_drc
+    top = check_cells_drc.TOP
+    t = next((float(m.group(1)) for m in (re.match(r"%s .*qa_s=([\d.]+)" % top, l) for l in open(qa_rep)) if m), None)
+    kt = qa.kit_time_of(check_cells_drc.REPORT, top)
+    if t is None or kt is None:
+        say(False, "qa_v1 speed", f"no {top} time in {qa_rep} ({t}) or {check_cells_drc.REPORT} ({kt})")
+        return
+    say(t < kt, f"qa_v1 speed on every cell's TAP|cell|TAP in one layout ({t:.1f} s vs kit {kt:.1f} s)",
+        "deck slower than the kit's DRC")
 
 
 if __name__ == "__main__":

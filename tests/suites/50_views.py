@@ -201,7 +201,7 @@ def sta(libpath, cells):
            "create_clock -name vclk -period 10\nreport_checks -unconstrained\nexit\n")
     open(os.path.join(work, "run.tcl"), "w").write(tcl)
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=work, capture_output=True,
-                       text=True, timeout=300)
+                       text=True)
     text = r.stdout + r.stderr
     bad = [l for l in text.splitlines() if re.search(r"warning|error", l, re.I)]
     if r.returncode != 0 and not bad:

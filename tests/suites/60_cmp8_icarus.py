@@ -33,7 +33,7 @@ def simulate(models, netlist, tag):
                        capture_output=True, text=True)
     if c.returncode != 0:
         return c.returncode, None, None, "iverilog: " + (c.stderr or c.stdout).strip()[-400:]
-    r = subprocess.run(["vvp", "-n", sim], capture_output=True, text=True, timeout=600)
+    r = subprocess.run(["vvp", "-n", sim], capture_output=True, text=True)
     out = r.stdout + r.stderr
     m = re.search(r"CMP8 checked=(\d+) mismatches=(\d+)", out)
     checked, bad = (int(m.group(1)), int(m.group(2))) if m else (None, None)

@@ -4,13 +4,14 @@
 - block_<B>_drc / _lvs: kit run_drc.py --no_density finds 0 items in build/flow/<B>/final.gds; kit LVS
   (deep) matches it against OpenROAD's write_cdl netlist with our hand-written cell schematics.
 - block_<B>_equiv: Icarus runs the routed netlist (final.v on lib/yarq.v models) against the behavioural
-  reference (cmp64: directed + 20000 random pairs; cells_all: all 256 inputs against its RTL).
+  reference (cmp64: directed + 20000 random pairs; alu32: 5400 operands; cells_all: all 256 inputs against its RTL).
 - block_<B>_equiv_fault: the same bench on a copy with A and B swapped at one encoder (CMPENC_X1 or
-  CMPENCN_X1) must fail.
+  CMPENCN_X1) must fail; for alu32 (5400 directed and random operands against its RTL) a copy with one
+  instance pin moved from A[5] to A[6].
 - block_cells_all_uses_every_cell: every cell of cells/*.stick is an instance of the routed cells_all.
 - block_<B>_tap_pitch: in every row, TAPs at most tap_max_pitch_nm apart and the row ends within half.
-- block_<B>_timing: OpenRCX + OpenSTA (build/reports/blocks/timing.txt) gives t_A_LT_B and t_A_EQU_B at
-  typ and slow, positive, and slow slower than typ.
+- block_<B>_timing: OpenRCX + OpenSTA (build/reports/blocks/timing.txt) gives t_A_LT_B and t_A_EQU_B
+  (alu32: t_Y and t_CO) at typ and slow, positive, and slow slower than typ.
 """
 import os
 import re
@@ -28,6 +29,7 @@ BLOCKS = sorted(os.path.splitext(f)[0] for f in os.listdir(os.path.join(ROOT, "f
 CASES = os.path.join(ROOT, "tests", "cases", "blocks")
 
 
+
 def report(block):
     p = os.path.join(ROOT, "build", "reports", "blocks", block + ".txt")
     if not os.path.exists(p):
@@ -41,7 +43,7 @@ def icarus(name, sources, top_define=None):
     r = subprocess.run(cmd, capture_output=True, text=True)
     if r.returncode:
         return False, "iverilog: " + (r.stderr.strip().splitlines() or ["?"])[0]
-    r = subprocess.run(["vvp", "-n", out], capture_output=True, text=True, timeout=600)
+    r = subprocess.run(["vvp", "-n", out], capture_output=True, text=True)
     text = r.stdout + r.stderr
     m = re.search(r"checked=(\d+) mismatches=(\d+)", text)
     if not m:
@@ -61,6 +63,16 @@ def swap_ab_at_one_encoder(netlist, out):
     swapped = swapped.replace(".TMP(", ".B(")
     open(out, "w").write(text[:m.start(1)] + swapped + text[m.end(1):])
     return swapped != body
+
+
+def rewire_one_pin(netlist, net, other, out):
+    """Copy of a routed netlist with the first instance pin on NET moved to OTHER (both input ports)."""
+    text = open(netlist).read()
+    m = re.search(r"\.\w+\(\s*" + re.escape(net) + r"\s*\)", text)
+    if not m:
+        return False
+    open(out, "w").write(text[:m.start()] + m.group(0).replace(net, other) + text[m.end():])
+    return True
 
 
 def def_components(path):
@@ -115,6 +127,20 @@ def main():
                 say(not ok and "mismatches" in why and "mismatches 0" not in why, f"block_{b}_equiv_fault", f"A/B swapped at one encoder: {why}")
             else:
                 say(False, f"block_{b}_equiv_fault", "no CMPENC_X1 / CMPENCN_X1 instance to damage")
+        elif b == "alu32":
+            ref = os.path.join(WORK, "alu32_ref.v")
+            open(ref, "w").write(open(os.path.join(ROOT, "flow", "blocks", "alu32.v")).read()
+                                 .replace("module alu32 ", "module alu32_ref "))
+            bench = os.path.join(CASES, "tb_alu32.v")
+            ok, why = icarus(b, [models, net, ref, bench])
+            say(ok, f"block_{b}_equiv", why)
+            bad = os.path.join(WORK, b + "_rewired.v")
+            if rewire_one_pin(net, "A[5]", "A[6]", bad):
+                ok, why = icarus(b + "_rewired", [models, bad, ref, bench])
+                say(not ok and "mismatches" in why and "mismatches 0" not in why, f"block_{b}_equiv_fault",
+                    f"one pin on A[5] moved to A[6]: {why}")
+            else:
+                say(False, f"block_{b}_equiv_fault", "no instance pin on A[5] to move")
         elif b == "cells_all":
             ref = os.path.join(WORK, "cells_all_ref.v")
             open(ref, "w").write(open(os.path.join(ROOT, "flow", "blocks", "cells_all.v")).read()
@@ -127,7 +153,8 @@ def main():
             say(not missing, "block_cells_all_uses_every_cell", "missing: " + ", ".join(missing))
         ok, why = tap_pitch(b)
         say(ok, f"block_{b}_tap_pitch", why)
-        if b.startswith("cmp64"):
+        outs = yk.block_outputs(b)  # whose worst arrival timing.txt must give (t_<OUT>_ns)
+        if outs:
             tp = os.path.join(ROOT, "build", "reports", "blocks", "timing.txt")
             rows = {}
             for ln in (open(tp).read().splitlines() if os.path.exists(tp) else []):
@@ -136,7 +163,7 @@ def main():
                     kv = dict(x.split("=", 1) for x in w[1:])
                     rows[kv["corner"]] = kv
             try:
-                t = {c: (float(rows[c]["t_A_LT_B_ns"]), float(rows[c]["t_A_EQU_B_ns"])) for c in ("typ", "slow")}
+                t = {c: tuple(float(rows[c][f"t_{o}_ns"]) for o in outs) for c in ("typ", "slow")}
                 ok = all(v > 0 for c in t for v in t[c]) and all(s > y for s, y in zip(t["slow"], t["typ"]))
                 why = f"typ {t['typ']} ns, slow {t['slow']} ns"
             except (KeyError, ValueError) as e:

@@ -3,7 +3,7 @@
 `timescale 1ns/1ps
 module tb_cells_all;
   reg [7:0] in;
-  wire [40:0] y, y_ref;
+  wire [43:0] y, y_ref;
   integer i, bad;
   cells_all     dut (.a(in[0]), .b(in[1]), .c(in[2]), .d(in[3]), .e(in[4]), .f(in[5]), .g(in[6]), .h(in[7]), .y(y));
   cells_all_ref ref (.a(in[0]), .b(in[1]), .c(in[2]), .d(in[3]), .e(in[4]), .f(in[5]), .g(in[6]), .h(in[7]), .y(y_ref));

@@ -47,7 +47,9 @@ that is clean alone but fails across the rail) must fail.
 | cell | W um | H um | area um2 | kit cell | kit W x H | kit area | area ratio | width ratio | delay ps ours / kit (ratio) |
 |---|---|---|---|---|---|---|---|---|---|
 | A21OI_X1 | 2.40 | 3.36 | 8.064 | sg13g2_a21oi_1 | 2.40 x 3.78 | 9.072 | 0.8889 | 1.000 | 287.0 / 289.0 (0.9932) |
-| A21O_X1 | 3.36 | 3.36 | 11.29 | sg13g2_a21o_1 | 3.36 x 3.78 | 12.701 | 0.8889 | 1.000 | 233.8 / 210.6 (1.111) |
+| A21OI_X2 | 3.84 | 3.36 | 12.902 | sg13g2_a21oi_2 | 3.84 x 3.78 | 14.515 | 0.8889 | 1.000 | 186.8 / 186.6 (1.001) |
+| A21O_X1 | 3.36 | 3.36 | 11.29 | sg13g2_a21o_1 | 3.36 x 3.78 | 12.701 | 0.8889 | 1.000 | 233.8 / 244.6 (0.9560) |
+| A221OI_X1 | 3.84 | 3.36 | 12.902 | sg13g2_a221oi_1 | 3.84 x 3.78 | 14.515 | 0.8889 | 1.000 | 372.6 / 382.7 (0.9736) |
 | A22OI_X1 | 3.84 | 3.36 | 12.902 | sg13g2_a22oi_1 | 2.88 x 3.78 | 10.886 | 1.185 | 1.333 | 297.4 / 304.0 (0.9782) |
 | AND2_X1 | 2.88 | 3.36 | 9.677 | sg13g2_and2_1 | 2.40 x 3.78 | 9.072 | 1.067 | 1.200 | 206.2 / 215.9 (0.9550) |
 | AND3_X1 | 3.36 | 3.36 | 11.29 | sg13g2_and3_1 | 3.36 x 3.78 | 12.701 | 0.8889 | 1.000 | 234.4 / 233.9 (1.002) |
@@ -79,6 +81,7 @@ that is clean alone but fails across the rail) must fail.
 | NOR2_X1 | 1.92 | 3.36 | 6.451 | sg13g2_nor2_1 | 1.92 x 3.78 | 7.258 | 0.8889 | 1.000 | 242.3 / 247.0 (0.9808) |
 | NOR2_X2 | 2.88 | 3.36 | 9.677 | sg13g2_nor2_2 | 2.88 x 3.78 | 10.886 | 0.8889 | 1.000 | 163.6 / 164.7 (0.9930) |
 | O21AI_X1 | 2.88 | 3.36 | 9.677 | sg13g2_o21ai_1 | 2.40 x 3.78 | 9.072 | 1.067 | 1.200 | 290.3 / 322.8 (0.8994) |
+| O21AI_X2 | 3.84 | 3.36 | 12.902 | sg13g2_o21ai_1 | 2.40 x 3.78 | 9.072 | 1.422 | 1.600 | 190.1 / 322.8 (0.5889) |
 | TAP | 0.96 | 3.36 | 3.226 | - | - | - | - | - | - |
 | TIEHI | 1.44 | 3.36 | 4.838 | sg13g2_tiehi | 1.92 x 3.78 | 7.258 | 0.6667 | 0.7500 | - |
 | TIELO | 1.44 | 3.36 | 4.838 | sg13g2_tielo | 1.92 x 3.78 | 7.258 | 0.6667 | 0.7500 | - |
@@ -118,10 +121,14 @@ CMPMRGP_X1 is the merge stage in the other polarity, inverted inputs to true out
 the width of CMPMRGN_X1): with CMPMRGN_X1 it makes the paper's alternating tree with no inverter between
 levels: cmp64_tree is built that way (docs/blocks.md).
 NAND8_X1 is the paper's 28 T NAND8 (four NAND2, two NOR2, NAND2); AND8_X1 adds the output inverter (30 T).
-The AND-OR-invert family (issue 15, in progress): A21OI_X1 and A21O_X1 have the kit's widths (2.40, 3.36 um);
+The AND-OR-invert family (issue 15): A21OI_X1, A21O_X1, A221OI_X1 and A21OI_X2 have the kit's widths
+(2.40, 3.36, 3.84, 3.84 um); O21AI_X2 is 3.84 um (the kit has no o21ai_2). A221OI_X1 needs two runs (the
+PMOS Euler paths put C1 at an end, the NMOS ones never), the X2 cells share the output column between the
+B1 fingers; A221OI_X1 keeps its in-cell Metal2 vertical (`route metal2 vertical`), which let alu32 route.
 O21AI_X1 is one site wider than o21ai_1 (2.88 um) and A22OI_X1 two sites wider than a22oi_1 (3.84 um): in
-every arrangement tried the router needs the extra tracks for the gate contacts of a 3- or 4-input cell with
-Metal2 inside (docs/open-goals.md).
+every arrangement tried the router needs the extra tracks for the gate contacts of a 3- or 4-input cell
+with Metal2 inside; a 3.36 um A22OI_X1 (its A stack around the B stack, joined in Metal2) passed the kit's
+DRC and LVS but stalled alu32's detailed route at its pins (docs/open-goals.md).
 Delay, power and leakage per cell, and why a cell loses where it does: docs/compare.md.
 
 ## Limits (what a cell can drive)
@@ -139,7 +146,9 @@ near 0.19 pF, about 60 X1 inverter inputs; the table (from `lib/yarq_slow_1p08V_
 | cell | output: max_capacitance pF (INV_X1 inputs) |
 |---|---|
 | A21OI_X1 | Y: 0.1927 (61) |
+| A21OI_X2 | Y: 0.3 (95) |
 | A21O_X1 | X: 0.3 (95) |
+| A221OI_X1 | Y: 0.1243 (40) |
 | A22OI_X1 | Y: 0.1908 (61) |
 | AND2_X1 | X: 0.3 (95) |
 | AND3_X1 | X: 0.3 (95) |
@@ -168,6 +177,7 @@ near 0.19 pF, about 60 X1 inverter inputs; the table (from `lib/yarq_slow_1p08V_
 | NOR2_X1 | Y: 0.1935 (62) |
 | NOR2_X2 | Y: 0.3 (95) |
 | O21AI_X1 | Y: 0.1914 (61) |
+| O21AI_X2 | Y: 0.3 (95) |
 | XNOR2_X1 | Y: 0.1921 (61) |
 | XNOR2_X2 | Y: 0.3 (95) |
 | XOR2_X1 | Y: 0.1934 (62) |
@@ -175,7 +185,8 @@ near 0.19 pF, about 60 X1 inverter inputs; the table (from `lib/yarq_slow_1p08V_
 
 ## Blocks (docs/blocks.md)
 `make blocks`: both 64-bit comparators of the paper (`cmp64_tree`: G/EQ tree of CMPENC_X1/CMPMRG_X1;
-`cmp64_mod`: 8-bit trees, then NAND8 (Y0), AND8/AND5/AND4/AND3/AND2 and an OR) and `cells_all` (every cell),
+`cmp64_mod`: 8-bit trees, then NAND8 (Y0), AND8/AND5/AND4/AND3/AND2 and an OR), `alu32` (a 32-bit ALU slice in
+plain RTL that Yosys/ABC map onto our Liberty) and `cells_all` (every cell),
 placed and routed with OpenROAD-flow-scripts on our platform `flow/platform/` (site yarq8t, TAP columns
 every 28.8 um, Metal1 followpins 0.28 um, Metal4 straps on the TAP columns).
 Figures made by scripts/figures.py from build/reports (`make`) and flow/kit/blocks_kit.txt (`make kit-blocks`):

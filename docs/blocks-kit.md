@@ -47,6 +47,21 @@ every port):
 | core area um2 | 5148 | 6592 | 5216 | 6477 |
 <!-- /figures:kit-cells -->
 
+## alu32: our RTL, mapped by ABC on both libraries (issue 15)
+flow/blocks/alu32.v is a 32-bit ALU slice written here in plain RTL (OP selects add with carry in and out,
+AND, OR, XOR), so Yosys/ABC choose every cell on both sides: ours from our Liberty (flow/blocks/alu32.mk),
+the kit's from its own (flow/kit/alu32.mk); same SDC and settings as the comparators. Both route clean on
+ours (docs/blocks.md: kit DRC, kit LVS, Icarus against the RTL). Delay is the worst arrival at any Y bit
+(t_Y) and at CO.
+
+<!-- figures:kit-mapped made by scripts/figures.py, checked by tests/suites/36_figures.py -->
+<!-- /figures:kit-mapped -->
+
+The cells ABC chose, by type:
+
+<!-- figures:kit-mapped-kinds made by scripts/figures.py, checked by tests/suites/36_figures.py -->
+<!-- /figures:kit-mapped-kinds -->
+
 ## Where the figures come from (issue 14: every goal met, docs/open-goals.md)
 Goals at typ, both blocks: core area <= 0.90x, power <= 1.00x, t_A_LT_B and t_A_EQU_B <= 0.85x the kit's
 (held by tests/suites/37_block_goals.py). What moved them, in the order it was done:

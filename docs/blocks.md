@@ -1,4 +1,4 @@
-# Blocks: both 64-bit comparators and an every-cell block, placed and routed on our cells
+# Blocks: both 64-bit comparators, an ALU slice and an every-cell block, placed and routed on our cells
 
 `make blocks` runs OpenROAD-flow-scripts (`$FLOW_HOME`) with our platform `flow/platform/` (site
 `yarq8t`, lib/ views, TAP columns, Metal1 followpins 0.28 um) on each `flow/blocks/<b>.mk`; then
@@ -23,6 +23,9 @@ final.def), kit DRC and LVS from build/reports/blocks/<b>.txt:
 Equivalence is simulated (Icarus on the routed netlist with lib/yarq.v models): directed cases (equal,
 one differing bit at each of the 64 positions both ways, all-0/all-1) and random pairs, half of
 them equal above a random bit; a copy with A and B swapped at one CMPENC_X1 must fail (it does).
+alu32 (issue 15: RTL that Yosys/ABC map, so the cells are ABC's choice; against the kit's mapping of the
+same RTL in docs/blocks-kit.md) runs against its own RTL: directed operands per OP (a carry through every
+bit among them) and random ones; a copy with one instance pin moved from A[5] to A[6] must fail (it does).
 
 ## Delay and power after extraction (OpenRCX + OpenSTA, our Liberty; kit cells in docs/blocks-kit.md)
 
@@ -88,6 +91,10 @@ two nets' nodes); a net whose driver is outside the cone is held at its logic va
 the driver pin, each input by a PWL source at its port node. One transient per block, one phase per
 output; gear, the characterisation's tolerances (char/bench.py timing_options) and a maximum step
 (scripts/block_spice.py MAX_STEP).
+
+alu32 has inputs besides the A/B bit pairs (CI, OP): its search flips every other input bit on its own
+(scripts/block_spice.py sensitise_any, the same climb and seeded restarts), and a bus output (Y) is
+checked at the bit with the worst arrival (the report's port=).
 
 The whole routed block as transistors (`block_spice.py --whole`, every logic instance of final.v) is too
 slow for CI; it is the reference the cone deck was checked against when the cone deck was introduced.

@@ -99,4 +99,6 @@ every pin square now carries its own label (before: one label per net), which pi
 
 About 1.7 s of each deck run is KLayout's own start-up (`klayout -b -r` of an empty script); the
 checks themselves take 0.01-0.3 s (the deck prints `time_s`). The whole kit library (84 cells) takes
-3-4 s. `make` writes build/reports/qa_v1.txt (per cell `qa=<items> qa_s=<t>`, and the array).
+3-4 s. `make` writes build/reports/qa_v1.txt (per cell `qa=<items> qa_s=<t>`, the array, and an ALLCELLS
+line: the deck on the one layout in which the kit's DRC checks every cell's TAP | CELL | TAP in a single run,
+scripts/check_cells_drc.py; tests/suites/40_qa_v1.py compares the two times on that same input).
