@@ -6,8 +6,9 @@
 # $FLOW_HOME come with the image: no registry serves those versions, so they are checked, not fetched.
 set -e
 PY=${PY:-/opt/eda/bin/python3}
-# Debian packages the build and tests use: installed (or confirmed current) on every run, not only when absent.
-apt_pkgs=(cmake g++ make git util-linux)
+# Debian packages the build and tests use (z3: scripts/block_spice.py sensitises a block path by SAT): installed
+# (or confirmed current) on every run, not only when absent.
+apt_pkgs=(cmake g++ make git util-linux z3)
 export DEBIAN_FRONTEND=noninteractive
 echo ".ci/install.sh: apt-get install ${apt_pkgs[*]}"
 apt-get update -q >/dev/null || { echo ".ci/install.sh: apt-get update failed"; exit 2; }

@@ -4,8 +4,9 @@
 #   klayout -b -r decks/qa_v2.py -rd report=OUT.lyrdb
 #           [-rd lef=LIB.lef -rd gds_dir=DIR]              LEF rules; DIR/<MACRO>.gds holds cell <MACRO>
 #           [-rd lef=LIB.lef -rd gds=LIB.gds]              ... or one GDS file holds every cell
-#           [-rd pin_layers=.. -rd obs_layers=.. -rd cut_layers=.. -rd boundary=l/d]  another library's layers
-#           [-rd m2_tracks=PITCH:OFFSET -rd m1_tracks=PITCH:OFFSET]  lef_pin_access grid in nm (default 480:0, 420:0)
+#           -rd pin_layers=.. -rd obs_layers=.. [-rd cut_layers=..] -rd boundary=l/d -rd join=..   the library's layers
+#           -rd m2_tracks=PITCH:OFFSET -rd m1_tracks=PITCH:OFFSET   lef_pin_access grid in nm
+#           (scripts/qa_v2.py passes ours from tech/yarq.tech, the kit's from its own files)
 #           [-rd liberty=A.lib[,B.lib...] -rd verilog=LIB.v[,UDP.v]] Liberty rules (every Liberty file against the model)
 #           [-rd cells=C1,C2,...]                          cells that must be in every given view
 #           [-rd summary=OUT.txt]
@@ -17,7 +18,6 @@
 # pin geometry on cut layers given as cut_layers) is not an item: one "QA2 not_evaluated CELL RULE why"
 # line each and a "QA2 not_evaluated_total" line.
 #
-# GDS conventions (tech/yarq.tech): Metal1 8/0, Metal1 pin 8/2, Metal1 text 8/25, prBoundary 189/4.
 # A GDS pin = one polygon of the merged 8/2 shapes; its net = the 8/25 texts inside it (exactly one name).
 import os
 import re
@@ -45,8 +45,8 @@ RULES = [
     ("lef_pin_on_gds", "every LEF PIN rectangle lies on the GDS Metal1 (8/0) of its net: the pieces that hold a pin shape (8/2) labelled (8/25) with that name"),
     ("gds_pin_in_lef", "every labelled GDS Metal1 pin shape (8/2) is covered by the LEF PIN of its net; every MACRO expected"),
     ("lef_size", "MACRO SIZE (and ORIGIN/FOREIGN placement) equals the cell's prBoundary (189/4) box"),
-    ("lef_obs", "LEF OBS on Metal1 covers all GDS Metal1 (8/0) that is neither a pin shape (8/2) nor under a LEF PIN rectangle; OBS Metal2 covers all Metal2 (10/0)"),
-    ("lef_pin_access", "every signal LEF PIN has an access point for a block router: a Metal2 x Metal1 track crossing where a Via1 with its Metal1 enclosure (V1.a, V1.c, V1.c1) lies inside the pin's PORT Metal1 and a minimum-area Metal2 pad along the vertical track (M2.a/c/c1/d) keeps M2.b from OBS Metal2 and from other pins' Metal2"),
+    ("lef_obs", "LEF OBS on Metal1 covers all GDS Metal1 (8/0) that is neither a pin shape (8/2) nor under a LEF PIN rectangle; OBS Metal2 covers all Metal2 (10/0), OBS Via1 every Via1 cut (19/0)"),
+    ("lef_pin_access", "every signal LEF PIN has an access point for a block router: a Metal2 x Metal1 track crossing where a Via1 that keeps V1.b from the cell's own cuts (OBS Via1), with its Metal1 enclosure (V1.a, V1.c, V1.c1), lies inside the pin's PORT Metal1 and a minimum-area Metal2 pad along the vertical track (M2.a/c/c1/d) keeps M2.b from OBS Metal2 and from other pins' Metal2"),
     # Liberty against Verilog
     ("lib_v_pins", "Liberty and Verilog model have the same cells, the same pins and the same pin directions"),
     ("lib_v_function", "each Liberty output function equals the Verilog model's output over all input combinations"),
@@ -222,21 +222,24 @@ def ld(s, what):
 
 def layer_conf():
     pins, obs = {}, {}
-    for part in (gvar("pin_layers") or "Metal1=8/2:8/25").split(","):
+    for var in ("pin_layers", "obs_layers", "boundary"):
+        if not gvar(var):
+            raise QAError(f"qa_v2: -rd {var} missing (scripts/qa_v2.py passes it from tech/yarq.tech)")
+    for part in gvar("pin_layers").split(","):
         try:
             name, rest = part.split("=")
             p, t = rest.split(":")
         except ValueError:
             raise QAError(f"qa_v2: -rd pin_layers: bad entry '{part}' (want LEF=l/d:l/d)")
         pins[name] = (ld(p, "pin_layers"), ld(t, "pin_layers"))
-    for part in (gvar("obs_layers") or "Metal1=8/0,Metal2=10/0").split(","):
+    for part in gvar("obs_layers").split(","):
         try:
             name, d = part.split("=")
         except ValueError:
             raise QAError(f"qa_v2: -rd obs_layers: bad entry '{part}' (want LEF=l/d)")
         obs[name] = ld(d, "obs_layers")
     cuts = {c for c in (gvar("cut_layers") or "").split(",") if c}
-    return pins, obs, cuts, ld(gvar("boundary") or "189/4", "boundary")
+    return pins, obs, cuts, ld(gvar("boundary"), "boundary")
 
 
 def region_of(shapes):
@@ -301,8 +304,10 @@ def texts(ly, c, l, d):
 
 def pin_conductor(ly, c, PINL, OBSL, net_shapes, pname):
     """{LEF layer: Region} of a pin's conductor: drawn pieces holding its pin shapes, grown through the
-    joining cut (-rd join=LOWER:UPPER=l/d, default Metal1:Metal2=19/0) until nothing more is reached."""
-    lo, _, rest = (gvar("join") or "Metal1:Metal2=19/0").partition(":")
+    joining cut (-rd join=LOWER:UPPER=l/d) until nothing more is reached."""
+    if not gvar("join"):
+        raise QAError("qa_v2: -rd join missing (scripts/qa_v2.py passes it from tech/yarq.tech)")
+    lo, _, rest = gvar("join").partition(":")
     hi, _, cut = rest.partition("=")
     out = {}
     for lname in PINL:
@@ -339,14 +344,15 @@ PA_V1_M2_ENCL = 5          # M2.c   Metal2 enclosure of Via1
 PA_V1_M2_ENDCAP = 50       # M2.c1  Metal2 endcap enclosure of Via1 (the pad's ends along the track)
 PA_M2_SPACE = 210          # M2.b   Metal2 space; M2.e (0.24) needs a parallel run > 1.0 um, the pad is 0.72 long
 PA_M2_MIN_AREA = 144000    # M2.d   Metal2 area 0.144 um2
-PA_M2_TRACKS = "480:0"     # tech/yarq.tech m2_track_pitch_nm: vertical Metal2 tracks x = 0 + k*480 (-rd m2_tracks=PITCH:OFFSET)
-PA_M1_TRACKS = "420:0"     # tech/yarq.tech m1_track_pitch_nm: horizontal Metal1 tracks y = 0 + k*420 (-rd m1_tracks=PITCH:OFFSET)
-PA_LAYERS = ("Metal1", "Metal2")   # LEF names of the pin layer and of the via's upper layer
+PA_V1_SPACE = 220          # V1.b   Via1 space, also to the cell's own cuts (OBS Via1)
+PA_LAYERS = ("Metal1", "Metal2", "Via1")   # LEF names of the pin layer, the via's upper layer and the via
 PA_TIME = [0.0]
 
 
-def pa_tracks(var, default):
-    v = gvar(var) or default
+def pa_tracks(var):
+    v = gvar(var)
+    if v is None:
+        raise QAError(f"qa_v2: -rd {var} missing (scripts/qa_v2.py passes it from tech/yarq.tech)")
     try:
         p, o = (int(round(float(x))) for x in v.split(":"))
         if p <= 0:
@@ -429,12 +435,13 @@ def pa_m2_pad(x, y, obstacles):
 
 def check_pin_access(name, m, to_gds):
     t0 = time.time()
-    m1n, m2n = PA_LAYERS
-    px, ox_ = pa_tracks("m2_tracks", PA_M2_TRACKS)
-    py, oy_ = pa_tracks("m1_tracks", PA_M1_TRACKS)
+    m1n, m2n, v1n = PA_LAYERS
+    px, ox_ = pa_tracks("m2_tracks")
+    py, oy_ = pa_tracks("m1_tracks")
     ox, oy = m["origin"]   # tracks count from the placed macro's lower left = LEF coordinates + ORIGIN
     obs1 = pa_boxes(s for l, s in m["obs"] if l == m1n)
     obs2 = pa_boxes(s for l, s in m["obs"] if l == m2n)
+    obs_v1 = pa_boxes(s for l, s in m["obs"] if l == v1n)
     for pname, p in m["pins"].items():
         if p["use"] in ("power", "ground"):
             continue
@@ -457,7 +464,11 @@ def check_pin_access(name, m, to_gds):
                 y = ky * py + oy_ - oy
                 if not any(q.inside(pya.Point(x, y)) for q in polys):
                     continue   # an access point lies on the pin's PORT Metal1
-                on_pin.append((x, y, "M1.b"))
+                on_pin.append((x, y, "V1.b"))
+                h = PA_VIA1 // 2
+                if any(pa_close(pya.Box(x - h, y - h, x + h, y + h), o, PA_V1_SPACE) for o in obs_v1):
+                    continue
+                on_pin[-1] = (x, y, "M1.b")
                 pad = pa_m1_pads(x, y, m1, oth1)
                 if pad is None:
                     continue
@@ -468,6 +479,19 @@ def check_pin_access(name, m, to_gds):
                     good.append((x, y))
         stat("access_crossings", len(on_pin))
         stat("access_via_in_port", m1_inside)   # Metal1 pad wholly inside the PORT (no metal added)
+        if not good:
+            # A pin with PORT Metal2 is also reached on Metal2 itself: a wire along a vertical track that
+            # meets the PORT Metal2 at a track crossing, its minimum pad keeping M2.b from OBS and other pins.
+            m2 = region_of([s for l, s in p["rects"] if l == m2n])
+            polys2 = list(m2.each())
+            b2 = m2.bbox()
+            for kx in range(-(-(b2.left + ox - ox_) // px), (b2.right + ox - ox_) // px + 1) if polys2 else ():
+                x = kx * px + ox_ - ox
+                for ky in range(-(-(b2.bottom + oy - oy_) // py), (b2.top + oy - oy_) // py + 1):
+                    y = ky * py + oy_ - oy
+                    if any(q.inside(pya.Point(x, y)) for q in polys2) and pa_m2_pad(x, y, oth2) is not None:
+                        good.append((x, y))
+            stat("access_points_m2", len(good))
         if good:
             stat("access_points", len(good))
             continue
@@ -475,6 +499,9 @@ def check_pin_access(name, m, to_gds):
         grid = f"tracks x = {ox_} + k*{px}, y = {oy_} + k*{py} nm from the macro's lower left"
         if not on_pin:
             why = f"PIN {pname}: no {m1n} track crossing lies on its PORT {m1n} ({grid})"
+        elif all(r == "V1.b" for _, _, r in on_pin):
+            why = (f"PIN {pname}: at each of its {len(on_pin)} track crossings a Via1 ({PA_VIA1} nm) comes closer than "
+                   f"{PA_V1_SPACE} nm (V1.b) to a cut of the cell's own (OBS {v1n}): {seen} um placed")
         elif not m1_ok:
             why = (f"PIN {pname}: at none of its {len(on_pin)} track crossings does a Via1 ({PA_VIA1} nm, V1.a) with its "
                    f"Metal1 enclosure ({PA_V1_M1_ENCL} nm, {PA_V1_M1_ENDCAP} nm endcaps: V1.c, V1.c1) lie inside its PORT "

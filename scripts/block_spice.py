@@ -11,8 +11,10 @@ For each block (build/flow/<BLOCK>/final.{odb,v}), typical corner only:
   2. A sensitising vector pair from the logic: final.v evaluated with the cells' functions (cells/*.stick); every
      bit pair (A[i], B[i]) and the start bit's partner is chosen (greedy coordinate search, then seeded
      restarts) until every net of the STA path toggles when the start port toggles and no other input of the
-     path's gates does (else the first vector found that toggles every path net).
-  3. The deck: the start ports' fan-out cone (every instance reading a switching net, transitively)
+     path's gates does (else the first vector found that toggles every path net); a block with other inputs
+     (alu32: CI, OP) gets its vector by SAT (sensitise_any, z3 -dimacs).
+  3. The deck: every instance that reads a net switching under a phase's vector (the start port, and each
+     net whose settled value differs between the start port low and high: the path, its side branches)
      as X instances of their Magic-extracted subckts (build/extract/<CELL>.spice; --whole: every logic
      instance of final.v), with every net's SPEF RC network: R as R, ground C as C to 0, coupling C as
      C between the two nets' nodes. A net whose driver is outside the deck is held at its logic value
@@ -34,7 +36,9 @@ stay those of the real SPEF. Missing inputs or tools fail with one line naming t
 the report is written as FILE.tmp then renamed.
 """
 import argparse
+import itertools
 import os
+import random
 import re
 import shutil
 import subprocess
@@ -189,11 +193,11 @@ def bit_of(port):
     return (m.group(1), int(m.group(2))) if m else (None, None)
 
 
-def sensitise(logic, start, path_nets, out):
+def sensitise(logic, start, path_nets, out, work):
     """Vector (dict input->0/1, start excluded) under which start toggles every path net and out."""
     word, k = bit_of(start)
     if word is None or any(bit_of(p)[0] is None for p in logic.inputs):
-        return sensitise_any(logic, start, path_nets, out)
+        return sensitise_any(logic, start, path_nets, out, work)
     other = "B" if word == "A" else "A"
     nbits = 1 + max(bit_of(p)[1] for p in logic.inputs if bit_of(p)[0])
     states = ((0, 0), (1, 1), (0, 1), (1, 0))
@@ -247,7 +251,6 @@ def sensitise(logic, start, path_nets, out):
                 break
         return best
 
-    import random
     rng = random.Random(7)
     for attempt in range(40):
         choice = [0] * nbits if attempt == 0 else [rng.randrange(4) for _ in range(nbits)]
@@ -258,64 +261,92 @@ def sensitise(logic, start, path_nets, out):
     return full[0] if full else None
 
 
-def sensitise_any(logic, start, path_nets, out):
-    """sensitise() for a block with inputs besides A/B bit pairs (alu32: CI, OP): the same climb and seeded
-    restarts over every other input bit on its own."""
-    others = sorted(p for p in logic.inputs if p != start)
+def sensitise_any(logic, start, path_nets, out, work):
+    """sensitise() for a block with inputs besides A/B bit pairs (alu32: CI, OP), exactly, by SAT: two
+    copies of the path's fan-in cone, the start port 0 in one and 1 in the other, every other input shared;
+    every path net must differ between them. A carry chain toggles nothing downstream until each of its
+    bits propagates, so a climb over single input flips (sensitise) finds no slope there. First asked with
+    every side input of the path's gates equal in both copies (no other path decides the edge), then
+    without. Each gate is its truth table as clauses (at most 2^8 rows). z3 -dimacs solves it."""
     nets = list(path_nets) + [out]
+    driver = {o: (f, ins) for o, f, ins in logic.order}
     side = {n for o, _, ins in logic.order if o in nets for n in ins.values()} - set(nets) - {start}
-    goal = (len(nets), len(nets))
-    full = []
+    cone, todo = set(), list(nets) + sorted(side)
+    while todo:
+        n = todo.pop()
+        if n in cone or n not in driver:
+            continue
+        cone.add(n)
+        todo.extend(driver[n][1].values())
+    var = {}
 
-    def score(v):
-        v = dict(v)
+    def lit(net, copy):
+        key = (net, copy) if net in driver else (net, 0)   # inputs are shared by the two copies
+        if key not in var:
+            var[key] = len(var) + 1
+        return var[key]
+
+    base = []
+    for o, (f, ins) in sorted((o, driver[o]) for o in cone):
+        pins = sorted(ins)
+        for copy in (0, 1):
+            q = lit(o, copy)
+            for row in itertools.product((0, 1), repeat=len(pins)):
+                val = f(dict(zip(pins, row)))
+                ls = [lit(ins[p], copy) if ins[p] != start else None for p in pins]
+                clause, dead = [], False
+                for p, b, L in zip(pins, row, ls):
+                    if L is None:       # the start port: constant 0 in copy 0, 1 in copy 1
+                        if b != copy:
+                            dead = True
+                        continue
+                    clause.append(-L if b else L)
+                if not dead:
+                    base.append(clause + [q if val else -q])
+    toggle = []
+    for n in nets:
+        a, b = lit(n, 0), lit(n, 1)
+        toggle += [[a, b], [-a, -b]]
+    calm = []
+    for n in sorted(side):
+        a, b = lit(n, 0), lit(n, 1)
+        if a != b:
+            calm += [[-a, b], [a, -b]]
+    for extra in (calm, []):
+        cnf = os.path.join(work, "sensitise.cnf")
+        clauses = base + toggle + extra
+        with open(cnf, "w") as fh:
+            fh.write("p cnf %d %d\n" % (len(var), len(clauses)))
+            fh.writelines(" ".join(map(str, c)) + " 0\n" for c in clauses)
+        proc = subprocess.run(["z3", "-dimacs", cnf], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        if "s SATISFIABLE" not in proc.stdout:
+            if "s UNSATISFIABLE" not in proc.stdout:
+                fail("z3 -dimacs %s: %s" % (cnf, (proc.stdout.strip().splitlines() or ["no answer"])[0]))
+            continue
+        true = {int(w) for line in proc.stdout.splitlines() if line.startswith("v ")
+                for w in line.split()[1:] if int(w) > 0}
+        return {p: int(var.get((p, 0)) in true) for p in logic.inputs if p != start}
+    return None
+
+
+def switching(insts, funcs, logic, phases):
+    """Names of the instances that read a net switching in some phase: the start port and every net whose
+    settled value differs between the start port low and high under that phase's vector. Every load of a
+    switching net is then a transistor-level cell; a cell reading only still nets does not switch (a
+    hazard's pulse between two equal settled values aside) and is held at its output by an ideal source."""
+    moving = set()
+    for _, start, vec in phases:
+        v = dict(vec)
         v[start] = 0
         r0 = logic.run(v)
         v[start] = 1
         r1 = logic.run(v)
-        toggled = sum(1 for n in nets if r0[n] != r1[n])
-        stray = sum(1 for n in side if r0[n] != r1[n])
-        if toggled == len(nets) and not full:
-            full.append({p: v[p] for p in others})
-        return (toggled - stray, toggled)
-
-    import random
-    rng = random.Random(7)
-    for attempt in range(40):
-        v = {p: (0 if attempt == 0 else rng.randrange(2)) for p in others}
-        best = score(v)
-        for _ in range(6):
-            improved = False
-            for p in others:
-                v[p] ^= 1
-                sc = score(v)
-                if sc > best:
-                    best, improved = sc, True
-                else:
-                    v[p] ^= 1
-                if best == goal:
-                    return v
-            if not improved:
-                break
-    return full[0] if full else None
-
-
-def cone(insts, funcs, starts):
-    """Names of the instances in the transitive fan-out of the start ports."""
-    readers = {}
-    outs = {}
+        moving |= {n for n in r0 if r0[n] != r1.get(n)} | {start}
+    keep = set()
     for iname, cell, conns in insts:
         o = funcs.get(cell, {})
-        outs[iname] = [n for p, n in conns.items() if p in o]
-        for p, n in conns.items():
-            if p not in o:
-                readers.setdefault(n, []).append(iname)
-    keep, todo = set(), list(starts)
-    while todo:
-        for i in readers.get(todo.pop(), []):
-            if i not in keep:
-                keep.add(i)
-                todo += outs[i]
+        if any(n in moving for p, n in conns.items() if p not in o):
+            keep.add(iname)
     return keep
 
 
@@ -570,12 +601,12 @@ def main():
     ap.add_argument("--sdc", default=os.path.join(ROOT, "flow", "blocks", "comb.sdc"))
     ap.add_argument("--rules", default=os.path.join(KIT, "rcx_patterns.rules"))
     ap.add_argument("--whole", action="store_true",
-                    help="every logic instance as transistors (default: the start ports' fan-out cone)")
+                    help="every logic instance as transistors (default: the cells reading a switching net)")
     ap.add_argument("--only", help="simulate this output only (one of the block's YARQ_OUTPUTS)")
     ap.add_argument("--scale-path-cap", type=float, default=1.0,
                     help="planted fault: scale the SPEF caps of the biggest path net of --only's path")
     args = ap.parse_args()
-    for tool in ("openroad", "ngspice"):
+    for tool in ("openroad", "ngspice", "z3"):
         if shutil.which(tool) is None:
             fail("%s not found on PATH" % tool)
     for p, what in ((args.lib, "typ Liberty"), (args.sdc, "SDC"), (args.rules, "RCX rules"),
@@ -604,7 +635,7 @@ def main():
         phases, info = [], {}
         for out in outs:
             s = sta[out]
-            vec = sensitise(logic, s["start"], s["nets"], s["port"])
+            vec = sensitise(logic, s["start"], s["nets"], s["port"], work)
             if vec is None:
                 fail("%s %s: no vector found that toggles every net of the STA path from %s"
                      % (b, out, s["start"]))
@@ -619,7 +650,7 @@ def main():
         if args.scale_path_cap != 1.0:
             cands = [n for n in sta[args.only]["nets"] if n in spef_nets]
             scale_net = max(cands, key=lambda n: sum(c for _, _, c in spef_nets[n]["cap"]))
-        keep = None if args.whole else cone(insts, funcs, [st for _, st, _ in phases])
+        keep = None if args.whole else switching(insts, funcs, logic, phases)
         deck, devices = build_deck(b, ports, insts, spef_nets, args.extract, phases, funcs, logic,
                                    keep, scale_net, args.scale_path_cap)
         tag = b if scale_net is None else "%s_fault" % b
@@ -661,7 +692,7 @@ def main():
                         % (b, out, s["start"], s["port"], s["arrival"], spice, spice / s["arrival"], rise_ns, fall_ns,
                            "%.3f" % sta_rise if sta_rise is not None else "none",
                            "%.3f" % sta_fall if sta_fall is not None else "none",
-                           len(s["nets"]), "whole" if args.whole else "cone", devices, sim_s, time.time() - t_start, fault))
+                           len(s["nets"]), "whole" if args.whole else "switching", devices, sim_s, time.time() - t_start, fault))
             if not args.out:
                 print(rows[-1], flush=True)
     if args.out:

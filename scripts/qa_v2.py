@@ -39,6 +39,17 @@ def lib_views():
             "verilog": os.path.join(LIB, "yarq.v")}
 
 
+def yarq_layers():
+    """The deck's layer and track settings for our library, from tech/yarq.tech (another library overrides
+    them through extra=)."""
+    t = yk.tech()
+    L = {n: "%d/%d" % tuple(ld) for n, ld in t["layers"].items()}
+    return {"pin_layers": f"Metal1={L['Metal1.pin']}:{L['Metal1.text']}",
+            "obs_layers": f"Metal1={L['Metal1']},Metal2={L['Metal2']},Via1={L['Via1']}",
+            "boundary": L["prBoundary"], "join": f"Metal1:Metal2={L['Via1']}",
+            "m2_tracks": f"{t['m2_track_pitch_nm']}:0", "m1_tracks": f"{t['m1_track_pitch_nm']}:0"}
+
+
 def run_deck(report, lef=None, gds_dir=None, liberty=None, verilog=None, cells=None, extra=None, out=None):
     """Run the deck. Returns (per-cell Counter rule -> items, seconds, {what: how many compared}). Raises with the deck's one-line
     message when it stops (missing input, parse error). extra: more -rd KEY=VALUE (e.g. gds=, pin_layers=);
@@ -51,7 +62,7 @@ def run_deck(report, lef=None, gds_dir=None, liberty=None, verilog=None, cells=N
         cmd += ["-rd", "liberty=" + ",".join(liberty), "-rd", f"verilog={verilog}"]
     if cells:
         cmd += ["-rd", "cells=" + ",".join(cells)]
-    for k, v in (extra or {}).items():
+    for k, v in {**yarq_layers(), **(extra or {})}.items():
         cmd += ["-rd", f"{k}={v}"]
     if os.path.exists(report):
         os.remove(report)
@@ -260,6 +271,7 @@ def kit_explain(report, lef):
             kind = ("no track crossing on the pin's Metal1" if "no Metal1 track crossing" in txt else
                     "no PORT Metal1" if "has no PORT" in txt else
                     "Via1 Metal1 enclosure (V1.c/V1.c1) neither inside the PORT nor M1.b clear" if "at none of" in txt else
+                    "Via1 within V1.b of the cell's own Via1 (OBS)" if "(V1.b)" in txt else
                     "Metal2 pad (M2.a/c/c1/d) within M2.b of OBS or another pin's Metal2" if "Metal2 pad" in txt else "other")
         if rule in ("lef_pin_on_gds", "lef_obs") and geo and ly.cell(cell) is not None:
             if cell not in m1:

@@ -5,7 +5,8 @@
 
 Pins: the Metal1 pin shapes (8/2); each takes the name of the Metal1 label (8/25) on the Metal1 net it
 sits on (connectivity Metal1+Metal1.pin); its PORT is the whole Metal1 piece that holds the pin shapes,
-with the in-cell Metal2 (and further Metal1) joined to it through Via1. OBS: all other Metal1 and Metal2.
+with the in-cell Metal2 (and further Metal1) joined to it through Via1. OBS: all other Metal1 and Metal2,
+and every Via1 cut (a block router keeps V1.b from the cell's own cuts only if it sees them).
 Antenna: ANTENNAGATEAREA = GatPoly over Activ reached from the pin through Cont; ANTENNADIFFAREA =
 Activ outside GatPoly reached through Cont. Coordinates are exact (1 nm grid, written in um with 3
 decimals); areas in um2 with 4 decimals. Fails with one line on a pin without shape or a shape
@@ -119,9 +120,11 @@ def geometry(cell, gds_dir=None):
     obs = list((m1_all - ports).merged().decompose_trapezoids_to_region(kdb.Polygon.TD_htrapezoids).each())
     # Other Metal2 the cell routes inside is an obstruction for the block router too
     obs2 = list((m2_all - ports2).merged().decompose_trapezoids_to_region(kdb.Polygon.TD_htrapezoids).each())
+    # Every Via1 cut, the pins' own included: V1.b holds between any two cuts, whatever their nets
+    obs_v1 = list(v1_all.each())
     del circ
     return {"w": bnd.width(), "h": bnd.height(), "x0": bnd.left, "y0": bnd.bottom, "pins": pins, "pins2": pins2,
-            "obs": obs, "obs2": obs2,
+            "obs": obs, "obs2": obs2, "obs_v1": obs_v1,
             "gate": gate_a, "diff": diff_a, "path": path}
 
 
@@ -173,7 +176,7 @@ def macro(cell):
             o += shape_lines(g["pins2"][p], "        ")
         o.append("    END\n")
         o.append(f"  END {p}\n")
-    if g["obs"] or g["obs2"]:
+    if g["obs"] or g["obs2"] or g["obs_v1"]:
         o.append("  OBS\n")
         if g["obs"]:
             o.append("    LAYER Metal1 ;\n")
@@ -181,6 +184,9 @@ def macro(cell):
         if g["obs2"]:
             o.append("    LAYER Metal2 ;\n")
             o += shape_lines(g["obs2"], "      ")
+        if g["obs_v1"]:
+            o.append("    LAYER Via1 ;\n")
+            o += shape_lines(g["obs_v1"], "      ")
         o.append("  END\n")
     o.append(f"END {cell}\n\n")
     return "".join(o)

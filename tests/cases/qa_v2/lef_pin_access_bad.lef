@@ -69,6 +69,8 @@ MACRO QAC
     LAYER Metal2 ;
       RECT 1.36 0.4 1.52 1 ;
       RECT 0.33 1 0.63 2 ;
+    LAYER Via1 ;
+      RECT 1.345 0.605 1.535 0.795 ;
   END
 END QAC
 

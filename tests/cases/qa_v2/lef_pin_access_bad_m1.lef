@@ -69,6 +69,8 @@ MACRO QAC
       RECT 1.7 1.5 1.86 1.86 ;
     LAYER Metal2 ;
       RECT 1.36 0.4 1.52 1 ;
+    LAYER Via1 ;
+      RECT 1.345 0.605 1.535 0.795 ;
   END
 END QAC
 

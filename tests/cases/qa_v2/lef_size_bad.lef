@@ -65,6 +65,8 @@ MACRO QAC
       RECT 1.36 2.1 1.52 3.22 ;
     LAYER Metal2 ;
       RECT 1.36 0.4 1.52 1 ;
+    LAYER Via1 ;
+      RECT 1.345 0.605 1.535 0.795 ;
   END
 END QAC
 

@@ -65,6 +65,8 @@ MACRO QAC
       RECT 0.88 2.1 1.04 3.22 ;
     LAYER Metal2 ;
       RECT 0.88 0.4 1.04 1 ;
+    LAYER Via1 ;
+      RECT 0.865 0.605 1.055 0.795 ;
   END
 END QAC
 

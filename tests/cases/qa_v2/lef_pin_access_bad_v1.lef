@@ -1,0 +1,76 @@
+# QA v2 case: a cut of the cell's own (OBS Via1) 0.13 um right of pin B's only track crossing (1.44, 1.68):
+# a router's Via1 there would break V1.b (0.22 um), so B has no access point.
+# expect: lef_pin_access=1 "PIN B:" "V1.b"
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+
+MACRO QAC
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN QAC 0 0 ;
+  SIZE 1.92 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE yarq8t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.4 1.18 0.56 1.34 ;
+        RECT 0.4 1.34 0.56 1.6 ;
+        RECT 0.4 1.6 0.56 1.76 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.36 1.6 1.52 1.76 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.88 0.76 1.04 0.92 ;
+        RECT 0.88 0.92 1.04 2.02 ;
+        RECT 0.88 2.02 1.04 2.18 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.22 1.92 3.5 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.14 1.92 0.14 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.36 0.4 1.52 1 ;
+      RECT 1.36 2.1 1.52 3.22 ;
+    LAYER Metal2 ;
+      RECT 1.36 0.4 1.52 1 ;
+    LAYER Via1 ;
+      RECT 1.345 0.605 1.535 0.795 ;
+      RECT 1.665 1.585 1.855 1.775 ;
+  END
+END QAC
+
+END LIBRARY

@@ -92,9 +92,14 @@ the driver pin, each input by a PWL source at its port node. One transient per b
 output; gear, the characterisation's tolerances (char/bench.py timing_options) and a maximum step
 (scripts/block_spice.py MAX_STEP).
 
-alu32 has inputs besides the A/B bit pairs (CI, OP): its search flips every other input bit on its own
-(scripts/block_spice.py sensitise_any, the same climb and seeded restarts), and a bus output (Y) is
-checked at the bit with the worst arrival (the report's port=).
+alu32 has inputs besides the A/B bit pairs (CI, OP), and its worst path (A[4] through the carry chain to
+Y[31]) toggles nothing downstream until every bit of the chain propagates: a climb over single input flips
+finds no slope there (it gave up after 40 restarts). Its vector is found exactly, by SAT
+(scripts/block_spice.py sensitise_any): two copies of the path's fan-in cone as clauses (each gate its
+truth table), the start port 0 in one and 1 in the other, every other input shared, every path net
+different between them; asked first with every side input of the path's gates equal in both copies, then
+without. `z3 -dimacs` solves it in 0.05 s (694 variables, about 3000 clauses). A bus output (Y) is checked
+at the bit with the worst arrival (the report's port=).
 
 The whole routed block as transistors (`block_spice.py --whole`, every logic instance of final.v) is too
 slow for CI; it is the reference the cone deck was checked against when the cone deck was introduced.

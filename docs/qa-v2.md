@@ -26,7 +26,7 @@ LEF geometry is placed into GDS coordinates by the macro's `FOREIGN cell x y` of
 | lef_pin_on_gds | every LEF PIN rectangle lies on the GDS Metal1 (8/0) of its net, i.e. the pieces holding its pin shapes (8/2) labelled (8/25) with that name; a pin rectangle on another layer, a pin without PORT geometry, a pin defined twice are items |
 | gds_pin_in_lef | every labelled GDS pin shape is covered by the LEF PIN of its net; a GDS pin without label or with labels of two nets, and a library cell with no MACRO, are items |
 | lef_size | MACRO SIZE at its ORIGIN (and FOREIGN offset) equals the cell's one prBoundary box; a MACRO without GDS, defined twice, or FOREIGN naming another cell are items |
-| lef_obs | OBS Metal1 covers all GDS Metal1 (8/0) that is neither a pin shape (8/2) nor under a LEF PIN rectangle; OBS Metal2 covers all Metal2 (10/0), the router's in-cell layer |
+| lef_obs | OBS Metal1 covers all GDS Metal1 (8/0) that is neither a pin shape (8/2) nor under a LEF PIN rectangle; OBS Metal2 covers all Metal2 (10/0), the router's in-cell layer; OBS Via1 every Via1 cut (19/0) |
 | lef_pin_access | every signal PIN (USE not POWER/GROUND) has an access point for a block router (below); a pin without one, or without PORT Metal1, is an item (one a pin) |
 | lib_v_pins | Liberty and Verilog have the same cells, the same pins and the same directions (Liberty pg_pins are power pins, not logic ports); a Verilog statement the reader does not understand is an item here |
 | lib_v_function | each Liberty output `function` equals the Verilog model's output over all input vectors (inputs = input/inout pins of either view); an output the model drives but Liberty gives no function is an item |
@@ -48,6 +48,18 @@ the pin's PORT Metal1 and where (numbers in the deck's one table, kit rule names
   position along the track (a router leaves the via up or down; every position is tried exactly), keeps
   0.21 um (M2.b, euclidean) from every OBS Metal2 and every other pin's Metal2 of the macro; the pin's own
   PORT Metal2 is its net. M1.e/M2.e (0.22/0.24 um) need a parallel run > 1 um, longer than either pad.
+- **Via1 space**: the via keeps 0.22 um (V1.b, euclidean) from every cut of the cell's own (OBS Via1).
+- **On Metal2**: a pin whose PORT holds Metal2 (in-cell Metal2 joined through Via1) and has no such crossing
+  is reached on that Metal2 itself where a vertical Metal2 track meets it at a Metal1 track's height and the
+  Metal2 pad above keeps M2.b (`access_points_m2`; 9 on the library, for A21OI_X2 A2, CMPENC_X1 A,
+  XNOR2_X2 A, whose track crossings are all within V1.b of their own off-grid cuts).
+
+Why V1.b (issue 15): views/lef.py wrote no Via1, so the block router placed its Via1 on A21OI_X2's pin A2 at
+(3.36, 1.68) in the cell, 5 nm from the cell's own cut at x 3.07-3.26: the kit DRC found V1.b twice in the
+routed alu32. The LEF now lists every Via1 cut under OBS (a router keeps V1.b only from cuts it sees);
+alu32 then routed with DRC 0.
+The deck types no layer or track of ours: `scripts/qa_v2.py` passes them from tech/yarq.tech (`-rd pin_layers,
+obs_layers, boundary, join, m2_tracks, m1_tracks`; the deck stops with one line when one is missing).
 Another library passes its grid with `-rd m2_tracks=PITCH:OFFSET -rd m1_tracks=PITCH:OFFSET` (nm);
 `scripts/qa_v2.py kit` reads the kit's from its tech LEF (Metal2/Metal1 PITCH and OFFSET). Only the placed
 (N) orientation is checked; our grid has offset 0 and the cell sizes are multiples of the pitches, so
@@ -95,6 +107,10 @@ Readers:
   | lef_pin_access_bad | OBS Metal2 over pin A's span: the via fits, no Metal2 pad keeps M2.b (1 item, PIN A) |
   | lef_pin_access_bad_m1 | OBS Metal1 0.18 um right of pin B's square: the via's Metal1 pad would come 0.155 um from it (1 item, PIN B) |
   | lef_pin_access_bad_offgrid | cell QAO: pin A's square between two Metal1 tracks (1 item, PIN A, no crossing) |
+  | lef_obs_bad_via1 | OBS Via1 over the in-cell cut left out (1 item) |
+  | lef_pin_access_bad_v1 | an OBS Via1 cut 0.13 um right of pin B's only crossing (1 item, PIN B, V1.b) |
+  | lef_pin_access_ok_m2 | cell QAM: pin A's one crossing within V1.b of its own cut, reached on its PORT Metal2 (0 items) |
+  | lef_pin_access_bad_m2 | the same with OBS Metal2 0.26 um apart above and below the track: no Metal2 pad fits (1 item, PIN A) |
   | lib_v_pins_bad | an extra Liberty input C |
   | lib_v_pins_bad_dir | pin A inout in Liberty, input in Verilog |
   | lib_v_pins_bad_cell | a module missing from the Verilog |
