@@ -13,8 +13,9 @@ For each block (build/flow/<BLOCK>/final.{odb,v}), typical corner only:
      restarts) until every net of the STA path toggles when the start port toggles and no other input of the
      path's gates does (else the first vector found that toggles every path net); a block with other inputs
      (alu32: CI, OP) gets its vector by SAT (sensitise_any, z3 -dimacs).
-  3. The deck: every instance that reads a net switching under a phase's vector (the start port, and each
-     net whose settled value differs between the start port low and high: the path, its side branches)
+  3. The deck: the path's cells, the drivers of any of their inputs that switch under a phase's vector
+     (transitively; switching = the start port and each net whose settled value differs between the start
+     port low and high), and every cell reading a net of theirs that switches (the loads),
      as X instances of their Magic-extracted subckts (build/extract/<CELL>.spice; --whole: every logic
      instance of final.v), with every net's SPEF RC network: R as R, ground C as C to 0, coupling C as
      C between the two nets' nodes. A net whose driver is outside the deck is held at its logic value
@@ -329,11 +330,13 @@ def sensitise_any(logic, start, path_nets, out, work):
     return None
 
 
-def switching(insts, funcs, logic, phases):
-    """Names of the instances that read a net switching in some phase: the start port and every net whose
-    settled value differs between the start port low and high under that phase's vector. Every load of a
-    switching net is then a transistor-level cell; a cell reading only still nets does not switch (a
-    hazard's pulse between two equal settled values aside) and is held at its output by an ideal source."""
+def path_deck(insts, funcs, logic, phases, path_insts):
+    """Names of the instances simulated as transistors: the path's cells, the drivers of every input of a
+    kept driver that switches under the phase's vector (transitively: a side input that moves is
+    simulated, not held), and every cell reading a net those drive that switches (its loads). A load's
+    own output drives nothing simulated; every other cell is held at its output by an ideal source.
+    Switching: the start port, and each net whose settled value differs between the start port low and
+    high under a phase's vector."""
     moving = set()
     for _, start, vec in phases:
         v = dict(vec)
@@ -342,12 +345,24 @@ def switching(insts, funcs, logic, phases):
         v[start] = 1
         r1 = logic.run(v)
         moving |= {n for n in r0 if r0[n] != r1.get(n)} | {start}
-    keep = set()
+    driver, readers, ins_of = {}, {}, {}
     for iname, cell, conns in insts:
         o = funcs.get(cell, {})
-        if any(n in moving for p, n in conns.items() if p not in o):
-            keep.add(iname)
-    return keep
+        ins_of[iname] = [n for p, n in conns.items() if p not in o]
+        for p, n in conns.items():
+            if p in o:
+                driver[n] = iname
+            else:
+                readers.setdefault(n, []).append(iname)
+    drivers, todo = set(), list(path_insts)
+    while todo:
+        i = todo.pop()
+        if i in drivers or i not in ins_of:
+            continue
+        drivers.add(i)
+        todo += [driver[n] for n in ins_of[i] if n in moving and n in driver]
+    nets = {n for i in drivers for n in ins_of[i] if n in moving} | {n for n, d in driver.items() if d in drivers and n in moving}
+    return drivers | {r for n in nets for r in readers.get(n, [])}
 
 
 # ---------------------------------------------------------------- SPEF
@@ -500,32 +515,55 @@ def build_deck(name, ports, insts, spef_nets, extract, phases, funcs, logic, kee
                 key = "%s:%s" % (iname, p)
                 args.append(node(key) if net in spef_nets else node(net))
         lines.append("X%d %s %s  $ %s\n" % (len(lines) + 1, " ".join(args), cell, iname))
-    # SPEF networks; pins of a net without a SPEF entry sit on one node per net ("net:" keys).
+    # SPEF networks; pins of a net without a SPEF entry sit on one node per net ("net:" keys). With a
+    # keep set, only the nets touching a kept cell (live) are written; a coupling C from a live net to a
+    # dead one (held still by its source, or not switching) is written as C to ground.
+    if keep is None:
+        live = set(spef_nets) | set(ports)
+    else:
+        live = {n for iname, cell, conns in insts if iname in keep for n in conns.values()}
+    owner = {}
+    for net, d in spef_nets.items():
+        for a, b, _ in d["res"]:
+            owner[a] = owner[b] = net
+        for a, _, _ in d["cap"]:
+            owner.setdefault(a, net)
     rc, seen = [], set()
     nr = nc = 0
     for net, d in spef_nets.items():
         f = scale if net == scale_net else 1.0
-        for a, b, ohm in d["res"]:
-            nr += 1
-            rc.append("R%d %s %s %.6g\n" % (nr, node(a), node(b), max(ohm, 1e-3)))
+        if net in live:
+            for a, b, ohm in d["res"]:
+                nr += 1
+                rc.append("R%d %s %s %.6g\n" % (nr, node(a), node(b), max(ohm, 1e-3)))
         for a, b, c in d["cap"]:
             if c <= 0:
                 continue
             if b is None:
-                nc += 1
-                rc.append("C%d %s 0 %.6g\n" % (nc, node(a), c * f))
+                if net in live:
+                    nc += 1
+                    rc.append("C%d %s 0 %.6g\n" % (nc, node(a), c * f))
+                continue
+            a_live, b_live = net in live, owner.get(b, net) in live
+            if not a_live and not b_live:
                 continue
             pair = tuple(sorted((a, b)))
             if pair in seen:
                 if f != 1.0:  # the other net already wrote it unscaled: add the excess
                     nc += 1
-                    rc.append("C%d %s %s %.6g\n" % (nc, node(a), node(b), c * (f - 1)))
+                    far = node(b) if a_live and b_live else "0"
+                    rc.append("C%d %s %s %.6g\n" % (nc, node(a) if a_live else node(b), far, c * (f - 1)))
                 continue
             seen.add(pair)
             nc += 1
-            rc.append("C%d %s %s %.6g\n" % (nc, node(a), node(b), c * f))
+            if a_live and b_live:
+                rc.append("C%d %s %s %.6g\n" % (nc, node(a), node(b), c * f))
+            else:
+                rc.append("C%d %s 0 %.6g\n" % (nc, node(a) if a_live else node(b), c * f))
     # A pin missing from its net's RC lines (or a net with none) is tied to the net's first RC node.
     for net, d in spef_nets.items():
+        if net not in live:
+            continue
         ends = {x for r in d["res"] for x in r[:2]}
         anchor = d["res"][0][0] if d["res"] else net
         for key in sorted(k for k, n in pin_node.items() if n == net and k not in ends):
@@ -534,10 +572,13 @@ def build_deck(name, ports, insts, spef_nets, extract, phases, funcs, logic, kee
         if anchor != net and net in ports and net not in ends:
             nr += 1
             rc.append("R%d %s %s 1e-3\n" % (nr, node(net), node(anchor)))
+    driven = [(nd_, net) for nd_, net in driven if net in live]
     # Sources: every input a PWL over the phases (each change a linear ramp of the SDC slew); outputs
     # loaded with the SDC load.
     src = []
     for i, p in enumerate(ports):
+        if p not in live:
+            continue
         if ports[p] == "output":
             src.append("Cload_%d %s 0 %.6g\n" % (i, node(p), LOAD_F))
             continue
@@ -601,7 +642,7 @@ def main():
     ap.add_argument("--sdc", default=os.path.join(ROOT, "flow", "blocks", "comb.sdc"))
     ap.add_argument("--rules", default=os.path.join(KIT, "rcx_patterns.rules"))
     ap.add_argument("--whole", action="store_true",
-                    help="every logic instance as transistors (default: the cells reading a switching net)")
+                    help="every logic instance as transistors (default: the path's cells, the drivers of their switching inputs, their loads)")
     ap.add_argument("--only", help="simulate this output only (one of the block's YARQ_OUTPUTS)")
     ap.add_argument("--scale-path-cap", type=float, default=1.0,
                     help="planted fault: scale the SPEF caps of the biggest path net of --only's path")
@@ -650,7 +691,8 @@ def main():
         if args.scale_path_cap != 1.0:
             cands = [n for n in sta[args.only]["nets"] if n in spef_nets]
             scale_net = max(cands, key=lambda n: sum(c for _, _, c in spef_nets[n]["cap"]))
-        keep = None if args.whole else switching(insts, funcs, logic, phases)
+        path_insts = {p.split("/")[0] for out in outs for p in sta[out]["pins"]}
+        keep = None if args.whole else path_deck(insts, funcs, logic, phases, path_insts)
         deck, devices = build_deck(b, ports, insts, spef_nets, args.extract, phases, funcs, logic,
                                    keep, scale_net, args.scale_path_cap)
         tag = b if scale_net is None else "%s_fault" % b
@@ -692,7 +734,7 @@ def main():
                         % (b, out, s["start"], s["port"], s["arrival"], spice, spice / s["arrival"], rise_ns, fall_ns,
                            "%.3f" % sta_rise if sta_rise is not None else "none",
                            "%.3f" % sta_fall if sta_fall is not None else "none",
-                           len(s["nets"]), "whole" if args.whole else "switching", devices, sim_s, time.time() - t_start, fault))
+                           len(s["nets"]), "whole" if args.whole else "path", devices, sim_s, time.time() - t_start, fault))
             if not args.out:
                 print(rows[-1], flush=True)
     if args.out:

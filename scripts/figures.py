@@ -443,7 +443,7 @@ def sec_blocks_spice(S):
     devs = ", ".join("%s %s" % (b, T(("spice", b, "devices"), S.spice(b, yk.block_outputs(b)[0], "devices")))
                      for b in SPICED)
     rows += ["", "ngspice / STA on the worse edge: %s; edge by edge (rise and fall of every path): %s to %s.\n"
-             "Devices in the cone decks: %s." % (spice_range(S), T(("spice", "edge", "min"), num(min(rs))),
+             "Devices in the path decks: %s." % (spice_range(S), T(("spice", "edge", "min"), num(min(rs))),
                                                  T(("spice", "edge", "max"), num(max(rs))), devs)]
     return "\n".join(rows)
 

@@ -192,9 +192,11 @@ every 28.8 um, Metal1 followpins 0.28 um, Metal4 straps on the TAP columns).
 Figures made by scripts/figures.py from build/reports (`make`) and flow/kit/blocks_kit.txt (`make kit-blocks`):
 <!-- figures:readme-blocks made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 Each routed GDS: kit DRC (--no_density) 0 items on every block, kit LVS match on every block,
-Icarus equivalence with the reference. After OpenRCX extraction, typ: t_A_LT_B 0.835 / 0.911 ns,
-t_A_EQU_B 0.802 / 0.800 ns (tree / modified); ngspice / STA on the extracted critical paths 0.948 to 0.971;
+Icarus equivalence with the reference. After OpenRCX extraction, typ: t_A_LT_B 0.833 / 0.901 ns,
+t_A_EQU_B 0.804 / 0.801 ns (tree / modified); ngspice / STA on the extracted critical paths 0.918 to 0.975;
 the same RTL on the kit's cells 1.144 / 1.125 and 1.068 / 1.087 ns (docs/blocks-kit.md, `make kit-blocks`, not in CI).
+alu32 (our RTL, mapped by ABC on both libraries): t_Y 2.111 ns against the kit's 2.377 ns, core area
+0.9656 x the kit's, 244 of its 783 logic cells from the AND-OR-invert family.
 `make signoff` (docs/signoff.md): the kit's antenna check gives 0 items on every block and our top-level
 label deck (decks/toplabels.drc) 0 items on every block; the kit's density rules are measured and reported per
 layer: a bare block stays below the chip-level minimums (Activ/GatPoly fill is the chip's filler run

@@ -19,10 +19,10 @@ its source by tests/suites/36_figures.py.
 <!-- figures:kit-compare made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 | block | corner | t_A_LT_B ns ours / kit (ratio) | t_A_EQU_B ns ours / kit (ratio) | core um2 ours / kit (ratio) | power uW ours / kit (ratio) |
 |---|---|---|---|---|---|
-| cmp64_tree | typ (typ_1p20V_25C) | 0.835 / 1.144 (0.7299) | 0.802 / 1.068 (0.7509) | 5148 / 6592 (0.7810) | 217.7 / 250.3 (0.8699) |
-| cmp64_tree | slow (slow_1p08V_125C) | 1.333 / 1.806 (0.7381) | 1.280 / 1.687 (0.7587) | 5148 / 6592 (0.7810) | 174.6 / 196.5 (0.8887) |
-| cmp64_mod | typ (typ_1p20V_25C) | 0.911 / 1.125 (0.8098) | 0.800 / 1.087 (0.7360) | 5216 / 6477 (0.8052) | 219.8 / 239.8 (0.9164) |
-| cmp64_mod | slow (slow_1p08V_125C) | 1.459 / 1.795 (0.8128) | 1.278 / 1.731 (0.7383) | 5216 / 6477 (0.8052) | 176.2 / 188.4 (0.9352) |
+| cmp64_tree | typ (typ_1p20V_25C) | 0.833 / 1.144 (0.7281) | 0.804 / 1.068 (0.7528) | 5148 / 6592 (0.7810) | 217.6 / 250.3 (0.8694) |
+| cmp64_tree | slow (slow_1p08V_125C) | 1.329 / 1.806 (0.7359) | 1.283 / 1.687 (0.7605) | 5148 / 6592 (0.7810) | 174.5 / 196.5 (0.8883) |
+| cmp64_mod | typ (typ_1p20V_25C) | 0.901 / 1.125 (0.8009) | 0.801 / 1.087 (0.7369) | 5216 / 6477 (0.8052) | 219.8 / 239.8 (0.9164) |
+| cmp64_mod | slow (slow_1p08V_125C) | 1.439 / 1.795 (0.8017) | 1.277 / 1.731 (0.7377) | 5216 / 6477 (0.8052) | 176.2 / 188.4 (0.9352) |
 <!-- /figures:kit-compare -->
 
 Ratio = ours / kit. (Slow "power" is at the slow corner's lower voltage, so it is lower than typ.) The
@@ -55,11 +55,29 @@ ours (docs/blocks.md: kit DRC, kit LVS, Icarus against the RTL). Delay is the wo
 (t_Y) and at CO.
 
 <!-- figures:kit-mapped made by scripts/figures.py, checked by tests/suites/36_figures.py -->
+| block | figure | ours | kit | ours / kit |
+|---|---|---|---|---|
+| alu32 | t_Y ns typ (typ_1p20V_25C) | 2.111 | 2.377 | 0.8881 |
+| alu32 | t_CO ns typ (typ_1p20V_25C) | 2.036 | 2.359 | 0.8631 |
+| alu32 | power uW typ (typ_1p20V_25C) | 724.2 | 709.7 | 1.021 |
+| alu32 | t_Y ns slow (slow_1p08V_125C) | 3.397 | 3.735 | 0.9095 |
+| alu32 | t_CO ns slow (slow_1p08V_125C) | 3.278 | 3.705 | 0.8848 |
+| alu32 | power uW slow (slow_1p08V_125C) | 578.0 | 557.3 | 1.037 |
+| alu32 | core area um2 | 12610 | 13060 | 0.9656 |
+| alu32 | logic cells | 783 | 765 | 1.024 |
+| alu32 | logic cell area um2 | 6769 | 6802 | 0.9951 |
+| alu32 | logic transistors | 4398 | 4253 | 1.034 |
+| alu32 | port buffer area um2 | 927.4 | 821.9 | 1.128 |
 <!-- /figures:kit-mapped -->
 
 The cells ABC chose, by type:
 
 <!-- figures:kit-mapped-kinds made by scripts/figures.py, checked by tests/suites/36_figures.py -->
+**alu32, ours** (783 logic cells): BUF_X1 160, NOR2_X1 129, NAND2_X1 80, A21OI_X1 77, INV_X1 55, O21AI_X1 49, A221OI_X1 44, A21O_X1 32, NAND3_X1 30, A21OI_X2 20, O21AI_X2 18, AND3_X1 16, NOR2_X2 16, AND2_X1 13, BUF_X2 12, MX2_X1 7, NAND2_X2 6, A22OI_X1 4, BUF_X8 3, INV_X2 3, AND4_X1 2, BUF_X4 2, XNOR2_X1 2, AND5_X1 1, INV_X4 1, XOR2_X1 1.
+
+**alu32, kit** (765 logic cells): buf_1 187, nor2_1 80, a21oi_1 68, o21ai_1 61, inv_1 54, nand2_1 53, nor3_1 32, a221oi_1 31, buf_2 23, nand3_1 22, a21oi_2 18, a22oi_1 15, a21o_1 14, nor2_2 12, nor2b_1 12, or2_1 12, and2_1 11, mux2_1 9, nand2b_1 8, nor3_2 8, nand3b_1 5, nor4_1 5, or3_1 5, nand2_2 4, and3_1 3, xnor2_1 3, nand4_1 2, and2_2 1, and4_1 1, buf_4 1, buf_8 1, inv_2 1, nor4_2 1, or3_2 1, xor2_1 1.
+
+AND-OR-invert family (issue 15) in ours: 244 of 783 logic cells (A21OI_X1 77, A21OI_X2 20, A21O_X1 32, O21AI_X1 49, O21AI_X2 18, A22OI_X1 4, A221OI_X1 44).
 <!-- /figures:kit-mapped-kinds -->
 
 ## Where the figures come from (issue 14: every goal met, docs/open-goals.md)
@@ -96,7 +114,7 @@ python3 scripts/block_timing.py build/kitflow/cmp64_tree/final.odb --kit        
 make figures        # rewrite the generated sections of this file, docs/blocks.md and the README
 ```
 <!-- figures:kit-flow made by scripts/figures.py, checked by tests/suites/36_figures.py -->
-Kit flow wall time of the run that wrote the committed report (flow_s of flow/kit/run_kit_block.sh): 254 s (tree) and 306 s (modified).
+Kit flow wall time of the run that wrote the committed report (flow_s of flow/kit/run_kit_block.sh): 220 s (tree), 309 s (modified) and 378 s (alu32).
 <!-- /figures:kit-flow -->
 Missing inputs of block_timing.py fail with one line (`block_timing: routed odb missing: ...`). Not in
 `make`/CHECK_TARGETS: the kit side does not depend on our cells, so its report is committed and changes

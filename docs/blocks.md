@@ -17,7 +17,8 @@ final.def), kit DRC and LVS from build/reports/blocks/<b>.txt:
 |---|---|---|---|---|---|---|---|---|
 | cmp64_tree | G/EQ tree: a CMPENC_X1 per bit pair, merge levels alternating CMPMRGN_X1 / CMPMRGP_X1 (no inverter between levels), NOR2 for A_GT_B | 64 CMPENC_X1, 42 CMPMRGN_X1, 21 CMPMRGP_X1, 1 NOR2_X1 (128) | 131 BUF_X1 | 84 | 5148 | 0 | match | directed cases and 20000 random pairs (tb_cmp64.v) |
 | cmp64_mod | byte trees on the alternating tree (CMPENCN_X1, CMPMRGP_X1 / CMPMRGN_X1 / CMPMRGP_X2), Y0 AND8, Y3..Y6 AND5/4/3/2, Y1/Y2/OR by ABC, YE AND8 | 64 CMPENCN_X1, 32 CMPMRGP_X1, 16 CMPMRGN_X1, 8 CMPMRGP_X2, 3 NOR2_X1, 2 AND3_X1, 2 AND4_X1, 1 A21OI_X1, 1 AND2_X1, 1 AND5_X1, 1 AND8_X1, 1 INV_X1, 1 NAND3_X1, 1 NAND8_X1, 1 O21AI_X1 (135) | 131 BUF_X1 | 84 | 5216 | 0 | match | directed cases and 20000 random pairs (tb_cmp64.v) |
-| cells_all | every cell of the library once (TAP/FILL by the flow) | 43 instances; 39 of the library's 39 cells placed | 0 | 30 | 1968 | 0 | match | all 256 input vectors against its RTL (tb_cells_all.v) |
+| alu32 | 32-bit ALU slice (add with carry, AND, OR, XOR) in plain RTL, mapped by Yosys/ABC | 160 BUF_X1, 129 NOR2_X1, 80 NAND2_X1, 77 A21OI_X1, 55 INV_X1, 49 O21AI_X1, 44 A221OI_X1, 32 A21O_X1, 30 NAND3_X1, 20 A21OI_X2, 18 O21AI_X2, 16 AND3_X1, 16 NOR2_X2, 13 AND2_X1, 12 BUF_X2, 7 MX2_X1, 6 NAND2_X2, 4 A22OI_X1, 3 BUF_X8, 3 INV_X2, 2 AND4_X1, 2 BUF_X4, 2 XNOR2_X1, 1 AND5_X1, 1 INV_X4, 1 XOR2_X1 (783) | 100 BUF_X1/BUF_X2/BUF_X8 | 165 | 12610 | 0 | match | directed cases and 5000 random operands (tb_alu32.v) |
+| cells_all | every cell of the library once (TAP/FILL by the flow) | 46 instances; 42 of the library's 42 cells placed | 0 | 30 | 1968 | 0 | match | all 256 input vectors against its RTL (tb_cells_all.v) |
 <!-- /figures:blocks-table -->
 
 Equivalence is simulated (Icarus on the routed netlist with lib/yarq.v models): directed cases (equal,
@@ -34,10 +35,10 @@ build/reports/blocks/timing.txt; power at input activity 0.1 per clock period of
 <!-- figures:blocks-timing made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 | block | corner | t_A_LT_B ns | t_A_EQU_B ns | power uW |
 |---|---|---|---|---|
-| cmp64_tree | typ (typ_1p20V_25C) | 0.835 | 0.802 | 217.7 |
-| cmp64_tree | slow (slow_1p08V_125C) | 1.333 | 1.280 | 174.6 |
-| cmp64_mod | typ (typ_1p20V_25C) | 0.911 | 0.800 | 219.8 |
-| cmp64_mod | slow (slow_1p08V_125C) | 1.459 | 1.278 | 176.2 |
+| cmp64_tree | typ (typ_1p20V_25C) | 0.833 | 0.804 | 217.6 |
+| cmp64_tree | slow (slow_1p08V_125C) | 1.329 | 1.283 | 174.5 |
+| cmp64_mod | typ (typ_1p20V_25C) | 0.901 | 0.801 | 219.8 |
+| cmp64_mod | slow (slow_1p08V_125C) | 1.439 | 1.277 | 176.2 |
 <!-- /figures:blocks-timing -->
 
 The same RTL on the kit's cells (stock platform; the kit's figures from flow/kit/blocks_kit.txt, written by
@@ -46,8 +47,8 @@ The same RTL on the kit's cells (stock platform; the kit's figures from flow/kit
 <!-- figures:blocks-vs-kit made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 | block | corner | t_A_LT_B ns ours / kit (ratio) | t_A_EQU_B ns ours / kit (ratio) | core um2 ours / kit (ratio) | power uW ours / kit (ratio) |
 |---|---|---|---|---|---|
-| cmp64_tree | typ (typ_1p20V_25C) | 0.835 / 1.144 (0.7299) | 0.802 / 1.068 (0.7509) | 5148 / 6592 (0.7810) | 217.7 / 250.3 (0.8699) |
-| cmp64_mod | typ (typ_1p20V_25C) | 0.911 / 1.125 (0.8098) | 0.800 / 1.087 (0.7360) | 5216 / 6477 (0.8052) | 219.8 / 239.8 (0.9164) |
+| cmp64_tree | typ (typ_1p20V_25C) | 0.833 / 1.144 (0.7281) | 0.804 / 1.068 (0.7528) | 5148 / 6592 (0.7810) | 217.6 / 250.3 (0.8694) |
+| cmp64_mod | typ (typ_1p20V_25C) | 0.901 / 1.125 (0.8009) | 0.801 / 1.087 (0.7369) | 5216 / 6477 (0.8052) | 219.8 / 239.8 (0.9164) |
 <!-- /figures:blocks-vs-kit -->
 
 Our blocks are faster, smaller in core area and lower in power than the same RTL on the kit's cells
@@ -62,13 +63,15 @@ mos_tt, 1.2 V, 25 C; input ramps 0.05 ns 20-80 % (the Liberty's slew thresholds;
 <!-- figures:blocks-spice made by scripts/figures.py, checked by tests/suites/36_figures.py -->
 | block | output | start | STA ns | ngspice ns (worse edge) | ngspice / STA | rise: ngspice / STA ns | fall: ngspice / STA ns |
 |---|---|---|---|---|---|---|---|
-| cmp64_tree | A_LT_B | B[63] | 0.835 | 0.811 | 0.971 | 0.811 / 0.835 | 0.592 / 0.611 |
-| cmp64_tree | A_EQU_B | B[63] | 0.802 | 0.760 | 0.948 | 0.760 / 0.801 | 0.538 / 0.554 |
-| cmp64_mod | A_LT_B | A[47] | 0.911 | 0.865 | 0.950 | 0.865 / 0.910 | 0.784 / 0.812 |
-| cmp64_mod | A_EQU_B | A[55] | 0.800 | 0.769 | 0.961 | 0.769 / 0.800 | 0.585 / 0.598 |
+| cmp64_tree | A_LT_B | B[63] | 0.833 | 0.809 | 0.971 | 0.809 / 0.833 | 0.590 / 0.609 |
+| cmp64_tree | A_EQU_B | B[63] | 0.804 | 0.764 | 0.950 | 0.764 / 0.804 | 0.538 / 0.554 |
+| cmp64_mod | A_LT_B | A[63] | 0.901 | 0.849 | 0.943 | 0.849 / 0.900 | 0.744 / 0.780 |
+| cmp64_mod | A_EQU_B | A[63] | 0.801 | 0.764 | 0.954 | 0.764 / 0.801 | 0.578 / 0.597 |
+| alu32 | Y | A[4] | 2.111 | 1.937 | 0.918 | 1.903 / 2.002 | 1.937 / 2.032 |
+| alu32 | CO | A[4] | 2.036 | 1.985 | 0.975 | 1.853 / 1.927 | 1.985 / 2.036 |
 
-ngspice / STA on the worse edge: 0.948 to 0.971; edge by edge (rise and fall of every path): 0.9488 to 0.9783.
-Devices in the cone decks: cmp64_tree 92, cmp64_mod 256.
+ngspice / STA on the worse edge: 0.918 to 0.975; edge by edge (rise and fall of every path): 0.9433 to 0.9750.
+Devices in the path decks: cmp64_tree 88, cmp64_mod 184, alu32 364.
 <!-- /figures:blocks-spice -->
 
 STA is the worst max arrival of timing.txt (typ); the rise/fall columns put each simulated output edge
@@ -84,13 +87,21 @@ partner are chosen until every net of the STA path toggles with the start port a
 path's gates does (the tree's A_LT_B path from B[63] runs up the EQ chain, so it needs A[63] = 1: with
 A[63] = 0 the bit's G toggles too and decides the output much earlier, a vector the search first took,
 which put ngspice a third below STA when the 12 T CMPENC_X1 came in); ngspice must then show the output
-at the logic levels before and after each edge. The deck holds the start ports' fan-out cone (every cell
-reading a switching net, transitively, both outputs) as Magic-extracted
-transistors (build/extract; device counts above), and every net's SPEF RC (R as R, ground C to ground, coupling C between the
-two nets' nodes); a net whose driver is outside the cone is held at its logic value by an ideal source at
-the driver pin, each input by a PWL source at its port node. One transient per block, one phase per
-output; gear, the characterisation's tolerances (char/bench.py timing_options) and a maximum step
-(scripts/block_spice.py MAX_STEP).
+at the logic levels before and after each edge. The deck holds as Magic-extracted transistors
+(build/extract; device counts above) the path's cells, the drivers of any of their inputs that switch
+under the vector (transitively; switching = the start port and every net whose settled value differs
+between the start port low and high), and every cell reading a net of theirs that switches (the loads:
+their input capacitance is what the path sees); every other cell is held at its output by an ideal
+source at its driver pin at the net's logic value, each input by a PWL source at its port node. The SPEF
+RC of every net touching a kept cell is written (R as R, ground C to ground, coupling C between the two
+nets' nodes; a coupling C to a net touching no kept cell goes to ground, that net being held or not
+simulated). One transient per block, one phase per output; gear, the characterisation's tolerances
+(char/bench.py timing_options) and a maximum step (scripts/block_spice.py MAX_STEP).
+
+This path deck replaced (issue 15) the start port's whole fan-out cone: on alu32 that cone held 2416
+transistors and about 9000 RC elements and ran 513 s; the path deck holds 364 and runs 25 s, and every
+delay of the three blocks moved by at most 0.006 ns (alu32 Y 1.934 -> 1.937 ns, CO 1.982 -> 1.985;
+cmp64_mod and cmp64_tree within 0.001 ns), all measured in one run on the same routed blocks.
 
 alu32 has inputs besides the A/B bit pairs (CI, OP), and its worst path (A[4] through the carry chain to
 Y[31]) toggles nothing downstream until every bit of the chain propagates: a climb over single input flips
@@ -102,7 +113,7 @@ without. `z3 -dimacs` solves it in 0.05 s (694 variables, about 3000 clauses). A
 at the bit with the worst arrival (the report's port=).
 
 The whole routed block as transistors (`block_spice.py --whole`, every logic instance of final.v) is too
-slow for CI; it is the reference the cone deck was checked against when the cone deck was introduced.
+slow for CI; it is the reference the fan-out cone deck was checked against when that deck was introduced.
 ngspice's step control alone moves a delay measurably.
 
 Band of the test, 0.90-1.10 for spice/STA (worst edge and each edge), fixed from what differs, not

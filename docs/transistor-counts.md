@@ -6,7 +6,9 @@ against the hand-written schematic and, for the decomposed wide ANDs, the paper'
 | cell | paper | CDL | extracted |
 |---|---|---|---|
 | A21OI_X1 | - | 6 | 6 |
+| A21OI_X2 | - | 12 | 12 |
 | A21O_X1 | - | 8 | 8 |
+| A221OI_X1 | - | 10 | 10 |
 | A22OI_X1 | - | 8 | 8 |
 | AND2_X1 | - | 6 | 6 |
 | AND3_X1 | 8 | 8 | 8 |
@@ -35,6 +37,7 @@ against the hand-written schematic and, for the decomposed wide ANDs, the paper'
 | NOR2_X1 | - | 4 | 4 |
 | NOR2_X2 | - | 8 | 8 |
 | O21AI_X1 | - | 6 | 6 |
+| O21AI_X2 | - | 12 | 12 |
 | TIEHI | - | 2 | 2 |
 | TIELO | - | 2 | 2 |
 | XNOR2_X1 | - | 10 | 10 |
