@@ -50,7 +50,7 @@ BLOCKS = ("cmp64_tree", "cmp64_mod", "alu32", "cells_all")
 # The blocks whose logic ABC maps from RTL on both libraries (docs/blocks-kit.md, "alu32"), their outputs.
 MAPPED = {"alu32": yk.block_outputs("alu32")}
 # The AND-OR-invert family of issue 15: how many of each ABC chose in a mapped block.
-AOI_FAMILY = ("A21OI_X1", "A21OI_X2", "A21O_X1", "O21AI_X1", "O21AI_X2", "A22OI_X1", "A221OI_X1")
+AOI_FAMILY = yk.AOI_FAMILY
 OUTPUTS = yk.block_outputs("cmp64_tree")  # the comparators' tables: A_LT_B, A_EQU_B
 # The blocks ngspice checks on their extracted critical paths (scripts/block_spice.py), each at its outputs.
 SPICED = TIMED + tuple(MAPPED)

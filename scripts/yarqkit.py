@@ -60,6 +60,10 @@ def kit_env():
     return env
 
 
+# The AND-OR-invert family of issue 15, which ABC must choose in a mapped block (alu32).
+AOI_FAMILY = ("A21OI_X1", "A21OI_X2", "A21O_X1", "O21AI_X1", "O21AI_X2", "A22OI_X1", "A221OI_X1")
+
+
 def block_outputs(block):
     """The outputs a block's delay is measured and checked at (YARQ_OUTPUTS of flow/blocks/<block>.mk; a bus
     by its name: Y for Y[31:0]); () when it names none."""

@@ -9,6 +9,8 @@
   CMPENCN_X1) must fail; for alu32 (5400 directed and random operands against its RTL) a copy with one
   instance pin moved from A[5] to A[6].
 - block_cells_all_uses_every_cell: every cell of cells/*.stick is an instance of the routed cells_all.
+- block_alu32_picks_aoi_family: ABC chose every AND-OR-invert cell of issue 15 (yk.AOI_FAMILY) in the
+  routed alu32, counted by type; the same count with A22OI_X1 taken out must fail.
 - block_<B>_tap_pitch: in every row, TAPs at most tap_max_pitch_nm apart and the row ends within half.
 - block_<B>_timing: OpenRCX + OpenSTA (build/reports/blocks/timing.txt) gives t_A_LT_B and t_A_EQU_B
   (alu32: t_Y and t_CO) at typ and slow, positive, and slow slower than typ.
@@ -104,6 +106,13 @@ def tap_pitch(block):
     return worst <= limit, f"worst {worst / dbu:.2f} um ({where}) vs {limit / dbu:.2f} um"
 
 
+def aoi_picked(kinds):
+    """(every AND-OR-invert cell of issue 15 is among kinds, 'count by type')."""
+    n = {k: kinds.count(k) for k in yk.AOI_FAMILY}
+    missing = [k for k, v in n.items() if v == 0]
+    return not missing, ", ".join(f"{k} {v}" for k, v in n.items()) + (f"; missing {' '.join(missing)}" if missing else "")
+
+
 def main():
     os.makedirs(WORK, exist_ok=True)
     models = os.path.join(ROOT, "lib", "yarq.v")
@@ -141,6 +150,13 @@ def main():
                     f"one pin on A[5] moved to A[6]: {why}")
             else:
                 say(False, f"block_{b}_equiv_fault", "no instance pin on A[5] to move")
+            comps, _, _ = def_components(os.path.join(FLOW, b, "final.def"))
+            kinds = [m for _, m, _, _ in comps]
+            ok, why = aoi_picked(kinds)
+            say(ok, f"block_{b}_picks_aoi_family", why)
+            # the check fails when ABC leaves one member out: the same list without A22OI_X1
+            ok, why = aoi_picked([m for m in kinds if m != "A22OI_X1"])
+            say(not ok and "A22OI_X1" in why, f"block_{b}_picks_aoi_family_fault", f"A22OI_X1 removed: {why}")
         elif b == "cells_all":
             ref = os.path.join(WORK, "cells_all_ref.v")
             open(ref, "w").write(open(os.path.join(ROOT, "flow", "blocks", "cells_all.v")).read()

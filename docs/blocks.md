@@ -98,10 +98,9 @@ nets' nodes; a coupling C to a net touching no kept cell goes to ground, that ne
 simulated). One transient per block, one phase per output; gear, the characterisation's tolerances
 (char/bench.py timing_options) and a maximum step (scripts/block_spice.py MAX_STEP).
 
-This path deck replaced (issue 15) the start port's whole fan-out cone: on alu32 that cone held 2416
-transistors and about 9000 RC elements and ran 513 s; the path deck holds 364 and runs 25 s, and every
-delay of the three blocks moved by at most 0.006 ns (alu32 Y 1.934 -> 1.937 ns, CO 1.982 -> 1.985;
-cmp64_mod and cmp64_tree within 0.001 ns), all measured in one run on the same routed blocks.
+This path deck replaced (issue 15) the start port's whole fan-out cone, which on alu32 held most of the
+adder as transistors and the RC of every net, and ran about twenty times longer; both decks on the same
+routed blocks gave the same delays to a few picoseconds (the figures are in the issue's closing note).
 
 alu32 has inputs besides the A/B bit pairs (CI, OP), and its worst path (A[4] through the carry chain to
 Y[31]) toggles nothing downstream until every bit of the chain propagates: a climb over single input flips
@@ -109,7 +108,7 @@ finds no slope there (it gave up after 40 restarts). Its vector is found exactly
 (scripts/block_spice.py sensitise_any): two copies of the path's fan-in cone as clauses (each gate its
 truth table), the start port 0 in one and 1 in the other, every other input shared, every path net
 different between them; asked first with every side input of the path's gates equal in both copies, then
-without. `z3 -dimacs` solves it in 0.05 s (694 variables, about 3000 clauses). A bus output (Y) is checked
+without; `z3 -dimacs` solves it in well under a second. A bus output (Y) is checked
 at the bit with the worst arrival (the report's port=).
 
 The whole routed block as transistors (`block_spice.py --whole`, every logic instance of final.v) is too
