@@ -65,9 +65,11 @@ def sandwich(cell_name, outdir):
     return out
 
 
-def batch(cells, out, gap_nm, per_row=8):
+def batch(cells, out, gap_nm, per_row=1):
     """Every cell's TAP | CELL | TAP (cells T_<CELL>, as sandwich() makes them) in one layout, top cell
-    named after out, gap_nm apart in both directions. Returns {CELL: its sandwich's box in nm}."""
+    named after out, gap_nm apart in both directions, per_row groups a row (default one: QA deck v1 runs
+    on the same layout, and two groups side by side in a row are a rail gap to its rail_width rule).
+    Returns {CELL: its sandwich's box in nm}."""
     layout = db.Layout()
     layout.dbu = 0.001
     for n in set(cells) | {"TAP"}:

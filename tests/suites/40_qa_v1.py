@@ -244,6 +244,8 @@ def speed():
         return
     say(t < kt, f"qa_v1 speed on every cell's TAP|cell|TAP in one layout ({t:.1f} s vs kit {kt:.1f} s)",
         "deck slower than the kit's DRC")
+    line = next((l.strip() for l in open(qa_rep) if l.startswith(top + " ")), "")
+    say(re.search(r"\bqa=0\b", line) is not None, f"qa_v1 on the {top} layout the kit's DRC runs on", line)
 
 
 if __name__ == "__main__":

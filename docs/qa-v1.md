@@ -101,4 +101,6 @@ About 1.7 s of each deck run is KLayout's own start-up (`klayout -b -r` of an em
 checks themselves take 0.01-0.3 s (the deck prints `time_s`). The whole kit library (84 cells) takes
 3-4 s. `make` writes build/reports/qa_v1.txt (per cell `qa=<items> qa_s=<t>`, the array, and an ALLCELLS
 line: the deck on the one layout in which the kit's DRC checks every cell's TAP | CELL | TAP in a single run,
-scripts/check_cells_drc.py; tests/suites/40_qa_v1.py compares the two times on that same input).
+scripts/check_cells_drc.py, one group a row; tests/suites/40_qa_v1.py compares the two times on that same
+input and wants the deck's line clean: with several groups a row the rail_width rule rightly saw each gap
+between them as a broken rail).
