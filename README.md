@@ -21,12 +21,12 @@ They need only the tools on this machine kind (KLayout 0.30, the kit, Magic 8.3,
 OpenSTA, cmake/g++ 12); nothing is fetched from a registry. Parasitics come from Magic 8.3 rather than
 klayout-pex (named in the request, installable from PyPI) because Magic is on the machine, works offline
 and names the extracted nets by our labels (docs/characterisation.md).
-`make test` re-runs the characterisation at three corners and the three block flows (OpenROAD-flow-scripts
-from `$FLOW_HOME`). Last measured on a fresh clone with an empty HOME on two cores (`taskset -c 2,3`), 39
-cells: 1 h 10 min 01 s, the first 20 min with another CI run on two other cores of the machine; characterisation
-958 + 766 + 547 s for the three corners. That is over the 60-minute budget on 2 cores (35 min for 32 cells on an idle
-machine before this); docs/open-goals.md holds it, and issue 16 (characterisation at a fraction of the CPU)
-is the fix.
+`make test` re-runs the characterisation at three corners and the four block flows (OpenROAD-flow-scripts
+from `$FLOW_HOME`). Last measured on a fresh clone with an empty HOME on two cores (`taskset -c 0,1`, the
+other six cores of the host busy with other work), 42 cells: 1 h 4 min 31 s; characterisation 975 + 815 +
+572 s for the three corners, the all-pairs abutment DRC 1667 CPU-s, the test suites about 8 min. That is
+over the 60-minute budget on 2 cores; docs/open-goals.md holds it, and issue 16 (characterisation at a
+fraction of the CPU) is the fix.
 
 ## Template (docs/template.md, numbers from tech/yarq.tech)
 Site `yarq8t`: **3.36 um high** (8 Metal1 tracks on 0.42; 0.889 x the kit's 3.78), **0.48 um wide**;
