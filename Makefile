@@ -9,8 +9,15 @@ GDS := $(CELLS:%=$(B)/gds/%.gds)
 CELL_REPORTS := $(CELLS:%=$(B)/reports/cells/%.txt)
 GEN := $(B)/gen/yarqgen
 GEN_SRC := $(shell find gen -name '*.cpp' -o -name '*.h' -o -name CMakeLists.txt)
-JOBS ?= 2
+# As many jobs as the cores this process may use (nproc follows taskset); JOBS overrides. Every tool that
+# runs processes of its own (characterisation, functional checks, the verification bench, the abutment
+# chunks, the test suites) gets the same count; each ngspice run is single-threaded (char/bench.py).
+JOBS ?= $(shell nproc)
 MAKEFLAGS += -j$(JOBS) --output-sync=line
+export YARQ_JOBS ?= $(JOBS)
+export VERIFY_JOBS ?= $(JOBS)
+export ABUT_JOBS ?= $(JOBS)
+export YARQ_TEST_JOBS ?= $(JOBS)
 
 .PHONY: all gen cells check test clean
 all: check

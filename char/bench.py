@@ -14,6 +14,8 @@ every 1-5 ps around each ramp, .meas integ charges): about 3.5x slower, kept to 
 import math
 import os
 import re
+import sys
+import time
 import subprocess
 import tempfile
 
@@ -49,6 +51,22 @@ RAMP_PTS = int(os.environ.get("YARQ_RAMP_PTS", "100" if REFERENCE else "1"))
 RAMP_DT = float(os.environ.get("YARQ_RAMP_DT", "2.5e-12" if REFERENCE else "1"))
 POST_BREAKS = REFERENCE
 EXTRA_OPTIONS = os.environ.get("YARQ_SPICE_OPTIONS", "")  # e.g. "acct" (step statistics in the logs)
+
+
+class Progress:
+    """'WHAT: k/N cells, E s' lines while a long step runs: one when at least 30 s have passed since the
+    last (and the last one), so a person watching make sees where it is."""
+
+    def __init__(self, what, total, every=30.0, stream=None):
+        self.what, self.total, self.every, self.stream = what, total, every, stream
+        self.t0 = self.last = time.time()
+
+    def tell(self, done):
+        now = time.time()
+        if now - self.last >= self.every or done == self.total:
+            self.last = now
+            print(f"{self.what}: {done}/{self.total} cells, {now - self.t0:.0f} s", file=self.stream or sys.stdout,
+                  flush=True)
 
 
 class SimError(Exception):
@@ -93,12 +111,13 @@ def instance(name, cellname, ports, conn):
     return f"{name} {' '.join(conn[p] for p in ports)} {cellname}\n"
 
 
-def run(deck, workdir, tag):
-    """Write deck beside a copy of the kit .spiceinit, run ngspice -b, return {meas_name: float}."""
-    os.makedirs(workdir, exist_ok=True)
-    # The kit's .spiceinit with one line appended: one thread per ngspice. Two decks run side by side
-    # on two cores; ngspice's default OpenMP threads made two processes on two cores about 30x slower.
-    # Written atomically: decks of the same directory run concurrently.
+RESULT = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)", re.I)
+
+
+def write_spiceinit(workdir):
+    """The kit's .spiceinit with one line appended: one thread per ngspice. Two decks run side by side
+    on two cores; ngspice's default OpenMP threads made two processes on two cores about 30x slower.
+    Written atomically: decks of the same directory run concurrently."""
     text = open(os.path.join(KIT_NGSPICE, ".spiceinit")).read() + "\nset num_threads=1\n"
     init = os.path.join(workdir, ".spiceinit")
     if not os.path.exists(init) or open(init).read() != text:
@@ -106,6 +125,22 @@ def run(deck, workdir, tag):
         with os.fdopen(fd, "w") as f:
             f.write(text)
         os.replace(tmp, init)
+
+
+def parse_results(stdout):
+    """{name: value} of every 'name = value' line ngspice printed (meas results, printed vectors)."""
+    res = {}
+    for line in stdout.splitlines():
+        m = RESULT.match(line.strip())
+        if m:
+            res[m.group(1).lower()] = float(m.group(2))
+    return res
+
+
+def run(deck, workdir, tag):
+    """Write deck beside a copy of the kit .spiceinit, run ngspice -b, return {meas_name: float}."""
+    os.makedirs(workdir, exist_ok=True)
+    write_spiceinit(workdir)
     path = os.path.join(workdir, tag + ".sp")
     with open(path, "w") as f:
         f.write(deck)
@@ -115,11 +150,7 @@ def run(deck, workdir, tag):
     log = os.path.join(workdir, tag + ".log")
     with open(log, "w") as f:
         f.write(r.stdout + r.stderr)
-    res = {}
-    for line in r.stdout.splitlines():
-        m = re.match(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)", line.strip(), re.I)
-        if m:
-            res[m.group(1).lower()] = float(m.group(2))
+    res = parse_results(r.stdout)
     if r.returncode != 0 or "error" in (r.stderr.lower()) and not res:
         raise SimError(f"{path}: ngspice exited {r.returncode} (log {log})")
     return res

@@ -16,7 +16,7 @@ import os
 import sys
 import tempfile
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -160,6 +160,18 @@ def leakage_copies(c, corner, first=0, count=None):
     return lines, meta
 
 
+def leakage_deck(c, corner, lines, meta):
+    """The leakage copies (leakage_copies) in a DC operating point: their inputs are held from time 0, so
+    the transient the copies were first run in stayed at this point; its supply currents are the
+    leakage. One ngspice 'op', each copy's current printed as lk_<copy>."""
+    _, vdd, _ = B.CORNERS[corner]
+    body = [x for x in lines if not x.startswith(".meas")]
+    ctl = [".control\nop\n"] + [f"let lk_{m['n']} = i(Vdd{m['n']})\nprint lk_{m['n']}\n" for m in meta]
+    return (B.header(corner, f"Yarq leakage {c.name} {corner} (DC operating point)") + B.timing_options() +
+            f".include {getattr(c, 'netlist', None) or netlist_path(c.name)}\nVhi hi 0 {vdd}\n" + "".join(body) +
+            "".join(ctl) + ".endc\n.end\n")
+
+
 def deck(c, corner, body):
     _, vdd, _ = B.CORNERS[corner]
     tend = B.T0 + 2 * B.HALF
@@ -265,7 +277,8 @@ def jobs_for(name, corner, rows_per_deck):
     for first in range(0, nvec, per):
         lines, meta = leakage_copies(c, corner, first, per)
         tag = f"{name}_leak" if per >= nvec else f"{name}_leak{first}"
-        jobs.append((name, tag, deck(c, corner, lines), meta, ndev * len(meta)))
+        jobs.append((name, tag, deck(c, corner, lines) if B.REFERENCE else leakage_deck(c, corner, lines, meta),
+                     meta, ndev * len(meta)))
     return jobs
 
 
@@ -316,9 +329,15 @@ def characterise(corner, cells, jobs_n=2, rows_per_deck=ROWS_PER_DECK):
     jobs = [j for c in cells for j in jobs_for(c, corner, rows_per_deck)]
     jobs.sort(key=lambda j: -j[4])  # biggest decks (devices x runs) first keeps both cores busy to the end
     results = {}
+    left = {c: sum(1 for j in jobs if j[0] == c) for c in cells}  # decks still to run, per cell
+    progress = B.Progress(f"characterise {corner}", len(cells))
     with ThreadPoolExecutor(max_workers=jobs_n) as ex:
-        for tag, res, dt in ex.map(lambda j: run_job(j, corner, workroot), jobs):
+        futures = {ex.submit(run_job, j, corner, workroot): j[0] for j in jobs}
+        for f in as_completed(futures):
+            tag, res, dt = f.result()
             results[tag] = (res, dt)
+            left[futures[f]] -= 1
+            progress.tell(sum(1 for v in left.values() if v == 0))
     return {c: assemble_cell(c, corner, results, jobs) for c in sorted(cells)}
 
 

@@ -21,7 +21,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import bench as B  # noqa: E402
 import cellinfo as ci  # noqa: E402
-from concurrent.futures import ThreadPoolExecutor  # noqa: E402
+from concurrent.futures import ThreadPoolExecutor, as_completed  # noqa: E402
 
 SLOT = 4e-9
 EDGE = 50e-12
@@ -102,8 +102,12 @@ def main(corner, report, cells):
     try:
         for c in cells:
             ci.load(c)
+        progress = B.Progress(f"functional {corner}", len(cells), stream=sys.stderr)
         with ThreadPoolExecutor(max_workers=int(os.environ.get("YARQ_JOBS", "2"))) as ex:
-            lines = list(ex.map(lambda c: check_cell(c, corner, work), cells))
+            futures = [ex.submit(check_cell, c, corner, work) for c in cells]
+            for k, _ in enumerate(as_completed(futures), 1):
+                progress.tell(k)
+            lines = [f.result() for f in futures]
     except (ci.CellError, B.SimError) as e:
         sys.exit(f"functional: {e}")
     d = os.path.dirname(os.path.abspath(report))

@@ -8,3 +8,12 @@ VERIFY_GOAL := $(.DEFAULT_GOAL)
 verify:
 	@$(PY) tests/suites/55_verify.py
 .DEFAULT_GOAL := $(VERIFY_GOAL)
+
+# Characterisation benchmark (issue 16, scripts/bench_char.py): the characteriser of BENCH_BASE (the commit
+# before issue 16's work) and the current one on five cells, side by side; prints the CPU ratio and
+# every number compared at the regeneration tolerance. Needs build/extract (make). Not part of make test.
+BENCH_BASE ?= 8554d7e
+.PHONY: bench-char
+bench-char:
+	@$(PY) scripts/bench_char.py $(BENCH_BASE)
+.DEFAULT_GOAL := $(VERIFY_GOAL)

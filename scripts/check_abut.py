@@ -9,12 +9,13 @@ next chunk starting again at the previous chunk's last row, so every side-by-sid
 shared rail lies wholly inside one chunk): the kit's flat run slows down much faster than the array
 grows (16 s of set-up at 11 500 instances, 220 s at 41 000). Each chunk gets the kit's full deck
 (--no_density) through yarqkit.run_drc_split. A violation is traced to the placements under it (row,
-cell, orientation). ABUT_JOBS chunks at a time (default 1: `make` runs other jobs beside it).
+cell, orientation). ABUT_JOBS chunks at a time (default 1; make passes JOBS). A progress line
+'check_abut: k/N chunks, E s' at most every 30 s.
 """
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import abut_array  # noqa: E402
@@ -90,7 +91,13 @@ def main(cells):
         return counts, reports, time.time() - t1
 
     with ThreadPoolExecutor(max_workers=int(os.environ.get("ABUT_JOBS", "1"))) as ex:
-        results = list(ex.map(run, jobs))
+        futures = [ex.submit(run, j) for j in jobs]
+        last = time.time()
+        for k, _ in enumerate(as_completed(futures), 1):   # progress: k/N chunks, at most every 30 s
+            if time.time() - last >= 30 or k == len(futures):
+                last = time.time()
+                print(f"check_abut: {k}/{len(futures)} chunks, {last - t0:.0f} s", flush=True)
+        results = [f.result() for f in futures]
     total = sum((r[0] for r in results), start=yk.Counter())
     where = [ln for _, reports, _ in results for ln in trace(reports, bld, site, h)]
     cov = bld.coverage

@@ -69,6 +69,8 @@ def main(cells):
     gds = os.path.join(work, TOP + ".gds")
     boxes = assemble.batch(cells, gds, BATCH_GAP_NM)
     t0 = time.time()
+    # one kit run of about a minute and a half: say so before it starts (the per-cell lines come after)
+    print(f"check_cells_drc: kit DRC on {len(cells)} TAP|cell|TAP groups in one layout ({gds})", flush=True)
     yk.run_drc(gds, TOP, os.path.join(work, "drc"))
     dt = time.time() - t0
     per, lost = attribute(os.path.join(work, "drc", f"{TOP}_{TOP}_full.lyrdb"), boxes)

@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
 # Runs every suite in tests/suites (each prints PASS/FAIL lines) and ends with 'N passed, N failed'.
 # Suites are independent (each has its own work folder under build/): YARQ_TEST_JOBS of them run at once
-# (default 2, CI's two cores); each suite's output is printed whole, in suite order, as it completes.
+# (default: nproc, the cores this process may use); each suite's output is printed whole, in suite order, as it completes.
 cd "$(dirname "$0")/.." || exit 2
 PY=${PY:-/opt/eda/bin/python3}
-JOBS=${YARQ_TEST_JOBS:-2}
+JOBS=${YARQ_TEST_JOBS:-$(nproc)}
 log=build/reports/tests.log
 out=build/reports/tests
 mkdir -p build/reports

@@ -15,6 +15,8 @@ make        # builds the generator, generates every cell, runs the kit's DRC/LVS
             # characterises, writes the views, places and routes the blocks and signs them off
 make test   # all of the above, then every test; ends with 'N passed, N failed'
 ```
+Both run as many jobs as `nproc` gives (the cores this process may use; `JOBS=N` overrides), each
+ngspice run single-threaded; long steps print `k/N cells` (or chunks) progress lines.
 CI runs `.ci/run`: `.ci/install.sh` (apt-get for missing build tools, pip for missing Python modules, and a
 one-line stop naming any EDA tool, the kit or OpenROAD-flow-scripts that the image lacks), then `make test`.
 They need only the tools on this machine kind (KLayout 0.30, the kit, Magic 8.3, ngspice 45, Icarus,

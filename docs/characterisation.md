@@ -87,9 +87,12 @@ stops if a CDL port is missing or if the total gate width per device model diffe
 - Input pin capacitance: charge drawn from the input source over the edge / VDD, averaged over every
   simulated point and side state of every arc from the pin (rise and fall separately; min/max as
   `*_capacitance_range`).
-- Leakage per input state: mean supply current over the last 5 ns at DC inputs, times VDD (pW; below
-  1 fW written as 0), one copy per state, 16 states per deck (AND8_X1's 256 states: 16 decks, so both
-  cores share them). `cell_leakage_power` is the mean over states.
+- Leakage per input state: the supply current at DC inputs, times VDD (pW; below 1 fW written as 0), one
+  copy per state, 16 states per deck (AND8_X1's 256 states: 16 decks, so the cores share them), from a DC
+  operating point (`op` in a `.control` block; issue 16). Before, each deck ran a 50 ns transient and took
+  the mean over its last 5 ns: the inputs are held from time 0, so that transient stayed at the operating
+  point it started from (on INV_X1, NAND2_X1, XOR2_X1, CMPMRG_X1 and AND8_X1 at typ the two agree within
+  0.11 %, every state). `cell_leakage_power` is the mean over states.
 - Liberty (`char/liberty.py`): units ns, pF, pW, pJ; measured numbers written with **4 significant
   digits, trailing zeros kept** (0.2 is written `0.2000`), so the written text says how precise a number
   is; table indices, limits and areas are written exactly. ngspice is deterministic for a given deck
@@ -189,8 +192,9 @@ table's largest entry; leakage per state.
 
 ## Open points
 
-- Run time: 12 min for three corners on two idle cores (above), one corner after the other, two ngspice
-  processes at a time.
+- Run time: 12 min for three corners on two idle cores (above), one corner after the other, as many
+  ngspice processes at a time as `make` has jobs (JOBS, default nproc: YARQ_JOBS); a line
+  `characterise CORNER: k/N cells, E s` at most every 30 s while it runs.
 - `lib/` at the commit before this change was regenerated with an intermediate state of this work (trtol
   0.1, one deck per slew row, a charge meter on the supply only): a supply charge from the meter minus a
   load charge from `.meas integ` puts some rise_power entries at 300 fF up to about 9 % off (measured on
