@@ -227,28 +227,31 @@ def kit_template():
 
 
 # ---------------------------------------------------------------- commands
-def cmd_cells(cells):
-    lines, bad = [], 0
-    work = os.path.join(QA, "cells")
-    os.makedirs(work, exist_ok=True)
-    assemble.GDS_DIR = yk.GDS_DIR
-    for cell in cells:
-        gds = assemble.sandwich(cell, work)
-        counts, dt = run_deck(gds, "T_" + cell, os.path.join(work, f"T_{cell}.lyrdb"))
-        tot = total(counts)
-        bad += sum(tot.values())
-        rules = " ".join(f"{k}:{v}" for k, v in sorted(tot.items()))
-        lines.append(f"{cell} qa={sum(tot.values())} {rules} qa_s={dt:.1f}".replace("  ", " "))
-        print(lines[-1], flush=True)
-    # The same one-run layout the kit's DRC gets (scripts/check_cells_drc.py): the speed comparison's input.
+def batch_lines(cells, gds_dir, gds, top):
+    """The deck once on every cell's TAP | CELL | TAP in one layout (assemble.batch from gds_dir, the layout
+    the kit's DRC gets in scripts/check_cells_drc.py): [a line per cell: its own items and its frame's
+    (items at the top, belonging to no group, count against every cell)], the run's seconds."""
+    assemble.GDS_DIR = gds_dir
     import check_cells_drc
-    gds = os.path.join(QA, check_cells_drc.TOP + ".gds")
     assemble.batch(cells, gds, check_cells_drc.BATCH_GAP_NM)
-    counts, dt = run_deck(gds, check_cells_drc.TOP, os.path.join(QA, check_cells_drc.TOP + ".lyrdb"))
+    counts, dt = run_deck(gds, top, os.path.splitext(gds)[0] + ".lyrdb")
+    stray = counts.get(top, Counter())
+    lines = []
+    for cell in cells:
+        tot = counts.get(cell, Counter()) + counts.get("T_" + cell, Counter()) + stray
+        rules = " ".join(f"{k}:{v}" for k, v in sorted(tot.items()))
+        lines.append(f"{cell} qa={sum(tot.values())} {rules}".rstrip())
     tot = total(counts)
     rules = " ".join(f"{k}:{v}" for k, v in sorted(tot.items()))
-    lines.append(f"{check_cells_drc.TOP} qa={sum(tot.values())} {rules} qa_s={dt:.1f}".replace("  ", " "))
-    print(lines[-1])
+    lines.append(f"{top} qa={sum(tot.values())} {rules} qa_s={dt:.1f}".replace("  ", " "))
+    return lines, dt
+
+
+def cmd_cells(cells):
+    import check_cells_drc
+    top = check_cells_drc.TOP
+    lines, _ = batch_lines(cells, yk.GDS_DIR, os.path.join(QA, top + ".gds"), top)
+    print("\n".join(lines), flush=True)
     gds = os.path.join(QA, "ARRAY.gds")
     assemble.array(gds, cells)
     counts, dt = run_deck(gds, "ARRAY", os.path.join(QA, "ARRAY.lyrdb"))

@@ -11,6 +11,7 @@
 import glob
 import os
 import re
+import shutil
 import sys
 
 import klayout.db as kdb
@@ -178,6 +179,18 @@ def faults():
         gds = qa.fault_copy(cell, os.path.join(d, "pin5.gds"), "pin5")
         c, _ = qa.run_deck(gds, cell, os.path.join(d, "pin5.lyrdb"))
         say(c[cell]["pin_on_track"] >= 1, f"qa_v1 fault: {cell} pin nudged 5 nm off track", fmt(qa.total(c)))
+
+        # The same damaged cell among clean ones in make's one-run layout: only its own line shows it.
+        bd = os.path.join(d, "batch_gds")
+        os.makedirs(bd, exist_ok=True)
+        others = [c for c in ("TAP", "NAND2_X1") if c != cell]
+        for c in others:
+            shutil.copy(os.path.join(yk.GDS_DIR, c + ".gds"), bd)
+        shutil.copy(gds, os.path.join(bd, cell + ".gds"))
+        lines, _ = qa.batch_lines(others + [cell], bd, os.path.join(d, "BATCH.gds"), "BATCH")
+        flagged = [ln.split()[0] for ln in lines[:-1] if " qa=0" not in ln]
+        say(flagged == [cell] and "pin_on_track" in lines[len(others)], f"qa_v1 fault: {cell} pin nudged, in the one-run layout of every cell",
+            "; ".join(lines))
 
         gds = qa.fault_copy(cell, os.path.join(d, "rail.gds"), "rail")
         c, _ = qa.run_deck(gds, cell, os.path.join(d, "rail.lyrdb"))

@@ -99,8 +99,9 @@ every pin square now carries its own label (before: one label per net), which pi
 
 About 1.7 s of each deck run is KLayout's own start-up (`klayout -b -r` of an empty script); the
 checks themselves take 0.01-0.3 s (the deck prints `time_s`). The whole kit library (84 cells) takes
-3-4 s. `make` writes build/reports/qa_v1.txt (per cell `qa=<items> qa_s=<t>`, the array, and an ALLCELLS
-line: the deck on the one layout in which the kit's DRC checks every cell's TAP | CELL | TAP in a single run,
-scripts/check_cells_drc.py, one group a row; tests/suites/40_qa_v1.py compares the two times on that same
+3-4 s. `make` writes build/reports/qa_v1.txt from one deck run on the layout in which the kit's DRC checks
+every cell's TAP | CELL | TAP in a single run (a line per cell `qa=<items>`, its own items and its frame's;
+issue 16: one run instead of one a cell, 4-8 s against 42 x 4.5 s), the array, and an ALLCELLS line
+with that run's time (the layout: scripts/check_cells_drc.py, one group a row; tests/suites/40_qa_v1.py compares the two times on that same
 input and wants the deck's line clean: with several groups a row the rail_width rule rightly saw each gap
 between them as a broken rail).
