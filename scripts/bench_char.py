@@ -43,15 +43,21 @@ def start(root, corner, cells, tag):
     return p, out, time.time()
 
 
-def finish(run, tag):
-    """CPU seconds of the run (the characteriser and every ngspice it waited for), wall, JSON cells."""
-    p, out, t0 = run
-    _, status, ru = os.wait4(p.pid, 0)
-    wall = time.time() - t0
-    p.returncode = os.waitstatus_to_exitcode(status)
-    if p.returncode != 0 or not os.path.exists(out):
-        fail(f"{tag} characteriser failed (exit {p.returncode}, log {os.path.join(WORK, tag + '.log')})")
-    return ru.ru_utime + ru.ru_stime, wall, json.load(open(out))["cells"]
+def finish(runs):
+    """{tag: (CPU seconds of the run: the characteriser and every ngspice it waited for, wall, JSON cells)},
+    each reaped as it ends (os.wait4 on any child), so that each wall time is its own."""
+    out, pids = {}, {p.pid: tag for tag, (p, _, _) in runs.items()}
+    while pids:
+        pid, status, ru = os.wait4(-1, 0)
+        if pid not in pids:
+            continue
+        tag = pids.pop(pid)
+        p, path, t0 = runs[tag]
+        p.returncode = os.waitstatus_to_exitcode(status)
+        if p.returncode != 0 or not os.path.exists(path):
+            fail(f"{tag} characteriser failed (exit {p.returncode}, log {os.path.join(WORK, tag + '.log')})")
+        out[tag] = (ru.ru_utime + ru.ru_stime, time.time() - t0, json.load(open(path))["cells"])
+    return out
 
 
 def numbers(cells):
@@ -105,8 +111,8 @@ def main(argv):
     try:
         # Both at once, so that both see the same machine (other load, clock): their CPU is comparable.
         runs = {"base": start(tree, corner, cells, "base"), "current": start(yk.ROOT, corner, cells, "current")}
-        cpu_b, wall_b, res_b = finish(runs["base"], "base")
-        cpu_c, wall_c, res_c = finish(runs["current"], "current")
+        done = finish(runs)
+        (cpu_b, wall_b, res_b), (cpu_c, wall_c, res_c) = done["base"], done["current"]
     finally:
         subprocess.run(["git", "worktree", "remove", "--force", tree], cwd=yk.ROOT, capture_output=True)
     print(f"bench-char {corner}, {len(cells)} cells ({' '.join(cells)}), YARQ_JOBS={os.environ.get('YARQ_JOBS', '2')}")
