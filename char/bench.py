@@ -61,12 +61,15 @@ class Progress:
         self.what, self.total, self.every, self.stream = what, total, every, stream
         self.t0 = self.last = time.time()
 
-    def tell(self, done):
+    def tell(self, done, detail=""):
+        """done: cells finished; detail: finer progress (e.g. 'k/M decks': the biggest decks run first, so
+        cells finish late)."""
         now = time.time()
         if now - self.last >= self.every or done == self.total:
             self.last = now
-            print(f"{self.what}: {done}/{self.total} cells, {now - self.t0:.0f} s", file=self.stream or sys.stdout,
-                  flush=True)
+            more = f", {detail}" if detail else ""
+            print(f"{self.what}: {done}/{self.total} cells{more}, {now - self.t0:.0f} s",
+                  file=self.stream or sys.stdout, flush=True)
 
 
 class SimError(Exception):

@@ -333,11 +333,11 @@ def characterise(corner, cells, jobs_n=2, rows_per_deck=ROWS_PER_DECK):
     progress = B.Progress(f"characterise {corner}", len(cells))
     with ThreadPoolExecutor(max_workers=jobs_n) as ex:
         futures = {ex.submit(run_job, j, corner, workroot): j[0] for j in jobs}
-        for f in as_completed(futures):
+        for k, f in enumerate(as_completed(futures), 1):
             tag, res, dt = f.result()
             results[tag] = (res, dt)
             left[futures[f]] -= 1
-            progress.tell(sum(1 for v in left.values() if v == 0))
+            progress.tell(sum(1 for v in left.values() if v == 0), f"{k}/{len(jobs)} decks")
     return {c: assemble_cell(c, corner, results, jobs) for c in sorted(cells)}
 
 

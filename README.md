@@ -29,6 +29,12 @@ other six cores of the host busy with other work), 42 cells: 1 h 4 min 31 s; cha
 572 s for the three corners, the all-pairs abutment DRC 1667 CPU-s, the test suites about 8 min. That is
 over the 60-minute budget on 2 cores; docs/open-goals.md holds it, and issue 16 (characterisation at a
 fraction of the CPU) is the fix.
+`make bench-char` runs the characteriser of commit 8554d7e (the one before issue 16's work, checked out
+with `git worktree`) and the current one side by side on INV_X1, NAND2_X1, XOR2_X1, CMPMRG_X1 and AND8_X1
+at typ, and prints their CPU ratio and every Liberty number of the two compared at the regeneration
+tolerance. Last run (one ngspice each, two cores): CPU 343.6 s base, 335.5 s current, ratio 1.02; every
+number equal but leakage (within 0.113 %, now from a DC operating point). Where the CPU goes:
+docs/characterisation.md, "Profile".
 
 ## Template (docs/template.md, numbers from tech/yarq.tech)
 Site `yarq8t`: **3.36 um high** (8 Metal1 tracks on 0.42; 0.889 x the kit's 3.78), **0.48 um wide**;

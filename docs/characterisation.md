@@ -190,6 +190,97 @@ table's largest entry; leakage per state.
   0.45 %), slew 95th percentile 0.9 %, energy 95th percentile 1.2 %, cap max 1.0 %, leakage max 0.9 %
   (377 -> 378 pW).
 
+## Profile (issue 16, `char/profile.py`)
+
+`char/profile.py CORNER OUT.md` re-runs the characteriser's own decks (`characterise.jobs_for`) and
+measures each ngspice process's CPU (`os.wait4`), the CPU of the same deck with an empty `.control` block
+(kit models and netlist loading only) times the number of decks, the accepted time points of every
+transient, and the Python CPU of the reduction and writing. Measured on the 42 cells of issue 15, four
+ngspice at a time on four cores of this machine (others busy), leakage decks already as DC operating
+points (below):
+
+- corner typ_1p20V_25C: 42 cells, ngspice CPU 1430.1 s, of which loading 56.1 s (3.9 %), transients 1374.0 s (96.1 %), python 1.06 s, wall 362 s with 4 jobs
+- corner slow_1p08V_125C: 42 cells, ngspice CPU 1242.5 s, of which loading 50.7 s (4.1 %), transients 1191.7 s (95.9 %), python 0.95 s, wall 315 s with 4 jobs
+- corner fast_1p32V_m40C: 42 cells, ngspice CPU 1324.5 s, of which loading 53.5 s (4.0 %), transients 1271.0 s (96.0 %), python 1.00 s, wall 338 s with 4 jobs
+
+| cell | decks (timing / leakage) | transients | ngspice CPU s typ / slow / fast | of it leakage decks (typ) | accepted points per transient, typ (mean / max) | share of the three corners % |
+|---|---|---|---|---|---|---|
+| AND8_X1 | 8 / 16 | 392 | 186.4 / 166.0 / 166.1 | 32.4 | 422 / 451 | 13.0 |
+| NAND8_X1 | 8 / 16 | 392 | 175.2 / 139.9 / 138.8 | 30.1 | 420 / 458 | 11.4 |
+| CMPMRG_X1 | 18 / 1 | 882 | 118.9 / 126.0 / 125.8 | 0.6 | 368 / 430 | 9.3 |
+| CMPMRGP_X2 | 18 / 1 | 882 | 122.3 / 115.3 / 116.4 | 0.8 | 361 / 450 | 8.9 |
+| A221OI_X1 | 21 / 2 | 1029 | 111.8 / 87.3 / 103.9 | 1.5 | 351 / 392 | 7.6 |
+| CMPMRGP_X1 | 18 / 1 | 882 | 91.7 / 81.0 / 85.0 | 0.7 | 356 / 439 | 6.4 |
+| CMPMRGN_X1 | 18 / 1 | 882 | 97.3 / 75.9 / 81.1 | 0.6 | 362 / 452 | 6.4 |
+| A22OI_X1 | 12 / 1 | 588 | 49.6 / 42.2 / 49.9 | 0.5 | 354 / 394 | 3.5 |
+| AND5_X1 | 5 / 2 | 245 | 42.8 / 35.8 / 37.2 | 1.4 | 366 / 406 | 2.9 |
+| XNOR2_X2 | 4 / 1 | 196 | 42.4 / 33.4 / 37.4 | 0.4 | 424 / 481 | 2.8 |
+| CMPENCN_X1 | 6 / 1 | 294 | 40.7 / 30.1 / 38.8 | 0.4 | 382 / 469 | 2.7 |
+| CMPENC_X1 | 6 / 1 | 294 | 37.7 / 32.0 / 38.2 | 0.3 | 379 / 463 | 2.7 |
+| MX2_X1 | 6 / 1 | 294 | 35.3 / 30.3 / 33.3 | 0.5 | 387 / 469 | 2.5 |
+| A21OI_X2 | 5 / 1 | 245 | 31.0 / 30.4 / 30.5 | 0.4 | 377 / 440 | 2.3 |
+| O21AI_X2 | 5 / 1 | 245 | 31.8 / 24.3 / 30.3 | 0.4 | 373 / 418 | 2.2 |
+| AND4_X1 | 4 / 1 | 196 | 26.1 / 21.3 / 25.7 | 0.9 | 365 / 403 | 1.8 |
+| A21O_X1 | 5 / 1 | 245 | 22.9 / 20.1 / 22.2 | 0.4 | 366 / 416 | 1.6 |
+| XOR2_X1 | 4 / 1 | 196 | 21.9 / 18.8 / 20.6 | 0.3 | 369 / 457 | 1.5 |
+| XNOR2_X1 | 4 / 1 | 196 | 23.1 / 16.9 / 21.1 | 0.3 | 368 / 455 | 1.5 |
+| A21OI_X1 | 5 / 1 | 245 | 16.3 / 14.7 / 16.0 | 0.3 | 361 / 397 | 1.2 |
+| O21AI_X1 | 5 / 1 | 245 | 15.8 / 14.1 / 14.5 | 0.3 | 347 / 391 | 1.1 |
+| AND3_X1 | 3 / 1 | 147 | 13.0 / 11.0 / 13.6 | 0.4 | 368 / 414 | 0.9 |
+| BUF_X8 | 1 / 1 | 49 | 10.9 / 10.1 / 9.7 | 0.2 | 395 / 450 | 0.8 |
+| NAND3_X1 | 3 / 1 | 147 | 9.0 / 9.5 / 8.1 | 0.3 | 348 / 396 | 0.7 |
+| INV_X8 | 1 / 1 | 49 | 9.1 / 7.8 / 7.7 | 0.3 | 389 / 446 | 0.6 |
+| NAND2_X2 | 2 / 1 | 98 | 8.5 / 7.2 / 7.8 | 0.2 | 370 / 422 | 0.6 |
+| NOR2_X2 | 2 / 1 | 98 | 6.7 / 7.7 / 8.0 | 0.2 | 373 / 435 | 0.6 |
+| AND2_X1 | 2 / 1 | 98 | 5.3 / 6.5 / 6.5 | 0.2 | 367 / 410 | 0.5 |
+| BUF_X4 | 1 / 1 | 49 | 4.6 / 3.5 / 5.3 | 0.2 | 380 / 429 | 0.3 |
+| NAND2_X1 | 2 / 1 | 98 | 3.9 / 4.1 / 5.0 | 0.1 | 359 / 416 | 0.3 |
+| NOR2_X1 | 2 / 1 | 98 | 3.4 / 4.5 / 4.6 | 0.2 | 365 / 399 | 0.3 |
+| INV_X4 | 1 / 1 | 49 | 3.9 / 4.0 / 3.9 | 0.2 | 377 / 421 | 0.3 |
+| BUF_X2 | 1 / 1 | 49 | 2.6 / 3.7 / 3.7 | 0.2 | 376 / 421 | 0.3 |
+| BUF_X1 | 1 / 1 | 49 | 3.0 / 2.4 / 3.0 | 0.2 | 364 / 409 | 0.2 |
+| INV_X2 | 1 / 1 | 49 | 2.6 / 2.4 / 2.3 | 0.1 | 368 / 424 | 0.2 |
+| INV_X1 | 1 / 1 | 49 | 1.6 / 1.2 / 1.6 | 0.2 | 360 / 400 | 0.1 |
+| TIELO | 0 / 1 | 0 | 0.2 / 0.2 / 0.1 | 0.2 | - | 0.0 |
+| TIEHI | 0 / 1 | 0 | 0.2 / 0.2 / 0.1 | 0.2 | - | 0.0 |
+| TAP | 0 / 1 | 0 | 0.2 / 0.2 / 0.1 | 0.2 | - | 0.0 |
+| FILL4 | 0 / 1 | 0 | 0.2 / 0.2 / 0.1 | 0.2 | - | 0.0 |
+| FILL2 | 0 / 1 | 0 | 0.1 / 0.2 / 0.2 | 0.1 | - | 0.0 |
+| FILL1 | 0 / 1 | 0 | 0.1 / 0.2 / 0.2 | 0.1 | - | 0.0 |
+| total | 209 / 74 | 10241 | 1430 / 1242 / 1324 | 77.6 | 369 / 481 | 100 |
+
+Where the CPU goes:
+- **Transients, 96 %.** Model and netlist loading is about 0.2 s a process, 4 % in all (283 processes a
+  corner); parsing the logs, reducing the tables and writing the JSON take about 1 s a corner.
+- Each transient takes about 370 accepted time points (the same for the fastest and the slowest point of
+  a table), about 3 Newton iterations each; device evaluation (PSP 103 through OSDI) is about 90 % of a
+  step's time. On AND8_X1 at the lightest point 213 of the 400 points lie in the 0.5 ns after the rising
+  edge and 123 after the falling one, at 1-2 ps apart: the truncation-error bound (reltol 1e-3 x trtol
+  0.05) holds the step there while the three stages switch. The quiet rest of the 50 ns window takes
+  about 55 points.
+- By cell: AND8_X1 and NAND8_X1 a quarter (8 arcs of a 30-transistor cell, 256 leakage states each), the
+  four merge cells (CMPMRG*, 18 arc and side-state decks each) 30 %, A221OI_X1 8 % (21 decks).
+
+What was tried in this issue (typ, AND8_X1's first deck or the bench-char cells; the regeneration
+tolerance is 0.5 % on every Liberty number):
+
+| change | CPU | Liberty numbers | taken |
+|---|---|---|---|
+| leakage from a DC operating point (`op`) instead of a 50 ns transient | leakage decks -20 % (their `op` still needs gmin stepping), about -2 % in all | leakage within 0.113 %, all else identical | yes |
+| one ngspice process a cell (models loaded once) | at most -4 % (the loading share) | - | no: side states and outputs change the netlist, so a cell needs several circuits |
+| the operating point of the first run as `.nodeset` for the other 48 | -7 % | slews up to 0.26 %, input charge samples up to 3.4 % off | no |
+| `.option noopiter` (no Newton attempt before gmin stepping) | -5 % | transition 0.554 %, a near-zero energy 0.94 % off | no |
+| window 2 x 10 ns / 2 x 5 ns instead of 2 x 25 ns | -8 % / -11 % | - (leakage subtracted over a shorter window) | no: small, and the last window change put energies off |
+| `method=trap` | -18 % | input charge 14-39 % off | no |
+| `.option maxord` 3-6 | none | identical | no |
+| tiling instead of deep for the abutment array's maximal deck | none (107 s vs 104 s a chunk) | - | no |
+
+So the step count, which the accuracy settings fix, is the cost; none of the levers above halves it at
+the regeneration tolerance: the 2x goal of issue 16 stays open (docs/open-goals.md). What did cut CI time
+elsewhere in issue 16: the kit DRC of every cell in one run (one TAP|cell|TAP layout, 72-94 s for 42 cells
+instead of 42 runs of about 15 s), QA deck v1 in one run on that layout (4-8 s instead of 42 x 4.5 s).
+`make bench-char` measures the characteriser against the commit before this issue (README).
+
 ## Open points
 
 - Run time: 12 min for three corners on two idle cores (above), one corner after the other, as many
