@@ -233,6 +233,7 @@ def batch_lines(cells, gds_dir, gds, top):
     (items at the top, belonging to no group, count against every cell)], the run's seconds."""
     assemble.GDS_DIR = gds_dir
     import check_cells_drc
+    os.makedirs(os.path.dirname(gds), exist_ok=True)
     assemble.batch(cells, gds, check_cells_drc.BATCH_GAP_NM)
     counts, dt = run_deck(gds, top, os.path.splitext(gds)[0] + ".lyrdb")
     stray = counts.get(top, Counter())
