@@ -17,10 +17,11 @@ make test   # all of the above, then every test; ends with 'N passed, N failed'
 ```
 Both run as many jobs as `nproc` gives (the cores this process may use; `JOBS=N` overrides), each
 ngspice run single-threaded; long steps print `k/N cells` (or chunks) progress lines.
-CI runs `.ci/run`: `.ci/install.sh` (apt-get for missing build tools, pip for missing Python modules, and a
-one-line stop naming any EDA tool, the kit or OpenROAD-flow-scripts that the image lacks), then `make test`.
+CI runs `.ci/run`: it installs what `make test` uses on every run (apt-get: build tools, z3, klayout,
+iverilog; pip: the Python modules), stops with one line naming any EDA tool, the kit or
+OpenROAD-flow-scripts that the image lacks, then runs `make test`.
 They need only the tools on this machine kind (KLayout 0.30, the kit, Magic 8.3, ngspice 45, Icarus,
-OpenSTA, cmake/g++ 12); nothing is fetched from a registry. Parasitics come from Magic 8.3 rather than
+OpenSTA, cmake/g++ 12); apt and pip give the rest. Parasitics come from Magic 8.3 rather than
 klayout-pex (named in the request, installable from PyPI) because Magic is on the machine, works offline
 and names the extracted nets by our labels (docs/characterisation.md).
 `make test` re-runs the characterisation at three corners and the four block flows (OpenROAD-flow-scripts
