@@ -5,7 +5,7 @@
 #           [-rd lef=LIB.lef -rd gds_dir=DIR]              LEF rules; DIR/<MACRO>.gds holds cell <MACRO>
 #           [-rd lef=LIB.lef -rd gds=LIB.gds]              ... or one GDS file holds every cell
 #           -rd pin_layers=.. -rd obs_layers=.. [-rd cut_layers=..] -rd boundary=l/d -rd join=..   the library's layers
-#           -rd m2_tracks=PITCH:OFFSET -rd m1_tracks=PITCH:OFFSET   lef_pin_access grid in nm
+#           -rd m2_tracks=PITCH:OFFSET -rd m1_tracks=PITCH:OFFSET -rd v1_space=NM   lef_pin_access grid and V1.b in nm
 #           (scripts/qa_v2.py passes ours from tech/yarq.tech, the kit's from its own files)
 #           [-rd liberty=A.lib[,B.lib...] -rd verilog=LIB.v[,UDP.v]] Liberty rules (every Liberty file against the model)
 #           [-rd cells=C1,C2,...]                          cells that must be in every given view
@@ -344,9 +344,20 @@ PA_V1_M2_ENCL = 5          # M2.c   Metal2 enclosure of Via1
 PA_V1_M2_ENDCAP = 50       # M2.c1  Metal2 endcap enclosure of Via1 (the pad's ends along the track)
 PA_M2_SPACE = 210          # M2.b   Metal2 space; M2.e (0.24) needs a parallel run > 1.0 um, the pad is 0.72 long
 PA_M2_MIN_AREA = 144000    # M2.d   Metal2 area 0.144 um2
-PA_V1_SPACE = 220          # V1.b   Via1 space, also to the cell's own cuts (OBS Via1)
 PA_LAYERS = ("Metal1", "Metal2", "Via1")   # LEF names of the pin layer, the via's upper layer and the via
 PA_TIME = [0.0]
+
+
+def pa_nm(var):
+    """A length in nm given with -rd (scripts/qa_v2.py passes ours from tech/yarq.tech)."""
+    v = gvar(var)
+    try:
+        n = int(v)
+        if n <= 0:
+            raise ValueError
+    except (TypeError, ValueError):
+        raise QAError(f"qa_v2: -rd {var}: missing or bad value '{v}' (want a length in nm)")
+    return n
 
 
 def pa_tracks(var):
@@ -436,6 +447,7 @@ def pa_m2_pad(x, y, obstacles):
 def check_pin_access(name, m, to_gds):
     t0 = time.time()
     m1n, m2n, v1n = PA_LAYERS
+    v1_space = pa_nm("v1_space")   # V1.b Via1 space, also to the cell's own cuts (OBS Via1)
     px, ox_ = pa_tracks("m2_tracks")
     py, oy_ = pa_tracks("m1_tracks")
     ox, oy = m["origin"]   # tracks count from the placed macro's lower left = LEF coordinates + ORIGIN
@@ -466,7 +478,7 @@ def check_pin_access(name, m, to_gds):
                     continue   # an access point lies on the pin's PORT Metal1
                 on_pin.append((x, y, "V1.b"))
                 h = PA_VIA1 // 2
-                if any(pa_close(pya.Box(x - h, y - h, x + h, y + h), o, PA_V1_SPACE) for o in obs_v1):
+                if any(pa_close(pya.Box(x - h, y - h, x + h, y + h), o, v1_space) for o in obs_v1):
                     continue
                 on_pin[-1] = (x, y, "M1.b")
                 pad = pa_m1_pads(x, y, m1, oth1)
@@ -501,7 +513,7 @@ def check_pin_access(name, m, to_gds):
             why = f"PIN {pname}: no {m1n} track crossing lies on its PORT {m1n} ({grid})"
         elif all(r == "V1.b" for _, _, r in on_pin):
             why = (f"PIN {pname}: at each of its {len(on_pin)} track crossings a Via1 ({PA_VIA1} nm) comes closer than "
-                   f"{PA_V1_SPACE} nm (V1.b) to a cut of the cell's own (OBS {v1n}): {seen} um placed")
+                   f"{v1_space} nm (V1.b) to a cut of the cell's own (OBS {v1n}): {seen} um placed")
         elif not m1_ok:
             why = (f"PIN {pname}: at none of its {len(on_pin)} track crossings does a Via1 ({PA_VIA1} nm, V1.a) with its "
                    f"Metal1 enclosure ({PA_V1_M1_ENCL} nm, {PA_V1_M1_ENDCAP} nm endcaps: V1.c, V1.c1) lie inside its PORT "

@@ -47,7 +47,8 @@ def yarq_layers():
     return {"pin_layers": f"Metal1={L['Metal1.pin']}:{L['Metal1.text']}",
             "obs_layers": f"Metal1={L['Metal1']},Metal2={L['Metal2']},Via1={L['Via1']}",
             "boundary": L["prBoundary"], "join": f"Metal1:Metal2={L['Via1']}",
-            "m2_tracks": f"{t['m2_track_pitch_nm']}:0", "m1_tracks": f"{t['m1_track_pitch_nm']}:0"}
+            "m2_tracks": f"{t['m2_track_pitch_nm']}:0", "m1_tracks": f"{t['m1_track_pitch_nm']}:0",
+            "v1_space": str(t["via1_space_nm"])}
 
 
 def run_deck(report, lef=None, gds_dir=None, liberty=None, verilog=None, cells=None, extra=None, out=None):

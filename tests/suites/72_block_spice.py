@@ -11,7 +11,8 @@ start port with a sensitising vector pair (spice_ns, the worse of output rise an
   block's outputs (YARQ_OUTPUTS of its flow/blocks/<B>.mk: the comparators' A_LT_B and A_EQU_B, alu32's Y and CO).
 - block_spice_<B>_<OUT>: spice_ns / sta_ns in BAND, and each output edge's ngspice delay against the
   STA arrival of exactly that transition (sta_rise_ns / sta_fall_ns) in BAND too.
-- block_spice_<B>_deck_size: the deck holds at most DEVICES_MAX transistors (a count, not a time).
+- block_spice_<B>_deck_size: the deck holds at most DEVICES_MAX transistors (a count, not a time);
+  block_spice_deck_size_limits: DEVICES_MAX passes, DEVICES_MAX + 1 and an empty deck fail.
 - block_spice_fault_cap_x10: the cmp64_tree A_LT_B deck rebuilt with the SPEF capacitances of the path
   net with the largest capacitance multiplied by 10 (STA kept on the real SPEF) must leave BAND.
 
@@ -55,11 +56,17 @@ def parse(text):
     return rows
 
 
+def deck_size_ok(n):
+    return 0 < n <= DEVICES_MAX
+
+
 def inside(x):
     return BAND[0] <= x <= BAND[1]
 
 
 def main():
+    say(deck_size_ok(DEVICES_MAX) and not deck_size_ok(DEVICES_MAX + 1) and not deck_size_ok(0),
+        "block_spice_deck_size_limits", f"{DEVICES_MAX} passes, {DEVICES_MAX + 1} and 0 fail")
     inputs = [SCRIPT, os.path.join(ROOT, "char", "bench.py"), os.path.join(ROOT, "lib", "yarq_typ_1p20V_25C.lib")]
     inputs += [os.path.join(ROOT, "build", "flow", b, "final.odb") for b in BLOCKS]
     inputs += glob.glob(os.path.join(ROOT, "build", "extract", "*.spice"))
@@ -102,7 +109,7 @@ def main():
     for b in BLOCKS:
         r = rows.get((b, yk.block_outputs(b)[0]), {})
         n = int(r.get("devices", 0))
-        say(0 < n <= DEVICES_MAX, f"block_spice_{b}_deck_size",
+        say(deck_size_ok(n), f"block_spice_{b}_deck_size",
             f"{n} transistors in the deck, limit {DEVICES_MAX} ({r.get('runtime_s', '?')} s)")
 
     # Planted fault: one path net's SPEF capacitance x10 must move the ngspice delay out of the band.
