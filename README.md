@@ -25,12 +25,9 @@ OpenSTA, cmake/g++ 12); apt and pip give the rest. Parasitics come from Magic 8.
 klayout-pex (named in the request, installable from PyPI) because Magic is on the machine, works offline
 and names the extracted nets by our labels (docs/characterisation.md).
 `make test` re-runs the characterisation at three corners and the four block flows (OpenROAD-flow-scripts
-from `$FLOW_HOME`). Last measured on a fresh clone with an empty HOME on two cores (`taskset -c 0,1`; a
-`make test` of my own on four other cores of the host for its first half hour), 42 cells, head a15f837 +
-bf70eda: 1 h 6 min 33 s, 766 passed, 0 failed; characterisation 1256 + 907 + 535 s for the three corners,
-the test suites about 15 min. The run before (42 cells, other work beside it too) took 1 h 4 min 31 s.
-That is over the 60-minute budget on 2 cores; docs/open-goals.md holds it, and issue 16 (characterisation
-at a fraction of the CPU) is the fix.
+from `$FLOW_HOME`). Last measured on a fresh clone with an empty HOME on two cores (`taskset -c 0,1`,
+nothing else running on the host), 42 cells, head 1fdde9e: **55 min 21 s**, 766 passed, 0 failed;
+characterisation 916 + 800 s for typ and slow. Runs beside other work on the host took 1 h 4-7 min.
 `make bench-char` runs the characteriser of commit 8554d7e (the one before issue 16's work, checked out
 with `git worktree`) and the current one side by side on INV_X1, NAND2_X1, XOR2_X1, CMPMRG_X1 and AND8_X1
 at typ, and prints their CPU ratio and every Liberty number of the two compared at the regeneration

@@ -7,5 +7,4 @@ Each row: the goal, where its figure is measured, the issue that owns it.
 |---|---|---|
 | O21AI_X1 no wider than the kit's o21ai_1 (2.88 um against 2.40: one site) | README cell table, width ratio | issue 15 |
 | A22OI_X1 no wider than the kit's a22oi_1 (3.84 um against 2.88: two sites; the 3.36 um arrangement stalls block routing) | README cell table, width ratio | issue 15 |
-| `.ci/run` within 60 minutes on 2 cores (last measured 1 h 6 min 33 s, 42 cells, other work on the host) | README, "Two commands" | issue 16 |
 | characterisation CPU per cell and corner at half the base or less, every Liberty number within the regeneration tolerance (`make bench-char`: ratio 1.02) | README, bench-char; docs/characterisation.md, "Profile" | issue 16 |
