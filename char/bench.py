@@ -7,9 +7,10 @@ copy and run the table points one after another in a .control block.
 
 Time-step control (docs/characterisation.md, "Run time and accuracy"): ngspice's truncation-error control
 with reltol 1e-3 and trtol 0.05 (timing_options()), a 1 ns maximum step, input ramps as plain two-corner
-PWL edges, supply and load charge integrated by charge-meter nodes. YARQ_CHAR_REFERENCE=1 restores the
+PWL edges, supply and load charge integrated by charge-meter nodes. settings.REFERENCE = True restores the
 earlier benches exactly (7 copies per deck, trtol 7, reltol 1e-4, 200 ps maximum step, PWL breakpoints
 every 1-5 ps around each ramp, .meas integ charges): about 3.5x slower, kept to re-check accuracy.
+Every setting that shapes a number lives in char/settings.py (no environment variable changes one).
 """
 import math
 import os
@@ -21,36 +22,13 @@ import tempfile
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_NGSPICE = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice")
 KIT_SPICE = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
-CORNERS = {  # name: (cornerMOSlv section, VDD in V, temperature in C)
-    "typ_1p20V_25C": ("mos_tt", 1.20, 25),
-    "slow_1p08V_125C": ("mos_ss", 1.08, 125),
-    "fast_1p32V_m40C": ("mos_ff", 1.32, -40),
-}
-# Table indices: the kit Liberty's 7x7 (input slew 20-80 % in ns, output load in pF).
-SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
-LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
-T0 = 0.5e-9     # first input edge starts here (s)
-HALF = 25e-9    # second input edge starts at T0 + HALF; simulation ends at T0 + 2 * HALF
-REFERENCE = os.environ.get("YARQ_CHAR_REFERENCE", "0") == "1"
-# Tolerances of the characterisation decks (timing_options(); the header keeps reltol 1e-4 for the
-# functional check). reltol is the Newton tolerance and, times trtol, the truncation-error bound that
-# sets the time step (a step is accepted when its estimated error is below trtol times the reltol/abstol
-# bound; ngspice's default trtol is 7). reltol 1e-3 with trtol 0.05 (product 5e-5) needs fewer Newton
-# iterations per step than reltol 1e-4 with trtol 0.3 at the same accuracy (docs/characterisation.md).
-# abstol (1 pA) and vntol (1 uV) stay at ngspice's defaults: 0.1 pA / 0.1 uV changed nothing measurable.
-RELTOL = float(os.environ.get("YARQ_RELTOL", "1e-4" if REFERENCE else "1e-3"))
-TRTOL = float(os.environ.get("YARQ_TRTOL", "7" if REFERENCE else "0.05"))
-TSTEP = float(os.environ.get("YARQ_TSTEP", "200e-12" if REFERENCE else "1e-9"))  # .tran step = maximum step
-# Reference mode only: PWL breakpoints hold the step to RAMP_DT during the ramps (or r/RAMP_PTS on slower
-# ramps) and to 1-5 ps for 200 ps after them.
-RAMP_PTS = int(os.environ.get("YARQ_RAMP_PTS", "100" if REFERENCE else "1"))
-RAMP_DT = float(os.environ.get("YARQ_RAMP_DT", "2.5e-12" if REFERENCE else "1"))
-POST_BREAKS = REFERENCE
-EXTRA_OPTIONS = os.environ.get("YARQ_SPICE_OPTIONS", "")  # e.g. "acct" (step statistics in the logs)
+from settings import (CORNERS, EXTRA_OPTIONS, HALF, LOADS, POST_BREAKS, RAMP_DT, RAMP_PTS,  # noqa: E402,F401
+                      REFERENCE, RELTOL, SLEWS, T0, TRTOL, TSTEP)
 
 
 class Progress:
@@ -85,9 +63,9 @@ def header(corner, title):
 def timing_options():
     """Tolerance lines of the characterisation decks, after header() (a later .option wins): reltol and
     trtol (none in reference mode: the header's reltol 1e-4 and ngspice's trtol 7 apply) and
-    YARQ_SPICE_OPTIONS. The functional check keeps the bare header."""
+    settings.EXTRA_OPTIONS. The functional check keeps the bare header."""
     opts = "" if RELTOL == 1e-4 else f".option reltol={RELTOL:g}\n"
-    opts += "" if REFERENCE and "YARQ_TRTOL" not in os.environ else f".option trtol={TRTOL:g}\n"
+    opts += "" if REFERENCE else f".option trtol={TRTOL:g}\n"
     return opts + (f".option {EXTRA_OPTIONS}\n" if EXTRA_OPTIONS else "")
 
 

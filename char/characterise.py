@@ -2,14 +2,16 @@
 """Characterise cells at one corner from their extracted netlists (build/extract/CELL.spice).
 
   characterise.py CORNER OUT.json [CELL...]     (default: every cell in cells/*.stick)
+  characterise.py CORNER OUT.json --plan PLAN    (the cells char/keys.py listed in PLAN; none: no run)
 
 Per cell, one ngspice deck per (arc, side state): one copy of the cell, the 49 (input slew, load) points
 run one after another (sequential_deck); leakage decks hold one copy per input state (16 a deck).
 Measured: 50 % delays, 20-80 % output slews, supply and load charge per edge (internal energy = supply
 energy - the DC leakage of the state after the edge over the window - load energy on a rising output,
 split evenly over the outputs the edge switches),
-input charge per edge (pin capacitance), leakage per input state. Runs two decks at a time (YARQ_JOBS). The netlists come from
-build/extract, or YARQ_EXTRACT.
+input charge per edge (pin capacitance), leakage per input state. Runs YARQ_JOBS decks at a time (default 2).
+The netlists come from build/extract, or YARQ_EXTRACT. Every setting that shapes a number is in
+char/settings.py.
 """
 import json
 import os
@@ -23,11 +25,9 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import bench as B  # noqa: E402
 import cellinfo as ci  # noqa: E402
+from settings import LEAK_PER_DECK, QGAIN, ROWS_PER_DECK  # noqa: E402
 
 EXTRACT = os.environ.get("YARQ_EXTRACT", os.path.join(ROOT, "build", "extract"))
-# Slew rows per deck: 7 (one deck per arc and side state) for the sequential decks; 1 in reference mode
-# (7 copies per deck; several rows per deck cost more steps than they save there, measured).
-ROWS_PER_DECK = int(os.environ.get("YARQ_ROWS_PER_DECK", "1" if B.REFERENCE else "7"))
 
 
 def netlist_path(cell):
@@ -60,9 +60,6 @@ def _copy(c, corner, inp, out, side, i, j, n):
             lines.append(f"F{k}{n} 0 {k}{n} {src}{n} {QGAIN:g}\nC{k}{n} {k}{n} 0 1\nR{k}{n} {k}{n} 0 1e15\n"
                          f".ic v({k}{n})=0\n")
     return lines
-
-
-QGAIN = float(os.environ.get("YARQ_QGAIN", "1e3"))  # gain of the charge meters (v(q) = QGAIN * charge)
 
 
 def _measures(corner, ssense, n, m, control=False):
@@ -246,9 +243,6 @@ def reduce_timing(c, corner, res, meta, arcs, where, leak=None):
     return tabs, cin
 
 
-LEAK_PER_DECK = 16  # input states per leakage deck (AND8_X1 has 256: its leakage is split over both cores)
-
-
 def jobs_for(name, corner, rows_per_deck):
     """Decks of one cell. Default: one sequential deck (one copy, one run per point) per (arc, side, group
     of rows_per_deck slew rows). Reference mode (bench.REFERENCE): one run of 7 x rows_per_deck copies
@@ -361,7 +355,26 @@ def main(corner, out, cells):
     print(f"characterise {corner}: {len(cells)} cells in {result['seconds']} s")
 
 
+def plan_cells(path):
+    """The cells a plan (char/keys.py plan) lists: the first word of every line but '#' comments."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as e:
+        sys.exit(f"characterise: {path}: unreadable plan ({e.strerror})")
+    cells = [l.split()[0] for l in lines if l.strip() and not l.lstrip().startswith("#")]
+    known = set(ci.all_cells())
+    for c in cells:
+        if c not in known:
+            sys.exit(f"characterise: {path}: plan names '{c}', which has no recipe in cells/")
+    return cells
+
+
 if __name__ == "__main__":
     if len(sys.argv) < 3:
         sys.exit(__doc__)
-    main(sys.argv[1], sys.argv[2], sys.argv[3:] or ci.all_cells())
+    if sys.argv[3:4] == ["--plan"]:
+        if len(sys.argv) != 5:
+            sys.exit(__doc__)
+        main(sys.argv[1], sys.argv[2], plan_cells(sys.argv[4]))
+    else:
+        main(sys.argv[1], sys.argv[2], sys.argv[3:] or ci.all_cells())

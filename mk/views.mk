@@ -1,15 +1,19 @@
-# Views and characterisation (issue 5): Magic extraction, ngspice characterisation at three corners,
-# Liberty/LEF/Verilog/CDL, functional check. Generated views go to build/views; `make lib` copies them
+# Views and characterisation (issue 5): Magic extraction, ngspice characterisation at three corners keyed
+# by its inputs (issue 31), Liberty/LEF/Verilog/CDL, functional check. Generated views go to build/views; `make lib` copies them
 # into lib/ (committed); tests/suites/50_views.py compares lib/ with build/views.
-CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+# Corners and the limit corner as char/settings.py names them (the one place they are typed).
+CHAR_SETTING = $(shell $(PY) -c 'import sys; sys.path.insert(0, "char"); import settings; print($(1))')
+CORNERS := $(call CHAR_SETTING," ".join(settings.CORNERS))
+LIMIT_CORNER := $(call CHAR_SETTING,settings.LIMIT_CORNER)
 EXTRACTED := $(CELLS:%=$(B)/extract/%.spice)
-CHAR_SRC := char/bench.py char/characterise.py char/cellinfo.py
+CHAR_SRC := char/bench.py char/characterise.py char/cellinfo.py char/liberty.py char/settings.py
 RECIPES := $(CELLS:%=cells/%.stick) $(CELLS:%=cells/%.cdl)
 VIEWS := $(B)/views/yarq.lef $(B)/views/yarq.v $(B)/views/yarq.cdl $(CORNERS:%=$(B)/views/yarq_%.lib)
-FUNCTIONAL := $(B)/reports/functional_typ_1p20V_25C.txt $(B)/reports/functional_slow_1p08V_125C.txt
+# The functional check runs at the typical corner (the first) and the slow one (the limit corner).
+FUNCTIONAL := $(B)/reports/functional_$(firstword $(CORNERS)).txt $(B)/reports/functional_$(LIMIT_CORNER).txt
 CHECK_TARGETS += $(VIEWS) $(FUNCTIONAL)
 
-.PHONY: views extract lib datasheets compare
+.PHONY: views extract lib datasheets compare recharacterise FORCE
 views: $(VIEWS) $(FUNCTIONAL)
 extract: $(EXTRACTED)
 
@@ -17,19 +21,37 @@ extract: $(EXTRACTED)
 $(B)/extract/%.spice: $(B)/gds/%.gds $(B)/gds/TAP.gds cells/%.cdl cells/%.stick char/extract.py char/cellinfo.py scripts/assemble.py
 	@$(PY) char/extract.py $*
 
-# One JSON per corner, always from simulation (two ngspice processes at a time).
-$(B)/char/%.json: $(EXTRACTED) $(CHAR_SRC) $(RECIPES)
-	@$(PY) char/characterise.py $* $@ $(CELLS)
+# Characterisation keyed by its inputs (issue 31, char/keys.py): the plan lists the cells whose committed
+# group in lib/yarq_<corner>.lib has a missing or different key (or was edited), with their new keys; it
+# is recomputed on every run and rewritten only when it changes, so a corner's ngspice runs again exactly
+# when its list does. `make recharacterise` (CHAR_ALL=--all) lists every cell.
+CHAR_ALL ?=
+$(B)/char/plan_%.txt: $(EXTRACTED) $(GDS) $(RECIPES) char/keys.py $(CHAR_SRC) FORCE
+	@$(PY) char/keys.py plan $* $@ $(CHAR_ALL)
 
-# Corners one after the other (each already runs two ngspice processes), functional checks after them.
-$(B)/char/slow_1p08V_125C.json: | $(B)/char/typ_1p20V_25C.json
-$(B)/char/fast_1p32V_m40C.json: | $(B)/char/slow_1p08V_125C.json
-$(FUNCTIONAL): | $(B)/char/fast_1p32V_m40C.json
+# Plans are kept between runs (make would delete them as intermediate files).
+.SECONDARY: $(CORNERS:%=$(B)/char/plan_%.txt)
 
-# max_capacitance of every corner's file comes from the slowest corner (LIMIT_CORNER).
-LIMIT_CORNER := slow_1p08V_125C
-$(B)/views/yarq_%.lib: $(B)/char/%.json $(B)/char/$(LIMIT_CORNER).json char/liberty.py $(GDS)
-	@$(PY) char/liberty.py $< $(B)/char/$(LIMIT_CORNER).json $@
+# One JSON per corner holding the planned cells only (none: no ngspice run).
+$(B)/char/%.json: $(B)/char/plan_%.txt
+	@$(PY) char/characterise.py $* $@ --plan $<
+
+# Corners one after the other in settings order (each already runs YARQ_JOBS ngspice processes): each
+# corner's JSON waits for the one before it; the functional checks wait for the last.
+CORNER_PAIRS := $(join $(wordlist 2,99,$(CORNERS)),$(addprefix :,$(CORNERS)))
+$(foreach p,$(filter-out :%,$(CORNER_PAIRS)),$(eval $(B)/char/$(firstword $(subst :, ,$(p))).json: | $(B)/char/$(lastword $(subst :, ,$(p))).json))
+$(FUNCTIONAL): | $(B)/char/$(lastword $(CORNERS)).json
+
+# Each corner's file: the planned cells' new groups, every other group kept from lib/ (char/liberty.py);
+# max_capacitance of every corner's file comes from the slowest corner (settings.LIMIT_CORNER).
+$(B)/views/yarq_%.lib: $(B)/char/%.json $(B)/char/$(LIMIT_CORNER).json char/liberty.py char/keys.py $(GDS) $(wildcard lib/yarq_*.lib)
+	@$(PY) char/liberty.py $* $< $(B)/char/$(LIMIT_CORNER).json $@
+
+# Every cell at every corner from nothing: when the characteriser, its settings or the kit models change
+# every key changes anyway; this also re-runs cells whose keys are current. `make lib` then commits.
+recharacterise:
+	@rm -f $(CORNERS:%=$(B)/char/%.json) $(CORNERS:%=$(B)/char/plan_%.txt)
+	@$(MAKE) --no-print-directory CHAR_ALL=--all views
 
 $(B)/views/yarq.lef: $(GDS) $(RECIPES) views/lef.py char/cellinfo.py tech/yarq.tech
 	@$(PY) views/lef.py $@ $(CELLS)
@@ -50,8 +72,8 @@ lib: $(VIEWS)
 	@mkdir -p lib
 	cp $(VIEWS) lib/
 
-datasheets: $(CORNERS:%=$(B)/char/%.json) $(GDS) views/datasheet.py
-	@$(PY) views/datasheet.py $(CORNERS:%=$(B)/char/%.json) docs/datasheets $(CELLS)
+datasheets: $(CORNERS:%=$(B)/views/yarq_%.lib) $(GDS) views/datasheet.py
+	@$(PY) views/datasheet.py $(CORNERS:%=$(B)/views/yarq_%.lib) docs/datasheets $(CELLS)
 
 # docs/compare.md: ours read from the committed typical Liberty, the kit's cells simulated with our bench
 # and set beside the kit's own Liberty (char/compare.py); areas from our GDS and the kit's LEF.

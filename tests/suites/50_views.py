@@ -1,14 +1,15 @@
 #!/usr/bin/env python3
 """Views and characterisation checks (issue 5). Prints PASS/FAIL lines.
 
-Needs `make` first (build/gds, build/extract, build/char, build/views, build/reports/functional_*).
+Needs `make` first (build/gds, build/extract, build/views, build/reports/functional_*).
 - lef_equal / lib_equal_<corner> / verilog_equal / cdl_equal: committed lib/ file == the one `make`
-  regenerated in build/views (the Liberty from that run's ngspice simulation, measured numbers written
-  with 4 significant digits: every number within REL_TOL (0.5 %) of the regenerated one, the text
-  around the numbers identical; LEF coordinates exact on the 1 nm grid); lib_fresh: build/views Liberty
-  newer than the netlists and code it comes from.
-- planted_<view>_x2 / _1pct / _0p2pct (Liberty, datasheet, compare.md): one measured number of a copy
-  doubled or 1 % off must fail the comparison, 0.2 % off must pass.
+  regenerated in build/views, byte for byte (the Liberty is written again from its cell groups: the
+  re-characterised ones and the committed ones whose key is current, char/keys.py; that every key is
+  current is tests/suites/53_char_keys.py's check; LEF coordinates exact on the 1 nm grid).
+- planted_<view>_x2 / _1pct / _0p2pct (datasheet, compare.md): one measured number of a copy doubled or
+  1 % off must fail the comparison, 0.2 % off must pass. planted_lib_x2 / _past / _inside: the
+  comparison a full re-characterisation is judged by (scripts/lib_regen.py, REL_TOL) must catch a doubled
+  number and one just past REL_TOL, and pass one just inside.
 - lef_pins_on_gds: every LEF PIN rectangle set equals the GDS Metal1 piece holding the pin shapes (8/2) of that label.
 - resim_<cell>: one arc per cell (all its sensitising states, the worst kept) re-simulated in a fresh deck
   at slew 0.3294 ns / load 0.0648 pF (typ), cell_rise and cell_fall within 10 % of
@@ -18,7 +19,7 @@ Needs `make` first (build/gds, build/extract, build/char, build/views, build/rep
 - verilog_arcs_match_liberty, views_cover_all_cells, functional_<corner> (typ and slow reports).
 - planted_lef_pin_moved / planted_lib_delay_halved: damaged copies must be caught by the checks above.
 - datasheets_equal: each committed docs/datasheets/<CELL>.md equals the sheet views/datasheet.py writes
-  from this build's build/char/<corner>.json (numbers within REL_TOL, as the Liberty);
+  from this build's Liberty files (build/views; numbers within REL_TOL).
 """
 import os
 import re
@@ -35,6 +36,7 @@ import bench as B  # noqa: E402
 import characterise as CH  # noqa: E402
 import libparse as LP  # noqa: E402
 import lef as LEF  # noqa: E402
+import lib_regen  # noqa: E402
 
 say = yk.say
 CORNERS = list(B.CORNERS)
@@ -234,29 +236,41 @@ def liberty_arcs(lib):
 
 
 def check_datasheets(cells):
-    """Committed datasheets (text) against sheets made from this build's characterisation."""
-    import json
+    """Committed datasheets (text) against sheets made from this build's Liberty files."""
     import datasheet as DS
-    jsons = [f"build/char/{k}.json" for k in CORNERS]
-    missing = [j for j in jsons if not os.path.exists(j)]
-    if missing:
-        return say(False, "datasheets_equal", f"{missing[0]} missing (run make)")
-    corners = {}
-    for j in jsons:
-        d = json.load(open(j))
-        corners[d["corner"]] = d
+    libs = {}
+    for k in CORNERS:
+        p = f"{BV}/yarq_{k}.lib"
+        if not os.path.exists(p):
+            return say(False, "datasheets_equal", f"{p} missing (run make)")
+        libs[k] = LP.parse(read(p))
     out = "build/test_views/datasheets"
     os.makedirs(out, exist_ok=True)
     bad = []
     for c in cells:
         fresh = os.path.join(out, c + ".md")
-        open(fresh, "w").write(DS.sheet(c, corners))
+        open(fresh, "w").write(DS.sheet(c, libs))
         if differs(f"docs/datasheets/{c}.md", fresh):
             bad.append(c)
     say(not bad, "datasheets_equal", "stale (run make datasheets): " + ", ".join(bad[:6]))
     # planted: the first delay of INV_X1's typical table (second column of the first slew row)
     planted_tolerance("datasheet", "docs/datasheets/INV_X1.md", os.path.join(out, "INV_X1.md"),
                       lambda t: t.startswith("| 0.0186 |"), column=2)
+
+
+def planted_lib_regen(committed):
+    """Copies of the committed typical Liberty with its first measured table value doubled, just past
+    REL_TOL and just inside it: scripts/lib_regen.py's comparison must catch the first two only."""
+    text = read(committed)
+    m = re.search(r'(?m)^\s+"(-?\d+\.\d+)', text)
+    if not m or float(m.group(1)) == 0:
+        return say(False, "planted_lib", f"{committed}: no table value to damage")
+    for tag, factor, caught in (("x2", 2.0, True), ("past", 1 + REL_TOL * 1.02, True),
+                                ("inside", 1 + REL_TOL * 0.98, False)):
+        damaged = text[:m.start(1)] + f"{float(m.group(1)) * factor:.6g}" + text[m.end(1):]
+        _, _, problems = lib_regen.compare(text, damaged, "planted")
+        say(bool(problems) == caught, f"planted_lib_{tag}",
+            f"{m.group(1)} x{factor:.5g} was " + ("not caught" if caught else "rejected"))
 
 
 def planted_tolerance(view, committed, regenerated, pick, column=0):
@@ -317,23 +331,14 @@ def main():
     else:
         say(False, "compare_md_equal", "docs/compare.md or build/reports/compare.md missing (run make)")
     for k in CORNERS:
-        check_equal(f"lib_equal_{k}", LIB[k], f"{BV}/yarq_{k}.lib", numeric=True)
-        built = f"{BV}/yarq_{k}.lib"
-        srcs = [f"build/extract/{c}.spice" for c in cells] + ["char/characterise.py", "char/bench.py",
-                                                               f"build/char/{k}.json"]
-        stale = [s for s in srcs if not os.path.exists(s) or not os.path.exists(built)
-                 or os.path.getmtime(s) > os.path.getmtime(built)]
-        say(not stale, f"lib_fresh_{k}", f"{built} older than or missing: {', '.join(stale[:3])}")
+        check_equal(f"lib_equal_{k}", LIB[k], f"{BV}/yarq_{k}.lib")
     # the tolerance is REL_TOL and no more, on each side; a changed word is a difference
     lm = lines_match_numeric
     say(lm('"0.2000, 0.1000", \\', '"0.2009, 0.1000", \\') and lm('"0.2009, 0.1000"', '"0.2000, 0.1000"')
         and not lm('"0.2000, 0.1000", \\', '"0.2011, 0.1000", \\') and not lm('"0.2000"', '"0.1989"')
         and not lm('cell_rise (t1) {', 'cell_fall (t1) {') and not lm('"0.2000"', '"0.1"'),
         "lib_equal_tolerance_edges", f"lines_match_numeric is not {REL_TOL:.1%} on both sides")
-    # planted on a copy of the typical Liberty: the first measured table value
-    planted_tolerance("lib", LIB[CORNERS[0]], f"{BV}/yarq_{CORNERS[0]}.lib",
-                      lambda t: t.strip().startswith('"') and any(
-                          "." in x and float(x) != 0 for x in NUM.findall(t)))
+    planted_lib_regen(LIB[CORNERS[0]])
     # LEF pins against GDS, and the planted pin move
     if os.path.exists("lib/yarq.lef"):
         text = read("lib/yarq.lef")

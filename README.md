@@ -24,10 +24,22 @@ They need only the tools on this machine kind (KLayout 0.30, the kit, Magic 8.3,
 OpenSTA, cmake/g++ 12); apt and pip give the rest. Parasitics come from Magic 8.3 rather than
 klayout-pex (named in the request, installable from PyPI) because Magic is on the machine, works offline
 and names the extracted nets by our labels (docs/characterisation.md).
-`make test` re-runs the characterisation at three corners and the four block flows (OpenROAD-flow-scripts
-from `$FLOW_HOME`). Last measured on a fresh clone with an empty HOME on two cores (`taskset -c 0,1`,
-nothing else running on the host), 42 cells, head 1fdde9e: **55 min 21 s**, 766 passed, 0 failed;
-characterisation 916 + 800 s for typ and slow. Runs beside other work on the host took 1 h 4-7 min.
+`make test` runs the four block flows (OpenROAD-flow-scripts from `$FLOW_HOME`) and every check, but
+simulates for the Liberty only the cell-corners whose inputs changed: characterisation is keyed by its
+inputs (issue 31, docs/characterisation.md "Keyed characterisation"). Every cell group of
+`lib/yarq_<corner>.lib` records the digests of what its numbers are made from (extracted netlist, pins
+and functions, area, corner, kit model files, `.spiceinit` and OSDI files, the ngspice version, every
+setting of `char/settings.py`, the characteriser's source files) and of its own text; `make` re-runs
+exactly the cell-corners whose key is missing or differs and keeps the committed groups of the rest byte
+for byte (`python3 char/keys.py dry-run` lists them and why). CI still rebuilds, re-extracts and re-keys
+every cell at every corner and fails on any stale or edited group, re-simulates every arc at three table
+points per corner with the independent bench and one arc a cell at typ against its table.
+**When a full run is due**: a change of the characteriser's source, of any setting, of a kit model file,
+`.spiceinit` or ngspice changes every key, so `make` then re-characterises everything (the same as
+`make recharacterise`, which re-runs every cell-corner from nothing): CHAR_FULL_2 on two cores and
+CHAR_FULL_8 on eight (CHAR_FULL_RUN); commit the new files with `make lib`, and CI finds every key current.
+Last full run: CHAR_LAST_RUN.
+CI_TIME_PARAGRAPH
 `make bench-char` runs the characteriser of commit 8554d7e (the one before issue 16's work, checked out
 with `git worktree`) and the current one side by side on INV_X1, NAND2_X1, XOR2_X1, CMPMRG_X1 and AND8_X1
 at typ, and prints their CPU ratio and every Liberty number of the two compared at the regeneration

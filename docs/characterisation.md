@@ -64,11 +64,12 @@ stops if a CDL port is missing or if the total gate width per device model diffe
   same control as every other charge, and supply and load charge come from the same integration (on a
   rising output the internal energy is about 1 % of either at 300 fF, so two differently integrated
   numbers would not do; measured: 9 % off with a meter on the supply and `.meas integ` on the load).
-- `YARQ_CHAR_REFERENCE=1` restores the earlier benches exactly (7 copies per deck, one deck per slew
-  row, trtol 7, reltol 1e-4, 200 ps maximum step, PWL breakpoints every max(2.5 ps, ramp/100) on the
-  ramps and every 1-5 ps for 200 ps after them, `.meas integ` charges); the accuracy comparison below
-  used it. `YARQ_RELTOL`, `YARQ_TRTOL`, `YARQ_TSTEP`, `YARQ_QGAIN`, `YARQ_SPICE_OPTIONS` (e.g. `acct`)
-  override single settings for such measurements.
+- Every setting that shapes a number is in `char/settings.py` (corners, table indices, window, tolerances,
+  charge-meter gain, decks per cell, digits): no environment variable changes a number, and the file is an
+  input of every key (below). `REFERENCE = True` there restores the earlier benches exactly (7 copies per
+  deck, one deck per slew row, trtol 7, reltol 1e-4, 200 ps maximum step, PWL breakpoints every
+  max(2.5 ps, ramp/100) on the ramps and every 1-5 ps for 200 ps after them, `.meas integ` charges); the
+  accuracy comparison below used it (then through an environment variable, removed in issue 31).
 - Internal energy (pJ, Liberty rise_power/fall_power by output edge): supply energy VDD*Q(VDD) over the
   25 ns edge window, minus the leakage over that window (the DC leakage of the input state after the
   edge, from the leakage decks), minus on a rising output the energy the load took (VDD times the charge
@@ -153,7 +154,7 @@ noted; "tight" = the old benches with reltol 1e-6, see below):
 No table point is simulated twice: every deck is a distinct (arc, side state), a non-unate arc needs both
 side states (each delay and transition entry is the worst of them), and the leakage states are distinct.
 
-**Accuracy.** Every table was compared with the old benches (`YARQ_CHAR_REFERENCE=1`, identical to the
+**Accuracy.** Every table was compared with the old benches (reference mode, identical to the
 code before this change) on the same netlists, all 24 cells, and - to see which of the two is right where
 they differ - with a tight run: the old benches with reltol 1e-6 (typ: 11 cells including AND8_X1,
 XNOR2_X2, CMPMRG_X1; slow and fast: 7 cells). Max / median relative deviation in %; energy relative to
@@ -281,6 +282,62 @@ elsewhere in issue 16: the kit DRC of every cell in one run (one TAP|cell|TAP la
 instead of 42 runs of about 15 s), QA deck v1 in one run on that layout (4-8 s instead of 42 x 4.5 s).
 `make bench-char` measures the characteriser against the commit before this issue (README).
 
+## Keyed characterisation (issue 31, `char/keys.py`)
+
+Every cell group of `lib/yarq_<corner>.lib` carries a comment after its `cell (NAME) {` line:
+
+```
+    /* yarq key <key> text <digest of the group's text without this comment>
+       netlist <d> cell <d> area <d> corner <d> section <d> models <d> limit_corner <d> ...
+       spiceinit <d> ngspice <d> settings <d> char/bench.py <d> ... char/liberty.py <d> */
+```
+
+Each `<d>` is the digest (the first 16 hex digits of SHA-256) of one input the group's numbers are made
+from, and the key the digest of that list:
+
+| input | what is digested |
+|---|---|
+| netlist | the cell's extracted netlist (`build/extract/CELL.spice`, written in one canonical order), comment lines dropped |
+| cell | pins, port order, kind and functions as `char/cellinfo.py` reads them from `cells/` |
+| area | the area the group states (prBoundary of `build/gds/CELL.gds`) |
+| corner, section, models | the corner's name, cornerMOSlv.lib section, VDD and temperature (`char/settings.py`); the text of that section of the kit's `cornerMOSlv.lib`; every kit model file it includes, transitively, and the library's text outside any section |
+| limit_corner, limit_section, limit_models | the same for the limit corner (slow), whose transition tables give every file's `max_capacitance` (groups of the other corners only) |
+| spiceinit | the `.spiceinit` the decks run with (the kit's plus `set num_threads=1`) and the four OSDI model files it loads |
+| ngspice | the output of `ngspice -v` |
+| settings | every other upper-case name of `char/settings.py`, by value (table indices, window, tolerances, meter gain, decks per cell, digits, the limit corner): a setting added later enters too, a comment does not |
+| char/bench.py, char/characterise.py, char/cellinfo.py, char/liberty.py | each characteriser source file, whole |
+
+`make` computes every cell-corner's inputs after extraction (`char/keys.py plan`, about 1 s for all) and
+lists the cells whose committed group is missing, has no or a garbled key comment, no longer matches its
+text digest (edited by hand), or has any input changed; `char/characterise.py --plan` simulates exactly
+those (none: no ngspice run), and `char/liberty.py` writes the file from the new groups and the committed
+groups of every other cell, kept byte for byte. With nothing changed the written file equals the committed
+one. `make lib` commits new groups. `make recharacterise` lists every cell at every corner and so re-runs
+everything from nothing. `char/keys.py dry-run` lists what `make` would re-run and why, and writes nothing.
+
+What one change reaches: a cell's netlist, recipe pins/functions or area: that cell at every corner; a
+corner's entry in `settings.CORNERS`, its section of cornerMOSlv.lib: every cell at that corner, and for
+the limit corner every cell at every corner; any other setting, a characteriser source file, a model file
+included by the sections, `.spiceinit` or an OSDI file, the ngspice build: everything (a full run).
+
+**What CI proves on every landing** (`tests/suites/53_char_keys.py`, `50_views.py`, `55_verify.py`): every
+cell is rebuilt and re-extracted and its key recomputed at every corner; a key that differs from the
+committed one fails with one line naming the cell, the corner and the input that changed, and so does a
+group whose text no longer matches its digest, a missing or garbled key and a missing group or file; the
+Liberty files written again from the groups equal the committed files byte for byte; the independent bench
+re-simulates its points of every arc, side state and corner (docs/verify.md); one arc a cell re-simulates
+within 10 % of its table and a halved delay is caught (`resim_<CELL>`, `planted_lib_delay_halved`).
+Cases on copies of the inputs (53_char_keys): one cell's netlist, one characteriser file, one corner's
+temperature (a corner that is not the limit corner, then the limit corner), another setting, a comment in
+the settings file, one model file, one corner's section, the ngspice version: the dry run must list
+exactly the cell-corners named above and no other; one number of INV_X1 at typ set just past the
+regeneration tolerance, a key comment removed, a key digit changed, a group removed, a file removed: the
+check fails on exactly that cell and corner (or file); a missing netlist stops the key computation with a
+line naming the file. One real re-run: on the copy with the edited number, the plans list INV_X1 at typ
+and nothing at the limit corner, characterise.py runs INV_X1's decks only (no ngspice at the limit
+corner), and the written file keeps every other group byte for byte, its INV_X1 group is current again and
+within 0.5 % of the committed one, while the edited number is not.
+
 ## Open points
 
 - Run time: 12 min for three corners on two idle cores (above), one corner after the other, as many
@@ -321,10 +378,11 @@ applied, the supply current is below 1 pA (rails not shorted). Reports:
 ## Checks (`tests/suites/50_views.py`)
 
 - `lef_equal`, `verilog_equal`, `cdl_equal`, `lib_equal_<corner>`: committed file equals the one `make`
-  regenerated in `build/views` in the same run (Liberty from that run's simulations, 4 significant
-  digits, every number within 0.5 %; `planted_lib_x2` / `_1pct` must fail, `_0p2pct` must pass, and the
-  same three for a datasheet and `docs/compare.md`); `lib_fresh_<corner>`: the regenerated Liberty is newer than every netlist, the char code and
-  its simulation JSON.
+  regenerated in `build/views` in the same run, byte for byte (the Liberty is written again from its
+  groups: below, "Keyed characterisation"). `planted_lib_x2` / `_past` must fail and `_inside` pass the
+  comparison a full re-characterisation is judged by (`scripts/lib_regen.py`: every number within 0.5 %,
+  a number just past / just inside); `planted_<view>_x2` / `_1pct` must fail and `_0p2pct` pass for a
+  datasheet and `docs/compare.md`.
 - `lef_pins_on_gds`: each LEF pin's rectangles equal the Metal1 piece holding the GDS 8/2 shapes of that label (XOR empty).
 - `resim_<CELL>`: the cell's first arc (all its sensitising states, the worst kept) re-simulated in a fresh
   deck at slew 0.3294 ns, load 0.0648 pF, typ; cell_rise and cell_fall within 10 % of `lib/yarq_typ_1p20V_25C.lib`.

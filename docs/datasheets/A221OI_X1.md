@@ -20,7 +20,7 @@ Area: 12.9024 um2 (3.84 um x 3.36 um, site yarq8t). Schematic: `cells/A221OI_X1.
 
 Limits: max_capacitance is the load at which this output's transition reaches 2.5074 ns (every input pin's max_transition, the last slew index) at slow_1p08V_125C with the slowest input ramp, capped at 0.3 pF (the last load index); the same in every corner's Liberty. Up to it, this cell drives its fanout inside the fanout's tables at every corner; beyond it the router must split the net or upsize (OpenROAD repair_design reads it).
 
-Leakage at typ_1p20V_25C (pW), 32 input states: mean 88.07, min 14.03 (A1&A2&B1&B2&C1), max 127.2 (!A1&!A2&!B1&!B2&C1); every state in the Liberty.
+Leakage at typ_1p20V_25C (pW), 32 input states: mean 88.06, min 14.01 (A1&A2&B1&B2&C1), max 127.2 (!A1&!A2&!B1&!B2&C1); every state in the Liberty.
 
 Delay A1 -> Y (negative_unate), typ_1p20V_25C, ps, cell_rise / cell_fall:
 

@@ -19,7 +19,7 @@ Area: 12.9024 um2 (3.84 um x 3.36 um, site yarq8t). Schematic: `cells/A22OI_X1.c
 
 Limits: max_capacitance is the load at which this output's transition reaches 2.5074 ns (every input pin's max_transition, the last slew index) at slow_1p08V_125C with the slowest input ramp, capped at 0.3 pF (the last load index); the same in every corner's Liberty. Up to it, this cell drives its fanout inside the fanout's tables at every corner; beyond it the router must split the net or upsize (OpenROAD repair_design reads it).
 
-Leakage at typ_1p20V_25C (pW): !A1&!A2&!B1&!B2: 82.24, !A1&!A2&!B1&B2: 78.60, !A1&!A2&B1&!B2: 76.43, !A1&!A2&B1&B2: 144.7, !A1&A2&!B1&!B2: 78.60, !A1&A2&!B1&B2: 74.96, !A1&A2&B1&!B2: 72.79, !A1&A2&B1&B2: 126.4, A1&!A2&!B1&!B2: 76.43, A1&!A2&!B1&B2: 72.79, A1&!A2&B1&!B2: 70.62, A1&!A2&B1&B2: 126.4, A1&A2&!B1&!B2: 90.52, A1&A2&!B1&B2: 88.90, A1&A2&B1&!B2: 88.90, A1&A2&B1&B2: 27.89
+Leakage at typ_1p20V_25C (pW): !A1&!A2&!B1&!B2: 82.24, !A1&!A2&!B1&B2: 78.60, !A1&!A2&B1&!B2: 76.39, !A1&!A2&B1&B2: 144.7, !A1&A2&!B1&!B2: 78.60, !A1&A2&!B1&B2: 74.96, !A1&A2&B1&!B2: 72.75, !A1&A2&B1&B2: 126.4, A1&!A2&!B1&!B2: 76.39, A1&!A2&!B1&B2: 72.75, A1&!A2&B1&!B2: 70.54, A1&!A2&B1&B2: 126.4, A1&A2&!B1&!B2: 90.52, A1&A2&!B1&B2: 88.90, A1&A2&B1&!B2: 88.90, A1&A2&B1&B2: 27.89
 
 Delay A1 -> Y (negative_unate), typ_1p20V_25C, ps, cell_rise / cell_fall:
 

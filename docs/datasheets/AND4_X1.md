@@ -19,7 +19,7 @@ Area: 16.128 um2 (4.8 um x 3.36 um, site yarq8t). Schematic: `cells/AND4_X1.cdl`
 
 Limits: max_capacitance is the load at which this output's transition reaches 2.5074 ns (every input pin's max_transition, the last slew index) at slow_1p08V_125C with the slowest input ramp, capped at 0.3 pF (the last load index); the same in every corner's Liberty. Up to it, this cell drives its fanout inside the fanout's tables at every corner; beyond it the router must split the net or upsize (OpenROAD repair_design reads it).
 
-Leakage at typ_1p20V_25C (pW): !A&!B&!C&!D: 144.5, !A&!B&!C&D: 138.7, !A&!B&C&!D: 140.8, !A&!B&C&D: 218.7, !A&B&!C&!D: 138.7, !A&B&!C&D: 132.8, !A&B&C&!D: 135.0, !A&B&C&D: 212.9, A&!B&!C&!D: 140.8, A&!B&!C&D: 135.0, A&!B&C&!D: 137.2, A&!B&C&D: 215.1, A&B&!C&!D: 246.0, A&B&!C&D: 240.2, A&B&C&!D: 242.4, A&B&C&D: 291.1
+Leakage at typ_1p20V_25C (pW): !A&!B&!C&!D: 144.4, !A&!B&!C&D: 138.6, !A&!B&C&!D: 140.8, !A&!B&C&D: 218.7, !A&B&!C&!D: 138.6, !A&B&!C&D: 132.7, !A&B&C&!D: 134.9, !A&B&C&D: 212.8, A&!B&!C&!D: 140.8, A&!B&!C&D: 134.9, A&!B&C&!D: 137.2, A&!B&C&D: 215.1, A&B&!C&!D: 246.0, A&B&!C&D: 240.2, A&B&C&!D: 242.4, A&B&C&D: 291.1
 
 Delay A -> X (positive_unate), typ_1p20V_25C, ps, cell_rise / cell_fall:
 

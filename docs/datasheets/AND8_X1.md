@@ -23,7 +23,7 @@ Area: 49.9968 um2 (14.88 um x 3.36 um, site yarq8t). Schematic: `cells/AND8_X1.c
 
 Limits: max_capacitance is the load at which this output's transition reaches 2.5074 ns (every input pin's max_transition, the last slew index) at slow_1p08V_125C with the slowest input ramp, capped at 0.3 pF (the last load index); the same in every corner's Liberty. Up to it, this cell drives its fanout inside the fanout's tables at every corner; beyond it the router must split the net or upsize (OpenROAD repair_design reads it).
 
-Leakage at typ_1p20V_25C (pW), 256 input states: mean 484.5, min 385.3 (!A&B&!C&D&!E&F&!G&H), max 776.7 (A&B&C&D&E&F&G&H); every state in the Liberty.
+Leakage at typ_1p20V_25C (pW), 256 input states: mean 484.4, min 385.1 (!A&B&!C&D&!E&F&!G&H), max 776.7 (A&B&C&D&E&F&G&H); every state in the Liberty.
 
 Delay A -> X (positive_unate), typ_1p20V_25C, ps, cell_rise / cell_fall:
 

@@ -22,7 +22,7 @@ Area: 14.5152 um2 (4.32 um x 3.36 um, site yarq8t). Schematic: `cells/CMPMRGN_X1
 
 Limits: max_capacitance is the load at which this output's transition reaches 2.5074 ns (every input pin's max_transition, the last slew index) at slow_1p08V_125C with the slowest input ramp, capped at 0.3 pF (the last load index); the same in every corner's Liberty. Up to it, this cell drives its fanout inside the fanout's tables at every corner; beyond it the router must split the net or upsize (OpenROAD repair_design reads it).
 
-Leakage at typ_1p20V_25C (pW): !G1&!EQ1&!G0&!EQ0: 119.7, !G1&!EQ1&!G0&EQ0: 113.9, !G1&!EQ1&G0&!EQ0: 113.9, !G1&!EQ1&G0&EQ0: 108.1, !G1&EQ1&!G0&!EQ0: 112.4, !G1&EQ1&!G0&EQ0: 183.0, !G1&EQ1&G0&!EQ0: 126.2, !G1&EQ1&G0&EQ0: 196.8, G1&!EQ1&!G0&!EQ0: 131.8, G1&!EQ1&!G0&EQ0: 125.9, G1&!EQ1&G0&!EQ0: 113.5, G1&!EQ1&G0&EQ0: 107.6, G1&EQ1&!G0&!EQ0: 109.8, G1&EQ1&!G0&EQ0: 180.4, G1&EQ1&G0&!EQ0: 59.64, G1&EQ1&G0&EQ0: 130.2
+Leakage at typ_1p20V_25C (pW): !G1&!EQ1&!G0&!EQ0: 119.7, !G1&!EQ1&!G0&EQ0: 113.9, !G1&!EQ1&G0&!EQ0: 113.9, !G1&!EQ1&G0&EQ0: 108.0, !G1&EQ1&!G0&!EQ0: 112.4, !G1&EQ1&!G0&EQ0: 183.0, !G1&EQ1&G0&!EQ0: 126.2, !G1&EQ1&G0&EQ0: 196.8, G1&!EQ1&!G0&!EQ0: 131.8, G1&!EQ1&!G0&EQ0: 125.9, G1&!EQ1&G0&!EQ0: 113.5, G1&!EQ1&G0&EQ0: 107.6, G1&EQ1&!G0&!EQ0: 109.8, G1&EQ1&!G0&EQ0: 180.4, G1&EQ1&G0&!EQ0: 59.64, G1&EQ1&G0&EQ0: 130.2
 
 Delay G1 -> GN (negative_unate), typ_1p20V_25C, ps, cell_rise / cell_fall:
 

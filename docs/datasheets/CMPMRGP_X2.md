@@ -22,7 +22,7 @@ Area: 17.7408 um2 (5.28 um x 3.36 um, site yarq8t). Schematic: `cells/CMPMRGP_X2
 
 Limits: max_capacitance is the load at which this output's transition reaches 2.5074 ns (every input pin's max_transition, the last slew index) at slow_1p08V_125C with the slowest input ramp, capped at 0.3 pF (the last load index); the same in every corner's Liberty. Up to it, this cell drives its fanout inside the fanout's tables at every corner; beyond it the router must split the net or upsize (OpenROAD repair_design reads it).
 
-Leakage at typ_1p20V_25C (pW): !GN1&!EQN1&!GN0&!EQN0: 211.9, !GN1&!EQN1&!GN0&EQN0: 206.6, !GN1&!EQN1&GN0&!EQN0: 205.7, !GN1&!EQN1&GN0&EQN0: 200.5, !GN1&EQN1&!GN0&!EQN0: 146.3, !GN1&EQN1&!GN0&EQN0: 83.67, !GN1&EQN1&GN0&!EQN0: 128.0, !GN1&EQN1&GN0&EQN0: 65.37, GN1&!EQN1&!GN0&!EQN0: 220.0, GN1&!EQN1&!GN0&EQN0: 214.7, GN1&!EQN1&GN0&!EQN0: 276.3, GN1&!EQN1&GN0&EQN0: 271.0, GN1&EQN1&!GN0&!EQN0: 189.8, GN1&EQN1&!GN0&EQN0: 127.2, GN1&EQN1&GN0&!EQN0: 158.5, GN1&EQN1&GN0&EQN0: 95.87
+Leakage at typ_1p20V_25C (pW): !GN1&!EQN1&!GN0&!EQN0: 211.9, !GN1&!EQN1&!GN0&EQN0: 206.6, !GN1&!EQN1&GN0&!EQN0: 205.7, !GN1&!EQN1&GN0&EQN0: 200.5, !GN1&EQN1&!GN0&!EQN0: 146.3, !GN1&EQN1&!GN0&EQN0: 83.67, !GN1&EQN1&GN0&!EQN0: 128.0, !GN1&EQN1&GN0&EQN0: 65.37, GN1&!EQN1&!GN0&!EQN0: 220.0, GN1&!EQN1&!GN0&EQN0: 214.7, GN1&!EQN1&GN0&!EQN0: 276.3, GN1&!EQN1&GN0&EQN0: 271.0, GN1&EQN1&!GN0&!EQN0: 189.8, GN1&EQN1&!GN0&EQN0: 127.2, GN1&EQN1&GN0&!EQN0: 158.5, GN1&EQN1&GN0&EQN0: 95.86
 
 Delay GN1 -> G (negative_unate), typ_1p20V_25C, ps, cell_rise / cell_fall:
 

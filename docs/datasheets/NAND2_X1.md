@@ -17,7 +17,7 @@ Area: 6.4512 um2 (1.92 um x 3.36 um, site yarq8t). Schematic: `cells/NAND2_X1.cd
 
 Limits: max_capacitance is the load at which this output's transition reaches 2.5074 ns (every input pin's max_transition, the last slew index) at slow_1p08V_125C with the slowest input ramp, capped at 0.3 pF (the last load index); the same in every corner's Liberty. Up to it, this cell drives its fanout inside the fanout's tables at every corner; beyond it the router must split the net or upsize (OpenROAD repair_design reads it).
 
-Leakage at typ_1p20V_25C (pW): !A&!B: 41.12, !A&B: 35.31, A&!B: 37.48, A&B: 108.1
+Leakage at typ_1p20V_25C (pW): !A&!B: 41.12, !A&B: 35.27, A&!B: 37.48, A&B: 108.1
 
 Delay A -> Y (negative_unate), typ_1p20V_25C, ps, cell_rise / cell_fall:
 

@@ -23,7 +23,7 @@ Area: 46.7712 um2 (13.92 um x 3.36 um, site yarq8t). Schematic: `cells/NAND8_X1.
 
 Limits: max_capacitance is the load at which this output's transition reaches 2.5074 ns (every input pin's max_transition, the last slew index) at slow_1p08V_125C with the slowest input ramp, capped at 0.3 pF (the last load index); the same in every corner's Liberty. Up to it, this cell drives its fanout inside the fanout's tables at every corner; beyond it the router must split the net or upsize (OpenROAD repair_design reads it).
 
-Leakage at typ_1p20V_25C (pW), 256 input states: mean 406.1, min 306.8 (!A&B&!C&D&!E&F&!G&H), max 739.2 (A&B&C&D&E&F&G&H); every state in the Liberty.
+Leakage at typ_1p20V_25C (pW), 256 input states: mean 406.0, min 306.6 (!A&B&!C&D&!E&F&!G&H), max 739.2 (A&B&C&D&E&F&G&H); every state in the Liberty.
 
 Delay A -> Y (negative_unate), typ_1p20V_25C, ps, cell_rise / cell_fall:
 

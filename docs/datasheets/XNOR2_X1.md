@@ -17,7 +17,7 @@ Area: 14.5152 um2 (4.32 um x 3.36 um, site yarq8t). Schematic: `cells/XNOR2_X1.c
 
 Limits: max_capacitance is the load at which this output's transition reaches 2.5074 ns (every input pin's max_transition, the last slew index) at slow_1p08V_125C with the slowest input ramp, capped at 0.3 pF (the last load index); the same in every corner's Liberty. Up to it, this cell drives its fanout inside the fanout's tables at every corner; beyond it the router must split the net or upsize (OpenROAD repair_design reads it).
 
-Leakage at typ_1p20V_25C (pW): !A&!B: 111.2, !A&B: 186.2, A&!B: 161.3, A&B: 145.5
+Leakage at typ_1p20V_25C (pW): !A&!B: 111.2, !A&B: 186.1, A&!B: 161.3, A&B: 145.5
 
 Delay A -> Y (non_unate), typ_1p20V_25C, ps, cell_rise / cell_fall:
 

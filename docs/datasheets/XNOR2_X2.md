@@ -17,7 +17,7 @@ Area: 24.192 um2 (7.2 um x 3.36 um, site yarq8t). Schematic: `cells/XNOR2_X2.cdl
 
 Limits: max_capacitance is the load at which this output's transition reaches 2.5074 ns (every input pin's max_transition, the last slew index) at slow_1p08V_125C with the slowest input ramp, capped at 0.3 pF (the last load index); the same in every corner's Liberty. Up to it, this cell drives its fanout inside the fanout's tables at every corner; beyond it the router must split the net or upsize (OpenROAD repair_design reads it).
 
-Leakage at typ_1p20V_25C (pW): !A&!B: 264.7, !A&B: 380.7, A&!B: 355.8, A&B: 299.0
+Leakage at typ_1p20V_25C (pW): !A&!B: 264.6, !A&B: 380.6, A&!B: 355.8, A&B: 299.0
 
 Delay A -> Y (non_unate), typ_1p20V_25C, ps, cell_rise / cell_fall:
 
