@@ -25,6 +25,10 @@ from concurrent.futures import ThreadPoolExecutor, as_completed  # noqa: E402
 
 SLOT = 4e-9
 EDGE = 50e-12
+# Largest time step: a quarter slot. ngspice's truncation-error control sets the steps around each edge;
+# between edges the levels only settle. The default (the 20 ps print step) cost AND8_X1's 256 slots about
+# 50 000 steps: 39 s against 7.4 s at typ, every sampled level the same within 4 nV (measured, issue 31).
+MAX_STEP = SLOT / 4
 
 
 def check_cell(name, corner, work):
@@ -81,7 +85,7 @@ def check_cell(name, corner, work):
     for k in range(len(vecs)):
         for o in c.outputs:
             d += f".meas tran v{k}_{o} find v(o_{o}) at={(k + 1) * SLOT:.12g}\n"
-    d += f".tran 20p {len(vecs) * SLOT + 1e-9:.12g}\n.end\n"
+    d += f".tran 20p {len(vecs) * SLOT + 1e-9:.12g} 0 {MAX_STEP:.12g}\n.end\n"
     r = B.run(d, work, name + "_" + corner)
     bad = []
     for k, v in enumerate(vecs):

@@ -37,10 +37,10 @@ $(B)/char/%.json: $(B)/char/plan_%.txt
 	@$(PY) char/characterise.py $* $@ --plan $<
 
 # Corners one after the other in settings order (each already runs YARQ_JOBS ngspice processes): each
-# corner's JSON waits for the one before it; the functional checks wait for the last.
+# corner's JSON waits for the one before it. The functional checks do not wait for them: with every key
+# current the corners run nothing, and the checks would otherwise start last (measured in CI, issue 31).
 CORNER_PAIRS := $(join $(wordlist 2,99,$(CORNERS)),$(addprefix :,$(CORNERS)))
 $(foreach p,$(filter-out :%,$(CORNER_PAIRS)),$(eval $(B)/char/$(firstword $(subst :, ,$(p))).json: | $(B)/char/$(lastword $(subst :, ,$(p))).json))
-$(FUNCTIONAL): | $(B)/char/$(lastword $(CORNERS)).json
 
 # Each corner's file: the planned cells' new groups, every other group kept from lib/ (char/liberty.py);
 # max_capacitance of every corner's file comes from the slowest corner (settings.LIMIT_CORNER).

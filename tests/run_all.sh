@@ -12,6 +12,13 @@ rm -rf "$out"; mkdir -p "$out"
 : > "$log"
 start=$(date +%s)
 suites=(tests/suites/*)
+# Launch order: the longest suites first (wall times of the last CI run), so that no long suite starts
+# last and runs alone on one core; the rest in name order. Output is still printed in name order.
+long_first=(tests/suites/55_verify.py tests/suites/40_qa_v1.py tests/suites/45_qa_v2.py tests/suites/25_faults.py
+            tests/suites/75_signoff.py tests/suites/26_abut.py)
+launch=()
+for suite in "${long_first[@]}"; do [ -e "$suite" ] && launch+=("$suite"); done
+for suite in "${suites[@]}"; do [[ " ${launch[*]} " == *" $suite "* ]] || launch+=("$suite"); done
 
 run_suite() {
   local suite=$1 name t0
@@ -25,7 +32,7 @@ run_suite() {
 }
 
 (
-  for suite in "${suites[@]}"; do
+  for suite in "${launch[@]}"; do
     while [ "$(jobs -rp | wc -l)" -ge "$JOBS" ]; do wait -n; done
     run_suite "$suite" &
   done

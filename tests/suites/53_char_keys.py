@@ -19,6 +19,8 @@
   changed, a group removed, a file removed: `keys.py check` must fail naming exactly that cell and corner
   (the file), and the dry run must list exactly it; the untouched copy passes.
 - netlist_missing: with one extracted netlist removed, keys.py stops with a line naming the file.
+- regen_largest_deviation / regen_missing_file: scripts/lib_regen.py (the comparison a full re-run is
+  judged by) reports the larger of two deviations whichever line holds it, and fails on a missing file.
 - rerun_one_cell_corner: on the edited-number copy, the plan, characterise.py --plan and liberty.py run
   for real: ngspice re-runs only INV_X1 at the typical corner, the limit corner's plan is empty and runs
   nothing, the written file keeps every other group byte for byte, its INV_X1 group is current again and
@@ -250,7 +252,26 @@ def main():
     # one real re-run of one cell-corner: the edited number's copy
     open(lib(TYP), "w").write(edited)
     rerun(root, edited)
+    regen_cases(tmp)
     shutil.rmtree(tmp, ignore_errors=True)
+
+
+def regen_cases(tmp):
+    """lib_regen's largest deviation on unequal deviations in both orders; a missing file fails."""
+    base = '  cell (X) {\n    a : 1.000;\n    b : 2.000;\n  }\n'
+    small, large = (1.001, "0.1"), (1.003, "0.3")
+    ok = True
+    for first, second in ((small, large), (large, small)):
+        new = base.replace("1.000", f"{first[0]:.4f}").replace("2.000", f"{2 * second[0]:.4f}")
+        _, (d, _), problems = lib_regen.compare(base, new, "case")
+        ok &= not problems and abs(d - (large[0] - 1) / large[0]) < 1e-6
+    say(ok, "regen_largest_deviation", "the largest of a 0.1 % and a 0.3 % deviation was not 0.3 % in both orders")
+    empty = os.path.join(tmp, "empty")
+    os.makedirs(empty, exist_ok=True)
+    r = subprocess.run([PY, os.path.join(ROOT, "scripts", "lib_regen.py"), os.path.join(ROOT, "lib"), empty, TYP],
+                       capture_output=True, text=True)
+    say(r.returncode == 1 and "cannot compare" in r.stdout, "regen_missing_file",
+        f"exit {r.returncode}: {r.stdout.strip()[-160:]}")
 
 
 def rerun(root, edited):

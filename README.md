@@ -36,9 +36,14 @@ every cell at every corner and fails on any stale or edited group, re-simulates 
 points per corner with the independent bench and one arc a cell at typ against its table.
 **When a full run is due**: a change of the characteriser's source, of any setting, of a kit model file,
 `.spiceinit` or ngspice changes every key, so `make` then re-characterises everything (the same as
-`make recharacterise`, which re-runs every cell-corner from nothing): CHAR_FULL_2 on two cores and
-CHAR_FULL_8 on eight (CHAR_FULL_RUN); commit the new files with `make lib`, and CI finds every key current.
-Last full run: CHAR_LAST_RUN.
+`make recharacterise`, which re-runs every cell-corner from nothing). On a fresh clone of 2b4e257 with an
+empty HOME, `make recharacterise` (generator, cells, extraction, three corners, functional checks, views)
+took **14 min 44 s on eight cores** (nothing else running; characterisation 261 + 259 + 272 s) and
+**59 min 24 s on two** (`taskset -c 4,5`, beside the two CI runs below; 1180 + 1076 + 1100 s); both wrote
+files byte for byte equal to the committed ones (`scripts/lib_regen.py lib build/views`: 46 813 numbers a
+corner, largest deviation 0.000 %). Commit the new files with `make lib`; CI then finds every key current.
+A landing whose Liberty is stale still fails CI, after CI has re-characterised what is stale (a full run
+costs about the base CI time below). Last full run: commit 2b4e257, `make recharacterise` on a fresh clone.
 CI_TIME_PARAGRAPH
 `make bench-char` runs the characteriser of commit 8554d7e (the one before issue 16's work, checked out
 with `git worktree`) and the current one side by side on INV_X1, NAND2_X1, XOR2_X1, CMPMRG_X1 and AND8_X1

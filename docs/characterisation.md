@@ -340,9 +340,10 @@ within 0.5 % of the committed one, while the edited number is not.
 
 ## Open points
 
-- Run time: 12 min for three corners on two idle cores (above), one corner after the other, as many
-  ngspice processes at a time as `make` has jobs (JOBS, default nproc: YARQ_JOBS); a line
-  `characterise CORNER: k/N cells, E s` at most every 30 s while it runs.
+- Run time of a full characterisation (every cell-corner; 42 cells): RUNTIME_FULL. One corner after the
+  other, as many ngspice processes at a time as `make` has jobs (JOBS, default nproc: YARQ_JOBS); a line
+  `characterise CORNER: k/N cells, E s` at most every 30 s while it runs. A run with every key current
+  starts no ngspice (`characterise CORNER: 0 cells`).
 - `lib/` at the commit before this change was regenerated with an intermediate state of this work (trtol
   0.1, one deck per slew row, a charge meter on the supply only): a supply charge from the meter minus a
   load charge from `.meas integ` puts some rise_power entries at 300 fF up to about 9 % off (measured on
@@ -354,7 +355,8 @@ within 0.5 % of the committed one, while the edited number is not.
 ## Functional check (`char/functional.py`)
 
 At typ and slow, on each extracted netlist: one copy steps through every input combination (4 ns slots,
-50 ps edges, 10 fF on each output); at the end of each slot the output must be above 0.9 VDD where the
+50 ps edges, 10 fF on each output; largest time step 1 ns, a quarter slot: with ngspice's default, the
+20 ps print step, AND8_X1's 256 slots took 39 s instead of 7.4 s at typ for the same levels within 4 nV); at the end of each slot the output must be above 0.9 VDD where the
 truth table of the recipe function (the same expression `lib/yarq.v` assigns) is 1 and below 0.1 VDD
 where it is 0. TIEHI/TIELO: output loaded by 100 fF and 100 kOhm to the opposite rail must stay within
 0.1 VDD of its rail. TAP/FILL (no function): DC test - no device in the extracted netlist and, with VDD
