@@ -20,11 +20,12 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path[:0] = [os.path.join(ROOT, "char"), os.path.join(ROOT, "scripts")]
 import libparse as LP  # noqa: E402
+import settings as S  # noqa: E402
 import yarqkit as yk  # noqa: E402
 
 say = yk.say
-CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]
-SLOWEST = "slow_1p08V_125C"
+CORNERS = list(S.CORNERS)  # char/settings.py names them once
+SLOWEST = S.LIMIT_CORNER
 TIGHT = 0.005
 
 

@@ -44,7 +44,14 @@ files byte for byte equal to the committed ones (`scripts/lib_regen.py lib build
 corner, largest deviation 0.000 %). Commit the new files with `make lib`; CI then finds every key current.
 A landing whose Liberty is stale still fails CI, after CI has re-characterised what is stale (a full run
 costs about the base CI time below). Last full run: commit 2b4e257, `make recharacterise` on a fresh clone.
-CI_TIME_PARAGRAPH
+**CI time.** `.ci/run` on fresh clones with an empty HOME, each pinned to two cores of this 8-core machine
+and run side by side with the base commit of issue 31 (7dc7564, which characterised every cell-corner on
+every run): pair 1, 2b4e257 on `taskset -c 2,3` **67 min 0 s** (790 passed, 0 failed) against 7dc7564 on
+`taskset -c 0,1` **116 min 43 s** (767 passed, 0 failed), ratio 0.574, with the 2-core `make
+recharacterise` above running on two more cores throughout; pair 2, fe4db77 (functional check with a 1 ns
+largest step, suites launched longest first) on `taskset -c 2,3` **49 min 52 s** (792 passed, 0 failed,
+suites 709 s) against 7dc7564 on `taskset -c 4,5` BASE2_TIME. Both pairs shared the host with each other,
+so every run took longer than alone: the base's last run alone on two cores (1fdde9e) took 55 min 21 s.
 `make bench-char` runs the characteriser of commit 8554d7e (the one before issue 16's work, checked out
 with `git worktree`) and the current one side by side on INV_X1, NAND2_X1, XOR2_X1, CMPMRG_X1 and AND8_X1
 at typ, and prints their CPU ratio and every Liberty number of the two compared at the regeneration
@@ -247,5 +254,6 @@ check found internal energy counted twice for edges that switch both outputs of 
 
 ## Layout
 `gen/` generator (C++17, one CMakeLists.txt), `cells/` one stick recipe and one hand-written CDL per cell,
-`tech/yarq.tech` template and rules, `decks/` our KLayout decks, `scripts/` kit runners and assembly,
-`flow/` OpenROAD platform and blocks, `tests/` suites and cases, `docs/` template and reports. Generated GDS and reports live in `build/` (not committed).
+`tech/yarq.tech` template and rules, `char/` extraction, characterisation and the Liberty writer
+(`settings.py` every setting that shapes a number, `keys.py` the keys), `views/` the other views,
+`decks/` our KLayout decks, `scripts/` kit runners and assembly, `flow/` OpenROAD platform and blocks, `tests/` suites and cases, `docs/` template and reports. Generated GDS and reports live in `build/` (not committed).

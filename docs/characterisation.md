@@ -340,7 +340,9 @@ within 0.5 % of the committed one, while the edited number is not.
 
 ## Open points
 
-- Run time of a full characterisation (every cell-corner; 42 cells): RUNTIME_FULL. One corner after the
+- Run time of a full characterisation (every cell-corner; 42 cells; `make recharacterise` on a fresh clone of
+  2b4e257): 261 + 259 + 272 s on eight cores with nothing else running (14 min 44 s for the whole target),
+  1180 + 1076 + 1100 s on two cores beside two CI runs (59 min 24 s). One corner after the
   other, as many ngspice processes at a time as `make` has jobs (JOBS, default nproc: YARQ_JOBS); a line
   `characterise CORNER: k/N cells, E s` at most every 30 s while it runs. A run with every key current
   starts no ngspice (`characterise CORNER: 0 cells`).
