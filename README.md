@@ -46,12 +46,15 @@ A landing whose Liberty is stale still fails CI, after CI has re-characterised w
 costs about the base CI time below). Last full run: commit 2b4e257, `make recharacterise` on a fresh clone.
 **CI time.** `.ci/run` on fresh clones with an empty HOME, each pinned to two cores of this 8-core machine
 and run side by side with the base commit of issue 31 (7dc7564, which characterised every cell-corner on
-every run): pair 1, 2b4e257 on `taskset -c 2,3` **67 min 0 s** (790 passed, 0 failed) against 7dc7564 on
-`taskset -c 0,1` **116 min 43 s** (767 passed, 0 failed), ratio 0.574, with the 2-core `make
-recharacterise` above running on two more cores throughout; pair 2, fe4db77 (functional check with a 1 ns
-largest step, suites launched longest first) on `taskset -c 2,3` **49 min 52 s** (792 passed, 0 failed,
-suites 709 s) against 7dc7564 on `taskset -c 4,5` BASE2_TIME. Both pairs shared the host with each other,
-so every run took longer than alone: the base's last run alone on two cores (1fdde9e) took 55 min 21 s.
+every run). Pair 2, the fairer one (each run had one or two 2-core neighbours throughout): fe4db77 (the
+keys, the functional check with a 1 ns largest step, suites launched longest first) on `taskset -c 2,3`
+**49 min 52 s** (792 passed, 0 failed; suites 709 s) against 7dc7564 on `taskset -c 4,5` **96 min 16 s**
+(767 passed, 0 failed): **ratio 0.518**. Pair 1: 2b4e257 (the keys alone) on `taskset -c 2,3` **67 min 0 s**
+(790 passed, 0 failed) against 7dc7564 on `taskset -c 0,1` **116 min 43 s**, ratio 0.574, with the 2-core
+`make recharacterise` above beside both; the base also had heavier neighbours after the new run ended, so
+this ratio flatters. The last code change (cb3d227) on `taskset -c 0,1`: **51 min 19 s** (792 passed, 0
+failed; suites 846 s), beside pair 2's base for its first 45 minutes. Every run here took longer than alone: the base's last run alone on two cores
+(1fdde9e) took 55 min 21 s.
 `make bench-char` runs the characteriser of commit 8554d7e (the one before issue 16's work, checked out
 with `git worktree`) and the current one side by side on INV_X1, NAND2_X1, XOR2_X1, CMPMRG_X1 and AND8_X1
 at typ, and prints their CPU ratio and every Liberty number of the two compared at the regeneration
