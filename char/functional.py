@@ -27,7 +27,7 @@ SLOT = 4e-9
 EDGE = 50e-12
 # Largest time step: a quarter slot. ngspice's truncation-error control sets the steps around each edge;
 # between edges the levels only settle. The default (the 20 ps print step) cost AND8_X1's 256 slots about
-# 50 000 steps: 39 s against 7.4 s at typ, every sampled level the same within 4 nV (measured, issue 31).
+# 50 000 steps: 39 s against 7.4 s at typ, every sampled level the same within 4 nV (measured when the step was set).
 MAX_STEP = SLOT / 4
 
 

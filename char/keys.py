@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Keys of the characterised Liberty groups (issue 31): what each cell group's numbers are made from.
+"""Keys of the characterised Liberty groups: what each cell group's numbers are made from.
 
   keys.py plan CORNER PLAN [--all]    the cells to re-characterise at CORNER, one 'CELL why' line each
   keys.py dry-run [CORNER...]         the same for every corner, to stdout ('CELL CORNER why'); writes nothing

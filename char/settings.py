@@ -1,4 +1,4 @@
-"""Every setting that shapes a characterised number, in one file (issue 31).
+"""Every setting that shapes a characterised number, in one file.
 
 char/bench.py, char/characterise.py and char/liberty.py read these and nothing else: no environment
 variable changes a number. Every value here is an input of every cell group's key (char/keys.py): a
@@ -23,7 +23,7 @@ LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
 T0 = 0.5e-9     # first input edge starts here (s)
 HALF = 25e-9    # second input edge starts at T0 + HALF; simulation ends at T0 + 2 * HALF
 
-# Reference mode: the benches before issue 9's speed-up (7 copies a deck, trtol 7, reltol 1e-4, 200 ps
+# Reference mode: the benches before the speed-up of docs/characterisation.md ("Run time and accuracy") (7 copies a deck, trtol 7, reltol 1e-4, 200 ps
 # maximum step, PWL breakpoints around each ramp, .meas integ charges), about 3.5x slower; kept to
 # re-check accuracy. Set True here (every key changes) for such a measurement.
 REFERENCE = False

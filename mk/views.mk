@@ -1,5 +1,5 @@
-# Views and characterisation (issue 5): Magic extraction, ngspice characterisation at three corners keyed
-# by its inputs (issue 31), Liberty/LEF/Verilog/CDL, functional check. Generated views go to build/views; `make lib` copies them
+# Views and characterisation: Magic extraction, ngspice characterisation at three corners keyed
+# by its inputs, Liberty/LEF/Verilog/CDL, functional check. Generated views go to build/views; `make lib` copies them
 # into lib/ (committed); tests/suites/50_views.py compares lib/ with build/views.
 # Corners and the limit corner as char/settings.py names them (the one place they are typed).
 CHAR_SETTING = $(shell $(PY) -c 'import sys; sys.path.insert(0, "char"); import settings; print($(1))')
@@ -21,7 +21,7 @@ extract: $(EXTRACTED)
 $(B)/extract/%.spice: $(B)/gds/%.gds $(B)/gds/TAP.gds cells/%.cdl cells/%.stick char/extract.py char/cellinfo.py scripts/assemble.py
 	@$(PY) char/extract.py $*
 
-# Characterisation keyed by its inputs (issue 31, char/keys.py): the plan lists the cells whose committed
+# Characterisation keyed by its inputs (char/keys.py): the plan lists the cells whose committed
 # group in lib/yarq_<corner>.lib has a missing or different key (or was edited), with their new keys; it
 # is recomputed on every run and rewritten only when it changes, so a corner's ngspice runs again exactly
 # when its list does. `make recharacterise` (CHAR_ALL=--all) lists every cell.
@@ -38,7 +38,7 @@ $(B)/char/%.json: $(B)/char/plan_%.txt
 
 # Corners one after the other in settings order (each already runs YARQ_JOBS ngspice processes): each
 # corner's JSON waits for the one before it. The functional checks do not wait for them: with every key
-# current the corners run nothing, and the checks would otherwise start last (measured in CI, issue 31).
+# current the corners run nothing, and the checks would otherwise start last (measured in CI).
 CORNER_PAIRS := $(join $(wordlist 2,99,$(CORNERS)),$(addprefix :,$(CORNERS)))
 $(foreach p,$(filter-out :%,$(CORNER_PAIRS)),$(eval $(B)/char/$(firstword $(subst :, ,$(p))).json: | $(B)/char/$(lastword $(subst :, ,$(p))).json))
 

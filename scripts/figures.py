@@ -43,7 +43,7 @@ POWER = "build/reports/blocks/power.txt"
 KIT_REPORT = "flow/kit/blocks_kit.txt"
 OUR_LEF = "lib/yarq.lef"
 OUR_CDL = "lib/yarq.cdl"
-# The paper's transistor counts of the logic (../shared/seeds/000_...: 64 x 9 T + 63 x 10 T; the modified design)
+# The paper's transistor counts of the logic (A High-Speed 64-Bit Binary Comparator, sections III and IV: 64 x 9 T + 63 x 10 T; the modified design)
 PAPER_T = {"cmp64_tree": 1206, "cmp64_mod": 1300}
 TIMED = ("cmp64_tree", "cmp64_mod")
 BLOCKS = ("cmp64_tree", "cmp64_mod", "alu32", "cells_all")

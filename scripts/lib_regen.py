@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Does a re-characterised Liberty reproduce the committed one? (issue 31, `make recharacterise`)
+"""Does a re-characterised Liberty reproduce the committed one? (`make recharacterise`)
 
   lib_regen.py OLD_DIR NEW_DIR [CORNER...]     (default: every corner of char/settings.py)
 

@@ -1,4 +1,4 @@
-// Modified 64-bit comparator (../../shared/seeds/000_..., section IV), on Yarq cells:
+// Modified 64-bit comparator (A High-Speed 64-Bit Binary Comparator, section IV), on Yarq cells:
 // eight 8-bit G/EQ trees (bytes 0..7, byte 7 most significant), then the AND-gate structure
 //   Y_j = LT_j & EQ_{j+1} & ... & EQ_7 (j = 0..6), YL = NOR(Y0..Y6, LT_7), A_LT_B = !YL,
 //   YE = EQ_0 & ... & EQ_7 = A_EQU_B, A_GT_B = NOR2(A_LT_B, A_EQU_B).

@@ -1,4 +1,4 @@
-// 64-bit tree comparator (G/EQ tree of ../../shared/seeds/000_..., "existing design"), on Yarq cells.
+// 64-bit tree comparator (G/EQ tree of A High-Speed 64-Bit Binary Comparator, section III, "existing design"), on Yarq cells.
 // Stage 0: one CMPENC_X1 a bit, G = !A & B, EQ = !(A ^ B).
 // Stages 1..6 alternate polarity as the paper's tree does, with no inverter between levels: odd levels
 // CMPMRGN_X1 (true in, inverted out: GN = !(G1 | EQ1 & G0), EQN = !(EQ1 & EQ0)), even levels CMPMRGP_X1

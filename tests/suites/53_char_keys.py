@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Characterisation keyed by its inputs (issue 31). Prints PASS/FAIL lines. Needs `make` first
+"""Characterisation keyed by its inputs (char/keys.py). Prints PASS/FAIL lines. Needs `make` first
 (build/extract, build/gds).
 
 - keys_current_<corner>: every cell group of lib/yarq_<corner>.lib carries a key equal to the one this
@@ -116,7 +116,8 @@ def edit(path, fn):
 
 
 def group_span(text, cell):
-    m = re.search(rf"(?ms)^  cell \({re.escape(cell)}\) \{{\n.*?^  \}}\n", text)
+    """Start and end of cell's group, found as char/keys.py finds groups."""
+    m = next(m for m in K.GROUP.finditer(text) if m.group(1) == cell)
     return m.start(), m.end()
 
 
@@ -227,7 +228,7 @@ def main():
         keep = open(lib(corner)).read()
         try:
             edit(lib(corner), fn)
-        except (RuntimeError, AttributeError, ValueError) as e:
+        except (RuntimeError, StopIteration, ValueError) as e:
             say(False, name, f"could not damage the copy ({e})")
             continue
         rc, lines = check_lines(root)

@@ -26,7 +26,7 @@ klayout-pex (named in the request, installable from PyPI) because Magic is on th
 and names the extracted nets by our labels (docs/characterisation.md).
 `make test` runs the four block flows (OpenROAD-flow-scripts from `$FLOW_HOME`) and every check, but
 simulates for the Liberty only the cell-corners whose inputs changed: characterisation is keyed by its
-inputs (issue 31, docs/characterisation.md "Keyed characterisation"). Every cell group of
+inputs (docs/characterisation.md, "Keyed characterisation"). Every cell group of
 `lib/yarq_<corner>.lib` records the digests of what its numbers are made from (extracted netlist, pins
 and functions, area, corner, kit model files, `.spiceinit` and OSDI files, the ngspice version, every
 setting of `char/settings.py`, the characteriser's source files) and of its own text; `make` re-runs
@@ -45,7 +45,7 @@ corner, largest deviation 0.000 %). Commit the new files with `make lib`; CI the
 A landing whose Liberty is stale still fails CI, after CI has re-characterised what is stale (a full run
 costs about the base CI time below). Last full run: commit 2b4e257, `make recharacterise` on a fresh clone.
 **CI time.** `.ci/run` on fresh clones with an empty HOME, each pinned to two cores of this 8-core machine
-and run side by side with the base commit of issue 31 (7dc7564, which characterised every cell-corner on
+and run side by side with the base commit of this change (7dc7564, which characterised every cell-corner on
 every run). Pair 2, the fairer one (each run had one or two 2-core neighbours throughout): fe4db77 (the
 keys, the functional check with a 1 ns largest step, suites launched longest first) on `taskset -c 2,3`
 **49 min 52 s** (792 passed, 0 failed; suites 709 s) against 7dc7564 on `taskset -c 4,5` **96 min 16 s**

@@ -69,7 +69,7 @@ stops if a CDL port is missing or if the total gate width per device model diffe
   input of every key (below). `REFERENCE = True` there restores the earlier benches exactly (7 copies per
   deck, one deck per slew row, trtol 7, reltol 1e-4, 200 ps maximum step, PWL breakpoints every
   max(2.5 ps, ramp/100) on the ramps and every 1-5 ps for 200 ps after them, `.meas integ` charges); the
-  accuracy comparison below used it (then through an environment variable, removed in issue 31).
+  accuracy comparison below used it (then through an environment variable, since removed).
 - Internal energy (pJ, Liberty rise_power/fall_power by output edge): supply energy VDD*Q(VDD) over the
   25 ns edge window, minus the leakage over that window (the DC leakage of the input state after the
   edge, from the leakage decks), minus on a rising output the energy the load took (VDD times the charge
@@ -282,7 +282,7 @@ elsewhere in issue 16: the kit DRC of every cell in one run (one TAP|cell|TAP la
 instead of 42 runs of about 15 s), QA deck v1 in one run on that layout (4-8 s instead of 42 x 4.5 s).
 `make bench-char` measures the characteriser against the commit before this issue (README).
 
-## Keyed characterisation (issue 31, `char/keys.py`)
+## Keyed characterisation (`char/keys.py`)
 
 Every cell group of `lib/yarq_<corner>.lib` carries a comment after its `cell (NAME) {` line:
 
