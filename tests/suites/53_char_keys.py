@@ -19,8 +19,9 @@
   changed, a group removed, a file removed: `keys.py check` must fail naming exactly that cell and corner
   (the file), and the dry run must list exactly it; the untouched copy passes.
 - netlist_missing: with one extracted netlist removed, keys.py stops with a line naming the file.
-- regen_largest_deviation / regen_missing_file: scripts/lib_regen.py (the comparison a full re-run is
-  judged by) reports the larger of two deviations whichever line holds it, and fails on a missing file.
+- regen_largest_deviation / regen_missing_file / regen_garbled_file: scripts/lib_regen.py (the comparison a
+  full re-run is judged by) reports the larger of two deviations whichever line holds it, and fails on a
+  missing file and on a file with no cell group.
 - rerun_one_cell_corner: on the edited-number copy, the plan, characterise.py --plan and liberty.py run
   for real: ngspice re-runs only INV_X1 at the typical corner, the limit corner's plan is empty and runs
   nothing, the written file keeps every other group byte for byte, its INV_X1 group is current again and
@@ -272,6 +273,11 @@ def regen_cases(tmp):
     r = subprocess.run([PY, os.path.join(ROOT, "scripts", "lib_regen.py"), os.path.join(ROOT, "lib"), empty, TYP],
                        capture_output=True, text=True)
     say(r.returncode == 1 and "cannot compare" in r.stdout, "regen_missing_file",
+        f"exit {r.returncode}: {r.stdout.strip()[-160:]}")
+    open(os.path.join(empty, f"yarq_{TYP}.lib"), "w").write("library (garbled) {\n  cell (INV_X1\n")
+    r = subprocess.run([PY, os.path.join(ROOT, "scripts", "lib_regen.py"), os.path.join(ROOT, "lib"), empty, TYP],
+                       capture_output=True, text=True)
+    say(r.returncode == 1 and "cannot compare" in r.stdout, "regen_garbled_file",
         f"exit {r.returncode}: {r.stdout.strip()[-160:]}")
 
 
