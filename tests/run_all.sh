@@ -11,7 +11,9 @@ mkdir -p build/reports
 rm -rf "$out"; mkdir -p "$out"
 : > "$log"
 start=$(date +%s)
+shopt -s nullglob
 suites=(tests/suites/*)
+[ ${#suites[@]} -eq 0 ] && echo "FAIL tests/suites: no suite to run" | tee -a "$log"
 # Launch order: the longest suites first (wall times of the last CI run), so that no long suite starts
 # last and runs alone on one core; the rest in name order. Output is still printed in name order.
 long_first=(tests/suites/55_verify.py tests/suites/40_qa_v1.py tests/suites/45_qa_v2.py tests/suites/25_faults.py
@@ -27,6 +29,7 @@ run_suite() {
   case "$suite" in
     *.py) "$PY" "$suite" > "$out/$name.out" 2>&1 ;;
     *.sh) bash "$suite" > "$out/$name.out" 2>&1 ;;
+    *) echo "FAIL $suite: not a suite (tests/suites holds *.py and *.sh)" > "$out/$name.out"; false ;;
   esac
   echo "$? $(( $(date +%s) - t0 ))" > "$out/$name.rc.tmp" && mv "$out/$name.rc.tmp" "$out/$name.rc"
 }
@@ -49,8 +52,13 @@ for suite in "${suites[@]}"; do
   done
   read -r rc secs < "$out/$name.rc"
   { echo "== $suite (${secs} s)"; cat "$out/$name.out"; } | tee -a "$log"
-  # A suite that crashes before reporting counts as a failure of its own.
-  [ "$rc" -ne 0 ] && ! grep -q "^FAIL" "$out/$name.out" && echo "FAIL $suite: exited $rc" | tee -a "$log"
+  # A suite that exits non-zero without a FAIL line (a crash, a missing tool) is a failure of its own, and
+  # so is a suite that reports nothing: a suite that proved nothing never passes by silence.
+  if [ "$rc" -ne 0 ] && ! grep -q "^FAIL" "$out/$name.out"; then
+    echo "FAIL $suite: exited $rc" | tee -a "$log"
+  elif ! grep -q "^PASS\|^FAIL" "$out/$name.out"; then
+    echo "FAIL $suite: printed no PASS or FAIL line" | tee -a "$log"
+  fi
 done
 wait "$launcher"
 [ "${BUILD_RC:-0}" -ne 0 ] && echo "FAIL make all: exited $BUILD_RC (see its output above)" | tee -a "$log"
