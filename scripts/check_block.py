@@ -4,7 +4,10 @@
   check_block.py BLOCK      (reads build/flow/BLOCK/final.gds and final.cdl)
 LVS compares the GDS with the netlist OpenROAD wrote (write_cdl -include_fillers) followed by our
 cells' schematics (lib/yarq.cdl, hand-written, not derived from layout). Writes
-build/reports/blocks/BLOCK.txt: 'BLOCK drc=<n> lvs=<match|mismatch> drc_s=.. lvs_s=.. <rule:count..>'."""
+build/reports/blocks/BLOCK.txt: 'BLOCK drc=<n> lvs=<match|mismatch> drc_s=.. lvs_s=.. <rule:count..>'.
+A kit run that does not end with a verdict (yarqkit.KitRunError) gives drc=failed or lvs=failed and
+'error: <why>' (the run folder and what is missing) at the end of the line; the line is written, dated
+1970 (so that the next make runs the step again), and the script exits 1 with it."""
 import os
 import sys
 import time
@@ -76,20 +79,35 @@ def main(block):
     cells_cdl, bodied = body_pins(open(os.path.join(ROOT, "lib", "yarq.cdl")).read())
     with open(full, "w") as out:
         out.write(tie_bodies(open(cdl).read(), bodied) + "\n" + cells_cdl)
+    errors = []
     t0 = time.time()
-    counts = yk.run_drc(gds, block, os.path.join(work, "drc"))
+    try:
+        counts = yk.run_drc(gds, block, os.path.join(work, "drc"))
+        drc = str(sum(counts.values()))
+    except yk.KitRunError as e:
+        counts, drc = {}, "failed"
+        errors.append(str(e))
     t1 = time.time()
-    ok, _ = yk.run_lvs(gds, full, block, os.path.join(work, "lvs"), deep=True)
+    try:
+        ok, _ = yk.run_lvs(gds, full, block, os.path.join(work, "lvs"), deep=True)
+        lvs = "match" if ok else "mismatch"
+    except yk.KitRunError as e:
+        lvs = "failed"
+        errors.append(str(e))
     t2 = time.time()
-    n = sum(counts.values())
     rules = " ".join(f"{r}:{c}" for r, c in sorted(counts.items()))
-    line = f"{block} drc={n} lvs={'match' if ok else 'mismatch'} drc_s={t1 - t0:.0f} lvs_s={t2 - t1:.0f} {rules}".rstrip()
+    line = f"{block} drc={drc} lvs={lvs} drc_s={t1 - t0:.0f} lvs_s={t2 - t1:.0f} {rules}".rstrip()
+    if errors:
+        line += " error: " + "; ".join(errors)
     out = os.path.join(ROOT, "build", "reports", "blocks", block + ".txt")
     os.makedirs(os.path.dirname(out), exist_ok=True)
     with open(out + ".tmp", "w") as f:
         f.write(line + "\n")
     os.replace(out + ".tmp", out)
     print(line)
+    if errors:
+        os.utime(out, (0, 0))  # dated 1970: the next make runs the step again
+        sys.exit(f"check_block: {block}: " + "; ".join(errors))
 
 
 if __name__ == "__main__":

@@ -3,8 +3,12 @@
 of the batch run (scripts/check_cells_drc.py, build/reports/cells_drc.txt).
 
 Writes build/reports/cells/CELL.txt: one line 'CELL drc=<n> <rule:count...> lvs=<result> lvs_s=<t>'.
-Cells without devices (TAP, FILL) get a structural check instead of a device match:
-no device extracted and both rails continuous across the cell.
+Cells without devices (TAP, FILL) get a structural check instead of a device match: the kit's LVS run
+must still end with its verdict ('Netlists don't match': it pairs no circuit when neither side has a
+device), then no device extracted and both rails continuous across the cell.
+A kit LVS run that does not end with a verdict (yarqkit.KitRunError) gives 'lvs=failed ... error: <why>'
+(the run folder and what is missing); the line is written, dated 1970 (so that the next make runs the
+step again), and the script exits 1 with it.
 """
 import os
 import sys
@@ -51,19 +55,30 @@ def main(cell):
     drc = cells_drc_line(cell)
     t1 = time.time()
     cdl = yk.sandwich_cdl(cell, os.path.join(work, top + ".cdl"))
-    matched, extracted = yk.run_lvs(gds, cdl, top, os.path.join(work, "lvs"))
+    error = None
+    try:
+        matched, extracted = yk.run_lvs(gds, cdl, top, os.path.join(work, "lvs"),
+                                        devices=yk.recipe_kind(cell) == "logic")
+    except yk.KitRunError as e:
+        error = str(e)
     t2 = time.time()
-    if yk.recipe_kind(cell) == "logic":
+    if error:
+        lvs = "failed"
+    elif yk.recipe_kind(cell) == "logic":
         lvs = "match" if matched else "mismatch"
     else:
-        devices = sum(1 for l in open(extracted) if l.startswith("M")) if extracted else -1
+        devices = sum(1 for l in open(extracted) if l.startswith("M"))
         rails = rails_continuous(os.path.join(yk.GDS_DIR, cell + ".gds"), cell)
         lvs = "structural-ok" if devices == 0 and rails else f"structural-bad(devices={devices},rails={rails})"
-    line = f"{drc} lvs={lvs} lvs_s={t2 - t1:.1f}"
-    os.makedirs(os.path.join(yk.BUILD, "reports", "cells"), exist_ok=True)
-    with open(os.path.join(yk.BUILD, "reports", "cells", cell + ".txt"), "w") as f:
+    line = f"{drc} lvs={lvs} lvs_s={t2 - t1:.1f}" + (f" error: {error}" if error else "")
+    rep = os.path.join(yk.BUILD, "reports", "cells", cell + ".txt")
+    os.makedirs(os.path.dirname(rep), exist_ok=True)
+    with open(rep, "w") as f:
         f.write(line + "\n")
     print(line)
+    if error:
+        os.utime(rep, (0, 0))  # dated 1970: the next make runs the step again
+        sys.exit(f"check_cell: {cell}: {error}")
 
 
 if __name__ == "__main__":

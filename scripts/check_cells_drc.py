@@ -6,11 +6,16 @@
 One line a cell, 'CELL drc=<n> <rule:count...>', then 'ALLCELLS drc=<n> cells=<k> unattributed=<n>
 drc_s=<t>'. The sandwiches (assemble.batch) stand BATCH_GAP_NM apart, more than twice the longest reach of
 any rule of the deck (LU.a, 20 um), so no rule sees two of them at once. One run instead of one a cell:
-the deck's set-up is most of a run on one small cell (about 17 s a cell; about 100 s for all 45).
+the deck's set-up is most of a run on one small cell (the one run on all 42 took 34 s on one core).
 A violation belongs to the sandwich under it: by the cell the report puts it in (T_<CELL> or <CELL>) or,
-in the top cell, by position; one inside the shared TAP counts for every cell, and one that lies under
-no sandwich is 'unattributed' and fails them all. scripts/check_cell.py puts each cell's line beside
-its LVS; tests/suites/20_cells.py plants a fault to prove the attribution.
+in the top cell, by position (yarqkit.run_drc runs flat, which puts every item in the top cell); one
+inside the shared TAP counts for every cell, and one that lies under no sandwich is 'unattributed' and
+fails them all. scripts/check_cell.py puts each cell's line beside
+its LVS; tests/suites/25_faults.py plants a fault to prove the attribution.
+A kit run that does not end with a verdict (yarqkit.KitRunError: no report, a crash, an unexpected exit, a
+report that disagrees with the log) writes one line instead, 'ALLCELLS drc=failed cells=<k> error: <why>',
+dated 1970 (so that the next make runs the step again), and the script exits 1 with that line;
+tests/suites/20_cells.py fails on it.
 """
 import os
 import sys
@@ -71,7 +76,12 @@ def main(cells):
     t0 = time.time()
     # one kit run of about a minute and a half: say so before it starts (the per-cell lines come after)
     print(f"check_cells_drc: kit DRC on {len(cells)} TAP|cell|TAP groups in one layout ({gds})", flush=True)
-    yk.run_drc(gds, TOP, os.path.join(work, "drc"))
+    try:
+        yk.run_drc(gds, TOP, os.path.join(work, "drc"))
+    except yk.KitRunError as e:
+        write([f"{TOP} drc=failed cells={len(cells)} error: {e}"])
+        os.utime(REPORT, (0, 0))  # dated 1970: the next make runs the step again
+        sys.exit(f"check_cells_drc: {e}")
     dt = time.time() - t0
     per, lost = attribute(os.path.join(work, "drc", f"{TOP}_{TOP}_full.lyrdb"), boxes)
     lines = []
@@ -80,11 +90,15 @@ def main(cells):
         lines.append(f"{c} drc={sum(per[c].values()) + lost} {rules}".rstrip())
     total = sum(sum(v.values()) for v in per.values()) + lost
     lines.append(f"{TOP} drc={total} cells={len(cells)} unattributed={lost} drc_s={dt:.1f}")
+    write(lines)
+    print(lines[-1])
+
+
+def write(lines):
     os.makedirs(os.path.dirname(REPORT), exist_ok=True)
     with open(REPORT + ".tmp", "w") as f:
         f.write("\n".join(lines) + "\n")
     os.replace(REPORT + ".tmp", REPORT)
-    print(lines[-1])
 
 
 if __name__ == "__main__":

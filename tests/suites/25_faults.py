@@ -20,8 +20,20 @@
     Cost (measured with make's characterisation running beside it, load ~6 on 8 cores): 30 s wall, the
     LVS (~8 s) running beside the Magic extraction (<1 s) and the one 256-vector ngspice run (~30 s CPU);
     65 s when make's functional report is missing or stale and the real cell's bench runs here too.
+A planted fault counts as caught only when the kit's run ended with a verdict its files bear out
+(yarqkit.drc_report_counts, yarqkit.lvs_result: a crash, a missing report or an unexpected exit raises
+yarqkit.KitRunError and fails the case) and named the fault: a DRC report holds the planted rule; an LVS
+cross-reference (yarqkit.lvs_mismatches) names the damaged pin or net (INV_X1: pin A without a layout pin;
+BUF_X2: net n1; CMPENC_X1: pins A and B paired crosswise; AND8_X1: net p1).
+Inputs removed or garbled (each must fail, printed as input_<gate>_<how>): the judges run on damaged copies
+of the finished runs' files in build/faults/input/ (report or .lvsdb removed, truncated, a section deleted;
+the log's end line or verdict deleted or a word of it changed), on the functional bench's result lines,
+and two kit LVS runs that cannot finish (~8 s each): the netlist removed, the GDS cut in half.
+The whole suite (7 planted-fault cases, 28 damaged-input cases) took 62 to 86 s wall and 67 to 91 s CPU
+on two cores of this machine, with the machine's other cores busy.
 """
 import os
+import re
 import shutil
 import sys
 import time
@@ -30,6 +42,9 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "scripts"))
 import assemble  # noqa: E402
 import yarqkit as yk  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "lib"))
+import damage  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "char"))
 import bench  # noqa: E402
@@ -82,12 +97,36 @@ def sandwich_with(cell, layout, name):
     return assemble.sandwich(cell, d), "T_" + cell, d
 
 
+def drc_caught(name, report, log, top, rule):
+    """The gate of a planted DRC fault: the kit's run ended with a verdict its report bears out, and the
+    report holds the planted rule."""
+    counts = yk.drc_report_counts(report, log, top)
+    return yk.say(counts.get(rule, 0) > 0, f"planted fault caught by kit DRC: {name} -> {rule}",
+                  f"{rule} not in the report: {dict(counts)}")
+
+
 def drc_fault(name, cell, mutate, rule):
+    """Returns (report, log, top) of the finished run, for the damaged-input cases."""
     layout, c = load(cell)
     mutate(layout, c)
     gds, top, d = sandwich_with(cell, layout, name)
-    counts = yk.run_drc(gds, top, os.path.join(d, "drc"))
-    yk.say(counts.get(rule, 0) > 0, f"planted fault caught by kit DRC: {name} -> {rule}", str(dict(counts)))
+    run = os.path.join(d, "drc")
+    yk.run_drc(gds, top, run)
+    report, log = os.path.join(run, f"{top}_{top}_full.lyrdb"), os.path.join(run, "run.log")
+    drc_caught(name, report, log, top, rule)
+    return report, log, top
+
+
+def batch_caught(name, report, log, top, boxes, cell, rule, neighbours):
+    """The gate of the one-run layout: a finished run (drc_report_counts), the rule on the damaged cell's
+    line, none on its neighbours' and nothing unattributed."""
+    import check_cells_drc
+    yk.drc_report_counts(report, log, top)
+    per, lost = check_cells_drc.attribute(report, boxes)
+    clean = all(not per[n] for n in neighbours)
+    return yk.say(per[cell].get(rule, 0) > 0 and clean and lost == 0,
+                  f"planted fault caught by kit DRC in the one-run layout, on its own cell's line: {name} -> {rule}",
+                  "; ".join(f"{k}: {dict(v)}" for k, v in per.items()) + f"; unattributed {lost}")
 
 
 def batch_drc_fault(name, cell, mutate, rule, neighbours=("INV_X1", "NOR2_X1")):
@@ -108,21 +147,39 @@ def batch_drc_fault(name, cell, mutate, rule, neighbours=("INV_X1", "NOR2_X1")):
     gds = os.path.join(d, top + ".gds")
     order = [neighbours[0], cell] + list(neighbours[1:])
     boxes = assemble.batch(order, gds, check_cells_drc.BATCH_GAP_NM, per_row=2)
-    yk.run_drc(gds, top, os.path.join(d, "drc"))
-    per, lost = check_cells_drc.attribute(os.path.join(d, "drc", f"{top}_{top}_full.lyrdb"), boxes)
-    clean = all(not per[n] for n in neighbours)
-    yk.say(per[cell].get(rule, 0) > 0 and clean and lost == 0,
-           f"planted fault caught by kit DRC in the one-run layout, on its own cell's line: {name} -> {rule}",
-           "; ".join(f"{k}: {dict(v)}" for k, v in per.items()) + f"; unattributed {lost}")
+    run = os.path.join(d, "drc")
+    yk.run_drc(gds, top, run)
+    report, log = os.path.join(run, f"{top}_{top}_full.lyrdb"), os.path.join(run, "run.log")
+    batch_caught(name, report, log, top, boxes, cell, rule, neighbours)
+    return report, log, top, boxes, cell, rule, neighbours
 
 
-def lvs_fault(name, cell, mutate):
+def lvs_caught(name, lvsdb, log, expect):
+    """The gate of a planted LVS fault: the kit's run ended with 'Netlists don't match' (yarqkit.lvs_result)
+    and its cross-reference names a mismatch matching regex expect (the damaged pin or net)."""
+    matched = yk.lvs_result(lvsdb, log)
+    named = yk.lvs_mismatches(lvsdb)
+    hit = [m for m in named if re.search(expect, m)]
+    return yk.say(not matched and bool(hit), f"planted fault caught by kit LVS: {name}",
+                  "netlists still match" if matched else f"no mismatch named /{expect}/ among {named[:6]}")
+
+
+def lvs_run_caught(name, gds, cdl, top, run, expect):
+    """Kit LVS of gds against cdl in run, then lvs_caught: a run that cannot finish raises KitRunError."""
+    yk.run_lvs(gds, cdl, top, run)
+    base = os.path.splitext(os.path.basename(gds))[0]
+    return lvs_caught(name, os.path.join(run, base + ".lvsdb"), os.path.join(run, "run.log"), expect)
+
+
+def lvs_fault(name, cell, mutate, expect):
+    """Returns (gds, cdl, top, lvsdb, log, expect) of the finished run, for the damaged-input cases."""
     layout, c = load(cell)
     mutate(layout, c)
     gds, top, d = sandwich_with(cell, layout, name)
     cdl = yk.sandwich_cdl(cell, os.path.join(d, top + ".cdl"))
-    matched, _ = yk.run_lvs(gds, cdl, top, os.path.join(d, "lvs"))
-    yk.say(not matched, f"planted fault caught by kit LVS: {name}", "netlists still match")
+    run = os.path.join(d, "lvs")
+    lvs_run_caught(name, gds, cdl, top, run, expect)
+    return gds, cdl, top, os.path.join(run, top + ".lvsdb"), os.path.join(run, "run.log"), expect
 
 
 def m1_space_cut(layout, c):
@@ -247,20 +304,17 @@ def and8_inner_cut():
 
 def and8_lvs(d, gds, top, what):
     cdl = yk.sandwich_cdl("AND8_X1", os.path.join(d, top + ".cdl"))
-    matched, _ = yk.run_lvs(gds, cdl, top, os.path.join(d, "lvs"))
-    status = "match"
-    if not matched:
-        log = open(os.path.join(d, "lvs", "run.log")).read()
-        status = "Netlists don't match" if "Netlists don't match" in log else "mismatch"
-        base = os.path.splitext(os.path.basename(gds))[0]
-        lvsdb = os.path.join(d, "lvs", base + ".lvsdb")
-        if os.path.exists(lvsdb):
-            db = kdb.LayoutVsSchematic()
-            db.read(lvsdb)
-            bad = [f"{p.first().name if p.first() else '-'}={p.status()}" for p in db.xref().each_circuit_pair()
-                   if p.status() not in (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning)]
-            status += " (" + ", ".join(bad) + ")"
-    return not matched, f"fault_and8_inner_cut_lvs: caught by kit LVS, {status}; {what}", "netlists still match"
+    run = os.path.join(d, "lvs")
+    yk.run_lvs(gds, cdl, top, run)
+    lvsdb, log = os.path.join(run, top + ".lvsdb"), os.path.join(run, "run.log")
+    matched = yk.lvs_result(lvsdb, log)
+    hit = [m for m in yk.lvs_mismatches(lvsdb) if re.search(AND8_P1, m)]
+    return (not matched and bool(hit), f"fault_and8_inner_cut_lvs: caught by kit LVS, Netlists don't match, "
+            f"the cross-reference names {'; '.join(hit)}; {what}",
+            "netlists still match" if matched else f"no mismatch named /{AND8_P1}/")
+
+
+AND8_P1 = r"^net \S+/C\.P1 "   # p1 of the instance C of AND8_X1 in T_AND8_X1
 
 
 def device_nets(spice):
@@ -338,11 +392,30 @@ def and8_functional(d):
             if level != c.truth(v)[o]:
                 nbad += 1
                 break
-    ok = " FAIL " in line_bad + " " and " PASS " in line_ok + " " and nbad > 0
+    functional_inputs.update(line_bad=line_bad, line_ok=line_ok, nbad=nbad, nvec=len(vecs))
+    ok, why = functional_caught(cell, corner, line_bad, line_ok, nbad, len(vecs))
     return (ok, f"fault_and8_inner_cut_functional: caught by the functional bench at {corner}, {nbad} of "
                f"{len(vecs)} input vectors mismatch (Magic extraction {n_real} -> {n_bad} device nets); "
-               f"damaged: '{line_bad[:160]}'; real cell: '{line_ok}'",
-            f"damaged: '{line_bad}'; real: '{line_ok}'; {nbad} mismatches counted")
+               f"damaged: '{line_bad[:160]}'; real cell: '{line_ok}'", why)
+
+
+functional_inputs = {}
+
+
+def functional_caught(cell, corner, line_bad, line_ok, nbad, nvec):
+    """(caught, why) of the functional gate: the damaged copy's bench line is '<cell> <corner> FAIL ...',
+    the real cell's '<cell> <corner> PASS <nvec> input combinations', and the measurements count at least
+    one mismatched vector."""
+    bad = re.match(rf"{re.escape(cell)} {re.escape(corner)} FAIL \S", line_bad or "")
+    good = re.match(rf"{re.escape(cell)} {re.escape(corner)} PASS {nvec} input combinations", line_ok or "")
+    why = []
+    if not bad:
+        why.append(f"damaged copy's line is not '{cell} {corner} FAIL ...': '{line_bad}'")
+    if not good:
+        why.append(f"real cell's line is not '{cell} {corner} PASS {nvec} input combinations': '{line_ok}'")
+    if not nbad > 0:
+        why.append(f"{nbad} mismatched vectors counted")
+    return not why, "; ".join(why)
 
 
 def and8_faults():
@@ -357,17 +430,163 @@ def and8_faults():
             except Exception as e:
                 yk.say(False, name, str(e))
     print(f"# AND8_X1 inner-cut faults: {time.time() - t0:.1f} s", flush=True)
+    return os.path.join(d, "lvs", top + ".lvsdb"), os.path.join(d, "lvs", "run.log")
 
 
-for name, fn in [
-    ("INV_X1 Metal1 space 0.12", lambda: drc_fault("inv_m1_space", "INV_X1", m1_space_cut, "M1.b")),
-    ("NAND2_X1 Activ space 0.12", lambda: batch_drc_fault("nand2_act_space", "NAND2_X1", act_space_cut, "Act.b")),
-    ("INV_X1 contact of A removed", lambda: lvs_fault("inv_no_contact", "INV_X1", remove_contact_of("A"))),
-    ("BUF_X2 contact of n1 removed", lambda: lvs_fault("buf2_inner_contact", "BUF_X2", remove_inner_contact)),
-    ("CMPENC_X1 inputs A and B swapped", lambda: lvs_fault("cmpenc_ab_swapped", "CMPENC_X1", swap_labels("A", "B"))),
-    ("fault_and8_inner_cut", and8_faults),
-]:
+# Damaged inputs: copies in build/faults/input/<case>/, never the runs' own files.
+INPUT = os.path.join(WORK, "input")
+
+
+def damaged(case, path, how, *args):
+    """path's text damaged by damage.<how>(text, *args), written as INPUT/case/<basename>."""
+    text = open(path, encoding="utf-8", errors="surrogateescape").read()
+    return damage.write(os.path.join(INPUT, case), os.path.basename(path), how(text, *args))
+
+
+def removed(case, path):
+    return damage.missing(os.path.join(INPUT, case), os.path.basename(path))
+
+
+def gds_cut_in_half(case, path):
+    """A GDS whose second half of bytes is gone (a write cut short); a binary file, so not damage.truncated."""
+    data = open(path, "rb").read()
+    out = os.path.join(INPUT, case, os.path.basename(path))
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    with open(out, "wb") as f:
+        f.write(data[:len(data) // 2])
+    return out
+
+
+def drc_inputs(report, log, top):
+    """The planted DRC fault's gate (drc_caught, INV_X1 M1.b) on damaged copies of its run's files."""
+    g, name, rule = "input_fault_drc", "inv_m1_space", "M1.b"
+    damage.expect_fail(f"{g}_report_removed", drc_caught, name, removed(f"{g}_report_removed", report), log, top,
+                       rule, expect=r"KitRunError: .*no report")
+    damage.expect_fail(f"{g}_report_truncated", drc_caught, name,
+                       damaged(f"{g}_report_truncated", report, damage.truncated), log, top, rule,
+                       expect=r"KitRunError: .*unreadable")
+    damage.expect_fail(f"{g}_report_items_deleted", drc_caught, name,
+                       damaged(f"{g}_report_items_deleted", report, damage.section_deleted, r"^  <item>",
+                               r"^ </items>"), log, top, rule, expect=r"KitRunError: .*names violated rules")
+    damage.expect_fail(f"{g}_log_end_deleted", drc_caught, name, report,
+                       damaged(f"{g}_log_end_deleted", log, damage.lines_deleted, re.escape(yk.DRC_END)), top, rule,
+                       expect=r"KitRunError: .*end line")
+    damage.expect_fail(f"{g}_log_verdict_word", drc_caught, name, report,
+                       damaged(f"{g}_log_verdict_word", log, damage.word_changed, yk.DRC_FAILED, "Failed", "Passed"),
+                       top, rule, expect=r"KitRunError: .*exit 1 with the verdict Passed")
+    damage.expect_fail(f"{g}_log_exit_word", drc_caught, name, report,
+                       damaged(f"{g}_log_exit_word", log, damage.word_changed, r"^yarqkit: exit", "1", "one"),
+                       top, rule, expect=r"KitRunError: .*yarqkit: exit' lines")
+
+
+def batch_inputs(report, log, top, boxes, cell, rule, neighbours):
+    """The one-run layout's gate (batch_caught) on damaged copies of its run's files."""
+    g, name = "input_fault_drc_batch", "nand2_act_space"
+    damage.expect_fail(f"{g}_report_removed", batch_caught, name, removed(f"{g}_report_removed", report), log, top,
+                       boxes, cell, rule, neighbours, expect=r"KitRunError: .*no report")
+    damage.expect_fail(f"{g}_report_truncated", batch_caught, name,
+                       damaged(f"{g}_report_truncated", report, damage.truncated), log, top, boxes, cell, rule,
+                       neighbours, expect=r"KitRunError: .*unreadable")
+    damage.expect_fail(f"{g}_log_verdict_deleted", batch_caught, name, report,
+                       damaged(f"{g}_log_verdict_deleted", log, damage.lines_deleted, re.escape(yk.DRC_FAILED)),
+                       top, boxes, cell, rule, neighbours, expect=r"KitRunError: .*no verdict")
+
+
+def lvs_inputs(gds, cdl, top, lvsdb, log, expect):
+    """The planted LVS fault's gate (lvs_caught, INV_X1 contact of A removed) on damaged copies of its run's
+    files, on another fault's expectation, and two kit runs that cannot finish."""
+    g, name = "input_fault_lvs", "inv_no_contact"
+    damage.expect_fail(f"{g}_lvsdb_removed", lvs_caught, name, removed(f"{g}_lvsdb_removed", lvsdb), log, expect,
+                       expect=r"KitRunError: .*no .*\.lvsdb")
+    damage.expect_fail(f"{g}_lvsdb_truncated", lvs_caught, name, damaged(f"{g}_lvsdb_truncated", lvsdb,
+                       damage.truncated), log, expect, expect=r"KitRunError: .*unreadable")
+    damage.expect_fail(f"{g}_lvsdb_xref_deleted", lvs_caught, name, damaged(f"{g}_lvsdb_xref_deleted", lvsdb,
+                       damage.section_deleted, r"^Z\("), log, expect, expect=r"KitRunError: .*pairs no circuit")
+    damage.expect_fail(f"{g}_log_verdict_deleted", lvs_caught, name, lvsdb,
+                       damaged(f"{g}_log_verdict_deleted", log, damage.lines_deleted, re.escape(yk.LVS_NOMATCH)),
+                       expect, expect=r"KitRunError: .*no verdict")
+    damage.expect_fail(f"{g}_log_end_deleted", lvs_caught, name, lvsdb,
+                       damaged(f"{g}_log_end_deleted", log, damage.lines_deleted, re.escape(yk.LVS_END)),
+                       expect, expect=r"KitRunError: .*end line")
+    damage.expect_fail(f"{g}_log_exit_word", lvs_caught, name, lvsdb,
+                       damaged(f"{g}_log_exit_word", log, damage.word_changed, r"^yarqkit: exit", "0", "1"),
+                       expect, expect=r"KitRunError: .*exit 1")
+    damage.expect_fail(f"{g}_other_net_named", lvs_caught, name, lvsdb, log, AND8_P1,
+                       expect=r"FAIL .*no mismatch named")
+    # Two kit runs that cannot finish (~8 s each): neither may count as a caught fault.
+    damage.expect_fail(f"{g}_run_netlist_removed", lvs_run_caught, name, gds,
+                       removed(f"{g}_run_netlist_removed", cdl), top, os.path.join(INPUT, f"{g}_run_netlist_removed",
+                                                                                 "lvs"), expect,
+                       expect=r"KitRunError")
+    cut = gds_cut_in_half(f"{g}_run_gds_truncated", gds)
+    damage.expect_fail(f"{g}_run_gds_truncated", lvs_run_caught, name, cut, cdl, top,
+                       os.path.join(INPUT, f"{g}_run_gds_truncated", "lvs"), expect, expect=r"KitRunError")
+
+
+def lvs_inputs_short(name, gds, cdl, top, lvsdb, log, expect):
+    """The same gate (lvs_caught) for another planted LVS fault: its .lvsdb removed, its xref deleted."""
+    g = f"input_fault_{name}"
+    damage.expect_fail(f"{g}_lvsdb_removed", lvs_caught, name, removed(f"{g}_lvsdb_removed", lvsdb), log, expect,
+                       expect=r"KitRunError: .*no .*\.lvsdb")
+    damage.expect_fail(f"{g}_lvsdb_xref_deleted", lvs_caught, name, damaged(f"{g}_lvsdb_xref_deleted", lvsdb,
+                       damage.section_deleted, r"^Z\("), log, expect, expect=r"KitRunError: .*pairs no circuit")
+
+
+def and8_inputs(lvsdb, log, lines):
+    """The AND8_X1 gates on damaged inputs: its LVS run's files, and the functional bench's lines."""
+    g = "input_fault_and8_inner_cut"
+    damage.expect_fail(f"{g}_lvs_lvsdb_removed", lvs_caught, "and8_inner_cut", removed(f"{g}_lvs", lvsdb), log,
+                       AND8_P1, expect=r"KitRunError: .*no .*\.lvsdb")
+    damage.expect_fail(f"{g}_lvs_log_truncated", lvs_caught, "and8_inner_cut", lvsdb,
+                       damaged(f"{g}_lvs_log_truncated", log, damage.truncated), AND8_P1,
+                       expect=r"KitRunError: .*exit' lines")
+
+    def gate(line_bad, line_ok, nbad, nvec=lines.get("nvec")):
+        ok, why = functional_caught("AND8_X1", "typ_1p20V_25C", line_bad, line_ok, nbad, nvec)
+        return yk.say(ok, "fault_and8_inner_cut_functional", why)
+
+    if not all(k in lines for k in ("line_bad", "line_ok", "nbad")):
+        yk.say(False, "input cases of fault_and8_inner_cut_functional", "the bench gave no lines to damage")
+        return
+    bad, good, nbad = lines["line_bad"], lines["line_ok"], lines["nbad"]
+    damage.expect_fail(f"{g}_functional_real_line_removed", gate, bad, "", nbad, expect=r"real cell's line")
+    damage.expect_fail(f"{g}_functional_real_line_word", gate, bad, damage.word_changed(good, "PASS", "PASS", "FAIL"),
+                       nbad, expect=r"real cell's line")
+    damage.expect_fail(f"{g}_functional_damaged_line_removed", gate, "", good, nbad, expect=r"damaged copy's line")
+    damage.expect_fail(f"{g}_functional_zero_mismatches", gate, bad, good, 0, expect=r"0 mismatched vectors")
+
+
+def planted(name, fn):
     try:
-        fn()
-    except Exception as e:  # the fault could not even be planted: a failure, not a pass
-        yk.say(False, f"planted fault {name}", str(e))
+        return fn()
+    except Exception as e:  # the fault could not be planted or its run did not finish: a failure, not a pass
+        yk.say(False, f"planted fault {name}", f"{type(e).__name__}: {e}")
+        return None
+
+
+inv_drc = planted("INV_X1 Metal1 space 0.12", lambda: drc_fault("inv_m1_space", "INV_X1", m1_space_cut, "M1.b"))
+nand2_batch = planted("NAND2_X1 Activ space 0.12",
+                      lambda: batch_drc_fault("nand2_act_space", "NAND2_X1", act_space_cut, "Act.b"))
+inv_lvs = planted("INV_X1 contact of A removed",
+                  lambda: lvs_fault("inv_no_contact", "INV_X1", remove_contact_of("A"), r"^pin -/A no layout pin"))
+buf2_lvs = planted("BUF_X2 contact of n1 removed",
+                   lambda: lvs_fault("buf2_inner_contact", "BUF_X2", remove_inner_contact, r"^net \S+/C\.N1 "))
+cmpenc_lvs = planted("CMPENC_X1 inputs A and B swapped",
+                     lambda: lvs_fault("cmpenc_ab_swapped", "CMPENC_X1", swap_labels("A", "B"),
+                                       r"^pin A/B names differ"))
+and8 = planted("fault_and8_inner_cut", and8_faults)
+
+shutil.rmtree(INPUT, ignore_errors=True)
+for what, run, cases in (("INV_X1 Metal1 space", inv_drc, drc_inputs), ("NAND2_X1 one-run layout", nand2_batch,
+                         batch_inputs), ("INV_X1 contact of A", inv_lvs, lvs_inputs),
+                         ("BUF_X2 contact of n1", buf2_lvs, lambda *r: lvs_inputs_short("buf2_inner_contact", *r)),
+                         ("CMPENC_X1 A and B swapped", cmpenc_lvs,
+                          lambda *r: lvs_inputs_short("cmpenc_ab_swapped", *r))):
+    if run is None:
+        yk.say(False, f"input cases of {what}", "its planted fault's run did not finish, nothing to damage")
+    else:
+        planted(f"input cases of {what}", lambda: cases(*run))
+if and8 is None:
+    yk.say(False, "input cases of fault_and8_inner_cut", "its run did not finish, nothing to damage")
+else:
+    planted("input cases of fault_and8_inner_cut", lambda: and8_inputs(*and8, functional_inputs))
