@@ -1,4 +1,5 @@
-# kit-qa: QA decks v1 and v2 on the kit's sg13g2_stdcell, report only (no pass mark; docs/kit-qa.md).
+# kit-qa: QA decks v1 and v2 on the kit's sg13g2_stdcell, report only (no pass mark here; docs/kit-qa.md;
+# tests/suites/40_qa_v1.py runs v1 on the kit itself and compares its findings with tests/cases/pt_qa_v1_kit.txt).
 # Not part of `make` (not in CHECK_TARGETS); `make kit-qa` always re-runs both and writes
 #   build/reports/qa_v1_kit.txt (+ build/qa/kit/sg13g2_stdcell_qa_v1.lyrdb)
 #   build/reports/qa_v2_kit.txt (+ build/kitqa/sg13g2_stdcell_qa_v2.lyrdb)

@@ -15,7 +15,7 @@ Top-level labels: the layout's top cell names its nets as the netlist does, with
 (8/25) <instance>_<pin> on one of each placed cell's own pin labels and VDD / VSS on the rails at x of
 the first TAP (what a router's pins would do). Without them a deep extraction makes no pin of a cell's
 signal net that nothing outside the cell touches, while the schematic subcircuit has the pin: the
-comparison then fails every logic cell on "pin mismatch" (run here as the diagnostic `unlabelled`).
+comparison then fails every logic cell on "pin mismatch" (tests/suites/27_abut_lvs.py runs that copy).
 
 Netlist (build/abut_lvs/ABUT_LVS.cdl), written from the placement list alone, never from the layout:
 the hand-written subcircuits cells/<CELL>.cdl, each with two body pins (VNW, VPW) carrying its device
@@ -26,26 +26,18 @@ instance per placed cell (TAPs and fillers included): every signal pin on a net 
 are the same two nets in both rows (the rows share VDD; the VSS rails of the two rows meet through the
 substrate, which the TAPs tie).
 
-Planted faults, each a damaged copy of the netlist against the same layout; the kit's LVS must reject
-every one (result mismatch:compare when a circuit pair does not match, mismatch:ports when every
-circuit pairs up but the kit's strict port check finds paired top-level nets with different names;
-'error' when the kit gave no database or verdict twice, which the test counts as a failure, never a catch):
-  fault_swap_cells  the NAND2_X1 and the NOR2_X1 placed R0 (row 0) exchange cells;
-  fault_swap_pins   pins A and B of the CMPENC_X1 placed MX (row 1; asymmetric: G = !A & B) exchanged;
-  fault_replace     the NAND2_X1 placed R0 written as a NOR2_X1 (same pins);
-  fault_short       input A of the CMPENC_X1 placed R0 on VSS.
-And one damaged copy of the layout against the right netlist:
-  fault_m1_short    a top-level Metal1 bar from input A of the NAND3_X1 placed MY (row 0) down to VSS.
-With every signal pin on a net of its own the two swaps leave the netlist isomorphic to the right one:
-only the net names (the labels) tell them apart, so they fail as mismatch:ports.
+Planted faults (damaged copies of this netlist and layout) are made and run by tests/suites/27_abut_lvs.py.
 
 Report: build/reports/abut_lvs.txt, one line of key=value words after 'ABUT_LVS':
-  lvs size_um rows_um cells instances row_instances taps devices=<layout>/<schematic> (flat)
-  subckts=<layout>/<schematic> (top-level instances with devices) lvs_s fault_* unlabelled
-  unlabelled_bad_circuits faults_s
+  lvs (match, mismatch:compare when a circuit pair does not match, mismatch:ports when every circuit
+  pairs up but the kit's strict port check finds paired top-level nets with different names) size_um rows_um cells instances row_instances taps
+  devices=<layout>/<schematic> (flat) subckts=<layout>/<schematic> (top-level instances with devices)
+  mismatches (what the LVS database names as not matching: abut_lvs.mismatches) lvs_s
+When the kit's LVS ends without its verdict the script writes no report and exits with one line.
 Deterministic: the layout and the netlist depend only on the cells (GDS written without timestamps).
 """
 import os
+import re
 import sys
 import time
 
@@ -63,6 +55,7 @@ WORK = os.path.join(yk.BUILD, "abut_lvs")
 REPORT = os.path.join(yk.BUILD, "reports", "abut_lvs.txt")
 ROWS = ((False, ("R0", "MY")), (True, ("MX", "R180")))  # (flipped, orientations), bottom row first
 RAILS = ("VDD", "VSS")
+KitRunError = getattr(yk, "KitRunError", RuntimeError)
 
 
 def widths(cells):
@@ -112,10 +105,10 @@ def pin_points(layout, cell):
     return pts
 
 
-def write_gds(places, w, path, labels=True):
-    """References to build/gds cells; with labels, the top level names its nets as the netlist does:
-    a Metal1 label <instance>_<pin> on one of each placed cell's own pin labels, and VDD / VSS on the
-    rails at each row's first TAP (the names a router's pins would give; LVS reads names from 8/25)."""
+def write_gds(places, w, path):
+    """References to build/gds cells; the top level names its nets as the netlist does: a Metal1 label
+    <instance>_<pin> on one of each placed cell's own pin labels, and VDD / VSS on the rails at each
+    row's first TAP (the names a router's pins would give; LVS reads names from 8/25)."""
     t = yk.tech()
     h = t["row_height_nm"]
     layout = kdb.Layout()
@@ -129,16 +122,14 @@ def write_gds(places, w, path, labels=True):
         c = layout.cell(cell)
         trans = placement(orient, x, r * h, w[cell], h)
         top.insert(kdb.CellInstArray(c.cell_index(), trans))
-        if not labels:
-            continue
         if cell not in pins:
             pins[cell] = pin_points(layout, c)
         for pin, pt in sorted(pins[cell].items()):
             top.shapes(text).insert(kdb.Text(f"{inst}_{pin}", trans * kdb.Trans(pt.x, pt.y)))
-    if labels:  # rows alternate normal / flipped: row r's bottom rail is VSS for even r, VDD for odd r
-        x0 = w["TAP"] // 2  # every row starts with a TAP at x = 0
-        for y in range(len(ROWS) + 1):
-            top.shapes(text).insert(kdb.Text("VSS" if y % 2 == 0 else "VDD", kdb.Trans(x0, y * h)))
+    # Rows alternate normal / flipped: row r's bottom rail is VSS for even r, VDD for odd r.
+    x0 = w["TAP"] // 2  # every row starts with a TAP at x = 0
+    for y in range(len(ROWS) + 1):
+        top.shapes(text).insert(kdb.Text("VSS" if y % 2 == 0 else "VDD", kdb.Trans(x0, y * h)))
     opt = kdb.SaveLayoutOptions()
     opt.gds2_write_timestamps = False
     layout.write(path + ".tmp.gds", opt)
@@ -153,17 +144,9 @@ def cells_cdl(names):
     return text, {c: yk.cdl_ports(c) for c in names}, bodied
 
 
-def write_cdl(places, path, replace=None, short=None, swap_cells=None, swap_pins=None):
-    """The rows' netlist from the placement list and the cells' CDL. Faults for the planted copies:
-    replace=(instance, cell) writes that instance as another cell; short=(instance, pin) puts that pin on
-    VSS; swap_cells=(inst1, inst2) exchanges the two instances' cells; swap_pins=(instance, pin1, pin2)
-    exchanges the nets of two pins of one instance."""
+def write_cdl(places, path):
+    """The rows' netlist from the placement list and the cells' CDL."""
     cellof = {p[0]: p[1] for p in places}
-    if replace:
-        cellof[replace[0]] = replace[1]
-    if swap_cells:
-        a, b = swap_cells
-        cellof[a], cellof[b] = cellof[b], cellof[a]
     text, ports, bodied = cells_cdl(set(cellof.values()))
     lines = [f"* {TOP}: two abutment rows, written by scripts/abut_lvs.py from the placement list", text,
              f"* row 0 normal (R0, MY), row 1 flipped (MX, R180) above it sharing VDD; VSS of both rows one net",
@@ -171,33 +154,12 @@ def write_cdl(places, path, replace=None, short=None, swap_cells=None, swap_pins
     for inst, _, orient, x, r in places:
         cell = cellof[inst]
         net = {pin: pin if pin in RAILS else f"{inst}_{pin}" for pin in ports[cell]}
-        if short and short[0] == inst:
-            net[short[1]] = "VSS"
-        if swap_pins and swap_pins[0] == inst:
-            a, b = swap_pins[1:]
-            net[a], net[b] = net[b], net[a]
         nets = [net[pin] for pin in ports[cell]] + (["VDD", "VSS"] if cell in bodied else [])  # + VNW, VPW
         lines.append(f"X{inst} {' '.join(nets)} {cell}")
     lines.append(".ENDS")
     with open(path + ".tmp", "w") as f:
         f.write("\n".join(lines) + "\n")
     os.replace(path + ".tmp", path)
-
-
-def m1_bar_to_vss(gds, out, label):
-    """Copy of the rows' layout with a top-level Metal1 bar (Metal1 minimum width) from the point of the
-    top-level label `label` straight down to the row's VSS rail at y = 0 (row 0 only)."""
-    t = yk.tech()
-    layout = kdb.Layout()
-    layout.read(gds)
-    top = layout.cell(TOP)
-    pt = next(s.text for s in top.shapes(layout.layer(*t["layers"]["Metal1.text"])).each()
-              if s.is_text() and s.text.string == label)
-    half = t["m1_width_nm"] // 2
-    top.shapes(layout.layer(*t["layers"]["Metal1"])).insert(kdb.Box(pt.x - half, 0, pt.x + half, pt.y))
-    opt = kdb.SaveLayoutOptions()
-    opt.gds2_write_timestamps = False
-    layout.write(out, opt)
 
 
 def flat_devices(circuit):
@@ -207,32 +169,61 @@ def flat_devices(circuit):
     return n
 
 
-def lvs(gds, cdl, name):
-    """Kit LVS (deep) in build/abut_lvs/<name>. Returns a dict: result 'match', 'mismatch:compare' (some
-    circuit pair does not match), 'mismatch:ports' (every circuit pairs up but the kit's strict port check
-    fails: paired top-level nets carry different names) or 'error' (no LVS database or no verdict, twice);
-    flat device and top-level instance counts of layout and schematic; circuits not matching; seconds."""
-    out = {"ldev": -1, "sdev": -1, "lsub": -1, "ssub": -1, "bad": -1, "result": "error"}
-    lvsdb = os.path.join(WORK, name, os.path.splitext(os.path.basename(gds))[0] + ".lvsdb")
-    for attempt in range(2):  # a KLayout that dies (signal, crash) leaves no verdict: run it once more
-        t0 = time.time()
-        ok, extracted = yk.run_lvs(gds, cdl, TOP, os.path.join(WORK, name), deep=True)
-        out["s"] = time.time() - t0
-        log = open(os.path.join(WORK, name, "run.log"), errors="replace").read()
-        verdict = ok or "Netlists don't match" in log  # the kit's own verdict line, not just a missing "match"
-        if extracted is not None and os.path.exists(lvsdb) and verdict:
-            break
-        print(f"abut_lvs: {name}: the kit's LVS gave no verdict (attempt {attempt + 1}, see "
-              f"{os.path.join(WORK, name, 'run.log')})", file=sys.stderr)
-    else:
-        return out
+def mismatches(lvsdb):
+    """What a finished LVS database names as not matching: its error entries ('Net X is not matching any
+    net ...', 'Port mismatch 'A' vs. 'B'', 'No equivalent pin P ...'), then, for each circuit pair that
+    does not match, the circuit and each of its nets, pins, devices and subcircuits not matching
+    ('net N035_A / -', layout name / schematic name, '-' for none)."""
+    text = open(lvsdb, errors="replace").read()
+    out = [re.sub(r"\\(.)", lambda m: "\n" if m.group(1) == "n" else m.group(1), m.group(1))
+           for m in re.finditer(r"\bM\(E B\('((?:[^'\\]|\\.)*)'\)\)", text)]
+    db = kdb.LayoutVsSchematic()
+    db.read(lvsdb)
+    x = db.xref()
+    good = (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning)
+
+    def nm(o):
+        if o is None:
+            return "-"
+        if hasattr(o, "expanded_name"):
+            return o.expanded_name()
+        return o.name() if callable(o.name) else o.name
+
+    for cp in x.each_circuit_pair():
+        if cp.status() in good:
+            continue
+        out.append(f"circuit {nm(cp.first())} / {nm(cp.second())}")
+        for kind, pairs in (("net", x.each_net_pair), ("pin", x.each_pin_pair), ("device", x.each_device_pair),
+                            ("subcircuit", x.each_subcircuit_pair)):
+            out += [f"{kind} {nm(q.first())} / {nm(q.second())}" for q in pairs(cp) if q.status() not in good]
+    return out
+
+
+def lvs(gds, cdl, name, work=WORK):
+    """Kit LVS (deep) in work/<name>, once, no time limit. Returns a dict: result 'match',
+    'mismatch:compare' (some circuit pair does not match) or 'mismatch:ports' (every circuit pairs up but
+    the kit's strict port check fails: paired top-level nets carry different names); flat device and
+    top-level instance counts of layout and schematic; circuits not matching; what the database names as
+    not matching (mismatches); seconds. Raises KitRunError (one line naming the run) when the run did not
+    end with the kit's verdict line and a database."""
+    run_dir = os.path.join(work, name)
+    lvsdb = os.path.join(run_dir, os.path.splitext(os.path.basename(gds))[0] + ".lvsdb")
+    log = os.path.join(run_dir, "run.log")
+    t0 = time.time()
+    ok, extracted = yk.run_lvs(gds, cdl, TOP, run_dir, deep=True)  # raises KitRunError without a verdict
+    secs = time.time() - t0
+    text = open(log, errors="replace").read() if os.path.exists(log) else ""
+    said = "Netlists match" in text or "Netlists don't match" in text  # the kit's own verdict line
+    if extracted is None or not os.path.exists(lvsdb) or not said:
+        raise KitRunError(f"kit LVS run {run_dir}: ended without a verdict "
+                          f"({'no verdict line in ' + log if not said else 'no LVS database'})")
+    out = {"s": secs, "errors": mismatches(lvsdb), "lvsdb": lvsdb}
     db = kdb.LayoutVsSchematic()
     db.read(lvsdb)
     for k, nl in (("l", db.netlist()), ("s", db.reference)):
-        top = nl.circuit_by_name(TOP)
-        if top is not None:
-            out[k + "dev"] = flat_devices(top)
-            out[k + "sub"] = sum(1 for _ in top.each_subcircuit())
+        top = nl.circuit_by_name(TOP) if nl is not None else None
+        out[k + "dev"] = flat_devices(top) if top is not None else -1
+        out[k + "sub"] = sum(1 for _ in top.each_subcircuit()) if top is not None else -1
     good = (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning)
     out["bad"] = sum(1 for p in db.xref().each_circuit_pair() if p.status() not in good)
     out["result"] = "match" if ok else "mismatch:" + ("ports" if out["bad"] == 0 else "compare")
@@ -255,49 +246,20 @@ def main(cells):
     t = yk.tech()
     cells = sorted(set(cells))
     places, w, gds, cdl = build(cells)
-    main_run = lvs(gds, cdl, "lvs")
-
-    # Planted faults (see the docstring): damaged copies of the netlist against the right layout.
-    first = {}
-    for inst, cell, orient, _, _ in places:
-        first.setdefault((cell, orient), inst)
-    f = first.get
-    faults = [("fault_swap_cells", "swap_cells", (f(("NAND2_X1", "R0")), f(("NOR2_X1", "R0")))),
-              ("fault_swap_pins", "swap_pins", (f(("CMPENC_X1", "MX")), "A", "B")),
-              ("fault_replace", "replace", (f(("NAND2_X1", "R0")), "NOR2_X1")),
-              ("fault_short", "short", (f(("CMPENC_X1", "R0")), "A"))]
-    results = {}
-    t0 = time.time()
-    for name, kind, arg in faults:
-        if None in arg or (kind == "replace" and arg[1] not in cells):
-            results[name] = "skipped"  # a cell it needs is not in the rows
-            continue
-        bad = os.path.join(WORK, f"{TOP}_{name}.cdl")
-        write_cdl(places, bad, **{kind: arg})
-        results[name] = lvs(gds, bad, name)["result"]
-    # A layout fault against the right netlist: input A of the first NAND3_X1 placed MY (row 0)
-    # joined to the VSS rail by a Metal1 bar, as a bad abutment or route would short it.
-    if f(("NAND3_X1", "MY")):
-        bad = os.path.join(WORK, f"{TOP}_fault_m1_short.gds")
-        m1_bar_to_vss(gds, bad, f(("NAND3_X1", "MY")) + "_A")
-        results["fault_m1_short"] = lvs(bad, cdl, "fault_m1_short")["result"]
-    else:
-        results["fault_m1_short"] = "skipped"
-    # Why the labels: the same rows without top-level labels (diagnostic, not judged).
-    bare = os.path.join(WORK, TOP + "_unlabelled.gds")
-    write_gds(places, w, bare, labels=False)
-    unl = lvs(bare, cdl, "unlabelled")
-    faults_s = time.time() - t0
-
+    try:
+        run = lvs(gds, cdl, "lvs")
+    except KitRunError as e:  # no verdict: no report (the suite then names it missing), and make fails
+        if os.path.exists(REPORT):
+            os.remove(REPORT)
+        sys.exit(f"abut_lvs: {e}")
     per_row = [sum(1 for p in places if p[4] == r) for r in range(len(ROWS))]
     row_um = [max(x + w[c] for _, c, _, x, rr in places if rr == r) / 1000 for r in range(len(ROWS))]
     taps = sum(1 for p in places if p[1] == "TAP")
-    line = (f"{TOP} lvs={main_run['result']} size_um={max(row_um):.2f}x{len(ROWS) * t['row_height_nm'] / 1000:.2f} "
+    line = (f"{TOP} lvs={run['result']} size_um={max(row_um):.2f}x{len(ROWS) * t['row_height_nm'] / 1000:.2f} "
             f"rows_um={'+'.join(f'{x:.2f}' for x in row_um)} cells={len(cells)} instances={len(places)} "
             f"row_instances={'+'.join(map(str, per_row))} taps={taps} "
-            f"devices={main_run['ldev']}/{main_run['sdev']} subckts={main_run['lsub']}/{main_run['ssub']} "
-            f"lvs_s={main_run['s']:.1f} " + " ".join(f"{k}={v}" for k, v in results.items())
-            + f" unlabelled={unl['result']} unlabelled_bad_circuits={unl['bad']} faults_s={faults_s:.1f}")
+            f"devices={run['ldev']}/{run['sdev']} subckts={run['lsub']}/{run['ssub']} "
+            f"mismatches={len(run['errors'])} lvs_s={run['s']:.1f}")
     os.makedirs(os.path.dirname(REPORT), exist_ok=True)
     with open(REPORT + ".tmp", "w") as fh:
         fh.write(line + "\n")

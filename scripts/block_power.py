@@ -2,7 +2,7 @@
 """Block power two ways: OpenSTA's report_power with our Liberty against ngspice on the same netlist of
 Magic-extracted cells (issue 14). Shares no code with the characteriser (char/) or the Liberty bench.
 
-    block_power.py [--lib LIB] [--out FILE] [--work DIR] [--scale-internal F] [--name NAME]
+    block_power.py [--lib LIB] [--out FILE] [--work DIR] [--name NAME]
 
 Block: tests/cases/power/pwr16.v (two bytes of the comparator trees as cmp64_tree and cmp64_mod build
 them, every multi-output cell of the trees, two BUF_X1 port buffers), flattened by Yosys (write_json for
@@ -15,9 +15,6 @@ toggle counts exact on both sides (zero-delay Icarus counts no glitch that simul
     mean supply current over the NVEC periods.
   - OpenSTA: the same netlist, the Liberty, comb.sdc's set_load on the outputs, set_input_transition the ramp's
     20-80 % time, read_vcd of Icarus's run of the same vectors on lib/yarq.v; report_power's total.
-Planted faults (tests/suites/74_block_power.py): --scale-internal F multiplies every rise_power/fall_power
-value of a copy of the Liberty by F; --scale-total F multiplies STA's total by F; --spice-from REPORT takes
-spice_uW from an earlier report instead of simulating again (the simulation does not read the Liberty).
 Prints and writes one line:  NAME vectors=.. toggles=.. sta_uW=.. spice_uW=.. ratio=.. spice_s=..
 (ratio = sta / spice). Missing tools or inputs stop with one line (exit 2); FILE is written as FILE.tmp
 and renamed.
@@ -202,29 +199,11 @@ def sta_power(work, lib, load_pf):
     return float(m.group(4))
 
 
-def scaled_liberty(lib, factor, path):
-    """A copy of lib with every number in the values of rise_power/fall_power groups times factor."""
-    out, inside = [], False
-    for line in open(lib):
-        if re.match(r"\s*(rise_power|fall_power)\s*\(", line):
-            inside = True
-        if inside and "values" in line or inside and line.strip().startswith('"'):
-            line = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?",
-                          lambda m: f"{float(m.group(0)) * factor:.6g}", line)
-        if inside and "}" in line:
-            inside = False
-        out.append(line)
-    open(path, "w").writelines(out)
-
-
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--lib", default=os.path.join(ROOT, "lib", "yarq_typ_1p20V_25C.lib"))
     ap.add_argument("--out", default=None)
     ap.add_argument("--work", default=os.path.join(ROOT, "build", "power"))
-    ap.add_argument("--scale-internal", type=float, default=None)
-    ap.add_argument("--scale-total", type=float, default=1.0)
-    ap.add_argument("--spice-from", default=None)
     ap.add_argument("--name", default=TOP)
     a = ap.parse_args()
     for tool in ("yosys", "iverilog", "vvp", "sta", "ngspice"):
@@ -238,24 +217,13 @@ def main():
     os.makedirs(work)
     inputs, outputs, cells = flatten(work, a.lib)
     start, toggles = vectors(inputs)
-    lib = a.lib
-    if a.scale_internal is not None:
-        lib = os.path.join(work, "scaled.lib")
-        scaled_liberty(a.lib, a.scale_internal, lib)
     icarus_vcd(work, inputs, start, toggles)
     # The operating point is the Liberty's (the corner it was characterised at), the load comb.sdc's.
     vdd = read_number(a.lib, r"^\s*nom_voltage\s*:\s*([\d.]+)", "nom_voltage")
     temp = read_number(a.lib, r"^\s*nom_temperature\s*:\s*(-?[\d.]+)", "nom_temperature")
     load_pf = read_number(SDC, r"^set_load\s+([\d.]+)", "set_load")
-    sta = sta_power(work, lib, load_pf) * a.scale_total
-    if a.spice_from:
-        m = re.search(r"spice_uW=(\S+)", open(a.spice_from).read()) if os.path.exists(a.spice_from) else None
-        if not m:
-            fail(f"{a.spice_from}: no spice_uW")
-        spice, secs = float(m.group(1)) * 1e-6, 0.0
-    else:
-        spice, secs = spice_power(work, spice_deck(inputs, outputs, cells, start, toggles, vdd, temp, load_pf),
-                                  vdd)
+    sta = sta_power(work, a.lib, load_pf)
+    spice, secs = spice_power(work, spice_deck(inputs, outputs, cells, start, toggles, vdd, temp, load_pf), vdd)
     line = (f"{a.name} vectors={NVEC} toggles={len(toggles)} cells={len(cells)} sta_uW={sta * 1e6:.3f} "
             f"spice_uW={spice * 1e6:.3f} ratio={sta / spice:.4f} spice_s={secs:.0f}")
     print(line)

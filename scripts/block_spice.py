@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """ngspice on the extracted critical path of a routed block, against OpenRCX + OpenSTA (issue 7).
 
-    block_spice.py BLOCK [BLOCK ...] [--out FILE] [--work DIR] [--only OUT] [--scale-path-cap F]
+    block_spice.py BLOCK [BLOCK ...] [--out FILE] [--work DIR] [--only OUT]
 
 For each block (build/flow/<BLOCK>/final.{odb,v}), typical corner only:
   1. openroad: read_db, our typ Liberty, comb.sdc, extract_parasitics (kit rcx_patterns.rules),
@@ -31,9 +31,7 @@ One line per block and output:
 sta_ns: worst max arrival at the output (the timing.txt number); spice_ns: the worse of the simulated
 output rise and fall through that start port; ratio = spice_ns / sta_ns; sta_rise/fall_ns: the same
 path with the simulated start edge for that output edge (STA of exactly the simulated transition).
---scale-path-cap F (a planted fault for the tests): every SPEF capacitance (ground and coupling) of the
-path net with the largest SPEF capacitance on the --only output's path multiplied by F; the STA numbers
-stay those of the real SPEF. Missing inputs or tools fail with one line naming them (exit 2);
+Missing inputs or tools fail with one line naming them (exit 2);
 the report is written as FILE.tmp then renamed.
 """
 import argparse
@@ -469,8 +467,7 @@ def device_count(path):
     return sum(1 for line in open(path) if re.match(r"^[XM]\S*\s", line, re.I))
 
 
-def build_deck(name, ports, insts, spef_nets, extract, phases, funcs, logic, keep=None,
-               scale_net=None, scale=1.0):
+def build_deck(name, ports, insts, spef_nets, extract, phases, funcs, logic, keep=None):
     """phases: [(out, start, vector)]; keep: instance names simulated as transistors (None: all).
     Every other instance's output nets are driven at their driver pin by an ideal source at the
     net's logic value in each phase. Returns deck text, device count."""
@@ -531,7 +528,6 @@ def build_deck(name, ports, insts, spef_nets, extract, phases, funcs, logic, kee
     rc, seen = [], set()
     nr = nc = 0
     for net, d in spef_nets.items():
-        f = scale if net == scale_net else 1.0
         if net in live:
             for a, b, ohm in d["res"]:
                 nr += 1
@@ -542,24 +538,20 @@ def build_deck(name, ports, insts, spef_nets, extract, phases, funcs, logic, kee
             if b is None:
                 if net in live:
                     nc += 1
-                    rc.append("C%d %s 0 %.6g\n" % (nc, node(a), c * f))
+                    rc.append("C%d %s 0 %.6g\n" % (nc, node(a), c))
                 continue
             a_live, b_live = net in live, owner.get(b, net) in live
             if not a_live and not b_live:
                 continue
             pair = tuple(sorted((a, b)))
             if pair in seen:
-                if f != 1.0:  # the other net already wrote it unscaled: add the excess
-                    nc += 1
-                    far = node(b) if a_live and b_live else "0"
-                    rc.append("C%d %s %s %.6g\n" % (nc, node(a) if a_live else node(b), far, c * (f - 1)))
                 continue
             seen.add(pair)
             nc += 1
             if a_live and b_live:
-                rc.append("C%d %s %s %.6g\n" % (nc, node(a), node(b), c * f))
+                rc.append("C%d %s %s %.6g\n" % (nc, node(a), node(b), c))
             else:
-                rc.append("C%d %s 0 %.6g\n" % (nc, node(a) if a_live else node(b), c * f))
+                rc.append("C%d %s 0 %.6g\n" % (nc, node(a) if a_live else node(b), c))
     # A pin missing from its net's RC lines (or a net with none) is tied to the net's first RC node.
     for net, d in spef_nets.items():
         if net not in live:
@@ -644,8 +636,6 @@ def main():
     ap.add_argument("--whole", action="store_true",
                     help="every logic instance as transistors (default: the path's cells, the drivers of their switching inputs, their loads)")
     ap.add_argument("--only", help="simulate this output only (one of the block's YARQ_OUTPUTS)")
-    ap.add_argument("--scale-path-cap", type=float, default=1.0,
-                    help="planted fault: scale the SPEF caps of the biggest path net of --only's path")
     args = ap.parse_args()
     for tool in ("openroad", "ngspice", "z3"):
         if shutil.which(tool) is None:
@@ -657,8 +647,6 @@ def main():
     for b in args.blocks:
         need(os.path.join(args.flow, b, "final.odb"), "routed odb")
         need(os.path.join(args.flow, b, "final.v"), "routed netlist")
-    if args.scale_path_cap != 1.0 and not args.only:
-        fail("--scale-path-cap needs --only")
     funcs = cell_functions()
     rows = []
     for b in args.blocks:
@@ -687,15 +675,11 @@ def main():
             hi = logic.run(v)[s["port"]]
             info[out] = {"vec": vec, "out_when_start_high": hi, "out_when_start_low": lo}
             phases.append((s["port"], s["start"], vec))
-        scale_net = None
-        if args.scale_path_cap != 1.0:
-            cands = [n for n in sta[args.only]["nets"] if n in spef_nets]
-            scale_net = max(cands, key=lambda n: sum(c for _, _, c in spef_nets[n]["cap"]))
         path_insts = {p.split("/")[0] for out in outs for p in sta[out]["pins"]}
         keep = None if args.whole else path_deck(insts, funcs, logic, phases, path_insts)
         deck, devices = build_deck(b, ports, insts, spef_nets, args.extract, phases, funcs, logic,
-                                   keep, scale_net, args.scale_path_cap)
-        tag = b if scale_net is None else "%s_fault" % b
+                                   keep)
+        tag = b
         t_sim = time.time()
         try:
             res = B.run(deck, work, tag)
@@ -728,13 +712,12 @@ def main():
             sta_rise = s["edges"].get(("rise" if up_is_rise else "fall", "rise"))
             sta_fall = s["edges"].get(("fall" if up_is_rise else "rise", "fall"))
             spice = max(rise_ns, fall_ns)
-            fault = "" if scale_net is None else " fault=cap_x%g:%s" % (args.scale_path_cap, scale_net)
             rows.append("%s %s start=%s port=%s sta_ns=%.3f spice_ns=%.3f ratio=%.3f spice_rise_ns=%.3f spice_fall_ns=%.3f "
-                        "sta_rise_ns=%s sta_fall_ns=%s path_nets=%d deck=%s devices=%d sim_s=%.1f runtime_s=%.1f%s"
+                        "sta_rise_ns=%s sta_fall_ns=%s path_nets=%d deck=%s devices=%d sim_s=%.1f runtime_s=%.1f"
                         % (b, out, s["start"], s["port"], s["arrival"], spice, spice / s["arrival"], rise_ns, fall_ns,
                            "%.3f" % sta_rise if sta_rise is not None else "none",
                            "%.3f" % sta_fall if sta_fall is not None else "none",
-                           len(s["nets"]), "whole" if args.whole else "path", devices, sim_s, time.time() - t_start, fault))
+                           len(s["nets"]), "whole" if args.whole else "path", devices, sim_s, time.time() - t_start))
             if not args.out:
                 print(rows[-1], flush=True)
     if args.out:

@@ -49,12 +49,32 @@ def run_deck(gds, top, report, extra=None):
 
 
 def per_cell(report):
-    import klayout.rdb as rdb
-    db = rdb.ReportDatabase("")
-    db.load(report)
+    """{cell: Counter(rule -> items)} of a deck report (.lyrdb). Raises RuntimeError naming the file when
+    it is missing, does not parse as a whole (a run cut short), lacks a category of RULES (the deck
+    declares every one, with or without items) or its items section, or holds an item whose category is
+    not a rule or whose cell the report does not list."""
+    import xml.etree.ElementTree as ET
+    if not os.path.isfile(report):
+        raise RuntimeError(f"{report} missing")
+    try:
+        root = ET.parse(report).getroot()
+    except ET.ParseError as e:
+        raise RuntimeError(f"{report} does not parse ({e})") from None
+    cats = {c.findtext("name") for c in root.findall("./categories/category")}
+    gone = [r for r in RULES if r not in cats]
+    if root.tag != "report-database" or gone or root.find("items") is None:
+        raise RuntimeError(f"{report}: not a whole deck report (categories missing: {gone or '-'}; "
+                           f"items section: {'present' if root.find('items') is not None else 'missing'})")
+    cells = {c.findtext("name") for c in root.findall("./cells/cell")}
     out = defaultdict(Counter)
-    for it in db.each_item():
-        out[db.cell_by_id(it.cell_id()).name()][db.category_by_id(it.category_id()).name()] += 1
+    for k, it in enumerate(root.findall("./items/item"), 1):
+        cat = (it.findtext("category") or "").strip("'")
+        cell = (it.findtext("cell") or "").strip("'")
+        if cell not in cells and cell.split(":")[0] in cells:
+            cell = cell.split(":")[0]  # a cell variant
+        if cat not in RULES or cell not in cells:
+            raise RuntimeError(f"{report}: item {k} does not parse (category {cat!r}, cell {cell!r})")
+        out[cell][cat] += 1
     return out
 
 
@@ -146,48 +166,6 @@ def long_array(out, top, drop_tap=None):
             raise RuntimeError(f"{fill} does not tile a TAP")
         row = row[:i] + [fill] * n + row[i + 1:]
     return row_gds(out, top, row, src, mirrored_row=True), row
-
-
-def fault_copy(cell, out, kind, rename=None):
-    """A copy of a real cell with one planted fault:
-    'pin5': the first non-rail Metal1 pin shape moved 5 nm in x (its label stays on it);
-    'rail': the VSS rail narrowed by 40 nm over the last 240 nm at the right edge;
-    'label_shared': every label of one pin net renamed to another pin net's name."""
-    t = yk.tech()
-    layout = kdb.Layout()
-    layout.read(os.path.join(yk.GDS_DIR, cell + ".gds"))
-    c = layout.cell(cell)
-    W = c.bbox_per_layer(layout.find_layer(*t["layers"]["prBoundary"])).width()
-    hw = t["rail_width_nm"] // 2
-    if kind == "pin5":
-        li = layout.find_layer(*t["layers"]["Metal1.pin"])
-        for s in c.shapes(li).each():
-            b = s.bbox()
-            if b.bottom > hw and b.top < t["row_height_nm"] - hw:
-                s.transform(kdb.Trans(kdb.Vector(5, 0)))
-                break
-        else:
-            raise RuntimeError(f"{cell}: no non-rail pin")
-    elif kind == "label_shared":  # the label of one non-rail pin net renamed to another pin's name
-        li = layout.find_layer(*t["layers"]["Metal1.text"])
-        texts = [s for s in c.shapes(li).each() if s.is_text() and s.text_string not in ("VDD", "VSS")]
-        names = sorted({s.text_string for s in texts})
-        if len(names) < 2:
-            raise RuntimeError(f"{cell}: needs two pin nets")
-        for s in texts:
-            if s.text_string == names[1]:
-                s.text_string = names[0]
-    elif kind == "rail":
-        li = layout.find_layer(*t["layers"]["Metal1"])
-        m1 = kdb.Region(c.shapes(li)) - kdb.Region(kdb.Box(W - 240, hw - 40, W, hw))
-        c.shapes(li).clear()
-        c.shapes(li).insert(m1)
-    else:
-        raise ValueError(kind)
-    if rename:
-        c.name = rename
-    layout.write(out)
-    return out
 
 
 # ---------------------------------------------------------------- the kit's template

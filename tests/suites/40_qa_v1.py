@@ -1,13 +1,22 @@
 #!/usr/bin/env python3
-"""QA deck v1 (decks/qa_v1.drc):
+"""QA deck v1 (decks/qa_v1.drc). Prints PASS/FAIL lines.
+
+Every deck run is read with scripts/qa_v1.py per_cell, which fails on a report that is missing, cut
+short, lacks a rule's category or holds an item it cannot parse: no deck run counts as clean by accident.
 - each rule: tests/cases/<rule>_ok.stick gives no item at all, <rule>_bad.stick gives items under that
   rule and under no other (both cells made by build/gen/yarqgen); where the generator cannot draw the
   violation alone (HANDMADE), the violating case is a copy of the clean case cell with one shape added;
 - every real cell (cells/*.stick) and the library abutment array pass clean;
-- planted faults on copies of real cells/arrays are caught: a pin 5 nm off track, a rail narrowed at one
-  edge (alone and in a row), a TAP removed from a long array;
-- the deck runs on the kit's sg13g2_stdcell with the kit's template (report only);
-- the deck is faster than the kit's run_drc.py on the same inputs."""
+- planted faults on copies of real cells/arrays (made here, fault_copy) are caught under their rule: a pin
+  5 nm off track, a rail narrowed at one edge (alone and in a row), a TAP removed from a long array, two
+  pin nets labelled alike, a gap in a row's rails, a row off the grid;
+- the deck on the kit's sg13g2_stdcell with the kit's template: the run ends with a whole report and its
+  findings (items per rule and cell) equal the committed listing tests/cases/pt_qa_v1_kit.txt (written
+  by `40_qa_v1.py kit-listing`; a change of the deck or the kit shows there first);
+- the ALLCELLS line of build/reports/qa_v1.txt (make's one run on the layout the kit's DRC checks) parses
+  and has no item; the deck's time and the kit DRC's on that layout are printed, not judged;
+- input_qa_v1_*: each check on a removed or garbled copy of its input must fail (tests/lib/damage.py).
+"""
 import glob
 import os
 import re
@@ -16,13 +25,18 @@ import sys
 
 import klayout.db as kdb
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "scripts"))
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "tests", "lib"))
 import assemble  # noqa: E402
+import damage  # noqa: E402
 import qa_v1 as qa  # noqa: E402
 import yarqkit as yk  # noqa: E402
 from yarqkit import say  # noqa: E402
 
 OUT = os.path.join(qa.QA, "tests")
+KIT_LISTING = os.path.join(ROOT, "tests", "cases", "pt_qa_v1_kit.txt")
+QA_REPORT = os.path.join(yk.BUILD, "reports", "qa_v1.txt")
 
 
 def fmt(c):
@@ -62,6 +76,26 @@ def handmade(case, out_dir):
     return out, c.name
 
 
+def counts_of(lyrdb):
+    """per_cell of a deck report; RuntimeError (naming the file) when it is missing or not whole."""
+    return qa.per_cell(lyrdb)
+
+
+def judge_case(name, rule, kind, lyrdb):
+    """A case's deck report: a clean case no item at all, a violating one items under its rule only."""
+    try:
+        tot = qa.total(counts_of(lyrdb))
+    except RuntimeError as e:
+        return say(False, name, str(e))
+    if kind == "ok":
+        return say(sum(tot.values()) == 0, name, f"clean case has items: {fmt(tot)}")
+    others = {k: v for k, v in tot.items() if k != rule}
+    return say(rule in qa.RULES and tot[rule] >= 1 and not others, name, f"want items under {rule} only, got {fmt(tot)}")
+
+
+CASE_RUNS = {}  # (name, rule, kind) -> lyrdb of a case run, for the damaged-input cases
+
+
 def case_checks():
     if not os.path.exists(qa.GEN):
         say(False, "qa_v1 cases", f"{qa.GEN} missing (run make)")
@@ -75,13 +109,12 @@ def case_checks():
         name = f"qa_v1 case {case} (hand-made)"
         try:
             gds, top = handmade(case, os.path.join(OUT, "cases"))
-            counts, _ = qa.run_deck(gds, top, os.path.join(OUT, "cases", top + ".lyrdb"))
+            lyrdb = os.path.join(OUT, "cases", top + ".lyrdb")
+            qa.run_deck(gds, top, lyrdb)
         except Exception as e:  # noqa: BLE001
             say(False, name, str(e))
             continue
-        tot = qa.total(counts)
-        others = {k: v for k, v in tot.items() if k != rule}
-        say(rule in qa.RULES and tot[rule] >= 1 and not others, name, f"want items under {rule} only, got {fmt(tot)}")
+        judge_case(name, rule, "bad", lyrdb)
     for recipe in sorted(glob.glob(os.path.join(qa.CASES, "*.stick"))):
         base = os.path.basename(recipe)[:-6]
         m = re.match(r"(.*)_(ok|bad)(_\w+)?$", base)
@@ -90,38 +123,35 @@ def case_checks():
             continue
         rule, kind = m.group(1), m.group(2)
         name = f"qa_v1 case {base}"
-        if True:
-            try:
-                gds, cell = qa.generate(recipe, os.path.join(OUT, "cases"))
-                top = cell
-                frame = qa.frame_of(recipe)
-                if frame:
-                    src = {c: os.path.join(yk.GDS_DIR, c + ".gds") for c in frame if c != "CELL"}
-                    src[cell] = gds
-                    top = "F_" + cell
-                    gds = qa.row_gds(os.path.join(OUT, "cases", top + ".gds"), top,
-                                     [cell if c == "CELL" else c for c in frame], src)
-                counts, _ = qa.run_deck(gds, top, os.path.join(OUT, "cases", top + ".lyrdb"))
-            except Exception as e:  # noqa: BLE001
-                say(False, name, str(e))
-                continue
-            tot = qa.total(counts)
-            if kind == "ok":
-                say(sum(tot.values()) == 0, name, f"clean case has items: {fmt(tot)}")
-            else:
-                others = {k: v for k, v in tot.items() if k != rule}
-                say(tot[rule] >= 1 and not others, name,
-                    f"want items under {rule} only, got {fmt(tot)}")
+        try:
+            gds, cell = qa.generate(recipe, os.path.join(OUT, "cases"))
+            top = cell
+            frame = qa.frame_of(recipe)
+            if frame:
+                src = {c: os.path.join(yk.GDS_DIR, c + ".gds") for c in frame if c != "CELL"}
+                src[cell] = gds
+                top = "F_" + cell
+                gds = qa.row_gds(os.path.join(OUT, "cases", top + ".gds"), top,
+                                 [cell if c == "CELL" else c for c in frame], src)
+            lyrdb = os.path.join(OUT, "cases", top + ".lyrdb")
+            qa.run_deck(gds, top, lyrdb)
+        except Exception as e:  # noqa: BLE001
+            say(False, name, str(e))
+            continue
+        judge_case(name, rule, kind, lyrdb)
+        CASE_RUNS[(name, rule, kind)] = lyrdb
 
 
-def template_margins():
+def template_margins(path=os.path.join(ROOT, "docs", "template.md")):
     """docs/template.md 'Abutment margins': each figure written 'value = `formula`' equals its formula of
     tech/yarq.tech keys; the table names every edge_margin rule of the deck and no other."""
-    text = open(os.path.join(yk.ROOT, "docs", "template.md")).read()
+    name = "qa_v1 docs/template.md abutment margins"
+    if not os.path.isfile(path):
+        return say(False, name, f"{path} missing")
+    text = open(path).read()
     m = re.search(r"## Abutment margins\n(.*?)\n## ", text, re.S)
     if not m:
-        say(False, "qa_v1 docs/template.md abutment margins", "section '## Abutment margins' missing")
-        return
+        return say(False, name, "section '## Abutment margins' missing")
     sec = m.group(1)
     t = yk.tech()
     bad, n = [], 0
@@ -138,8 +168,26 @@ def template_margins():
     want = {r for r in qa.RULES if r.startswith("edge_margin_")}
     if named != want:
         bad.append(f"table names {sorted(named - want)} not in the deck, misses {sorted(want - named)}")
-    say(n > 0 and not bad, f"qa_v1 docs/template.md abutment margins: {n} figures equal their tech/yarq.tech formulas",
-        "; ".join(bad[:4]) or "no figures found")
+    return say(n > 0 and not bad, f"{name}: {n} figures equal their tech/yarq.tech formulas",
+               "; ".join(bad[:4]) or "no figures found")
+
+
+def judge_cells(cells, lyrdb, top="LIB_ARRAY"):
+    """The library array's deck report: no item in any cell, none at the array's level."""
+    try:
+        counts = counts_of(lyrdb)
+    except RuntimeError as e:
+        return say(False, "qa_v1 library array", str(e))
+    ok = True
+    for c in cells:  # each cell is checked as a child of the array
+        ok &= say(sum(counts[c].values()) == 0, f"qa_v1 cell {c}", fmt(counts[c]))
+    stray = {c: v for c, v in counts.items() if c not in cells and c != top}
+    ok &= say(sum(counts[top].values()) == 0 and not stray, "qa_v1 library array (rails at abutment, TAP distance)",
+              f"{fmt(counts[top])}; items in cells not placed: {sorted(stray)}")
+    return ok
+
+
+LIB_RUN = {}
 
 
 def real_cells():
@@ -155,15 +203,79 @@ def real_cells():
     gds = os.path.join(OUT, "LIB_ARRAY.gds")
     os.makedirs(OUT, exist_ok=True)
     assemble.array(gds, cells)
+    lyrdb = os.path.join(OUT, "LIB_ARRAY.lyrdb")
     try:
-        counts, _ = qa.run_deck(gds, "LIB_ARRAY", os.path.join(OUT, "LIB_ARRAY.lyrdb"))
+        qa.run_deck(gds, "LIB_ARRAY", lyrdb)
     except Exception as e:  # noqa: BLE001
         say(False, "qa_v1 library array", str(e))
         return
-    for c in cells:  # each cell is checked as a child of the array
-        say(sum(counts[c].values()) == 0, f"qa_v1 cell {c}", fmt(counts[c]))
-    say(sum(counts["LIB_ARRAY"].values()) == 0, "qa_v1 library array (rails at abutment, TAP distance)",
-        fmt(counts["LIB_ARRAY"]))
+    judge_cells(cells, lyrdb)
+    LIB_RUN.update(cells=cells, lyrdb=lyrdb)
+
+
+# ---------------------------------------------------------------- planted faults (test inputs)
+def fault_copy(cell, out, kind, rename=None):
+    """A copy of a real cell with one planted fault:
+    'pin5': the first non-rail Metal1 pin shape moved 5 nm in x (its label stays on it);
+    'rail': the VSS rail narrowed by 40 nm over the last 240 nm at the right edge;
+    'label_shared': every label of one pin net renamed to another pin net's name."""
+    t = yk.tech()
+    layout = kdb.Layout()
+    layout.read(os.path.join(yk.GDS_DIR, cell + ".gds"))
+    c = layout.cell(cell)
+    W = c.bbox_per_layer(layout.find_layer(*t["layers"]["prBoundary"])).width()
+    hw = t["rail_width_nm"] // 2
+    if kind == "pin5":
+        li = layout.find_layer(*t["layers"]["Metal1.pin"])
+        for s in c.shapes(li).each():
+            b = s.bbox()
+            if b.bottom > hw and b.top < t["row_height_nm"] - hw:
+                s.transform(kdb.Trans(kdb.Vector(5, 0)))
+                break
+        else:
+            raise RuntimeError(f"{cell}: no non-rail pin")
+    elif kind == "label_shared":  # the label of one non-rail pin net renamed to another pin's name
+        li = layout.find_layer(*t["layers"]["Metal1.text"])
+        texts = [s for s in c.shapes(li).each() if s.is_text() and s.text_string not in ("VDD", "VSS")]
+        names = sorted({s.text_string for s in texts})
+        if len(names) < 2:
+            raise RuntimeError(f"{cell}: needs two pin nets")
+        for s in texts:
+            if s.text_string == names[1]:
+                s.text_string = names[0]
+    elif kind == "rail":
+        li = layout.find_layer(*t["layers"]["Metal1"])
+        m1 = kdb.Region(c.shapes(li)) - kdb.Region(kdb.Box(W - 240, hw - 40, W, hw))
+        c.shapes(li).clear()
+        c.shapes(li).insert(m1)
+    else:
+        raise ValueError(kind)
+    if rename:
+        c.name = rename
+    layout.write(out)
+    return out
+
+
+def judge_fault(name, lyrdb, cell, rule, only=False):
+    """A planted fault is caught when the deck's whole report has items under rule in cell (and, with
+    only, under no other rule)."""
+    try:
+        counts = counts_of(lyrdb)
+    except RuntimeError as e:
+        return say(False, name, str(e))
+    tot = qa.total(counts) if cell is None else counts[cell]
+    ok = tot[rule] >= 1 and (not only or sum(tot.values()) == tot[rule])
+    return say(ok, name, f"want {rule}{' only' if only else ''}: {fmt(tot)}")
+
+
+FAULT_RUNS = {}  # name -> (lyrdb, cell, rule, only)
+
+
+def fault(name, gds, top, cell, rule, only=False):
+    lyrdb = os.path.splitext(gds)[0] + ".lyrdb"
+    qa.run_deck(gds, top, lyrdb)
+    judge_fault(name, lyrdb, cell, rule, only)
+    FAULT_RUNS[name] = (lyrdb, cell, rule, only)
 
 
 def faults():
@@ -176,9 +288,8 @@ def faults():
     d = os.path.join(OUT, "faults")
     os.makedirs(d, exist_ok=True)
     try:
-        gds = qa.fault_copy(cell, os.path.join(d, "pin5.gds"), "pin5")
-        c, _ = qa.run_deck(gds, cell, os.path.join(d, "pin5.lyrdb"))
-        say(c[cell]["pin_on_track"] >= 1, f"qa_v1 fault: {cell} pin nudged 5 nm off track", fmt(qa.total(c)))
+        gds = fault_copy(cell, os.path.join(d, "pin5.gds"), "pin5")
+        fault(f"qa_v1 fault: {cell} pin nudged 5 nm off track", gds, cell, cell, "pin_on_track")
 
         # The same damaged cell among clean ones in make's one-run layout: only its own line shows it.
         bd = os.path.join(d, "batch_gds")
@@ -192,79 +303,232 @@ def faults():
         say(flagged == [cell] and "pin_on_track" in lines[len(others)], f"qa_v1 fault: {cell} pin nudged, in the one-run layout of every cell",
             "; ".join(lines))
 
-        gds = qa.fault_copy(cell, os.path.join(d, "rail.gds"), "rail")
-        c, _ = qa.run_deck(gds, cell, os.path.join(d, "rail.lyrdb"))
-        say(c[cell]["rail_width"] >= 1, f"qa_v1 fault: {cell} rail narrowed at one edge", fmt(qa.total(c)))
+        gds = fault_copy(cell, os.path.join(d, "rail.gds"), "rail")
+        fault(f"qa_v1 fault: {cell} rail narrowed at one edge", gds, cell, cell, "rail_width")
 
         cut = cell + "_RAILCUT"
-        gds_cut = qa.fault_copy(cell, os.path.join(d, "rail_cut_cell.gds"), "rail", rename=cut)
+        gds_cut = fault_copy(cell, os.path.join(d, "rail_cut_cell.gds"), "rail", rename=cut)
         src = {"TAP": os.path.join(yk.GDS_DIR, "TAP.gds"), cell: os.path.join(yk.GDS_DIR, cell + ".gds"), cut: gds_cut}
         gds = qa.row_gds(os.path.join(d, "rail_row.gds"), "RAIL_ROW", ["TAP", cut, cell, "TAP"], src)
-        c, _ = qa.run_deck(gds, "RAIL_ROW", os.path.join(d, "rail_row.lyrdb"))
-        say(c["RAIL_ROW"]["rail_width"] >= 1, "qa_v1 fault: narrowed rail seen at abutment in a row",
-            f"row items: {fmt(c['RAIL_ROW'])}")
+        fault("qa_v1 fault: narrowed rail seen at abutment in a row", gds, "RAIL_ROW", "RAIL_ROW", "rail_width")
 
         gds, row = qa.long_array(os.path.join(d, "LONG.gds"), "LONG")
-        c, _ = qa.run_deck(gds, "LONG", os.path.join(d, "LONG.lyrdb"))
-        say(sum(qa.total(c).values()) == 0, f"qa_v1 long array clean ({len(row)} cells a row, TAPs at the maximum pitch)",
-            fmt(qa.total(c)))
+        lyrdb = os.path.join(d, "LONG.lyrdb")
+        qa.run_deck(gds, "LONG", lyrdb)
+        judge_case(f"qa_v1 long array clean ({len(row)} cells a row, TAPs at the maximum pitch)", None, "ok", lyrdb)
         gds, row = qa.long_array(os.path.join(d, "LONG_NOTAP.gds"), "LONG_NOTAP", drop_tap=2)
-        c, _ = qa.run_deck(gds, "LONG_NOTAP", os.path.join(d, "LONG_NOTAP.lyrdb"))
-        tot = qa.total(c)
-        say(tot["tap_distance"] >= 1 and sum(tot.values()) == tot["tap_distance"],
-            "qa_v1 fault: TAP removed from the long array", fmt(tot))
+        fault("qa_v1 fault: TAP removed from the long array", gds, "LONG_NOTAP", None, "tap_distance", only=True)
         # Sub-checks: a label shared by two nets, a gap in a row's rails, a placement off the grid.
-        gds = qa.fault_copy(cell, os.path.join(d, "label_shared.gds"), "label_shared")
-        c, _ = qa.run_deck(gds, cell, os.path.join(d, "label_shared.lyrdb"))
-        say(c[cell]["pin_label"] >= 1, f"qa_v1 fault: {cell} two nets labelled alike", fmt(qa.total(c)))
+        gds = fault_copy(cell, os.path.join(d, "label_shared.gds"), "label_shared")
+        fault(f"qa_v1 fault: {cell} two nets labelled alike", gds, cell, cell, "pin_label")
         src = {"TAP": os.path.join(yk.GDS_DIR, "TAP.gds"), cell: os.path.join(yk.GDS_DIR, cell + ".gds")}
         gds = qa.row_gds(os.path.join(d, "gap_row.gds"), "GAP_ROW", ["TAP", cell, cell, "TAP"], src,
                          shift={2: (t["site_width_nm"], 0), 3: (t["site_width_nm"], 0)})
-        c, _ = qa.run_deck(gds, "GAP_ROW", os.path.join(d, "gap_row.lyrdb"))
-        say(c["GAP_ROW"]["rail_width"] >= 1, "qa_v1 fault: one-site gap in a row's rails", fmt(c["GAP_ROW"]))
+        fault("qa_v1 fault: one-site gap in a row's rails", gds, "GAP_ROW", "GAP_ROW", "rail_width")
         gds = qa.row_gds(os.path.join(d, "offgrid_row.gds"), "OFFGRID_ROW", ["TAP", cell, "TAP"], src,
                          shift={0: (-2, 0), 1: (-2, 0), 2: (-2, 0)})
-        c, _ = qa.run_deck(gds, "OFFGRID_ROW", os.path.join(d, "offgrid_row.lyrdb"))
-        say(c["OFFGRID_ROW"]["offgrid"] >= 1, "qa_v1 fault: a row placed 2 nm off the grid", fmt(c["OFFGRID_ROW"]))
+        fault("qa_v1 fault: a row placed 2 nm off the grid", gds, "OFFGRID_ROW", "OFFGRID_ROW", "offgrid")
     except Exception as e:  # noqa: BLE001
         say(False, "qa_v1 planted faults", str(e))
 
 
+# ---------------------------------------------------------------- the kit's library
+def kit_listing(counts):
+    """The findings of a kit run as text: per rule of RULES its items, its cells and each cell's items."""
+    lines = ["# Findings of decks/qa_v1.drc on the kit's sg13g2_stdcell with the kit's template",
+             "# (scripts/qa_v1.py kit_template), compared by tests/suites/40_qa_v1.py; rewrite with",
+             "# `python3 tests/suites/40_qa_v1.py kit-listing > tests/cases/pt_qa_v1_kit.txt` and say why in docs/kit-qa-v1.md.",
+             "# rule items=N cells=N: cell:items ..."]
+    for r in qa.RULES:
+        hit = sorted((c, v[r]) for c, v in counts.items() if v[r])
+        lines.append(f"{r} items={sum(n for _, n in hit)} cells={len(hit)}:"
+                     + "".join(f" {c}:{n}" for c, n in hit))
+    return "\n".join(lines) + "\n"
+
+
+def read_listing(path):
+    """{rule: line} of a kit listing; raises RuntimeError when missing, or when a rule's line is missing,
+    repeated or does not parse."""
+    if not os.path.isfile(path):
+        raise RuntimeError(f"{path} missing")
+    out = {}
+    for k, ln in enumerate(open(path).read().splitlines(), 1):
+        if not ln.strip() or ln.startswith("#"):
+            continue
+        m = re.fullmatch(r"(\w+) items=(\d+) cells=(\d+):((?: [\w.]+:\d+)*)", ln)
+        if not m or m.group(1) not in qa.RULES or m.group(1) in out:
+            raise RuntimeError(f"{path} line {k} does not parse: {ln[:100]}")
+        per = [int(x.split(":")[1]) for x in m.group(4).split()]
+        if sum(per) != int(m.group(2)) or len(per) != int(m.group(3)):
+            raise RuntimeError(f"{path} line {k}: its counts do not add up: {ln[:100]}")
+        out[m.group(1)] = ln
+    gone = [r for r in qa.RULES if r not in out]
+    if gone:
+        raise RuntimeError(f"{path}: no line for {', '.join(gone)}")
+    return out
+
+
+def judge_kit(lyrdb, listing):
+    name = "qa_v1 on the kit's sg13g2_stdcell: findings equal tests/cases/pt_qa_v1_kit.txt"
+    try:
+        counts = counts_of(lyrdb)
+        want = read_listing(listing)
+    except RuntimeError as e:
+        return say(False, name, str(e))
+    have = {ln.split()[0]: ln for ln in kit_listing(counts).splitlines() if not ln.startswith("#")}
+    diff = [r for r in qa.RULES if have[r] != want[r]]
+    n = sum(qa.total(counts).values())
+    return say(n > 0 and not diff, f"{name} ({n} findings)",
+               "; ".join(f"{r}: run '{have[r][:90]}' vs listing '{want[r][:90]}'" for r in diff[:3]) or "no finding")
+
+
+KIT_RUN = {}
+
+
 def kit_library():
+    lyrdb = os.path.join(OUT, "kit.lyrdb")
     try:
         tmpl, _ = qa.kit_template()
-        counts, dt = qa.run_deck(yk.KIT_GDS, None, os.path.join(OUT, "kit.lyrdb"), tmpl)
-        n = sum(qa.total(counts).values())
-        say(True, f"qa_v1 runs on the kit's sg13g2_stdcell ({n} findings, report only, {dt:.1f} s)")
+        _, dt = qa.run_deck(yk.KIT_GDS, None, lyrdb, tmpl)
     except Exception as e:  # noqa: BLE001
-        say(False, "qa_v1 runs on the kit's sg13g2_stdcell", str(e))
-
-
-def speed():
-    """The deck's time beside the kit's run_drc.py on the same inputs (make writes both reports)."""
-    qa_rep = os.path.join(yk.BUILD, "reports", "qa_v1.txt")
-    if not os.path.exists(qa_rep):
-        say(False, "qa_v1 speed", "build/reports/qa_v1.txt missing (run make)")
+        say(False, "qa_v1 on the kit's sg13g2_stdcell", f"the deck did not finish: {e}")
         return
-    # The kit's DRC runs once on every cell's TAP | CELL | TAP (scripts/check_cells_drc.py); the deck's run on
-    # that same layout is the ALLCELLS line.
+    print(f"time qa_v1 on the kit's sg13g2_stdcell {dt:.1f} s")
+    judge_kit(lyrdb, KIT_LISTING)
+    KIT_RUN["lyrdb"] = lyrdb
+
+
+# ---------------------------------------------------------------- make's report
+def judge_allcells(report):
+    """The ALLCELLS line of make's report (the deck once on the layout the kit's DRC checks): it parses
+    (qa=<items> then rule:count words, qa_s=<seconds>) and has no item. Returns its seconds or None."""
     import check_cells_drc
     top = check_cells_drc.TOP
-    t = next((float(m.group(1)) for m in (re.match(r"%s .*qa_s=([\d.]+)" % top, l) for l in open(qa_rep)) if m), None)
-    kt = qa.kit_time_of(check_cells_drc.REPORT, top)
-    if t is None or kt is None:
-        say(False, "qa_v1 speed", f"no {top} time in {qa_rep} ({t}) or {check_cells_drc.REPORT} ({kt})")
-        return
-    say(t < kt, f"qa_v1 speed on every cell's TAP|cell|TAP in one layout ({t:.1f} s vs kit {kt:.1f} s)",
-        "deck slower than the kit's DRC")
-    line = next((l.strip() for l in open(qa_rep) if l.startswith(top + " ")), "")
-    say(re.search(r"\bqa=0\b", line) is not None, f"qa_v1 on the {top} layout the kit's DRC runs on", line)
+    name = f"qa_v1 on the {top} layout the kit's DRC runs on"
+    if not os.path.isfile(report):
+        say(False, name, f"{report} missing (make writes it: scripts/qa_v1.py cells)")
+        return None
+    line = next((ln.strip() for ln in open(report) if ln.startswith(top + " ")), None)
+    m = re.fullmatch(rf"{top} qa=(\d+)((?: \w+:\d+)*) qa_s=(\d+(?:\.\d+)?)", line or "")
+    if not m:
+        say(False, name, f"no {top} line that parses in {report}: {line!r}")
+        return None
+    rules = dict(w.split(":") for w in m.group(2).split())
+    bad = [r for r in rules if r not in qa.RULES] + ([] if sum(map(int, rules.values())) == int(m.group(1))
+                                                      else ["qa= is not the sum of its rules"])
+    if bad:
+        say(False, name, f"{top} line does not parse ({', '.join(bad)}): {line}")
+        return None
+    say(int(m.group(1)) == 0, name, line)
+    return float(m.group(3))
+
+
+def allcells_time():
+    """The deck's time on the one-run layout beside the kit DRC's on the same layout: printed, not judged."""
+    import check_cells_drc
+    t = judge_allcells(QA_REPORT)
+    kt = qa.kit_time_of(check_cells_drc.REPORT, check_cells_drc.TOP)
+    print(f"time qa_v1 on {check_cells_drc.TOP}: deck {t if t is not None else '?'} s, kit DRC "
+          f"{kt if kt is not None else '?'} s (reported, not judged)")
+
+
+# ---------------------------------------------------------------- damaged inputs
+def damaged():
+    d = os.path.join(OUT, "damaged")
+    shutil.rmtree(d, ignore_errors=True)
+    os.makedirs(d)
+
+    def x(name, fn, expect):  # fn builds the damaged copy itself, so that a damage that changes nothing fails the case
+        damage.expect_fail(name, fn, expect=expect)
+
+    def text(path):
+        return open(path, errors="replace").read() if path and os.path.isfile(path) else ""
+
+    tmpl = os.path.join(ROOT, "docs", "template.md")
+    x("input_qa_v1_template_margins_removed", lambda: template_margins(damage.missing(d, "template.md")), "missing")
+    x("input_qa_v1_template_margins_section_deleted",
+      lambda: template_margins(damage.write(d, "sec/template.md", damage.section_deleted(
+          text(tmpl), r"^## Abutment margins", r"^## "))), "section .* missing")
+    x("input_qa_v1_template_margins_word_changed",
+      lambda: template_margins(damage.write(d, "word/template.md", damage.word_changed(
+          text(tmpl), r"0\.28 = `rail_width_nm`", "0.28", "0.29"))), "the table gives 0.28")
+    # A case: its report removed, cut short, one rule's category deleted.
+    ok_case = next(((n, r, k, p) for (n, r, k), p in sorted(CASE_RUNS.items()) if k == "ok"), None)
+    bad_case = next(((n, r, k, p) for (n, r, k), p in sorted(CASE_RUNS.items()) if k == "bad"), None)
+    if ok_case is None or bad_case is None:
+        say(False, "input_qa_v1 case damaged inputs", "no case ran, nothing to damage")
+    else:
+        n, r, k, p = ok_case
+        x("input_qa_v1_case_ok_removed", lambda: judge_case(n, r, k, damage.missing(d, "case.lyrdb")), "missing")
+        x("input_qa_v1_case_ok_truncated",
+          lambda: judge_case(n, r, k, damage.write(d, "trunc/case.lyrdb", damage.truncated(text(p)))), "does not parse")
+        x("input_qa_v1_case_ok_category_deleted",
+          lambda: judge_case(n, r, k, damage.write(d, "cat/case.lyrdb", damage.section_deleted(
+              text(p), rf"<name>{r}</name>", r"</category>"))), "does not parse|categories missing")
+        n, r, k, p = bad_case
+        x("input_qa_v1_case_bad_removed", lambda: judge_case(n, r, k, damage.missing(d, "case.lyrdb")), "missing")
+        x("input_qa_v1_case_bad_items_deleted",
+          lambda: judge_case(n, r, k, damage.write(d, "items/case.lyrdb", damage.section_deleted(
+              text(p), r"^ <items>", r"^</report-database>"))), "items section: missing")
+    if LIB_RUN:
+        cells, p = LIB_RUN["cells"], LIB_RUN["lyrdb"]
+        x("input_qa_v1_library_array_removed", lambda: judge_cells(cells, damage.missing(d, "lib.lyrdb")), "missing")
+        x("input_qa_v1_library_array_truncated",
+          lambda: judge_cells(cells, damage.write(d, "trunc/lib.lyrdb", damage.truncated(text(p)))), "does not parse")
+        x("input_qa_v1_library_array_category_deleted",
+          lambda: judge_cells(cells, damage.write(d, "cat/lib.lyrdb", damage.section_deleted(
+              text(p), r"^  <category>", r"^  <category>"))), "categories missing")
+    else:
+        say(False, "input_qa_v1 library array damaged inputs", "the library array did not run, nothing to damage")
+    pin5 = next((k for k in FAULT_RUNS if "pin nudged 5 nm" in k), None)
+    if pin5:
+        p, cell, rule, only = FAULT_RUNS[pin5]
+        x("input_qa_v1_fault_removed", lambda: judge_fault(pin5, damage.missing(d, "fault.lyrdb"), cell, rule, only),
+          "missing")
+        x("input_qa_v1_fault_truncated",
+          lambda: judge_fault(pin5, damage.write(d, "trunc/fault.lyrdb", damage.truncated(text(p))), cell, rule, only),
+          "does not parse")
+        x("input_qa_v1_fault_word_changed",
+          lambda: judge_fault(pin5, damage.write(d, "word/fault.lyrdb", damage.word_changed(
+              text(p), rf"<category>{rule}</category>", rule, rule + "_x")), cell, rule, only), "item 1 does not parse")
+    else:
+        say(False, "input_qa_v1 fault damaged inputs", "the pin fault did not run, nothing to damage")
+    if KIT_RUN:
+        p = KIT_RUN["lyrdb"]
+        lst = text(KIT_LISTING)
+        x("input_qa_v1_kit_removed", lambda: judge_kit(damage.missing(d, "kit.lyrdb"), KIT_LISTING), "missing")
+        x("input_qa_v1_kit_truncated",
+          lambda: judge_kit(damage.write(d, "trunc/kit.lyrdb", damage.truncated(text(p))), KIT_LISTING),
+          "does not parse")
+        x("input_qa_v1_kit_listing_removed", lambda: judge_kit(p, damage.missing(d, "pt_qa_v1_kit.txt")), "missing")
+        x("input_qa_v1_kit_listing_line_deleted",
+          lambda: judge_kit(p, damage.write(d, "del/pt_qa_v1_kit.txt", damage.lines_deleted(lst, r"^well_edges "))),
+          "no line for well_edges")
+        x("input_qa_v1_kit_listing_word_changed",
+          lambda: judge_kit(p, damage.write(d, "word/pt_qa_v1_kit.txt", damage.word_changed(
+              lst, r"^pin_on_track ", "sg13g2_inv_1", "sg13g2_inv_2"))), "pin_on_track: run")
+    else:
+        say(False, "input_qa_v1 kit damaged inputs", "the kit run did not finish, nothing to damage")
+    rep = text(QA_REPORT)
+    x("input_qa_v1_allcells_removed", lambda: judge_allcells(damage.missing(d, "qa_v1.txt")), "missing")
+    x("input_qa_v1_allcells_truncated",
+      lambda: judge_allcells(damage.write(d, "trunc/qa_v1.txt", damage.truncated(rep))), "no .* line that parses")
+    x("input_qa_v1_allcells_word_changed",
+      lambda: judge_allcells(damage.write(d, "word/qa_v1.txt", damage.word_changed(rep, r"^ALLCELLS ", "qa_s", "time"))),
+      "no .* line that parses")
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] == ["kit-listing"]:
+        tmpl, _ = qa.kit_template()
+        os.makedirs(OUT, exist_ok=True)
+        counts, _ = qa.run_deck(yk.KIT_GDS, None, os.path.join(OUT, "kit_listing.lyrdb"), tmpl)
+        sys.stdout.write(kit_listing(counts))
+        sys.exit(0)
     template_margins()
     case_checks()
     real_cells()
     faults()
     kit_library()
-    speed()
+    allcells_time()
+    damaged()

@@ -1,4 +1,4 @@
-# QA deck v1 on the kit's sg13g2_stdcell (report only, no pass mark)
+# QA deck v1 on the kit's sg13g2_stdcell (findings of the kit, not pass marks for it)
 
 Summary of both decks on the kit, and `make kit-qa`: docs/kit-qa.md. This file keeps v1's details.
 
@@ -13,14 +13,30 @@ OFFSET 0), and from the cells (value most cells use): rail width 440 (all 84 cel
 Other numbers (grid 5, m1 space 180, TAP pitch) are ours; tap_distance does not apply (no arrays in
 the file; the kit's cells carry their own taps).
 
+These findings are a listing the tests hold the deck to: tests/suites/40_qa_v1.py runs the deck on the
+kit and fails unless its items per rule and per cell equal `tests/cases/pt_qa_v1_kit.txt` (a change of
+the deck or the kit shows there first; rewrite it with `python3 tests/suites/40_qa_v1.py kit-listing`
+and say here why). The counts of that listing:
+
 | rule | cells with findings | items |
 |---|---|---|
 | boundary | 0 | 0 |
 | rail_width | 0 | 0 |
 | pin_on_track | 74 | 248 |
-| well_edges | 26 | 231 |
+| well_edges | 27 | 232 |
 | pin_label | 0 | 0 |
 | offgrid | 0 | 0 |
+| tap_distance | 0 | 0 |
+| edge_margin_active | 84 | 367 |
+| edge_margin_poly | 0 | 0 |
+| edge_margin_cont | 84 | 1910 |
+| edge_margin_metal1 | 1 | 2 |
+| edge_margin_metal2 | 0 | 0 |
+| edge_margin_via | 0 | 0 |
+| edge_margin_well | 84 | 252 |
+
+The edge_margin rules came after the findings below were written (docs/qa-v1.md says what they find on
+the kit), and well_edges then counted 231 items in 26 cells.
 
 Findings:
 - pin_on_track: 248 of the kit's 282 signal pins are not centred on a 480 x 420 crossing. 279 of them

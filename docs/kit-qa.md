@@ -1,5 +1,8 @@
 # QA decks v1 and v2 on the kit's sg13g2_stdcell (report only, no pass mark)
 
+`make kit-qa` only reports. tests/suites/40_qa_v1.py runs v1 on the kit itself and compares its findings
+with the committed listing tests/cases/pt_qa_v1_kit.txt (docs/kit-qa-v1.md).
+
     make kit-qa     # mk/kitqa.mk: scripts/qa_v1.py kit and scripts/qa_v2.py kit, about 6.5 s (2 jobs; each 5-6.5 s)
 
 Writes build/reports/qa_v1_kit.txt, build/reports/qa_v2_kit.txt (per rule: cells, items, kinds, examples,
@@ -14,8 +17,10 @@ DIEAREA 189/4) and its tech LEF (Via1 `TYPE CUT`); v1's template from its LEF an
 | rule | cells | items |
 |---|---|---|
 | pin_on_track | 74 | 248: pins are pads around an off-grid access point, not centred on 480 x 420 crossings (inv_1 A centre 467.5, 1685) |
-| well_edges | 26 | 231: NWell/pSD steps in sequential cells (dfrbp*, dlhq_1 ...), side offsets other than 240/70 (nor2b_1, decap_4) |
-| boundary, rail_width, pin_label, offgrid | 0 | 0 |
+| well_edges | 27 | 232: NWell/pSD steps in sequential cells (dfrbp*, dlhq_1 ...), side offsets other than 240/70 (nor2b_1, decap_4) |
+| edge_margin_active, edge_margin_cont, edge_margin_well | 84 each | 367, 1910, 252: the kit's own template (tie Activ and contacts under the rails, other transistor heights, other well and implant edges; docs/qa-v1.md) |
+| edge_margin_metal1 | 1 | 2: nor3_2 has a Metal1 strap 5 nm beyond its right edge |
+| boundary, rail_width, pin_label, offgrid, tap_distance, edge_margin_poly, edge_margin_metal2, edge_margin_via | 0 | 0 |
 
 ## v2 (views against each other)
 Compared: 84 macros, 1317 LEF pin rectangles, 451 GDS pin shapes; per corner 283 ports, 60 output

@@ -36,6 +36,11 @@ Half-spacing margins round up to whole nm. NWell's and the PMOS pSD's side and l
 
 ## Tests (tests/suites/40_qa_v1.py)
 
+Every deck run is read by `scripts/qa_v1.py per_cell`, which fails, naming the file, on a report that is
+missing, does not parse as a whole (a run cut short), lacks one of the fourteen rule categories (the deck
+declares each, with or without items) or its items section, or holds an item whose rule or cell it
+cannot read: a broken run never reads as a clean one.
+
 - 32 case recipes in tests/cases/, built by `build/gen/yarqgen`: a clean and a violating one per rule
   (`<rule>_ok.stick`, `<rule>_bad.stick`) plus `well_edges_bad_psd` (pSD half of well_edges),
   `edge_margin_active_bad_nmos` / `_bad_tie` (transistor Activ 0.28 um above the bottom edge; a TAP's N+ tie
@@ -61,17 +66,28 @@ Half-spacing margins round up to whole nm. NWell's and the PMOS pSD's side and l
   tap_distance cases are fillers of 75 sites (36.0 um, exactly at the limit) and 76 sites, checked as
   TAP | cell | TAP.
 - Every real cell (cells/*.stick, picked up by glob) and the library abutment array: no item.
-- Planted faults on copies of real cells/arrays: a pin moved 5 nm off track; the VSS rail narrowed by
+- Planted faults on copies of real cells/arrays, made by the suite (`fault_copy` and the row and array
+  builders; the product script plants nothing): a pin moved 5 nm off track; the VSS rail narrowed by
   40 nm over the last 240 nm at one edge (alone, and in a row); a TAP replaced by FILL in a 4-period
   long array whose TAPs sit at the maximum pitch (clean before, tap_distance only after); two pin nets
-  given one label; a one-site gap in a row; a row placed 2 nm off grid.
-- The deck runs on the kit's sg13g2_stdcell (report only: docs/kit-qa-v1.md).
+  given one label; a one-site gap in a row; a row placed 2 nm off grid. Each must give items under its
+  rule.
+- The deck on the kit's sg13g2_stdcell (details: docs/kit-qa-v1.md): the run must end with a whole
+  report, and its findings (items per rule and per cell) must equal the committed listing
+  `tests/cases/pt_qa_v1_kit.txt` (3011 items; `python3 tests/suites/40_qa_v1.py kit-listing` writes it;
+  a change of the deck or the kit shows there first and is reviewed there).
   The edge_margin rules find the kit's own template there (84 cells): its tie Activ and contacts lie
   under the rails, shared by the two rows, its transistors sit at other heights and some Activ 0.11 to
   0.175 um from a side edge (edge_margin_active, edge_margin_cont); its NWell / pSD upper edges and
   substrate-tie implants sit elsewhere (edge_margin_well); nor3_2 has a Metal1 strap 5 nm beyond its right
-  edge (edge_margin_metal1). docs/kit-qa-v1.md predates these rules.
-- Speed: each line of build/reports/qa_v1.txt must be faster than the kit DRC time of the same input.
+  edge (edge_margin_metal1).
+- The ALLCELLS line of build/reports/qa_v1.txt must parse and show no item. The deck's time on that
+  layout and the kit DRC's are printed beside it, not judged (no check depends on a clock).
+- Damaged inputs: each check above also runs on removed and garbled copies of its input (docs/template.md
+  missing, its margins section deleted, a figure changed; a case's, the library array's, a fault's and the
+  kit run's report missing, cut short, a category or the items deleted, an item's rule renamed; the kit
+  listing missing, a line deleted, a cell changed; make's report missing, cut, its ALLCELLS line garbled)
+  and must fail on each (`input_qa_v1_*`).
 
 C++ additions used by the cases (gen/stick): `nudge_label NET DX DY` moves a pin's label but not the pin;
 every pin square now carries its own label (before: one label per net), which pin_label requires.
@@ -102,6 +118,6 @@ checks themselves take 0.01-0.3 s (the deck prints `time_s`). The whole kit libr
 3-4 s. `make` writes build/reports/qa_v1.txt from one deck run on the layout in which the kit's DRC checks
 every cell's TAP | CELL | TAP in a single run (a line per cell `qa=<items>`, its own items and its frame's;
 issue 16: one run instead of one a cell, 4-8 s against 42 x 4.5 s), the array, and an ALLCELLS line
-with that run's time (the layout: scripts/check_cells_drc.py, one group a row; tests/suites/40_qa_v1.py compares the two times on that same
-input and wants the deck's line clean: with several groups a row the rail_width rule rightly saw each gap
-between them as a broken rail).
+with that run's time (the layout: scripts/check_cells_drc.py, one group a row; tests/suites/40_qa_v1.py prints the
+two times on that same input and wants the deck's line clean: with several groups a row the rail_width
+rule rightly saw each gap between them as a broken rail).
