@@ -118,22 +118,43 @@ def parse_results(stdout):
     return res
 
 
+# A line of ngspice's output that reports an error: these words never occur in a clean run of our decks
+# (their logs hold 'Note:' lines and, for some leakage operating points, 'Warning: singular matrix', which
+# ngspice resolves by gmin stepping), and each of ngspice's error messages holds one of them: 'Error:' (an
+# unknown subcircuit, a missing include, a measurement out of its interval), 'fatal error', a .meas that
+# '... failed!', 'Simulation interrupted', 'aborted', 'Timestep too small'.
+ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|\bfailed\b|\binterrupted\b|\baborted\b|timestep too small", re.I)
+
+
+def error_lines(text):
+    """The lines of an ngspice output that report an error (ERROR_LINE)."""
+    return [line for line in text.splitlines() if ERROR_LINE.search(line)]
+
+
 def run(deck, workdir, tag):
-    """Write deck beside a copy of the kit .spiceinit, run ngspice -b, return {meas_name: float}."""
+    """Write deck beside a copy of the kit .spiceinit, run ngspice -b, return {meas_name: float}. A non-zero
+    exit, any error line (ERROR_LINE) or no result at all raises SimError naming the deck and its log."""
     os.makedirs(workdir, exist_ok=True)
     write_spiceinit(workdir)
     path = os.path.join(workdir, tag + ".sp")
     with open(path, "w") as f:
         f.write(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
-    r = subprocess.run(["ngspice", "-b", tag + ".sp"], cwd=workdir, capture_output=True, text=True,
-                       env=env)
+    try:
+        r = subprocess.run(["ngspice", "-b", tag + ".sp"], cwd=workdir, capture_output=True, text=True,
+                           env=env)
+    except OSError as e:
+        raise SimError(f"{path}: ngspice cannot run ({e.strerror})")
     log = os.path.join(workdir, tag + ".log")
     with open(log, "w") as f:
         f.write(r.stdout + r.stderr)
+    bad = error_lines(r.stdout + r.stderr)
+    if r.returncode != 0 or bad:
+        why = f"exited {r.returncode}" + (f", {len(bad)} error line(s), first: {bad[0].strip()}" if bad else "")
+        raise SimError(f"{path}: ngspice {why} (log {log})")
     res = parse_results(r.stdout)
-    if r.returncode != 0 or "error" in (r.stderr.lower()) and not res:
-        raise SimError(f"{path}: ngspice exited {r.returncode} (log {log})")
+    if not res:
+        raise SimError(f"{path}: ngspice printed no result (log {log})")
     return res
 
 

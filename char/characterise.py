@@ -1,17 +1,21 @@
 #!/usr/bin/env python3
 """Characterise cells at one corner from their extracted netlists (build/extract/CELL.spice).
 
-  characterise.py CORNER OUT.json [CELL...]     (default: every cell in cells/*.stick)
-  characterise.py CORNER OUT.json --plan PLAN    (the cells char/keys.py listed in PLAN; none: no run)
+  characterise.py CORNER OUT.json [--extract DIR] [--work DIR] [CELL...]  (default: every cell in cells/*.stick)
+  characterise.py CORNER OUT.json [--extract DIR] [--work DIR] --plan PLAN (the cells char/keys.py listed in
+                                                                            PLAN; none: no run)
+  --extract DIR   the extracted netlists DIR/CELL.spice (default build/extract)
+  --work DIR      where the decks and ngspice logs go, in DIR/CORNER/CELL (default build/char/work)
 
 Per cell, one ngspice deck per (arc, side state): one copy of the cell, the 49 (input slew, load) points
 run one after another (sequential_deck); leakage decks hold one copy per input state (16 a deck).
 Measured: 50 % delays, 20-80 % output slews, supply and load charge per edge (internal energy = supply
 energy - the DC leakage of the state after the edge over the window - load energy on a rising output,
 split evenly over the outputs the edge switches),
-input charge per edge (pin capacitance), leakage per input state. Runs YARQ_JOBS decks at a time (default 2).
-The netlists come from build/extract, or YARQ_EXTRACT. Every setting that shapes a number is in
-char/settings.py.
+input charge per edge (pin capacitance), leakage per input state. Runs YARQ_JOBS decks at a time (default 2;
+how many run at once, never what they compute). Any ngspice error, missing measurement or unsettled output
+stops the run with one line naming the cell and the deck. Every setting that shapes a number is in
+char/settings.py; the command line names only where the netlists are read and the logs written.
 """
 import json
 import os
@@ -27,7 +31,8 @@ import bench as B  # noqa: E402
 import cellinfo as ci  # noqa: E402
 from settings import LEAK_PER_DECK, QGAIN, ROWS_PER_DECK  # noqa: E402
 
-EXTRACT = os.environ.get("YARQ_EXTRACT", os.path.join(ROOT, "build", "extract"))
+EXTRACT = os.path.join(ROOT, "build", "extract")   # main() sets it from --extract
+WORK = os.path.join(ROOT, "build", "char", "work")  # main() sets it from --work
 
 
 def netlist_path(cell):
@@ -177,6 +182,10 @@ def deck(c, corner, body):
             f".tran {B.TSTEP:.6g} {tend:.6g}\n.end\n")
 
 
+def when_text(vec):
+    return "&".join(k if v else "!" + k for k, v in vec.items()) or "(no inputs)"
+
+
 def state_key(vec):
     return tuple(sorted(vec.items()))
 
@@ -276,6 +285,10 @@ def jobs_for(name, corner, rows_per_deck):
     return jobs
 
 
+# The tables every arc has (reduce_timing): a missing one or a point without a value stops the run.
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+
+
 def run_job(job, corner, workroot):
     name, tag, text, meta, _ = job
     t = time.time()
@@ -297,10 +310,21 @@ def assemble_cell(name, corner, results, jobs):
         (lmeta if "_leak" in tag else tmeta).extend(meta)
     watts = leakage_watts(corner, res, lmeta, where)
     tabs, cin = reduce_timing(c, corner, res, tmeta, arcs, where, leak=watts)
+    for k, a in enumerate(arcs):
+        for key in TABLES:
+            tab = tabs[k].get(key)
+            holes = [f"[{i}][{j}]" for i, row in enumerate(tab or []) for j, v in enumerate(row) if v is None]
+            if tab is None or holes:
+                raise B.SimError(f"{where}: arc {a[0]}->{a[1]} table {key} "
+                                 + ("missing" if tab is None else "has no value at " + " ".join(holes[:4])))
     leak = []
     for m in lmeta:
         p = watts[state_key(m["vec"])] * 1e12  # pW
-        leak.append({"vec": m["vec"], "pw": p if abs(p) >= 1e-3 else 0.0})  # below 1 fW: 0
+        if p < 1e-3 and c.kind not in ("fill", "tap"):
+            # A cell with devices whose supply draws under 1 fW (or gives current back) is not connected
+            # as it should be: an error, never written as 0.
+            raise B.SimError(f"{where}: leakage {p:.3g} pW in state {when_text(m['vec'])}, not above 1 fW")
+        leak.append({"vec": m["vec"], "pw": p if abs(p) >= 1e-3 else 0.0})  # a fill or tap cell: 0
     pins = {}
     for p in c.inputs:
         s = cin.get(p)
@@ -316,7 +340,7 @@ def assemble_cell(name, corner, results, jobs):
 
 
 def characterise(corner, cells, jobs_n=2, rows_per_deck=ROWS_PER_DECK):
-    workroot = os.path.join(os.environ.get("YARQ_CHAR_WORK", os.path.join(ROOT, "build", "char", "work")), corner)
+    workroot = os.path.join(WORK, corner)
     for c in cells:
         ci.load(c)
         netlist_path(c)
@@ -369,12 +393,28 @@ def plan_cells(path):
     return cells
 
 
-if __name__ == "__main__":
-    if len(sys.argv) < 3:
+def parse_args(argv):
+    """(corner, out, extract, work, cells) from the command line (see the docstring)."""
+    if len(argv) < 2:
         sys.exit(__doc__)
-    if sys.argv[3:4] == ["--plan"]:
-        if len(sys.argv) != 5:
+    corner, out, rest = argv[0], argv[1], list(argv[2:])
+    opts = {"--extract": EXTRACT, "--work": WORK}
+    while rest[:1] and rest[0] in opts:
+        if len(rest) < 2:
             sys.exit(__doc__)
-        main(sys.argv[1], sys.argv[2], plan_cells(sys.argv[4]))
+        opts[rest[0]] = os.path.abspath(rest[1])
+        rest = rest[2:]
+    if rest[:1] == ["--plan"]:
+        if len(rest) != 2:
+            sys.exit(__doc__)
+        cells = plan_cells(rest[1])
+    elif any(a.startswith("-") for a in rest):
+        sys.exit(__doc__)
     else:
-        main(sys.argv[1], sys.argv[2], sys.argv[3:] or ci.all_cells())
+        cells = rest or ci.all_cells()
+    return corner, out, opts["--extract"], opts["--work"], cells
+
+
+if __name__ == "__main__":
+    corner_, out_, EXTRACT, WORK, cells_ = parse_args(sys.argv[1:])
+    main(corner_, out_, cells_)

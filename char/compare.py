@@ -145,7 +145,7 @@ def measure(c, tag=None):
     res = B.run(CH.deck(c, CORNER, (jobs[0][1] if jobs else []) + lines), work, tag)
     _, vdd, _ = B.CORNERS[CORNER]
     leak = sum(-B.need(res, f"lk_{m['n']}", c.name) * vdd * 1e12 for m in lmeta) / len(lmeta)
-    out = {"leak": leak if abs(leak) >= 1e-3 else 0.0}
+    out = {"leak": leak}  # as measured: a cell without devices draws exactly 0
     if arcs:
         tabs, cin = CH.reduce_timing(c, CORNER, res, jobs[0][2], arcs, c.name,
                                      leak=CH.leakage_watts(CORNER, res, lmeta, c.name))
@@ -186,6 +186,23 @@ def at_point(g, slew, load):
             + fi * fj * v[i + 1][j + 1])
 
 
+def _number(g, attr, where):
+    """The number of attribute attr of Liberty group g; a missing or unreadable one is an error naming it."""
+    v = g.attrs.get(attr)
+    try:
+        return float(v if not isinstance(v, list) else v[0])
+    except (TypeError, ValueError, IndexError):
+        raise ci.CellError(f"{where}: {attr} " + ("missing" if v is None else f"unreadable ({v!r})"))
+
+
+def _table(g, kind, where):
+    """The one table group of kind inside g; a missing one is an error naming it."""
+    t = g.sub(kind)
+    if not t:
+        raise ci.CellError(f"{where}: no {kind} table")
+    return t[0]
+
+
 def liberty_figures(lib, cell, arc, slew=None, load=None):
     """The compare point's figures of one cell as a Liberty holds them: leakage = cell_leakage_power;
     for the arc (input, output): delay = mean of cell_rise and cell_fall, each the worst over the arc's
@@ -198,8 +215,8 @@ def liberty_figures(lib, cell, arc, slew=None, load=None):
     if not g:
         raise ci.CellError(f"Liberty {lib.args[0]}: no cell {cell}")
     g = g[0]
-    leak = float(g.attrs.get("cell_leakage_power", 0))
-    out = {"leak": leak if abs(leak) >= 1e-3 else 0.0}
+    where = f"Liberty {lib.args[0]}: cell {cell}"
+    out = {"leak": _number(g, "cell_leakage_power", where)}
     if arc:
         inp, outp = arc
         pins = g.sub("pin", outp)
@@ -208,14 +225,16 @@ def liberty_figures(lib, cell, arc, slew=None, load=None):
         ip = g.sub("pin", inp)
         if not ts or not ps or not ip:
             raise ci.CellError(f"Liberty {lib.args[0]}: {cell} has no timing/power/pin for {inp}->{outp}")
-        rise = max(at_point(t.sub("cell_rise")[0], slew, load) for t in ts)
-        fall = max(at_point(t.sub("cell_fall")[0], slew, load) for t in ts)
+        where_arc = f"{where} arc {inp}->{outp}"
+        rise = max(at_point(_table(t, "cell_rise", where_arc), slew, load) for t in ts)
+        fall = max(at_point(_table(t, "cell_fall", where_arc), slew, load) for t in ts)
         out["arc"] = f"{inp}->{outp}"
         out["delay"] = (rise + fall) / 2 * 1000
         cond = [t for t in ps if "when" in t.attrs] or ps
-        out["energy"] = sum((at_point(t.sub("rise_power")[0], slew, load) +
-                             at_point(t.sub("fall_power")[0], slew, load)) / 2 for t in cond) / len(cond) * 1000
-        out["cin"] = float(ip[0].attrs["capacitance"]) * 1000
+        out["energy"] = sum((at_point(_table(t, "rise_power", where_arc), slew, load) +
+                             at_point(_table(t, "fall_power", where_arc), slew, load)) / 2
+                            for t in cond) / len(cond) * 1000
+        out["cin"] = _number(ip[0], "capacitance", f"{where} pin {inp}") * 1000
     return out
 
 
@@ -275,7 +294,7 @@ def main(out, cells):
             bench = dict(zip(keys, ex.map(lambda k: measure(sims[k], "%s_%s" % (k[0], users[k][0])), keys)))
         kitlib = {k: liberty_figures(kit_lib, k[0], first_arc(sims[k])) for k in keys}
         two = {c: (LIB.area_um2(c), [(k, kit_area(k)) for k in ks]) for c, ks in SAME_FUNCTION.items() if c in cells}
-    except (ci.CellError, B.SimError) as e:
+    except (ci.CellError, B.SimError, ValueError) as e:
         sys.exit(f"compare: {e}")
     rows.sort(key=lambda r: r[0])
     s, l = B.SLEWS[IS], B.LOADS[JL]

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Functional check of the extracted netlists (build/extract/CELL.spice) against the recipe functions.
 
-  functional.py CORNER REPORT [CELL...]
+  functional.py CORNER REPORT [--work DIR] [CELL...]   (--work: where decks and logs go, default
+                                                        build/char/functional)
 
 Logic cells: one copy steps through every input combination (slots of 4 ns, 50 ps edges, 10 fF on
 each output); the output voltage at the end of each slot must be above 0.9*VDD where the truth table
@@ -10,7 +11,9 @@ TIEHI/TIELO (logic cells without inputs): the output, loaded by 100 fF and 100 k
 rail, must hold within 0.1*VDD of its rail.
 TAP/FILL (no function): DC test - the netlist has no device and, with VDD applied, the supply draws
 less than 1 pA (rails not shorted, nothing connected), and both rails are ports.
-Report: one line per cell 'CELL CORNER PASS|FAIL detail'. Exit 1 if any cell fails.
+Report: one line per cell 'CELL CORNER PASS|FAIL detail', then 'END functional CORNER: N cells, K failed'
+(a report without it was cut short). Exit 1 if any cell fails; a run that cannot finish (a missing
+recipe, an ngspice error or a missing measurement, char/bench.py) exits 1 with one line and writes no report.
 """
 import os
 import sys
@@ -99,10 +102,15 @@ def check_cell(name, corner, work):
                                    else "FAIL " + ", ".join(bad[:4])))
 
 
-def main(corner, report, cells):
+def end_line(corner, n, nfail):
+    """The report's last line: how many cells it holds and how many failed."""
+    return f"END functional {corner}: {n} cells, {nfail} failed"
+
+
+def main(corner, report, cells, workroot=None):
     if corner not in B.CORNERS:
         sys.exit(f"functional: unknown corner '{corner}'")
-    work = os.path.join(ROOT, "build", "char", "functional", corner)
+    work = os.path.join(workroot or os.path.join(ROOT, "build", "char", "functional"), corner)
     try:
         for c in cells:
             ci.load(c)
@@ -114,6 +122,8 @@ def main(corner, report, cells):
             lines = [f.result() for f in futures]
     except (ci.CellError, B.SimError) as e:
         sys.exit(f"functional: {e}")
+    nfail = sum(1 for l in lines if " PASS " not in l)
+    lines.append(end_line(corner, len(cells), nfail))
     d = os.path.dirname(os.path.abspath(report))
     os.makedirs(d, exist_ok=True)
     fd, tmp = tempfile.mkstemp(dir=d, suffix=".tmp")
@@ -122,10 +132,15 @@ def main(corner, report, cells):
     os.chmod(tmp, 0o644)
     os.replace(tmp, report)
     print("\n".join(lines))
-    return 0 if all(" PASS " in l for l in lines) else 1
+    return 0 if nfail == 0 else 1
 
 
 if __name__ == "__main__":
     if len(sys.argv) < 3:
         sys.exit(__doc__)
-    sys.exit(main(sys.argv[1], sys.argv[2], sys.argv[3:] or ci.all_cells()))
+    rest, workroot = sys.argv[3:], None
+    if rest[:1] == ["--work"]:
+        if len(rest) < 2:
+            sys.exit(__doc__)
+        workroot, rest = os.path.abspath(rest[1]), rest[2:]
+    sys.exit(main(sys.argv[1], sys.argv[2], rest or ci.all_cells(), workroot))

@@ -9,7 +9,7 @@
 Every cell group of lib/yarq_<corner>.lib carries a comment (written by char/liberty.py) with the digest of
 each input its numbers come from, the key (the digest of those), and the digest of the group's own text:
 
-  netlist    the extracted netlist (build/extract/CELL.spice, or $YARQ_EXTRACT), comment lines dropped
+  netlist    the extracted netlist (build/extract/CELL.spice of this tree), comment lines dropped
   cell       the cell's pins, port order, kind and functions as char/cellinfo.py reads them from cells/
   area       the cell area the group states (prBoundary of build/gds/CELL.gds)
   char/*.py  each characteriser source: bench, characterise, cellinfo and liberty
@@ -66,7 +66,8 @@ def _read(path, mode="r"):
 
 
 def extract_dir():
-    return os.environ.get("YARQ_EXTRACT", os.path.join(ROOT, "build", "extract"))
+    """The netlists the characteriser reads by default (char/characterise.py), in this tree's build/."""
+    return os.path.join(ROOT, "build", "extract")
 
 
 def kit_ngspice():
@@ -303,11 +304,18 @@ def plan(corner, cells, kit, lib_dir=None, everything=False):
     return out
 
 
+def plan_pairs(text):
+    """[(cell, key)] of a plan's lines (the reason after them left out)."""
+    return [tuple(l.split()[:2]) for l in text.splitlines() if l.strip()]
+
+
 def write_plan(path, rows):
-    """Lines 'CELL KEY why'. The file is left untouched when its text would not change, so that make runs
-    the characterisation again only when the list or a listed cell's key changes."""
+    """Lines 'CELL KEY why'. The file is left untouched when its cells and keys would not change (the
+    reason may: after `make recharacterise` every cell is listed again as stale against lib/ with the key
+    it was just characterised with), so that make runs the characterisation again only when the list or
+    a listed cell's key changes."""
     text = "".join(f"{c} {k} {why}\n" for c, k, why in rows)
-    if os.path.exists(path) and open(path).read() == text:
+    if os.path.exists(path) and plan_pairs(open(path).read()) == plan_pairs(text):
         return
     d = os.path.dirname(os.path.abspath(path))
     os.makedirs(d, exist_ok=True)

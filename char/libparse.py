@@ -85,5 +85,15 @@ def parse(text):
 
 
 def table(g):
-    """values of a table group as a list of rows of floats"""
-    return [[float(x) for x in row.split(",")] for row in g.attrs["values"]]
+    """values of a table group as a list of rows of floats; ValueError naming the group when it has no
+    values, an empty row or a word that is not a number"""
+    rows = g.attrs.get("values")
+    if not rows:
+        raise ValueError(f"{g.kind} ({', '.join(g.args)}): no values")
+    if isinstance(rows, str):
+        rows = [rows]
+    try:
+        out = [[float(x) for x in row.split(",")] for row in rows]
+    except ValueError as e:
+        raise ValueError(f"{g.kind} ({', '.join(g.args)}): values unreadable ({e})")
+    return out

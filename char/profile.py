@@ -66,12 +66,17 @@ def ngspice(text, workdir, tag, load=False):
         _, status, ru = os.wait4(p.pid, 0)
     p.returncode = os.waitstatus_to_exitcode(status)  # reaped: Popen must not wait for it again
     stdout, stderr = open(log).read(), open(err).read()
+    bad = B.error_lines(stdout + stderr)
     if load:
-        ok = p.returncode == 0 or (p.returncode == 1 and NO_RUN in stderr and stderr.lower().count("error") == 1)
+        # the one error a deck without analysis gives: 'Error: incomplete or empty netlist ... no
+        # simulations run!'; any other error line fails the run
+        ok = (p.returncode == 0 or (p.returncode == 1 and NO_RUN in stderr)) and len(bad) <= 1 and all(
+            "incomplete or empty netlist" in l for l in bad)
     else:
-        ok = not (p.returncode != 0 or "error" in stderr.lower() and not parse(stdout))
+        ok = p.returncode == 0 and not bad and bool(parse(stdout))
     if not ok:
-        raise B.SimError(f"{path}: ngspice exited {p.returncode} (log {log}, {err})")
+        raise B.SimError(f"{path}: ngspice exited {p.returncode}"
+                         + (f", first error line: {bad[0].strip()}" if bad else "") + f" (log {log}, {err})")
     return stdout, ru.ru_utime + ru.ru_stime
 
 

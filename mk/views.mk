@@ -23,8 +23,9 @@ $(B)/extract/%.spice: $(B)/gds/%.gds $(B)/gds/TAP.gds cells/%.cdl cells/%.stick 
 
 # Characterisation keyed by its inputs (char/keys.py): the plan lists the cells whose committed
 # group in lib/yarq_<corner>.lib has a missing or different key (or was edited), with their new keys; it
-# is recomputed on every run and rewritten only when it changes, so a corner's ngspice runs again exactly
-# when its list does. `make recharacterise` (CHAR_ALL=--all) lists every cell.
+# is recomputed on every run and rewritten only when its cells or keys change (not for a new reason alone),
+# so a corner's ngspice runs again exactly when its list does. `make recharacterise` (CHAR_ALL=--all)
+# lists every cell; the `make lib` after it finds the same cells with the same keys and runs nothing.
 CHAR_ALL ?=
 $(B)/char/plan_%.txt: $(EXTRACTED) $(GDS) $(RECIPES) char/keys.py $(CHAR_SRC) FORCE
 	@$(PY) char/keys.py plan $* $@ $(CHAR_ALL)
@@ -62,10 +63,13 @@ $(B)/views/yarq.v: $(RECIPES) views/verilog.py char/cellinfo.py
 $(B)/views/yarq.cdl: $(RECIPES) views/cdl.py
 	@$(PY) views/cdl.py $@ $(CELLS)
 
-# The report lists PASS/FAIL per cell; the test suite judges it. No report = the run itself failed.
+# The report lists PASS/FAIL per cell and ends with a count line; tests/suites/50_views.py judges it. A run
+# with a failing cell fails make and its report is moved to functional_<corner>.failed.txt (so the next
+# make runs it again and the suite finds no report); a run that cannot finish writes none.
 $(B)/reports/functional_%.txt: $(EXTRACTED) char/functional.py $(CHAR_SRC) $(RECIPES)
-	@rm -f $@
-	@$(PY) char/functional.py $* $@ $(CELLS) >/dev/null || test -s $@
+	@rm -f $@ $(@:.txt=.failed.txt)
+	@$(PY) char/functional.py $* $@ $(CELLS) >/dev/null || { test ! -e $@ || mv $@ $(@:.txt=.failed.txt); \
+	  echo "make: functional check at $* failed (report: $(@:.txt=.failed.txt), or none if the run stopped)"; exit 1; }
 
 # Maintainer targets: refresh the committed views and documents from build/.
 lib: $(VIEWS)

@@ -5,9 +5,12 @@ corner, same extracted netlists (build/extract), side by side in one run (issue 
   bench_char.py BASE [CORNER] [CELL...]     (default corner typ_1p20V_25C; cells INV_X1 NAND2_X1 XOR2_X1
                                              CMPMRG_X1 AND8_X1)
 
-BASE is checked out with `git worktree` into build/bench_char/base (removed again at the end); both
-characterisers run at the same time, so that both meet the same load and clock, each with YARQ_JOBS
-ngspice processes at a time (default 2) and its own work folder.
+BASE is checked out with `git worktree` into build/bench_char/base (removed again at the end), a copy of its
+own: its build/extract is a link to this tree's build/extract, and its characteriser writes its decks in
+the copy's build/char/work. The current one is told the same netlists and its work folder on its command
+line (--extract, --work). No environment variable chooses what either computes. Both characterisers run at
+the same time, so that both meet the same load and clock, each with YARQ_JOBS ngspice processes at a time
+(default 2).
 Prints the CPU of each (its ngspice children included), their ratio base / current, and every number of
 the two JSON results compared as the Liberty writes them (4 significant digits) at the regeneration
 tolerance (scripts/yarqkit.py REL_TOL): per quantity the count, the worst relative difference and where.
@@ -33,13 +36,16 @@ def fail(msg):
     sys.exit(2)
 
 
-def start(root, corner, cells, tag):
-    """Launch one characteriser run; -> (process, its JSON path, start time)."""
+def start(root, corner, cells, tag, args=()):
+    """Launch one characteriser run (args: its options before the cells); -> (process, its JSON path, start
+    time)."""
     out = os.path.join(WORK, tag + ".json")
-    env = dict(os.environ, YARQ_EXTRACT=os.path.join(yk.BUILD, "extract"), YARQ_CHAR_WORK=os.path.join(WORK, tag))
     log = open(os.path.join(WORK, tag + ".log"), "w")
-    p = subprocess.Popen([PY, os.path.join(root, "char", "characterise.py"), corner, out] + cells, env=env,
-                         cwd=root, stdout=log, stderr=subprocess.STDOUT)
+    # The base's characteriser read its settings from YARQ_* variables: none is passed on (but YARQ_JOBS, how
+    # many decks run at once), so each side runs the settings its own files hold.
+    env = {k: v for k, v in os.environ.items() if not k.startswith("YARQ_") or k == "YARQ_JOBS"}
+    p = subprocess.Popen([PY, os.path.join(root, "char", "characterise.py"), corner, out] + list(args) + cells,
+                         cwd=root, env=env, stdout=log, stderr=subprocess.STDOUT)
     return p, out, time.time()
 
 
@@ -109,8 +115,13 @@ def main(argv):
     if p.returncode != 0:
         fail(f"git worktree add {base}: {p.stderr.strip()}")
     try:
+        # The copy reads this tree's netlists through its own default path, build/extract.
+        os.makedirs(os.path.join(tree, "build"), exist_ok=True)
+        os.symlink(os.path.join(yk.BUILD, "extract"), os.path.join(tree, "build", "extract"))
         # Both at once, so that both see the same machine (other load, clock): their CPU is comparable.
-        runs = {"base": start(tree, corner, cells, "base"), "current": start(yk.ROOT, corner, cells, "current")}
+        runs = {"base": start(tree, corner, cells, "base"),
+                "current": start(yk.ROOT, corner, cells, "current",
+                                 ["--extract", os.path.join(yk.BUILD, "extract"), "--work", os.path.join(WORK, "current")])}
         done = finish(runs)
         (cpu_b, wall_b, res_b), (cpu_c, wall_c, res_c) = done["base"], done["current"]
     finally:

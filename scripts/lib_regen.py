@@ -7,7 +7,7 @@ Compares OLD_DIR/yarq_<corner>.lib with NEW_DIR/yarq_<corner>.lib cell group by 
 comments left out: the text around the numbers must be the same and every number within the
 regeneration tolerance (scripts/yarqkit.py REL_TOL, 0.5 % of the larger of the two). Prints one line a
 corner (numbers compared, the largest deviation and where) and every line outside; exit 1 if any line is
-outside, a group is missing on one side or a file cannot be read.
+outside, a group is missing on one side, a file cannot be read or holds no number.
 """
 import os
 import sys
@@ -67,6 +67,10 @@ def main(argv):
             count, (d, where), problems = compare(texts[0], texts[1], corner)
         except (OSError, K.KeyError_) as e:
             print(f"{corner}: cannot compare ({e})")
+            bad += 1
+            continue
+        if not count:
+            print(f"{corner}: cannot compare (no number in either file's cell groups)")
             bad += 1
             continue
         print(f"{corner}: {count} numbers, largest deviation {d * 100:.3f} %" + (f" ({where})" if d else "")

@@ -20,6 +20,15 @@ Needs `make` first (build/gds, build/extract, build/views, build/reports/functio
 - planted_lef_pin_moved / planted_lib_delay_halved: damaged copies must be caught by the checks above.
 - datasheets_equal: each committed docs/datasheets/<CELL>.md equals the sheet views/datasheet.py writes
   from this build's Liberty files (build/views; numbers within REL_TOL).
+- functional_<corner>: the report of char/functional.py has a PASS line for every cell and its closing
+  count line (a failed run leaves no report: make moved it to functional_<corner>.failed.txt).
+- planted_functional_inverted: char/functional.py with tests/patches/ch_functional_inverted.patch (a
+  shadow copy; each output compared with the inverse of its truth table) must fail INV_X1 and NAND2_X1,
+  exit 1 and count them in its report, and functional_<corner>'s judge must fail on that report.
+- input_<gate>_<how>: every check above run on a removed or garbled copy of its input, written in
+  build/test_views/inputs (tests/lib/damage.py), must fail naming what is missing; input_resim_deck_*:
+  ngspice runs of a damaged re-simulation deck (a missing include, a measurement that cannot trigger)
+  must stop char/bench.py's run with one line naming the deck and its log.
 """
 import os
 import re
@@ -28,7 +37,7 @@ import sys
 import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-sys.path[:0] = [os.path.join(ROOT, d) for d in ("char", "views", "scripts")]
+sys.path[:0] = [os.path.join(ROOT, d) for d in ("char", "views", "scripts", "tests/lib")]
 os.chdir(ROOT)
 import yarqkit as yk  # noqa: E402
 import cellinfo as ci  # noqa: E402
@@ -37,12 +46,16 @@ import characterise as CH  # noqa: E402
 import libparse as LP  # noqa: E402
 import lef as LEF  # noqa: E402
 import lib_regen  # noqa: E402
+import damage  # noqa: E402
+import patching  # noqa: E402
 
 say = yk.say
 CORNERS = list(B.CORNERS)
 LIB = {k: f"lib/yarq_{k}.lib" for k in CORNERS}
 BV = "build/views"
 RESIM = (3, 3)
+WORK = os.path.join(ROOT, "build", "test_views")
+INPUTS = os.path.join(WORK, "inputs")  # damaged copies of the checks' inputs
 
 
 def read(p):
@@ -152,22 +165,39 @@ def lib_table(lib, cell, related, out, key):
     c = lib.sub("cell", cell)
     if not c:
         raise KeyError(f"no cell {cell}")
-    for t in c[0].sub("pin", out)[0].sub("timing"):
+    pins = c[0].sub("pin", out)
+    if not pins:
+        raise KeyError(f"{cell}: no pin {out}")
+    for t in pins[0].sub("timing"):
         if t.attrs.get("related_pin") == related:
-            return LP.table(t.sub(key)[0])
+            g = t.sub(key)
+            if not g:
+                raise KeyError(f"{cell} arc {related}->{out}: no {key} table")
+            return LP.table(g[0])
     raise KeyError(f"no arc {related}->{out} in {cell}")
 
 
-def resim(cell):
-    """(cell_rise, cell_fall) in ns at RESIM for the cell's first arc, one copy, fresh ngspice."""
+def resim_deck(cell):
+    """(arc, deck text, copies) re-simulating the cell's first arc at RESIM (typ), one copy per side state."""
     c = ci.load(cell)
     arc = c.arcs()[0]  # every sensitising state: the table holds the worst of them
-    corner = "typ_1p20V_25C"
-    lines, meta = CH.timing_copies(c, corner, [RESIM], [arc], prefix="r")
-    res = B.run(CH.deck(c, corner, lines), os.path.join(ROOT, "build", "test_views", "resim"), cell)
-    tabs, _ = CH.reduce_timing(c, corner, res, meta, [arc], cell)
+    lines, meta = CH.timing_copies(c, CORNERS[0], [RESIM], [arc], prefix="r")
+    return arc, CH.deck(c, CORNERS[0], lines), meta
+
+
+def resim_run(cell, arc, deck, meta, tag=None, work=None):
+    """(cell_rise, cell_fall) in ns of a re-simulation deck, fresh ngspice (char/bench.py run: any ngspice
+    error raises SimError naming the deck and its log)."""
+    res = B.run(deck, work or os.path.join(WORK, "resim"), tag or cell)
+    tabs, _ = CH.reduce_timing(ci.load(cell), CORNERS[0], res, meta, [arc], cell)
     i, j = RESIM
-    return arc, tabs[0]["cell_rise"][i][j], tabs[0]["cell_fall"][i][j]
+    return tabs[0]["cell_rise"][i][j], tabs[0]["cell_fall"][i][j]
+
+
+def resim(cell):
+    """(arc, cell_rise, cell_fall) in ns at RESIM for the cell's first arc, one copy, fresh ngspice."""
+    arc, deck, meta = resim_deck(cell)
+    return (arc,) + resim_run(cell, arc, deck, meta)
 
 
 def resim_compare(lib, cell, arc, rise, fall):
@@ -202,8 +232,11 @@ def sta(libpath, cells):
            "set_input_delay 0 [all_inputs]\nset_output_delay 0 [all_outputs]\n"
            "create_clock -name vclk -period 10\nreport_checks -unconstrained\nexit\n")
     open(os.path.join(work, "run.tcl"), "w").write(tcl)
-    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=work, capture_output=True,
-                       text=True)
+    try:
+        r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=work, capture_output=True,
+                           text=True)
+    except OSError as e:
+        return [f"sta cannot run ({e.strerror})"]
     text = r.stdout + r.stderr
     bad = [l for l in text.splitlines() if re.search(r"warning|error", l, re.I)]
     if r.returncode != 0 and not bad:
@@ -231,28 +264,41 @@ def liberty_arcs(lib):
     for c in lib.sub("cell"):
         for p in c.sub("pin"):
             for t in p.sub("timing"):
-                arcs.add((c.args[0], t.attrs["related_pin"], p.args[0], t.attrs["timing_sense"]))
+                arcs.add((c.args[0], t.attrs.get("related_pin"), p.args[0], t.attrs.get("timing_sense")))
     return arcs
 
 
-def check_datasheets(cells):
-    """Committed datasheets (text) against sheets made from this build's Liberty files."""
+def judge_datasheets(lib_paths, sheet_dir, cells, out):
+    """datasheets_equal: each committed sheet in sheet_dir against the one views/datasheet.py writes (into
+    out) from the Liberty files lib_paths {corner: path}. False after a FAIL line naming what is missing."""
     import datasheet as DS
     libs = {}
     for k in CORNERS:
-        p = f"{BV}/yarq_{k}.lib"
-        if not os.path.exists(p):
-            return say(False, "datasheets_equal", f"{p} missing (run make)")
-        libs[k] = LP.parse(read(p))
-    out = "build/test_views/datasheets"
+        p = lib_paths.get(k)
+        if p is None or not os.path.exists(p):
+            return say(False, "datasheets_equal", f"{p or k}: Liberty missing (run make)")
+        try:
+            libs[k] = LP.parse(read(p))
+        except (ValueError, IndexError) as e:
+            return say(False, "datasheets_equal", f"{p}: unreadable Liberty ({type(e).__name__}: {e})")
     os.makedirs(out, exist_ok=True)
     bad = []
     for c in cells:
         fresh = os.path.join(out, c + ".md")
-        open(fresh, "w").write(DS.sheet(c, libs))
-        if differs(f"docs/datasheets/{c}.md", fresh):
+        try:
+            open(fresh, "w").write(DS.sheet(c, libs))
+        except (ci.CellError, KeyError, ValueError, IndexError) as e:
+            return say(False, "datasheets_equal", f"{c}: no sheet from {', '.join(lib_paths.values())} "
+                                                  f"({type(e).__name__}: {e})")
+        if differs(os.path.join(sheet_dir, c + ".md"), fresh):
             bad.append(c)
-    say(not bad, "datasheets_equal", "stale (run make datasheets): " + ", ".join(bad[:6]))
+    return say(not bad, "datasheets_equal", "stale or missing (run make datasheets): " + ", ".join(bad[:6]))
+
+
+def check_datasheets(cells):
+    """Committed datasheets (text) against sheets made from this build's Liberty files."""
+    out = "build/test_views/datasheets"
+    judge_datasheets({k: f"{BV}/yarq_{k}.lib" for k in CORNERS}, "docs/datasheets", cells, out)
     # planted: the first delay of INV_X1's typical table (second column of the first slew row)
     planted_tolerance("datasheet", "docs/datasheets/INV_X1.md", os.path.join(out, "INV_X1.md"),
                       lambda t: t.startswith("| 0.0186 |"), column=2)
@@ -303,8 +349,254 @@ def planted_tolerance(view, committed, regenerated, pick, column=0):
         say(ok, name, f"{tok} x{factor} at {committed}:{k + 1} was " + ("not caught" if caught else "rejected"))
 
 
+def read_or_none(path):
+    return read(path) if os.path.exists(path) else None
+
+
+def judge_lef_pins(lef_path, cells):
+    """lef_pins_on_gds on one LEF file; False after a FAIL line."""
+    if not os.path.exists(lef_path):
+        return say(False, "lef_pins_on_gds", f"{lef_path} missing")
+    probs = lef_vs_gds(read(lef_path), cells)
+    return say(not probs, "lef_pins_on_gds", "; ".join(probs[:3]))
+
+
+def judge_resim(lib, cell, arc, rise, fall):
+    """resim_<cell>: the re-simulated delays against one parsed typical Liberty (None: none readable)."""
+    if lib is None:
+        return say(False, f"resim_{cell}", "no typical Liberty")
+    try:
+        bad = resim_compare(lib, cell, arc, rise, fall)
+    except (KeyError, IndexError, ValueError) as e:
+        return say(False, f"resim_{cell}", f"{type(e).__name__}: {e}")
+    return say(not bad, f"resim_{cell}", "; ".join(bad))
+
+
+def judge_resim_run(cell, arc, deck, meta, tag, work):
+    """A re-simulation deck run by char/bench.py: False after a FAIL line when it cannot give both delays."""
+    try:
+        resim_run(cell, arc, deck, meta, tag, work)
+    except (B.SimError, KeyError, IndexError) as e:
+        return say(False, f"resim_{cell}", str(e))
+    return say(True, f"resim_{cell}")
+
+
+def judge_sta(corner, lib_path, cells):
+    """sta_reads_<corner>: OpenSTA reads the file and times a netlist of every logic cell."""
+    if not os.path.exists(lib_path):
+        return say(False, f"sta_reads_{corner}", f"{lib_path} missing")
+    bad = sta(lib_path, cells)
+    return say(not bad, f"sta_reads_{corner}", "; ".join(bad[:3]))
+
+
+def judge_verilog_arcs(v_path, lib):
+    """verilog_arcs_match_liberty: the specify arcs of the Verilog against the typical Liberty's arcs."""
+    if not os.path.exists(v_path) or lib is None:
+        return say(False, "verilog_arcs_match_liberty",
+                   f"{v_path} missing" if not os.path.exists(v_path) else "no readable typical Liberty")
+    va, la = verilog_arcs(read(v_path)), liberty_arcs(lib)
+    if not va or not la:
+        return say(False, "verilog_arcs_match_liberty", f"no arcs in {'the Verilog' if not va else 'the Liberty'}")
+    return say(va == la, "verilog_arcs_match_liberty",
+               f"only in Verilog: {sorted(va - la)[:3]}, only in Liberty: {sorted(la - va, key=str)[:3]}")
+
+
+def judge_cover(cells, lef_path, libs, v_path, cdl_path, sheet_dir):
+    """views_cover_all_cells: every cell in the LEF, each corner's Liberty (libs {corner: parsed or None}),
+    the Verilog, the CDL and the datasheets."""
+    lef, v, cdl = read_or_none(lef_path), read_or_none(v_path), read_or_none(cdl_path)
+    missing = [f"{p} missing" for p, t in ((lef_path, lef), (v_path, v), (cdl_path, cdl)) if t is None]
+    missing += [f"Liberty {k} unreadable" for k in CORNERS if libs.get(k) is None]
+    for c in cells:
+        if lef is not None and f"MACRO {c}\n" not in lef:
+            missing.append(f"{c}: LEF")
+        for k, l in libs.items():
+            if l is not None and not l.sub("cell", c):
+                missing.append(f"{c}: Liberty {k}")
+        if v is not None and not re.search(rf"module {c} ", v):
+            missing.append(f"{c}: Verilog")
+        if cdl is not None and f".SUBCKT {c} " not in cdl:
+            missing.append(f"{c}: CDL")
+        if not os.path.exists(os.path.join(sheet_dir, c + ".md")) or not os.path.exists(
+                os.path.join(sheet_dir, "img", c + ".png")):
+            missing.append(f"{c}: datasheet")
+    return say(not missing, "views_cover_all_cells", ", ".join(missing[:6]))
+
+
+FUNCTIONAL_END = re.compile(r"^END functional (\S+): (\d+) cells, (\d+) failed$")
+
+
+def judge_functional(path, corner, cells):
+    """functional_<corner>: the report holds a PASS line for every cell at this corner and its closing
+    count line; a missing report (a failed run leaves functional_<corner>.failed.txt) fails naming it."""
+    name = f"functional_{corner}"
+    if not os.path.exists(path):
+        failed = path[:-len(".txt")] + ".failed.txt"
+        if os.path.exists(failed):
+            first = next((l for l in read(failed).splitlines() if " FAIL " in l), "no FAIL line")
+            return say(False, name, f"{path} missing: the run failed ({failed}: {first})")
+        return say(False, name, f"{path} missing (run make; a run that stopped writes none)")
+    lines = [l for l in read(path).splitlines() if l.strip()]
+    if not lines or not FUNCTIONAL_END.match(lines[-1]):
+        return say(False, name, f"{path}: no closing 'END functional' line (cut short)")
+    end = FUNCTIONAL_END.match(lines[-1])
+    rows, bad = {}, []
+    for l in lines[:-1]:
+        w = l.split()
+        if len(w) < 3 or w[1] != corner or w[2] not in ("PASS", "FAIL"):
+            bad.append(f"line not understood: '{l[:80]}'")
+            continue
+        rows[w[0]] = l
+    bad += [rows.get(c, f"{c}: not checked") for c in cells if " PASS " not in rows.get(c, "")]
+    if end.group(1) != corner or int(end.group(2)) != len(rows):
+        bad.append(f"closing line '{lines[-1]}' does not match the {len(rows)} cell lines at {corner}")
+    return say(not bad, name, "; ".join(bad[:3]))
+
+
+def planted_functional(cells):
+    """planted_functional_inverted: char/functional.py from a shadow tree with
+    tests/patches/ch_functional_inverted.patch (each output compared with the inverse of its truth table),
+    run on INV_X1 and NAND2_X1 at typ with its decks and report in this suite's folder: it must exit 1,
+    report both cells FAIL and count them, and judge_functional must fail on the report."""
+    name, work = "planted_functional_inverted", os.path.join(WORK, "planted_functional")
+    try:
+        tree = patching.patched_tree("ch_functional_inverted.patch", work)
+    except patching.PatchError as e:
+        return say(False, name, str(e))
+    typ, rep = CORNERS[0], os.path.join(work, "functional.txt")
+    if os.path.exists(rep):
+        os.remove(rep)
+    some = ["INV_X1", "NAND2_X1"]
+    r = subprocess.run([sys.executable, os.path.join(tree, "char", "functional.py"), typ, rep, "--work",
+                        os.path.join(work, "decks")] + some, capture_output=True, text=True)
+    text = read(rep) if os.path.exists(rep) else ""
+    failed_cells = [c for c in some if re.search(rf"(?m)^{c} {typ} FAIL ", text)]
+    counted = f"END functional {typ}: 2 cells, 2 failed" in text
+    judged, why, _ = damage.verdict(judge_functional, rep, typ, some)
+    return say(r.returncode == 1 and failed_cells == some and counted and judged and "INV_X1" in why, name,
+               f"exit {r.returncode}, FAIL lines for {failed_cells}, count line {counted}, judge failed {judged} "
+               f"({why[:100]}); {r.stderr.strip()[-160:]}")
+
+
+def garbled_equal_cases(name, committed, regenerated, numeric=False):
+    """check_equal on a removed copy of the regenerated file and on a truncated one."""
+    base = os.path.basename(regenerated)
+    ex = damage.expect_fail
+    ex(f"input_{name}_removed", check_equal, name, committed, damage.missing(INPUTS, base), numeric,
+       expect=r"missing")
+    if not os.path.exists(regenerated):
+        return say(False, f"input_{name}_truncated", f"{regenerated} missing: nothing to damage")
+    ex(f"input_{name}_truncated", check_equal, name, committed,
+       damage.write(INPUTS, "truncated_" + base, damage.truncated(read(regenerated))), numeric,
+       expect=r"differ")
+
+
+def input_cases(cells, libs, first_logic):
+    """Every gate of this suite on removed and garbled copies of its input (written in INPUTS)."""
+    os.makedirs(INPUTS, exist_ok=True)
+    ex, w = damage.expect_fail, lambda n, t: damage.write(INPUTS, n, t)  # noqa: E731
+    typ = CORNERS[0]
+    for name, committed, regenerated in (("lef_equal", "lib/yarq.lef", f"{BV}/yarq.lef"),
+                                         ("verilog_equal", "lib/yarq.v", f"{BV}/yarq.v"),
+                                         ("cdl_equal", "lib/yarq.cdl", f"{BV}/yarq.cdl")):
+        garbled_equal_cases(name, committed, regenerated)
+    garbled_equal_cases("compare_md_equal", "build/test_views/compare_committed.md", "build/reports/compare.md",
+                        numeric=True)
+    for k in CORNERS:
+        name, reg = f"lib_equal_{k}", f"{BV}/yarq_{k}.lib"
+        ex(f"input_{name}_removed", check_equal, name, LIB[k], damage.missing(INPUTS, f"yarq_{k}.lib"),
+           expect=r"missing")
+        if os.path.exists(reg):
+            ex(f"input_{name}_rise_to_fall", check_equal, name, LIB[k],
+               w(f"rise_to_fall_{k}.lib", damage.word_changed(read(reg), r"^\s+cell_rise \(", "cell_rise",
+                                                              "cell_fall")), expect=r"differs.*cell_fall")
+        else:
+            say(False, f"input_{name}_rise_to_fall", f"{reg} missing: nothing to damage")
+    # datasheets: one corner's Liberty removed, INV_X1's group deleted, the committed sheet removed
+    paths = {k: f"{BV}/yarq_{k}.lib" for k in CORNERS}
+    out = os.path.join(INPUTS, "datasheets")
+    ex("input_datasheets_equal_lib_removed", judge_datasheets,
+       dict(paths, **{typ: damage.missing(INPUTS, f"yarq_{typ}.lib")}), "docs/datasheets", ["INV_X1"], out,
+       expect=r"Liberty missing")
+    if os.path.exists(paths[typ]):
+        ex("input_datasheets_equal_cell_deleted", judge_datasheets,
+           dict(paths, **{typ: w("cell_deleted.lib", damage.section_deleted(
+               read(paths[typ]), r"^  cell \(INV_X1\) \{", r"^  cell \("))}), "docs/datasheets", ["INV_X1"], out,
+           expect=r"INV_X1: no sheet")
+    ex("input_datasheets_equal_sheet_removed", judge_datasheets, paths, os.path.join(INPUTS, "removed"),
+       ["INV_X1"], out, expect=r"stale or missing.*INV_X1")
+    # LEF against GDS: file removed, INV_X1's MACRO deleted, one RECT of its pin A deleted
+    lef = read_or_none("lib/yarq.lef") or ""
+    ex("input_lef_pins_on_gds_removed", judge_lef_pins, damage.missing(INPUTS, "yarq.lef"), ["INV_X1"],
+       expect=r"missing")
+    ex("input_lef_pins_on_gds_macro_deleted", judge_lef_pins,
+       w("macro_deleted.lef", damage.section_deleted(lef, r"^MACRO INV_X1$", r"^END INV_X1$")), ["INV_X1"],
+       expect=r"INV_X1: no MACRO")
+    a = lef.find("MACRO INV_X1\n")
+    ex("input_lef_pins_on_gds_rect_deleted", judge_lef_pins,
+       w("rect_deleted.lef", lef[:a] + damage.section_deleted(lef[a:], r"^\s+RECT ", r".")), ["INV_X1"],
+       expect=r"INV_X1\.A: LEF pin shapes differ")
+    # the re-simulation: against a Liberty removed or with the arc's cell_rise renamed; its deck broken
+    if first_logic:
+        c, arc, r, f = first_logic
+        ex(f"input_resim_{c}_lib_removed", judge_resim, None, c, arc, r, f, expect=r"no typical Liberty")
+        if libs.get(typ) is not None:
+            text = read(LIB[typ])
+            a = text.index(f"  cell ({c}) {{")
+            bad = text[:a] + damage.word_changed(text[a:], r"^\s+cell_rise \(", "cell_rise", "cell_fall")
+            ex(f"input_resim_{c}_rise_to_fall", judge_resim, LP.parse(bad), c, arc, r, f,
+               expect=r"no cell_rise table")
+        arc, deck, meta = resim_deck(c)
+        work = os.path.join(INPUTS, "resim")
+        ex("input_resim_deck_include_removed", judge_resim_run, c, arc,
+           damage.lines_deleted(deck, r"^\.include "), meta, "include_removed", work,
+           expect=r"include_removed\.sp: ngspice exited 1.*\(log .*include_removed\.log\)")
+        # the first delay measurement's output threshold out of reach: ngspice exits 0, prints an error
+        ex("input_resim_deck_meas_unreachable", judge_resim_run, c, arc,
+           re.sub(r"(?m)^(\.meas tran d\S+ trig .* targ v\(\S+\) val=)[0-9.]+", r"\g<1>9", deck, count=1), meta,
+           "meas_unreachable", work,
+           expect=r"meas_unreachable\.sp: ngspice exited 0, \d+ error line.*\(log .*meas_unreachable\.log\)")
+    else:
+        say(False, "input_resim", "no re-simulated cell to damage the inputs of")
+    # OpenSTA: the typical Liberty removed or truncated
+    ex(f"input_sta_reads_{typ}_removed", judge_sta, typ, damage.missing(INPUTS, f"sta_{typ}.lib"), cells,
+       expect=r"missing")
+    if libs.get(typ) is not None:
+        ex(f"input_sta_reads_{typ}_truncated", judge_sta, typ,
+           w(f"sta_truncated_{typ}.lib", damage.truncated(read(LIB[typ]))), cells, expect=r"(?i)error|warning")
+    # Verilog arcs: the file removed, one specify line deleted
+    v = read_or_none("lib/yarq.v") or ""
+    ex("input_verilog_arcs_match_liberty_removed", judge_verilog_arcs, damage.missing(INPUTS, "yarq.v"),
+       libs.get(typ), expect=r"missing")
+    ex("input_verilog_arcs_match_liberty_arc_deleted", judge_verilog_arcs,
+       w("arc_deleted.v", damage.section_deleted(v, r"^\s+\(\w+ [+-]?=> \w+\)", r".")), libs.get(typ),
+       expect=r"only in Liberty: \[\('A21OI_X1', 'A1', 'Y'")
+    # coverage: the CDL removed, INV_X1's MACRO deleted from the LEF
+    ex("input_views_cover_all_cells_cdl_removed", judge_cover, cells, "lib/yarq.lef", libs, "lib/yarq.v",
+       damage.missing(INPUTS, "yarq.cdl"), "docs/datasheets", expect=r"yarq\.cdl missing")
+    ex("input_views_cover_all_cells_macro_deleted", judge_cover, cells,
+       os.path.join(INPUTS, "macro_deleted.lef"), libs, "lib/yarq.v", "lib/yarq.cdl", "docs/datasheets",
+       expect=r"INV_X1: LEF")
+    # functional reports: removed, cut short, one cell's line deleted, one PASS changed to FAIL
+    for k in ("typ_1p20V_25C", "slow_1p08V_125C"):
+        rep = f"build/reports/functional_{k}.txt"
+        ex(f"input_functional_{k}_removed", judge_functional, damage.missing(INPUTS, f"functional_{k}.txt"), k,
+           cells, expect=r"missing")
+        if not os.path.exists(rep):
+            say(False, f"input_functional_{k}_garbled", f"{rep} missing: nothing to damage")
+            continue
+        t = read(rep)
+        ex(f"input_functional_{k}_truncated", judge_functional, w(f"functional_{k}_truncated.txt",
+                                                                 damage.truncated(t)), k, cells,
+           expect=r"no closing 'END functional' line")
+        ex(f"input_functional_{k}_line_deleted", judge_functional, w(f"functional_{k}_line_deleted.txt",
+           damage.lines_deleted(t, r"^INV_X1 ")), k, cells, expect=r"INV_X1: not checked")
+        ex(f"input_functional_{k}_pass_to_fail", judge_functional, w(f"functional_{k}_pass_to_fail.txt",
+           damage.word_changed(t, r"^NAND2_X1 ", "PASS", "FAIL")), k, cells, expect=r"NAND2_X1 \S+ FAIL")
+
+
 def main():
-    os.makedirs(os.path.join(ROOT, "build", "test_views"), exist_ok=True)
+    os.makedirs(WORK, exist_ok=True)
     try:
         cells = ci.all_cells()
         for c in cells:
@@ -319,17 +611,15 @@ def main():
     check_datasheets(cells)
     # docs/compare.md: its table (above the hand-written notes) equals this build's comparison run
     notes = "<!-- notes:"
-    if os.path.exists("docs/compare.md") and os.path.exists("build/reports/compare.md"):
-        os.makedirs("build/test_views", exist_ok=True)
-        table = read("docs/compare.md").split(notes)[0].rstrip() + "\n"
-        open("build/test_views/compare_committed.md", "w").write(table)
-        check_equal("compare_md_equal", "build/test_views/compare_committed.md", "build/reports/compare.md",
-                    numeric=True)
-        # planted: INV_X1's delay (column 5: ours / kit (ratio))
-        planted_tolerance("compare", "build/test_views/compare_committed.md", "build/reports/compare.md",
-                          lambda t: t.startswith("| INV_X1 |"), column=5)
-    else:
-        say(False, "compare_md_equal", "docs/compare.md or build/reports/compare.md missing (run make)")
+    committed_table = "build/test_views/compare_committed.md"
+    if os.path.exists("docs/compare.md"):
+        open(committed_table, "w").write(read("docs/compare.md").split(notes)[0].rstrip() + "\n")
+    elif os.path.exists(committed_table):
+        os.remove(committed_table)
+    check_equal("compare_md_equal", committed_table, "build/reports/compare.md", numeric=True)
+    # planted: INV_X1's delay (column 5: ours / kit (ratio))
+    planted_tolerance("compare", committed_table, "build/reports/compare.md",
+                      lambda t: t.startswith("| INV_X1 |"), column=5)
     for k in CORNERS:
         check_equal(f"lib_equal_{k}", LIB[k], f"{BV}/yarq_{k}.lib")
     # the tolerance is REL_TOL and no more, on each side; a changed word is a difference
@@ -340,26 +630,25 @@ def main():
         "lib_equal_tolerance_edges", f"lines_match_numeric is not {REL_TOL:.1%} on both sides")
     planted_lib_regen(LIB[CORNERS[0]])
     # LEF pins against GDS, and the planted pin move
-    if os.path.exists("lib/yarq.lef"):
-        text = read("lib/yarq.lef")
-        probs = lef_vs_gds(text, cells)
-        say(not probs, "lef_pins_on_gds", "; ".join(probs[:3]))
-        m = re.search(r"(PIN (\w+)\n(?:(?!END).*\n)*?\s+PORT\n\s+LAYER Metal1 ;\n\s+RECT )([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)",
-                      text)
-        if m:
-            y0, y1 = float(m.group(4)) + 0.42, float(m.group(6)) + 0.42
-            bad = text[:m.start()] + m.group(1) + f"{m.group(3)} {y0:.3f} {m.group(5)} {y1:.3f}" + text[m.end():]
-            caught = lef_vs_gds(bad, cells)
-            say(bool(caught) and bad != text, "planted_lef_pin_moved",
-                f"pin {m.group(2)} moved 0.42 um up in a copy was not detected")
-        else:
-            say(False, "planted_lef_pin_moved", "no signal pin found to move")
+    judge_lef_pins("lib/yarq.lef", cells)
+    text = read_or_none("lib/yarq.lef") or ""
+    m = re.search(r"(PIN (\w+)\n(?:(?!END).*\n)*?\s+PORT\n\s+LAYER Metal1 ;\n\s+RECT )([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)",
+                  text)
+    if m:
+        y0, y1 = float(m.group(4)) + 0.42, float(m.group(6)) + 0.42
+        bad = text[:m.start()] + m.group(1) + f"{m.group(3)} {y0:.3f} {m.group(5)} {y1:.3f}" + text[m.end():]
+        caught = lef_vs_gds(bad, cells)
+        say(bool(caught) and bad != text, "planted_lef_pin_moved",
+            f"pin {m.group(2)} moved 0.42 um up in a copy was not detected")
+    else:
+        say(False, "planted_lef_pin_moved", "no signal pin found to move")
     # Liberty: re-simulate one arc per cell; planted halved delay
     libs = {}
     for k in CORNERS:
         try:
             libs[k] = LP.parse(read(LIB[k]))
         except (OSError, ValueError, IndexError) as e:
+            libs[k] = None
             say(False, f"lib_parse_{k}", f"{LIB[k]}: {e}")
     typ = libs.get("typ_1p20V_25C")
     first_logic = None
@@ -367,17 +656,14 @@ def main():
         cc = ci.load(c)
         if not cc.arcs():
             continue
-        if typ is None:
-            say(False, f"resim_{c}", "no typical Liberty")
-            continue
         try:
             arc, r, f = resim(c)
-            bad = resim_compare(typ, c, arc, r, f)
-            say(not bad, f"resim_{c}", "; ".join(bad))
-            if first_logic is None:
-                first_logic = (c, arc, r, f)
         except (B.SimError, KeyError, IndexError) as e:
             say(False, f"resim_{c}", str(e))
+            continue
+        judge_resim(typ, c, arc, r, f)
+        if first_logic is None:
+            first_logic = (c, arc, r, f)
     if first_logic and typ is not None:
         c, arc, r, f = first_logic
         text = read(LIB["typ_1p20V_25C"])
@@ -400,38 +686,21 @@ def main():
             if os.path.exists(f"{BV}/yarq_typ_1p20V_25C.lib") else False
         say(caught_resim and caught_equal, "planted_lib_delay_halved",
             f"halved {c} cell_rise in a copy: resim caught={caught_resim}, equality caught={caught_equal}")
+    else:
+        say(False, "planted_lib_delay_halved", "no re-simulated arc or no typical Liberty to plant in")
     # OpenSTA
     for k in CORNERS:
-        if k in libs:
-            bad = sta(LIB[k], cells)
-            say(not bad, f"sta_reads_{k}", "; ".join(bad[:3]))
+        judge_sta(k, LIB[k], cells)
     # Verilog arcs == Liberty arcs; coverage
-    if os.path.exists("lib/yarq.v") and typ is not None:
-        va, la = verilog_arcs(read("lib/yarq.v")), liberty_arcs(typ)
-        say(va == la, "verilog_arcs_match_liberty",
-            f"only in Verilog: {sorted(va - la)[:3]}, only in Liberty: {sorted(la - va)[:3]}")
-    missing = []
-    for c in cells:
-        if f"MACRO {c}\n" not in read("lib/yarq.lef") if os.path.exists("lib/yarq.lef") else True:
-            missing.append(f"{c}: LEF")
-        for k, l in libs.items():
-            if not l.sub("cell", c):
-                missing.append(f"{c}: Liberty {k}")
-        if not os.path.exists("lib/yarq.v") or not re.search(rf"module {c} ", read("lib/yarq.v")):
-            missing.append(f"{c}: Verilog")
-        if not os.path.exists("lib/yarq.cdl") or f".SUBCKT {c} " not in read("lib/yarq.cdl"):
-            missing.append(f"{c}: CDL")
-        if not os.path.exists(f"docs/datasheets/{c}.md") or not os.path.exists(f"docs/datasheets/img/{c}.png"):
-            missing.append(f"{c}: datasheet")
-    say(not missing, "views_cover_all_cells", ", ".join(missing[:6]))
+    judge_verilog_arcs("lib/yarq.v", typ)
+    judge_cover(cells, "lib/yarq.lef", libs, "lib/yarq.v", "lib/yarq.cdl", "docs/datasheets")
     for k in ("typ_1p20V_25C", "slow_1p08V_125C"):
-        rep = f"build/reports/functional_{k}.txt"
-        if not os.path.exists(rep):
-            say(False, f"functional_{k}", f"{rep} missing (run make)")
-            continue
-        lines = {l.split()[0]: l for l in read(rep).splitlines() if l.strip()}
-        bad = [lines.get(c, f"{c}: not checked") for c in cells if " PASS " not in lines.get(c, "")]
-        say(not bad, f"functional_{k}", "; ".join(bad[:3]))
+        judge_functional(f"build/reports/functional_{k}.txt", k, cells)
+    planted_functional(cells)
+    try:
+        input_cases(cells, libs, first_logic)
+    except (damage.Unchanged, OSError, ValueError, StopIteration) as e:
+        say(False, "input_cases", f"a damaged copy could not be made ({type(e).__name__}: {e})")
 
 
 if __name__ == "__main__":

@@ -26,6 +26,9 @@
   for real: ngspice re-runs only INV_X1 at the typical corner, the limit corner's plan is empty and runs
   nothing, the written file keeps every other group byte for byte, its INV_X1 group is current again and
   within the regeneration tolerance of the committed one, and the edited number is not.
+- input_keys_current_* / input_regen_*: the suite's own judges (keys_current on one corner, the
+  regeneration comparison of scripts/lib_regen.py) on removed and garbled copies of their input, written
+  in build/test_keys/inputs (tests/lib/damage.py): each must fail naming the cell or file.
 """
 import json
 import os
@@ -36,7 +39,8 @@ import sys
 import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-sys.path[:0] = [os.path.join(ROOT, "char"), os.path.join(ROOT, "scripts")]
+sys.path[:0] = [os.path.join(ROOT, "char"), os.path.join(ROOT, "scripts"), os.path.join(ROOT, "tests", "lib")]
+import damage  # noqa: E402
 import keys as K  # noqa: E402
 import settings as S  # noqa: E402
 import yarqkit as yk  # noqa: E402
@@ -82,22 +86,41 @@ def copy_kit(dest):
 
 def run(root, args, env=None):
     e = dict(os.environ, **(env or {}))
-    e.pop("YARQ_EXTRACT", None)
     return subprocess.run([PY, os.path.join(root, "char", "keys.py")] + args, capture_output=True, text=True, env=e)
 
 
 def dry_run(root, env=None):
     """{(cell, corner)} the copy's dry run lists, or a string saying why it did not run."""
     r = run(root, ["dry-run"], env)
-    if r.returncode != 0:
-        return f"keys.py dry-run exited {r.returncode}: {(r.stderr or r.stdout).strip()[-200:]}"
+    return parse_dry_run(r.stdout, r.stderr, r.returncode)
+
+
+def parse_dry_run(stdout, stderr, returncode):
+    """{(cell, corner)} of a dry run's output ('CELL CORNER why' lines), or a string saying what is wrong:
+    a non-zero exit or a line that does not parse."""
+    if returncode != 0:
+        return f"keys.py dry-run exited {returncode}: {(stderr or stdout).strip()[-200:]}"
     out = set()
-    for line in r.stdout.splitlines():
+    for line in stdout.splitlines():
         w = line.split()
         if len(w) < 3 or w[1] not in CORNERS:
             return f"unparsed line '{line}'"
         out.add((w[0], w[1]))
     return out
+
+
+def judge_dry_run(name, stdout, stderr, returncode, want):
+    """select_<kind> on one dry run's output: exactly the cell-corners want."""
+    return expect(name, parse_dry_run(stdout, stderr, returncode), want)
+
+
+def judge_characterise(root, corner, plan):
+    """characterise.py --plan on a plan file: False after a FAIL line when it stops (no ngspice runs for a
+    plan it refuses)."""
+    out = os.path.join(WORK, "inputs", f"plan_{corner}.json")
+    r = subprocess.run([PY, os.path.join(root, "char", "characterise.py"), corner, out, "--plan", plan],
+                       capture_output=True, text=True)
+    return say(r.returncode == 0, "rerun_characterise_plan", f"exit {r.returncode}: {r.stderr.strip()[-200:]}")
 
 
 def expect(name, got, want):
@@ -139,23 +162,96 @@ def check_lines(root):
     return r.returncode, lines
 
 
+def judge_keys(corner, cells, kit, lib_dir=None):
+    """keys_current_<corner>: every group of lib_dir/yarq_<corner>.lib current (char/keys.py check); one
+    FAIL line per group that is not (the first names the cell and why). False when any is not."""
+    name = f"keys_current_{corner}"
+    try:
+        bad = K.check([corner], cells, kit, lib_dir)
+    except K.KeyError_ as e:
+        return say(False, name, str(e))
+    for line in bad[:12]:
+        print(f"FAIL {name}: {line}")
+    if len(bad) > 12:
+        print(f"  ... and {len(bad) - 12} more groups of {corner} not current")
+    return say(not bad, name, f"{len(bad)} groups not current")
+
+
+def judge_regen(old_dir, new_dir, corner):
+    """regen_<corner>: scripts/lib_regen.py's comparison of two files; False after a FAIL line naming the
+    first problem."""
+    name = f"regen_{corner}"
+    paths = [os.path.join(d, f"yarq_{corner}.lib") for d in (old_dir, new_dir)]
+    try:
+        texts = [open(p).read() for p in paths]
+        count, _, problems = lib_regen.compare(texts[0], texts[1], corner)
+    except (OSError, K.KeyError_) as e:
+        return say(False, name, f"cannot compare ({e})")
+    if not count:
+        return say(False, name, "no number compared")
+    return say(not problems, name, "; ".join(problems[:2]))
+
+
+def input_cases(cells, kit):
+    """keys_current and the regeneration comparison on removed and garbled copies of the typical file."""
+    work = os.path.join(WORK, "inputs")
+    d = lambda name: os.path.join(work, name)  # noqa: E731
+    text = open(os.path.join(ROOT, "lib", f"yarq_{TYP}.lib")).read()
+    w = lambda name, t: os.path.dirname(damage.write(d(name), f"yarq_{TYP}.lib", t))  # noqa: E731
+    ex = damage.expect_fail
+    ex("input_keys_current_lib_removed", judge_keys, TYP, cells, kit, d("removed"),
+       expect=rf"yarq_{TYP}\.lib missing")
+    ex("input_keys_current_truncated", judge_keys, TYP, cells, kit, w("truncated", damage.truncated(text)),
+       expect=rf"{TYP}: no group in the committed Liberty")
+    ex("input_keys_current_group_deleted", judge_keys, TYP, cells, kit,
+       w("group_deleted", damage.section_deleted(text, r"^  cell \(INV_X1\) \{", r"^  cell \(")),
+       expect=rf"INV_X1 {TYP}: no group in the committed Liberty")
+    garbled = damage.word_changed(text[text.index("  cell (NAND2_X1) {"):], r"^    /\* yarq key ", "text", "txt")
+    ex("input_keys_current_key_word_changed", judge_keys, TYP, cells, kit,
+       w("key_word_changed", text[:text.index("  cell (NAND2_X1) {")] + garbled),
+       expect=rf"NAND2_X1 {TYP}: key garbled")
+    for k in (LIMIT, OTHER):
+        ex(f"input_keys_current_{k}_lib_removed", judge_keys, k, cells, kit, d("removed"),
+           expect=rf"yarq_{k}\.lib missing")
+    lib = os.path.join(ROOT, "lib")
+    ex("input_regen_removed", judge_regen, lib, d("removed"), TYP, expect=r"cannot compare")
+    ex("input_regen_truncated", judge_regen, lib, d("truncated"), TYP, expect=r"only in the old file")
+    ex("input_regen_group_deleted", judge_regen, lib, d("group_deleted"), TYP, expect=r"INV_X1 only in the old")
+    ex("input_regen_rise_to_fall", judge_regen, lib,
+       w("rise_to_fall", damage.word_changed(text, r"^\s+cell_rise \(", "cell_rise", "cell_fall")), TYP,
+       expect=r"line \d+: 'cell_rise .*' against 'cell_fall")
+    # the dry run's output as select_* reads it: a corner name garbled, a non-zero exit
+    listing = f"INV_X1 {TYP} stale: input netlist changed\nINV_X1 {LIMIT} stale: input netlist changed\n"
+    judge_dry_run("select_dry_run_parse", listing, "", 0, {("INV_X1", TYP), ("INV_X1", LIMIT)})
+    ex("input_select_dry_run_corner_garbled", judge_dry_run, "select_dry_run_parse",
+       damage.word_changed(listing, "^INV_X1", TYP, "typ_1p2V_25C"), "", 0, {("INV_X1", TYP), ("INV_X1", LIMIT)},
+       expect=r"unparsed line 'INV_X1 typ_1p2V_25C")
+    ex("input_select_dry_run_exit", judge_dry_run, "select_dry_run_parse", "", "keys: build/extract/INV_X1.spice: "
+       "unreadable (No such file or directory)", 1, set(), expect=r"dry-run exited 1: keys: .*INV_X1\.spice")
+    # the re-run's plan: removed, and naming a cell without a recipe (characterise.py stops before ngspice)
+    ex("input_rerun_plan_removed", judge_characterise, ROOT, TYP, os.path.join(d("removed"), "plan.txt"),
+       expect=r"plan\.txt: unreadable plan")
+    plan = damage.write(work, "plan_garbled.txt", damage.word_changed(f"INV_X1 {'0' * 16} stale\n", "^INV_X1",
+                                                                      "INV_X1", "INV_X9"))
+    ex("input_rerun_plan_garbled", judge_characterise, ROOT, TYP, plan,
+       expect=r"plan names 'INV_X9', which has no recipe")
+
+
 def main():
     cells = K.ci.all_cells()
     everything = {(c, k) for c in cells for k in CORNERS}
     try:
         kit = K.Kit()
-        bad = K.check(CORNERS, cells, kit)
     except K.KeyError_ as e:
         for k in CORNERS:
             say(False, f"keys_current_{k}", str(e))
         return
     for k in CORNERS:
-        mine = [b for b in bad if b.split(":")[0].split()[-1] == k]
-        say(not mine, f"keys_current_{k}", f"{len(mine)} groups not current")
-        for line in mine[:12]:
-            print(f"FAIL keys_current_{k}: {line}")
-        if len(mine) > 12:
-            print(f"  ... and {len(mine) - 12} more groups of {k} not current")
+        judge_keys(k, cells, kit)
+    try:
+        input_cases(cells, kit)
+    except (damage.Unchanged, OSError, ValueError) as e:
+        say(False, "input_cases", f"a damaged copy could not be made ({type(e).__name__}: {e})")
     os.makedirs(WORK, exist_ok=True)
     tmp = tempfile.mkdtemp(dir=WORK)
     root = copy_inputs(os.path.join(tmp, "repo"))
@@ -286,7 +382,6 @@ def rerun(root, edited):
     chardir = os.path.join(root, "build", "char")
     plans = {k: os.path.join(chardir, f"plan_{k}.txt") for k in (TYP, LIMIT)}
     env = dict(os.environ, YARQ_JOBS="1")
-    env.pop("YARQ_EXTRACT", None)
     for k, p in plans.items():
         r = subprocess.run([PY, os.path.join(root, "char", "keys.py"), "plan", k, p], capture_output=True,
                            text=True, env=env)

@@ -260,8 +260,10 @@ def event_values(r, e, vdd, leak, inputs):
     if abs(v1 - want) > SETTLE * vdd:
         return f"output not settled at the window end ({v1:.4g} V, rail {want:.3g} V)"
     final = dict(r["stateval"], **{r["pin"]: 1 - e})
-    il = leak.get(skey({k: final[k] for k in inputs})) if leak else None
-    il = il or 0.0
+    st = skey({k: final[k] for k in inputs})
+    il = leak.get(st) if leak else None
+    if il is None:
+        return f"no leakage operating point for the state after the edge ({st}): its energy cannot be judged"
     energy = -vdd * (qs - il * SIM.WIN)           # supply energy minus leakage over the window
     # Diagnostic only: the same with the window's last-ns supply current taken as the leakage (equal to
     # `energy` once the cell has settled; differs where an internal node still drifts at the window end).
@@ -296,7 +298,7 @@ def compare(lib, corner, results, ports):
             R.bad(cname, f"Liberty pins {sorted(cell['pins'])} vs netlist ports {ports[cname]}")
             continue
         for log in res.get(cname, {}).get("failed", []):
-            R.bad(cname, f"ngspice reported a failed run (log {log})")
+            R.bad(cname, f"ngspice run failed ({log})")
         _compare_leakage(R, cell, res.get(cname, {}).get("leak", {}))
         ev = events_of(res, cname)
         caps = {p: {"rise": [], "fall": []} for p in cell["inputs"]}
@@ -416,6 +418,7 @@ def _compare_arc(R, cname, cell, out, p, sens, arc, pwarc, ev, vdd, caps, leak):
                              f"{_g(libv * 1e9)} ns (ratio {val / libv:.3f}, tolerance {pct(TOL[qty])})")
         for d, kind in ((1, "rise_power"), (-1, "fall_power")):
             if not energy[d]:
+                R.bad(cname, f"{label} {kind}{at}: no simulated event of this direction to judge it by")
                 continue
             t = pwarc["tables"][kind]
             libv = t.values[i][j]
@@ -458,7 +461,9 @@ def _compare_pin(R, cname, pin, caps, last_slew):
             R.bad(cname, f"pin {name} {d}_capacitance: {len(out)} samples outside the range ({_g(rng[0] * 1e12)}, "
                          f"{_g(rng[1] * 1e12)}) pF +- {pct(TOL['pincap'])}, e.g. {_g(out[0] * 1e12)}")
     c = pin["cap"].get("capacitance")
-    if c is not None and len(means) == 2:
+    if c is None:
+        R.bad(cname, f"pin {name}: no capacitance")
+    elif len(means) == 2:
         m = (means["rise"] + means["fall"]) / 2
         if not _within(m, c, TOL["pincap"]):
             R.bad(cname, f"pin {name} capacitance: bench {_g(m * 1e12)} pF, Liberty {_g(c * 1e12)} pF")
@@ -523,10 +528,12 @@ def _compare_maxcap(R, cname, cell, out, ev):
     transition there must be within max_transition (+ tolerance)."""
     pin = cell["pins"][out]
     if not pin["timing"] or "max_cap" not in pin:
-        return
+        return  # no arc: nothing to drive; no max_capacitance: _check_maxcap_range reports it
     t = pin["timing"][0]["tables"].get("rise_transition")
     mts = [cell["pins"][p].get("max_tr") for p in cell["inputs"]]
     if t is None or not mts or None in mts:
+        R.bad(cname, f"output {out}: max_capacitance not judged: " + (
+            "no rise_transition table" if t is None else "an input without max_transition"))
         return
     mt = min(mts)
     samples = {}
@@ -536,15 +543,22 @@ def _compare_maxcap(R, cname, cell, out, ev):
         for e in (0, 1):
             v = r["events"][e]
             if v is None or v[2] is None:
+                R.bad(cname, f"output {out}: max_capacitance run {r['pin']} state {r['state']} load "
+                             f"{_g(r['load'] * 1e12)} pF edge {e}: no transition measured")
                 continue
             samples.setdefault((r["pin"], r["state"], e), []).append((r["load"], v[2] * R.derate))
     est = None
     for key, pts in samples.items():
         pts = sorted(set(pts))
         if len(pts) < 2:
+            R.bad(cname, f"output {out}: max_capacitance {key[0]} state {key[1]} edge {key[2]}: "
+                         f"{len(pts)} of the 2 loads measured")
             continue
         (l1, t1), (l2, t2) = pts[-2], pts[-1]
         if t2 <= t1:
+            R.bad(cname, f"output {out}: max_capacitance {key[0]} state {key[1]} edge {key[2]}: transition "
+                         f"{_g(t2 * 1e9)} ns at {_g(l2 * 1e12)} pF not above {_g(t1 * 1e9)} ns at "
+                         f"{_g(l1 * 1e12)} pF")
             continue
         x = l1 + (mt - t1) * (l2 - l1) / (t2 - t1)
         if est is None or x < est[0]:
@@ -571,7 +585,10 @@ def cross(libs):
     point, and one max_capacitance per output in every file. libs: {corner: Lib}. Returns {name: [bad]}."""
     bad = {"corner_order": [], "maxcap_same": []}
     order = ["slow_1p08V_125C", "typ_1p20V_25C", "fast_1p32V_m40C"]
-    if any(c not in libs for c in order):
+    absent = [c for c in order if c not in libs]
+    if absent:
+        for k in bad:
+            bad[k].append(f"no Liberty file of corner {', '.join(absent)}")
         return bad
     s = libs[order[0]]
     for cname, cell in sorted(s.cells.items()):
@@ -592,6 +609,8 @@ def cross(libs):
                 for kind in LB.TIMING_TABLES:
                     ts = [a["tables"].get(kind) for a in [arc] + others]
                     if None in ts:
+                        bad["corner_order"].append(f"{cname} {arc['related']}->{out} {kind}: missing in "
+                                                   + ", ".join(c for c, t in zip(order, ts) if t is None))
                         continue
                     if any(t.slews != ts[0].slews or t.loads != ts[0].loads for t in ts):
                         bad["corner_order"].append(f"{cname} {arc['related']}->{out} {kind}: indices differ "

@@ -25,9 +25,9 @@ WIN = 25e-9    # event window: second edge at T0 + WIN, end at T0 + 2 * WIN
 # Time-step control (docs/verify.md, "Settings"): truncation-error control with a charge floor (chgtol)
 # below the charge of a 1 fF node, so light loads are held to reltol too; trtol 0.3 keeps the small
 # short-circuit energies of slow ramps within about 1 % of a tight run; maximum step 0.5 ns.
-# The two environment variables exist for accuracy measurements only.
-OPTIONS = os.environ.get("VERIFY_SPICE_OPTIONS", "reltol=1e-4 chgtol=1e-17 abstol=1e-14 trtol=0.3")
-TMAX = float(os.environ.get("VERIFY_TMAX", "0.5e-9"))
+# No environment variable changes them: an accuracy study edits them in a copy of tests/verify.
+OPTIONS = "reltol=1e-4 chgtol=1e-17 abstol=1e-14 trtol=0.3"
+TMAX = 0.5e-9
 # Meter: v(meter) = GAIN * charge / CM (1e3 V per pC); a parallel 1e12 ohm gives it a DC path for the
 # operating point (time constant 1 s, 5e-8 of droop over a run); .ic starts it at 0 V in every transient.
 GAIN, CM = 1e3, 1e-12
@@ -133,10 +133,46 @@ _E = re.compile(r"^@E (\d+) (\d+) " + " ".join([_NUM] * 8) + r"\s*$")
 _L = re.compile(r"^@L (\d+) " + _NUM + r"\s*$")
 
 
+# A line of ngspice's output that reports an error. None of these words occurs in a clean run of the
+# bench's decks; every ngspice error message holds one ('Error:', 'fatal error', a measure that
+# '... failed!', 'Simulation interrupted', 'aborted', 'Timestep too small').
+ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|\bfailed\b|\binterrupted\b|\baborted\b|timestep too small", re.I)
+
+
+def judge_output(stdout, stderr, returncode):
+    """What run() reads from one ngspice output: (events, leak, failure or None). The failure names the
+    first thing wrong: a non-zero exit, an error line, a result line ('@E' / '@L') that does not parse,
+    or no result at all."""
+    events, leak, unparsed = {}, {}, []
+    for line in stdout.splitlines():
+        t = line.strip()
+        m = _E.match(t)
+        if m:
+            events[(int(m.group(1)), int(m.group(2)))] = [float(x) if x else None for x in m.groups()[2:]]
+            continue
+        m = _L.match(t)
+        if m and m.group(2):
+            leak[int(m.group(1))] = float(m.group(2))
+        elif t.startswith(("@E", "@L")):
+            unparsed.append(t)
+    errors = [l.strip() for l in (stdout + "\n" + stderr).splitlines() if ERROR_LINE.search(l)]
+    why = None
+    if returncode != 0:
+        why = f"ngspice exited {returncode}"
+    elif errors:
+        why = f"{len(errors)} error line(s), first: {errors[0][:120]}"
+    elif unparsed:
+        why = f"{len(unparsed)} result line(s) not understood, first: {unparsed[0][:120]}"
+    elif not events and not leak:
+        why = "no result line"
+    return events, leak, why
+
+
 def run(deck, workdir, tag):
     """Run one deck (ngspice -b, one thread) beside the kit .spiceinit; returns (events, leak, seconds,
-    log path if ngspice reported a failure): events {(run, edge): [dir, delay, trans, qsup, qin, v0, v1]}
-    (None where a measure failed), leak {k: supply current, A}."""
+    failure: None, or 'log PATH: what' when ngspice exited non-zero, printed an error line or a result line
+    that does not parse): events {(run, edge): [dir, delay, trans, qsup, qin, v0, v1]} (None where a
+    measure failed), leak {k: supply current, A}. The comparison reports every failure on its cell."""
     os.makedirs(workdir, exist_ok=True)
     init = open(KIT_INIT).read() + "\nset num_threads=1\n"
     ipath = os.path.join(workdir, ".spiceinit")
@@ -149,23 +185,18 @@ def run(deck, workdir, tag):
         f.write(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
     t = time.time()
-    r = subprocess.run(["ngspice", "-b", tag + ".sp"], cwd=workdir, env=env, capture_output=True, text=True)
+    try:
+        r = subprocess.run(["ngspice", "-b", tag + ".sp"], cwd=workdir, env=env, capture_output=True, text=True)
+    except OSError as e:
+        raise SimError(f"{os.path.join(workdir, tag)}.sp: ngspice cannot run ({e.strerror})") from None
     dt = time.time() - t
     log = os.path.join(workdir, tag + ".log")
     with open(log, "w") as f:
         f.write(r.stdout + "\n--- stderr\n" + r.stderr)
-    events, leak = {}, {}
-    for line in r.stdout.splitlines():
-        m = _E.match(line.strip())
-        if m:
-            events[(int(m.group(1)), int(m.group(2)))] = [float(x) if x else None for x in m.groups()[2:]]
-            continue
-        m = _L.match(line.strip())
-        if m and m.group(2):
-            leak[int(m.group(1))] = float(m.group(2))
+    events, leak, why = judge_output(r.stdout, r.stderr, r.returncode)
     # A failed transient (e.g. "Timestep too small") leaves its measurements empty: the comparison
-    # reports those runs with this log. Only a deck that produced nothing at all stops the bench.
+    # reports those runs and this failure on the cell. Only a deck that produced nothing at all stops
+    # the bench.
     if not events and not leak:
-        raise SimError(f"{os.path.join(workdir, tag)}.sp: ngspice exited {r.returncode} without results "
-                       f"(log {log})")
-    return events, leak, dt, (log if r.returncode != 0 or "aborted" in r.stderr else None)
+        raise SimError(f"{os.path.join(workdir, tag)}.sp: {why} (log {log})")
+    return events, leak, dt, (f"log {log}: {why}" if why else None)

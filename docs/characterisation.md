@@ -52,6 +52,21 @@ stops if a CDL port is missing or if the total gate width per device model diffe
   of the cell, and a `.control` block that runs the 49 points of the table one after another (`alter` of
   the input PWL and of the load capacitor, `tran`, `meas`, `destroy all`). Each run gets the time steps
   its own load needs, and the kit models are loaded once per deck (about 0.1 s a process).
+  `characterise.py CORNER OUT.json [--extract DIR] [--work DIR] [CELL... | --plan PLAN]`: the options name
+  only where the netlists are read (default `build/extract`) and where decks and logs go (default
+  `build/char/work`); `YARQ_JOBS` only how many decks run at once. No environment variable chooses what
+  is computed.
+- ngspice errors stop the run (`char/bench.py` `run`): a deck whose ngspice exits non-zero, prints an
+  error line or prints no result stops the characterisation with one line naming the deck and its log.
+  An error line is one holding `error`, `fatal`, `failed`, `interrupted`, `aborted` or `timestep too
+  small` (any case): every ngspice error message seen holds one of them (`Error: unknown subckt`, `Error:
+  Could not find include file`, `Error: measure ... out of interval` with `meas ... failed!`, `fatal
+  error`, `Simulation interrupted`), and no log of a clean run of every cell at every corner
+  (`build/char/work`, `build/char/functional`, `build/char/compare`) holds any: they hold `Note:` lines
+  (gmin stepping, `.control` runs) and, in four of the 222 leakage decks (AND8_X1 and NAND8_X1 at slow), `Warning: singular
+  matrix: check node ...`, which ngspice resolves by gmin stepping in the same run. Before, an error was
+  ignored whenever any measurement had parsed. A missing measurement (`need`), an output that has not
+  settled, a table point without a value or a missing table also stop the run, naming the cell.
 - Time step: ngspice's truncation-error control, `.option reltol=1e-3` and `.option trtol=0.05`
   (reltol x trtol = 5e-5, against 7e-4 with ngspice's defaults), maximum step 1 ns, the input ramps as
   plain two-corner PWL edges. The header keeps `reltol=1e-4` for the functional check; the later option
@@ -88,7 +103,8 @@ stops if a CDL port is missing or if the total gate width per device model diffe
 - Input pin capacitance: charge drawn from the input source over the edge / VDD, averaged over every
   simulated point and side state of every arc from the pin (rise and fall separately; min/max as
   `*_capacitance_range`).
-- Leakage per input state: the supply current at DC inputs, times VDD (pW; below 1 fW written as 0), one
+- Leakage per input state: the supply current at DC inputs, times VDD (pW; TAP and FILL, which have no
+  device, draw exactly 0; a cell with devices below 1 fW, or giving current back, stops the run), one
   copy per state, 16 states per deck (AND8_X1's 256 states: 16 decks, so the cores share them), from a DC
   operating point (`op` in a `.control` block; issue 16). Before, each deck ran a 50 ns transient and took
   the mean over its last 5 ns: the inputs are held from time 0, so that transient stayed at the operating
@@ -111,7 +127,9 @@ stops if a CDL port is missing or if the total gate width per device model diffe
   its max_capacitance therefore drives its fanout inside the fanout's tables at every corner
   (`tests/suites/52_limits.py` checks every output at every corner, and that the slow-corner limit is the
   crossing itself, not a smaller number; a copy with one limit raised to 0.3 pF where that breaks
-  max_transition must fail). Before, every output said 0.3 pF and 45 slow-corner transition tables of 10
+  max_transition must fail; every output of every recipe with arcs must be in each file, and a missing
+  cell, output, transition table or max_capacitance, a truncated table or an absent corner fails naming
+  it, each shown by a removed or garbled copy, `input_limits_*`). Before, every output said 0.3 pF and 45 slow-corner transition tables of 10
   X1 cells went past 2.5074 ns there (NAND3_X1 C->Y fall 3.94 ns).
 
 ### Run time and accuracy (24 cells, 2 cores)
@@ -313,7 +331,11 @@ text digest (edited by hand), or has any input changed; `char/characterise.py --
 those (none: no ngspice run), and `char/liberty.py` writes the file from the new groups and the committed
 groups of every other cell, kept byte for byte. With nothing changed the written file equals the committed
 one. `make lib` commits new groups. `make recharacterise` lists every cell at every corner and so re-runs
-everything from nothing. `char/keys.py dry-run` lists what `make` would re-run and why, and writes nothing.
+everything from nothing. A plan file is rewritten only when its cells or their keys change, not when only
+the reason does: the `make lib` after `make recharacterise` plans every cell again (stale against `lib/`),
+with the keys just characterised, and so runs no ngspice (measured after this change's full run; before
+it, the plans were compared as whole text, so the new reasons alone rewrote them and, by the rules in
+mk/views.mk, `make lib` would have characterised everything a second time). `char/keys.py dry-run` lists what `make` would re-run and why, and writes nothing.
 
 What one change reaches: a cell's netlist, recipe pins/functions or area: that cell at every corner; a
 corner's entry in `settings.CORNERS`, its section of cornerMOSlv.lib: every cell at that corner, and for
@@ -336,7 +358,14 @@ check fails on exactly that cell and corner (or file); a missing netlist stops t
 line naming the file. One real re-run: on the copy with the edited number, the plans list INV_X1 at typ
 and nothing at the limit corner, characterise.py runs INV_X1's decks only (no ngspice at the limit
 corner), and the written file keeps every other group byte for byte, its INV_X1 group is current again and
-within 0.5 % of the committed one, while the edited number is not.
+within 0.5 % of the committed one, while the edited number is not. The suite's own judges on removed and
+garbled copies (`input_*`, `tests/lib/damage.py`, in `build/test_keys/inputs`) must fail naming what is
+missing: `keys_current` with each corner's file removed, the typical file cut short, INV_X1's group
+deleted and the word `text` of NAND2_X1's key comment changed; the regeneration comparison
+(`scripts/lib_regen.py`, which also fails when no number was compared) with the new file removed, cut
+short, INV_X1's group deleted and `cell_rise` changed to `cell_fall`; the dry run's reading with a corner
+name garbled and with a non-zero exit; `characterise.py --plan` with the plan removed and naming a cell
+without a recipe.
 
 ## Open points
 
@@ -345,7 +374,10 @@ within 0.5 % of the committed one, while the edited number is not.
   1180 + 1076 + 1100 s on two cores beside two CI runs (59 min 24 s). One corner after the
   other, as many ngspice processes at a time as `make` has jobs (JOBS, default nproc: YARQ_JOBS); a line
   `characterise CORNER: k/N cells, E s` at most every 30 s while it runs. A run with every key current
-  starts no ngspice (`characterise CORNER: 0 cells`).
+  starts no ngspice (`characterise CORNER: 0 cells`). The full run after the change that made ngspice
+  errors stop the run (`make recharacterise` on four cores, `taskset -c 4-7`, YARQ_JOBS=4, other jobs on
+  the host's other cores): 775 + 508 + 480 s, 29 min 27 s for the target; `scripts/lib_regen.py lib
+  build/views`: 46 813 numbers a corner, largest deviation 0.000 % (only the key comments changed).
 - `lib/` at the commit before this change was regenerated with an intermediate state of this work (trtol
   0.1, one deck per slew row, a charge meter on the supply only): a supply charge from the meter minus a
   load charge from `.meas integ` puts some rise_power entries at 300 fF up to about 9 % off (measured on
@@ -363,7 +395,11 @@ truth table of the recipe function (the same expression `lib/yarq.v` assigns) is
 where it is 0. TIEHI/TIELO: output loaded by 100 fF and 100 kOhm to the opposite rail must stay within
 0.1 VDD of its rail. TAP/FILL (no function): DC test - no device in the extracted netlist and, with VDD
 applied, the supply current is below 1 pA (rails not shorted). Reports:
-`build/reports/functional_<corner>.txt`.
+`build/reports/functional_<corner>.txt`, one `CELL CORNER PASS|FAIL detail` line a cell and a closing
+`END functional CORNER: N cells, K failed` line. A failing cell fails `make` (mk/views.mk): the report is
+moved to `functional_<corner>.failed.txt`, so the next `make` runs the check again and
+`tests/suites/50_views.py` finds no report and names the failed one; a run that cannot finish (an ngspice
+error, a missing netlist) writes no report. Before, `|| test -s` let any written report through make.
 
 ## Views
 
@@ -397,3 +433,21 @@ applied, the supply current is below 1 pA (rails not shorted). Reports:
 - Planted faults: `planted_lef_pin_moved` (a pin rectangle moved 0.42 um in a copy of the LEF must fail
   the pin check) and `planted_lib_delay_halved` (one cell_rise entry halved in a copy of the typ Liberty
   must fail both the 10 % re-simulation comparison and the equality check).
+- `planted_functional_inverted`: `char/functional.py` from a shadow copy of the repository with
+  `tests/patches/ch_functional_inverted.patch` (a deliberate test bug: each output compared with the
+  inverse of its truth table; `tests/lib/patching.py`), run on INV_X1 and NAND2_X1 at typ with its decks
+  and report in the suite's folder, must exit 1, report both cells FAIL with the count line `2 cells, 2
+  failed`, and the `functional_<corner>` judge must fail on that report.
+- Removed and garbled inputs (`input_<check>_<how>`, `tests/lib/damage.py`, copies in
+  `build/test_views/inputs`): each check above run on its input removed and on a garbled copy must fail
+  naming what is missing: the regenerated LEF, Verilog, CDL and compare.md removed and truncated; each
+  corner's Liberty removed and with `cell_rise` changed to `cell_fall` on one line; the datasheets with a
+  Liberty removed, INV_X1's group deleted, the committed sheet removed; the LEF check with the file
+  removed, INV_X1's MACRO deleted, one RECT of its pin A deleted; the re-simulation against no Liberty and
+  against one whose `cell_rise` of the arc is renamed; OpenSTA on a removed and a truncated Liberty; the
+  Verilog arcs with the file removed and one specify line deleted; the coverage with the CDL removed and a
+  MACRO deleted; each functional report removed, cut short, with INV_X1's line deleted and with NAND2_X1's
+  PASS changed to FAIL. Two ngspice runs of a damaged re-simulation deck (`input_resim_deck_*`: the
+  `.include` of the netlist deleted, ngspice exits 1; a delay measurement's threshold set out of reach,
+  ngspice exits 0 and prints `Error: measure ...`) must stop `char/bench.py` `run` with one line naming
+  the deck and its log.

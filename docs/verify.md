@@ -25,6 +25,14 @@ Bad input stops the bench with one line, e.g.
 `FAIL verify_input: lib/yarq_slow_1p08V_125C.lib: line 300: unclosed '(' after pin`,
 `FAIL verify_input: lib/yarq_fast_1p32V_m40C.lib: unknown corner 'yarq_ff_0p9V_0C' (known: ...)`.
 
+Nothing the bench cannot judge is passed over: a cell of `cells/*.stick` without a group in a file
+(`verify_cells_<corner>`), a missing table, `capacitance`, `max_transition`, leakage operating point or
+simulated event, a corner's file absent from the cross-file checks, or a table missing in one file of
+the three is a failure naming the cell, pin, table or corner. An ngspice run that exits non-zero, prints
+an error line (one holding `error`, `fatal`, `failed`, `interrupted`, `aborted` or `timestep too small`:
+no clean log of the bench holds any of them) or a result line (`@E`, `@L`) that does not parse fails its
+cell with the log named; a deck that prints no result at all stops the bench.
+
 ## What is checked
 
 For every cell, corner, arc (related pin -> output, from the Liberty) and **every sensitising state** of
@@ -47,8 +55,9 @@ last `[6][6]` index pair (slew index_1, load index_2 of the arc's own tables):
 | operating point | `nom_voltage` / `nom_temperature` match the corner name (1p20V_25C = 1.20 V, 25 C) |
 
 Output: one `PASS/FAIL verify_<corner>_<CELL>` line per cell and corner (a FAIL lists the first problems),
-`verify_corner_order_slow_typ_fast`, `verify_maxcap_same_in_every_file`, an indented summary of the
-ratios, the run time, and one line per planted fault. The measured numbers are kept in
+`verify_cells_<corner>`, `verify_corner_order_slow_typ_fast`, `verify_maxcap_same_in_every_file`,
+`verify_ngspice_output` (one real log read as the bench reads it), an indented summary of the ratios, the
+run time, one line per planted fault, and one line per removed or garbled input (`input_verify_*`, below). The measured numbers are kept in
 `build/verify/results.json`; `tests/verify/run.py --reuse` compares again without simulating; the decks
 and ngspice logs are in `build/verify/<corner>/`.
 
@@ -91,7 +100,9 @@ over the arc's states, as the Liberty writes it); the pin capacitance on every p
 ## Settings and their accuracy
 
 `.option method=gear`, `reltol=1e-4 chgtol=1e-17 abstol=1e-14 trtol=0.3`, maximum step 0.5 ns,
-no breakpoints other than the PULSE corners.
+no breakpoints other than the PULSE corners. They are constants of `tests/verify/sim.py` (`OPTIONS`,
+`TMAX`): no environment variable changes them. The accuracy measurements below were made with other
+values; to repeat one, edit the two constants in a copy of `tests/verify` and run its `run.py`.
 
 - `chgtol=1e-17`: ngspice's truncation-error bound for a capacitor is reltol x max(|q|, chgtol). With the
   default chgtol (1e-14 C) every node below ~10 fF x 1 V - all internal nodes and the 1 fF load of the
@@ -234,6 +245,27 @@ already made (no re-simulation). Each must add a problem to the target cell (or 
 All nineteen pass (the faults are caught, the in-tolerance copies are not flagged). Energy, leakage and
 max_capacitance have planted faults far past their tolerance (max_capacitance at the first load index) but
 no just-past pair yet (issue 20).
+
+## Removed and garbled inputs
+
+Each check of the bench is also run on a removed or garbled copy of its input, written in
+`build/verify/inputs/` (the real files are never touched; `tests/lib/damage.py`), and must fail naming
+what is missing; each prints `PASS input_verify_<how>: fails as it should (<the check's first FAIL
+line>)`:
+
+| test | damaged input | must fail with |
+|---|---|---|
+| input_verify_lib_removed | a folder of the three files without the typical one | `yarq_typ_1p20V_25C.lib: cannot read` |
+| input_verify_netlist_removed | a folder of the netlists without INV_X1's | `INV_X1.spice: cannot read` |
+| input_verify_lib_truncated | the typical file cut after half its lines | `line N: unclosed ...` (or `unexpected end of file`) |
+| input_verify_cell_deleted | INV_X1's cell group deleted | `verify_cells_typ_1p20V_25C: ... no group for INV_X1` |
+| input_verify_values_row_deleted | one row of the first cell_rise table deleted | `values are not 7 x 7` |
+| input_verify_pin_capacitance_deleted | INV_X1 pin A's `capacitance` line deleted | `pin A: no capacitance` |
+| input_verify_rise_to_fall | `cell_rise` changed to `cell_fall` in the first timing group | `no cell_rise table` |
+| input_verify_leakage_deleted | the first `cell_leakage_power` line deleted | `has no cell_leakage_power` |
+| input_verify_leakage_runs_removed / timing_run_removed | INV_X1's operating points / its first timing run left out of the simulations | `leakage: operating points missing` / `no simulation at slew ...` |
+| input_verify_cross_corner_removed / cross_rise_to_fall | the cross-file checks without the typical file / with its first cell_rise renamed | `no Liberty file of corner typ_1p20V_25C` / `cell_rise: missing in typ_1p20V_25C` |
+| input_verify_ngspice_results_removed / result_garbled / error_line / exit | a real log of the run (INV_X1_Y) without its result lines / with a `0` of its first `@E` line changed to `O` / with an ngspice error line added / read as exiting 1 | `no result line` / `result line(s) not understood` / `error line` / `exited 1` |
 
 ## Runtime
 
