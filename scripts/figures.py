@@ -20,7 +20,10 @@ A figure is written as its report writes it, or with 4 significant digits (char/
 report has more; ratios ours / kit with num. A figure that two documents show is one call here, so it is
 written the same way in both. --check: each section against the committed document, every number within
 REL_TOL (0.5 %, the rule of tests/suites/50_views.py) and the text around the numbers identical.
-Missing sources fail with one line naming them (exit 2); a difference exits 1.
+Missing sources fail with one line naming them (exit 2); so does a source that cannot be used: an empty
+report, a key given twice on a line or a block on two lines of a report, a figure that is no number, a
+final.def or final.v cut short (no END DESIGN / endmodule). A difference exits 1. Sources(files=) reads
+given files in place of the repository's (the tests judge damaged copies that way).
 """
 import os
 import re
@@ -73,11 +76,28 @@ def path(p):
 
 
 # ---------------------------------------------------------------- figures and their writing
+class Text(str):
+    """A value of a report, with where it was read (for messages)."""
+
+    def __new__(cls, s, where):
+        o = str.__new__(cls, s)
+        o.where = where
+        return o
+
+
+def number(s):
+    """float(s) of a report value; SourceError naming the report and key when s is no number."""
+    if not NUM.fullmatch(str(s)):
+        raise SourceError("%s: '%s' is no number" % (getattr(s, "where", "a report value"), s))
+    return float(s)
+
+
 def fig(s):
     """A report number as every document writes it: the report's text, or 4 significant digits
     (char/liberty.py num) where the report has more."""
+    x = number(s)
     digits = s.lstrip("-").replace(".", "").lstrip("0")
-    return LIB.num(float(s)) if len(digits) > LIB.SIG else s
+    return LIB.num(x) if len(digits) > LIB.SIG else s
 
 
 def num(x):
@@ -98,25 +118,55 @@ def plain(s):
 
 
 # ---------------------------------------------------------------- sources
-def kv_lines(rel, what):
-    """[(first word, {key: text}, [other words])] of a report; '#' lines skipped."""
-    p = path(rel)
+def kv_lines(rel, what, p=None):
+    """[(first word, {key: text}, [other words])] of a report (p: the file to read, default the
+    repository's rel); '#' lines skipped. A missing or empty report, or a key given twice on one line, is a
+    SourceError naming it."""
+    p = p or path(rel)
     if not os.path.isfile(p):
         raise SourceError("%s missing (%s)" % (rel, what))
     out = []
-    for line in open(p):
+    for n, line in enumerate(open(p), 1):
         if line.startswith("#") or not line.strip():
             continue
         w = line.split()
-        out.append((w[0], dict(x.split("=", 1) for x in w[1:] if "=" in x), [x for x in w[1:] if "=" not in x]))
+        kv = {}
+        for x in w[1:]:
+            if "=" in x:
+                k, v = x.split("=", 1)
+                if k in kv:
+                    raise SourceError("%s:%d: %s= given twice" % (rel, n, k))
+                kv[k] = Text(v, "%s:%d %s=" % (rel, n, k))
+        out.append((w[0], kv, [x for x in w[1:] if "=" not in x]))
+    if not out:
+        raise SourceError("%s: no line (%s)" % (rel, what))
+    return out
+
+
+def unique(pairs):
+    """{key: {k: v}} of (key, kv) pairs; a key on two lines of a report is a SourceError naming it."""
+    out = {}
+    for key, kv in pairs:
+        if key in out:
+            where = next(iter(kv.values())).where.split(" ")[0] if kv else "a report"
+            raise SourceError("%s: %s on two lines" % (where, " ".join(str(k) for k in (key if isinstance(key, tuple) else (key,)))))
+        out[key] = kv
     return out
 
 
 class Sources:
-    """The reports, read once each on first use."""
+    """The reports, read once each on first use. files: {repository path: file to read instead} (the tests
+    judge damaged copies this way)."""
 
-    def __init__(self):
+    def __init__(self, files=None):
         self._c = {}
+        self.files = dict(files or {})
+
+    def path(self, rel):
+        return self.files.get(rel) or path(rel)
+
+    def kv(self, rel, what):
+        return kv_lines(rel, what, self.path(rel))
 
     def _get(self, name, fn):
         if name not in self._c:
@@ -124,21 +174,21 @@ class Sources:
         return self._c[name]
 
     def timing(self, block, corner, key):
-        t = self._get("timing", lambda: {(n, kv.get("corner")): kv for n, kv, _ in kv_lines(TIMING, "make")})
+        t = self._get("timing", lambda: unique(((n, kv.get("corner")), kv) for n, kv, _ in self.kv(TIMING, "make")))
         try:
             return t[(block, corner)][key]
         except KeyError:
             raise SourceError("%s: no %s for %s %s" % (TIMING, key, block, corner))
 
     def spice(self, block, out, key):
-        t = self._get("spice", lambda: {(n, w[0]): kv for n, kv, w in kv_lines(SPICE, "make") if w})
+        t = self._get("spice", lambda: unique(((n, w[0]), kv) for n, kv, w in self.kv(SPICE, "make") if w))
         try:
             return t[(block, out)][key]
         except KeyError:
             raise SourceError("%s: no %s for %s %s" % (SPICE, key, block, out))
 
     def power(self, key):
-        t = self._get("power", lambda: {n: kv for n, kv, _ in kv_lines(POWER, "make")})
+        t = self._get("power", lambda: {n: kv for n, kv, _ in self.kv(POWER, "make")})
         try:
             return next(iter(t.values()))[key]
         except (KeyError, StopIteration):
@@ -147,11 +197,8 @@ class Sources:
     def kit(self, block, kind, key):
         """kind: a corner ('typ', 'slow'), 'netlist' or 'flow'."""
         def read():
-            t = {}
-            for n, kv, w in kv_lines(KIT_REPORT, "make kit-blocks"):
-                kind_ = kv.get("corner") or (w[0] if w else "flow")
-                t[(n, kind_)] = kv
-            return t
+            return unique(((n, kv.get("corner") or (w[0] if w else "flow")), kv)
+                          for n, kv, w in self.kv(KIT_REPORT, "make kit-blocks"))
         t = self._get("kit", read)
         try:
             return t[(block + "-kit", kind)][key]
@@ -169,8 +216,7 @@ class Sources:
     def check(self, block, key):
         def read(b):
             rel = "build/reports/blocks/%s.txt" % b
-            lines = kv_lines(rel, "make")
-            return lines[0][1] if lines else {}
+            return self.kv(rel, "make")[0][1]
         kv = self._get("check_" + block, lambda: read(block))
         if key not in kv:
             raise SourceError("build/reports/blocks/%s.txt: no %s" % (block, key))
@@ -178,7 +224,7 @@ class Sources:
 
     def signoff(self, block, check):
         rel = "build/reports/signoff/%s.txt" % block
-        t = self._get("signoff_" + block, lambda: {n: kv for n, kv, _ in kv_lines(rel, "make")})
+        t = self._get("signoff_" + block, lambda: unique((n, kv) for n, kv, _ in self.kv(rel, "make")))
         if check not in t or "items" not in t[check]:
             raise SourceError("%s: no %s items" % (rel, check))
         return t[check]["items"]
@@ -187,26 +233,37 @@ class Sources:
         def read():
             v = "build/flow/%s/final.v" % block
             for rel in (v, OUR_LEF, OUR_CDL):
-                if not os.path.isfile(path(rel)):
+                if not os.path.isfile(self.path(rel)):
                     raise SourceError("%s missing (make)" % rel)
+            if not open(self.path(v)).read().rstrip().endswith("endmodule"):
+                raise SourceError("%s: does not end with endmodule (cut short)" % v)
             try:
-                return block_cells.counts(path(v), [path(OUR_LEF)], [path(OUR_CDL)])
+                return block_cells.counts(self.path(v), [self.path(OUR_LEF)], [self.path(OUR_CDL)])
             except KeyError as e:
                 raise SourceError("%s: cell %s not in %s" % (v, e.args[0], OUR_LEF))
+            except (ValueError, IndexError, AttributeError) as e:
+                raise SourceError("%s with %s, %s: unreadable (%s: %s)" % (v, OUR_LEF, OUR_CDL, type(e).__name__, e))
         return self._get("cells_" + block, read)
 
     def def_(self, block):
         """{'masters': {cell: count}, 'core_um2': float} of build/flow/<b>/final.def."""
         def read():
             rel = "build/flow/%s/final.def" % block
-            if not os.path.isfile(path(rel)):
+            if not os.path.isfile(self.path(rel)):
                 raise SourceError("%s missing (make)" % rel)
-            t = open(path(rel)).read()
-            dbu = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", t).group(1))
+            t = open(self.path(rel)).read()
+            units = re.search(r"UNITS DISTANCE MICRONS (\d+)", t)
+            if not units:
+                raise SourceError("%s: no UNITS DISTANCE MICRONS" % rel)
+            dbu = int(units.group(1))
             rows = re.findall(r"^ROW \S+ (\S+) (-?\d+) (-?\d+) \S+ DO (\d+) BY (\d+) STEP (\d+) (\d+)", t, re.M)
             if not rows:
                 raise SourceError("%s: no ROW" % rel)
-            h = site_height(rows[0][0])
+            if not t.rstrip().endswith("END DESIGN"):
+                raise SourceError("%s: does not end with END DESIGN (cut short)" % rel)
+            if "\nCOMPONENTS" not in t or "\nEND COMPONENTS" not in t:
+                raise SourceError("%s: no COMPONENTS ... END COMPONENTS section" % rel)
+            h = site_height(rows[0][0], self.path(OUR_LEF))
             x0 = min(int(r[1]) for r in rows)
             x1 = max(int(r[1]) + int(r[3]) * int(r[5]) for r in rows)
             y0 = min(int(r[2]) for r in rows)
@@ -220,24 +277,27 @@ class Sources:
 
     def bench(self, name, pattern):
         rel = "tests/cases/blocks/%s" % name
-        if not os.path.isfile(path(rel)):
+        if not os.path.isfile(self.path(rel)):
             raise SourceError("%s missing" % rel)
-        m = re.search(pattern, open(path(rel)).read())
+        m = re.search(pattern, open(self.path(rel)).read())
         if not m:
             raise SourceError("%s: no %s" % (rel, pattern))
         return m.group(1)
 
 
-def site_height(site):
-    text = open(path(OUR_LEF)).read()
+def site_height(site, lef=None):
+    text = open(lef or path(OUR_LEF)).read()
     m = re.search(r"SITE %s\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)" % re.escape(site), text, re.S)
     if not m:
         raise SourceError("%s: no SITE %s" % (OUR_LEF, site))
     return float(m.group(2))
 
 
-def lef_area(cell):
-    return block_cells.lef_areas([path(OUR_LEF)])[cell]
+def lef_area(cell, lef=None):
+    areas = block_cells.lef_areas([lef or path(OUR_LEF)])
+    if cell not in areas:
+        raise SourceError("%s: no MACRO %s" % (OUR_LEF, cell))
+    return areas[cell]
 
 
 # ---------------------------------------------------------------- one call per figure
@@ -253,7 +313,7 @@ def t_kit(S, b, corner, q):
 
 def t_ratio(S, b, corner, q):
     key = {"area": "area_um2", "power": "power_uW"}.get(q, "t_%s_ns" % q)
-    return T(("ratio", b, corner, q), num(float(S.timing(b, corner, key)) / float(S.kit(b, corner, key))))
+    return T(("ratio", b, corner, q), num(number(S.timing(b, corner, key)) / number(S.kit(b, corner, key))))
 
 
 def vs_kit(S, b, corner, q):
@@ -280,12 +340,12 @@ def spice_edges(S):
     for b in SPICED:
         for o in yk.block_outputs(b):
             for e in ("rise", "fall"):
-                rs.append(float(S.spice(b, o, "spice_%s_ns" % e)) / float(S.spice(b, o, "sta_%s_ns" % e)))
+                rs.append(number(S.spice(b, o, "spice_%s_ns" % e)) / number(S.spice(b, o, "sta_%s_ns" % e)))
     return rs
 
 
 def spice_range(S):
-    rs = [(float(S.spice(b, o, "ratio")), S.spice(b, o, "ratio")) for b in SPICED for o in yk.block_outputs(b)]
+    rs = [(number(S.spice(b, o, "ratio")), S.spice(b, o, "ratio")) for b in SPICED for o in yk.block_outputs(b)]
     lo, hi = min(rs)[1], max(rs)[1]
     return "%s to %s" % (T(("spice", "ratio", "min"), fig(lo)), T(("spice", "ratio", "max"), fig(hi)))
 
@@ -376,7 +436,7 @@ def sec_kit_cells(S):
         lambda b: T(("kitcells", b, "port_buffer_um2"), fig(S.kit(b, "netlist", "port_buffer_um2"))))
     row("TAP cells (area um2)", lambda b: "%s (%s)" % (
         T(("cells", b, "TAP"), S.def_(b)["masters"].get("TAP", 0)),
-        T(("cells", b, "TAP_um2"), num(S.def_(b)["masters"].get("TAP", 0) * lef_area("TAP")))),
+        T(("cells", b, "TAP_um2"), num(S.def_(b)["masters"].get("TAP", 0) * lef_area("TAP", S.path(OUR_LEF))))),
         lambda b: "none (tapped cells)")
     row("core area um2", lambda b: t_ours(S, b, "typ", "area"), lambda b: t_kit(S, b, "typ", "area"))
     return "\n".join(rows)
@@ -405,7 +465,7 @@ def sec_kit_mapped(S):
         for key, label, fmt in (("logic_cells", "logic cells", str), ("logic_um2", "logic cell area um2", num),
                                 ("logic_transistors", "logic transistors", str),
                                 ("port_buffer_um2", "port buffer area um2", num)):
-            ours, kit = float(c[key]), float(S.kit(b, "netlist", key))
+            ours, kit = float(c[key]), number(S.kit(b, "netlist", key))
             rows.append("| %s | %s | %s | %s | %s |" % (
                 b, label, T(("cells", b, key), fmt(c[key])), T(("kitcells", b, key), fig(S.kit(b, "netlist", key))),
                 T(("cellratio", b, key), num(ours / kit))))
@@ -469,9 +529,9 @@ def sec_readme_blocks(S):
             "alu32 (our RTL, mapped by ABC on both libraries): t_Y %s ns against the kit's %s ns, core area\n"
             "%s x the kit's, %s of its %s logic cells from the AND-OR-invert family.\n"
             "`make signoff` (docs/signoff.md): the kit's antenna check gives %s and our top-level\n"
-            "label deck (decks/toplabels.drc) %s; the kit's density rules are measured and reported per\n"
-            "layer: a bare block stays below the chip-level minimums (Activ/GatPoly fill is the chip's filler run\n"
-            "inside the seal ring)."
+            "label deck (decks/toplabels.drc) %s. The kit's density rules are not met: even after the kit's\n"
+            "filler inside a seal-ring frame every block stays below the global minimums (an open goal,\n"
+            "docs/open-goals.md; figures per layer in docs/signoff.md, \"Density\")."
             % (every(drc, "drc", "items"), every(lvs, "lvs"),
                pair("A_LT_B", "ours"), pair("A_EQU_B", "ours"), spice_range(S),
                pair("A_LT_B", "kit"), pair("A_EQU_B", "kit"),
@@ -515,12 +575,19 @@ def find(text, name):
 
 
 def render(name, S=None):
-    """Tagged text of one section (plain() for the document)."""
-    return SECTIONS[name][1](S or Sources())
+    """Tagged text of one section (plain() for the document). A source it cannot read or use is a
+    SourceError naming the section and what went wrong, never a crash or a figure left out."""
+    try:
+        return SECTIONS[name][1](S or Sources())
+    except (ValueError, KeyError, IndexError, ZeroDivisionError, TypeError, AttributeError, OSError) as e:
+        raise SourceError("%s: %s: %s" % (name, type(e).__name__, e))
 
 
 # ---------------------------------------------------------------- comparison
-numbers_match = yk.numbers_match
+def numbers_match(x, y):
+    """Same text outside numbers; each pair of numbers within REL_TOL (scripts/yarqkit.py numbers_match)."""
+    return yk.numbers_match(x, y, REL_TOL)
+
 
 
 def compare(committed, regenerated):
@@ -785,6 +852,10 @@ def main():
     if bad:
         sys.exit("figures: no section %s (%s)" % (bad[0], ", ".join(SECTIONS)))
     S = Sources()
+    for d, p in DOCS.items():
+        if not os.path.isfile(path(p)):
+            print("figures: %s missing" % p)
+            sys.exit(2)
     texts = {d: open(path(p)).read() for d, p in DOCS.items()}
     status = 0
     for n in names:

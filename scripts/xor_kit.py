@@ -4,6 +4,8 @@
 A cell is 'equal' to a kit cell when all three XORs are empty, with both placed at their origin,
 also tried mirrored in x (a renamed or flipped copy would show). Prints one line per cell:
 'CELL equal=<kit cells or -> nearest=<kit cell> xor_ratio=<XOR area / union area of the nearest>'.
+Stops with an error naming what is missing when a cell's GDS or the kit's GDS is missing, the kit's GDS
+holds no sg13g2_ cell, or a cell has no shape on the three layers (nothing to compare).
 """
 import os
 import sys
@@ -38,9 +40,14 @@ def compare(ours, kit, width):
 
 
 def main(cells, kit_gds=yk.KIT_GDS):
+    for p in list(cells) + [kit_gds]:
+        if not os.path.isfile(p):
+            raise RuntimeError(f"xor_kit: {p}: missing")
     kit = kdb.Layout()
     kit.read(kit_gds)
     kit_cells = [(c.name, regions(kit, c)) for c in kit.each_cell() if c.name.startswith("sg13g2_")]
+    if not kit_cells:
+        raise RuntimeError(f"xor_kit: {kit_gds}: no sg13g2_ cell")
     lines = []
     for path in cells:
         layout = kdb.Layout()
@@ -48,6 +55,8 @@ def main(cells, kit_gds=yk.KIT_GDS):
         cell = layout.top_cell()
         width = cell.bbox_per_layer(layout.find_layer(189, 4)).width() if layout.find_layer(189, 4) is not None else cell.bbox().width()
         ours = regions(layout, cell)
+        if all(r.is_empty() for r in ours):
+            raise RuntimeError(f"xor_kit: {path}: no Activ, GatPoly or Metal1 shape to compare")
         scored = sorted((compare(ours, k, width), name) for name, k in kit_cells)
         equal = [n for r, n in scored if r == 0.0]
         lines.append(f"{cell.name} equal={','.join(equal) or '-'} nearest={scored[0][1]} xor_ratio={scored[0][0]:.3f}")
@@ -57,5 +66,8 @@ def main(cells, kit_gds=yk.KIT_GDS):
 if __name__ == "__main__":
     if len(sys.argv) < 2:
         sys.exit("usage: xor_kit.py CELL.gds...")
-    for line in main(sys.argv[1:]):
-        print(line)
+    try:
+        for line in main(sys.argv[1:]):
+            print(line)
+    except RuntimeError as e:
+        sys.exit(str(e))

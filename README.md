@@ -232,9 +232,9 @@ the same RTL on the kit's cells 1.144 / 1.125 and 1.068 / 1.087 ns (docs/blocks-
 alu32 (our RTL, mapped by ABC on both libraries): t_Y 2.111 ns against the kit's 2.377 ns, core area
 0.9656 x the kit's, 244 of its 783 logic cells from the AND-OR-invert family.
 `make signoff` (docs/signoff.md): the kit's antenna check gives 0 items on every block and our top-level
-label deck (decks/toplabels.drc) 0 items on every block; the kit's density rules are measured and reported per
-layer: a bare block stays below the chip-level minimums (Activ/GatPoly fill is the chip's filler run
-inside the seal ring).
+label deck (decks/toplabels.drc) 0 items on every block. The kit's density rules are not met: even after the kit's
+filler inside a seal-ring frame every block stays below the global minimums (an open goal,
+docs/open-goals.md; figures per layer in docs/signoff.md, "Density").
 <!-- /figures:readme-blocks -->
 
 ## Views and reports
