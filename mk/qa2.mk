@@ -1,6 +1,7 @@
 # QA deck v2 (decks/qa_v2.py): the library views against each other -- lib/yarq.lef against every
 # build/gds/<CELL>.gds, the three Liberty corners against lib/yarq.v. Writes build/reports/qa_v2.txt
-# (one line a cell 'CELL qa2=<items> <rule:count...>', a TOTAL and a CHECKED line) and qa_v2.lyrdb.
+# (one line a cell 'CELL qa2=<items> <rule:count...>', a TOTAL and a CHECKED line, a NOT_EVALUATED line for
+# each thing the deck met but did not evaluate) and qa_v2.lyrdb.
 # lib/ is committed (views.mk: make lib); a missing view fails this target with a line naming the file.
 # This file leaves make's default goal as it found it.
 QA_V2_REPORT := $(B)/reports/qa_v2.txt

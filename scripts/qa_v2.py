@@ -4,8 +4,10 @@
   qa_v2.py lib [CELL...]   run the deck on the library views: lib/yarq.lef against build/gds/<CELL>.gds,
                            lib/yarq_<corner>.lib (all three corners) against lib/yarq.v; every cell of
                            cells/*.stick must be in each view. Writes build/reports/qa_v2.txt (one line a
-                           cell, 'CELL qa2=<items> <rule:count...>', and a total line) and qa_v2.lyrdb.
-                           Exit 1 (one line naming the file) when an input is missing or the deck fails;
+                           cell, 'CELL qa2=<items> <rule:count...>', a TOTAL line, a CHECKED line counting what
+                           was compared and a NOT_EVALUATED line for each thing the deck met but did not
+                           evaluate) and qa_v2.lyrdb. Exit 1 (one line naming the file or the run) when an
+                           input is missing, the deck fails, writes no report or does not print its end;
                            items are reported, not an exit status (the tests hold them to zero).
   qa_v2.py kit             run the deck on the kit's sg13g2_stdcell (report only, no pass mark): its LEF
                            against its one GDS, its 1.2 V Liberty corners against its Verilog models (with
@@ -15,6 +17,7 @@
 """
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -51,11 +54,16 @@ def yarq_layers():
             "v1_space": str(t["via1_space_nm"])}
 
 
-def run_deck(report, lef=None, gds_dir=None, liberty=None, verilog=None, cells=None, extra=None, out=None):
-    """Run the deck. Returns (per-cell Counter rule -> items, seconds, {what: how many compared}). Raises with the deck's one-line
-    message when it stops (missing input, parse error). extra: more -rd KEY=VALUE (e.g. gds=, pin_layers=);
-    out: a list that receives the deck's stdout lines."""
+def run_deck(report, lef=None, gds_dir=None, liberty=None, verilog=None, cells=None, extra=None, out=None,
+             skips=None):
+    """Run the deck. Returns (per-cell Counter rule -> items, seconds, {what: how many compared}). Raises with the
+    deck's one-line message when it stops (missing input, parse error), and when it exits 0 but wrote no
+    report or did not print its end (parse_output). extra: more -rd KEY=VALUE (e.g. gds=, pin_layers=);
+    out: a list that receives the deck's stdout lines; skips: a list that receives its (cell, rule, why)
+    'not evaluated' lines."""
     os.makedirs(os.path.dirname(report), exist_ok=True)
+    if shutil.which("klayout") is None:
+        raise RuntimeError("qa_v2: klayout not found on PATH")
     cmd = ["klayout", "-b", "-r", DECK, "-rd", f"report={report}"]
     if lef:
         cmd += ["-rd", f"lef={lef}", "-rd", f"gds_dir={gds_dir}"]
@@ -70,16 +78,43 @@ def run_deck(report, lef=None, gds_dir=None, liberty=None, verilog=None, cells=N
     t0 = time.time()
     p = subprocess.run(cmd, capture_output=True, text=True)
     dt = time.time() - t0
-    if p.returncode != 0 or not os.path.exists(report):
+    if p.returncode != 0:
         msg = [l for l in (p.stderr + p.stdout).splitlines() if l.startswith(("qa_v2:", "ERROR"))]
-        raise RuntimeError(msg[-1] if msg else f"qa_v2 deck exited {p.returncode}")
-    stats = {}
+        raise RuntimeError(msg[-1] if msg else f"qa_v2 deck exited {p.returncode}: {(p.stderr or p.stdout).strip()[-200:]}")
+    if not os.path.exists(report):
+        raise RuntimeError(f"qa_v2: the deck exited 0 but wrote no report {report}")
     if out is not None:
         out.extend(p.stdout.splitlines())
-    for line in p.stdout.splitlines():
-        if line.startswith("QA2 checked"):
-            stats = {k: int(v) for k, v in (w.split("=") for w in line.split()[2:])}
+    stats, skipped = parse_output(p.stdout, " ".join(x for x in (lef, verilog) if x) or report)
+    if skips is not None:
+        skips.extend(skipped)
     return per_cell(report), dt, stats
+
+
+def parse_output(stdout, where="the deck"):
+    """({what: how many compared}, [(cell, rule, why) not evaluated]) of the deck's printed lines. Raises
+    RuntimeError naming the run when the deck did not print its last line ('QA2 total ...': it did not run to
+    its end) or its 'QA2 checked' line is missing or holds a word that is not KEY=INTEGER."""
+    lines = stdout.splitlines()
+    if not any(l.startswith("QA2 total ") for l in lines):
+        raise RuntimeError(f"qa_v2 deck on {where}: no 'QA2 total' line (the deck did not run to its end)")
+    checked = [l for l in lines if l.startswith("QA2 checked")]
+    if len(checked) != 1:
+        raise RuntimeError(f"qa_v2 deck on {where}: {len(checked)} 'QA2 checked' lines, want one")
+    stats = {}
+    for w in checked[0].split()[2:]:
+        m = re.fullmatch(r"(\w+)=(\d+)", w)
+        if not m:
+            raise RuntimeError(f"qa_v2 deck on {where}: unreadable word '{w}' in '{checked[0]}'")
+        stats[m.group(1)] = int(m.group(2))
+    skipped = []
+    for l in lines:
+        if l.startswith("QA2 not_evaluated "):
+            w = l.split(" ", 4)
+            if len(w) < 5:
+                raise RuntimeError(f"qa_v2 deck on {where}: unreadable line '{l}'")
+            skipped.append((w[2], w[3], w[4]))
+    return stats, skipped
 
 
 def per_cell(report):
@@ -149,8 +184,9 @@ def cmd_lib(cells):
         sys.exit(f"qa_v2: missing input {os.path.relpath(missing[0], yk.ROOT)}"
                  + (f" (and {len(missing) - 1} more)" if len(missing) > 1 else ""))
     report = os.path.join(yk.BUILD, "reports", "qa_v2.lyrdb")
+    skips = []
     try:
-        counts, dt, stats = run_deck(report, v["lef"], yk.GDS_DIR, v["liberty"], v["verilog"], cells)
+        counts, dt, stats = run_deck(report, v["lef"], yk.GDS_DIR, v["liberty"], v["verilog"], cells, skips=skips)
     except RuntimeError as e:
         sys.exit(str(e))
     lines = []
@@ -161,6 +197,8 @@ def cmd_lib(cells):
     lines.append(f"TOTAL qa2={sum(tot.values())}" + "".join(f" {r}:{tot[r]}" for r in RULES if tot[r])
                  + f" cells={len(cells)} qa2_s={dt:.1f}")
     lines.append("CHECKED " + " ".join(f"{k}={n}" for k, n in sorted(stats.items())))
+    # what the deck met but did not evaluate is no pass: one line each (the tests hold them to none)
+    lines.extend(f"NOT_EVALUATED {c} {r} {why}" for c, r, why in skips)
     with open(os.path.join(yk.BUILD, "reports", "qa_v2.txt"), "w") as f:
         f.write("\n".join(lines) + "\n")
     print("\n".join(lines))
@@ -305,16 +343,15 @@ def cmd_kit():
         sys.exit(f"qa_v2 kit: missing input {missing[0]}")
     extra = dict(kit_layers(v["lef"], v["techlef"]), gds=v["gds"])
     report = os.path.join(yk.BUILD, "kitqa", "sg13g2_stdcell_qa_v2.lyrdb")
-    deck_out = []
+    skips = []
     t0 = time.time()
     try:
         counts, dt, stats = run_deck(report, v["lef"], None, v["liberty"], ",".join(v["verilog"]), None,
-                                     extra=extra, out=deck_out)
+                                     extra=extra, skips=skips)
     except RuntimeError as e:
         sys.exit(str(e))
     kinds, examples = kit_explain(report, v["lef"])
     wall = time.time() - t0
-    skips = [l.split(" ", 4)[2:] for l in deck_out if l.startswith("QA2 not_evaluated ")]
     tot = total(counts)
     lines = ["kit layers: " + " ".join(f"{k}={x}" for k, x in sorted(extra.items()) if k != "gds"),
              "inputs: " + " ".join(os.path.relpath(p, yk.KIT) for p in [v["lef"], v["gds"], *v["liberty"], *v["verilog"]]),

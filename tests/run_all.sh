@@ -12,7 +12,8 @@ rm -rf "$out"; mkdir -p "$out"
 : > "$log"
 start=$(date +%s)
 shopt -s nullglob
-suites=(tests/suites/*)
+suites=()
+for f in tests/suites/*; do [ -f "$f" ] && suites+=("$f"); done  # folders (a __pycache__) are no suites
 [ ${#suites[@]} -eq 0 ] && echo "FAIL tests/suites: no suite to run" | tee -a "$log"
 # Launch order: the longest suites first (wall times of the last CI run), so that no long suite starts
 # last and runs alone on one core; the rest in name order. Output is still printed in name order.

@@ -57,6 +57,8 @@ def scratch_tree(name, suites):
     shutil.copy(os.path.join(ROOT, "tests", "run_all.sh"), os.path.join(tree, "tests", "run_all.sh"))
     with open(os.path.join(tree, "docs", "open-goals.md"), "w") as f:
         f.write("# Open goals\n\n| goal | figure |\n|---|---|\n")
+    # A folder beside the suites (Python's __pycache__) is no suite: neither run nor counted.
+    os.makedirs(os.path.join(tree, "tests", "suites", "__pycache__"))
     for fn, text in suites.items():
         with open(os.path.join(tree, "tests", "suites", fn), "w") as f:
             f.write(text)

@@ -3,35 +3,103 @@
 made from the committed slow-corner Liberty; each figure of the hand-written Cells prose under the table
 (CELLS_CLAIMS: widths from the table, ratios from docs/compare.md, the compare load) equals its source
 rounded to the digits it is written with. The Blocks section's figures are generated (scripts/figures.py)
-and checked by tests/suites/36_figures.py."""
+and checked by tests/suites/36_figures.py.
+
+Removed and garbled inputs (tests/lib/damage.py), judged by the same functions on damaged copies in
+build/test_readme, each of which must fail: the README removed, truncated, without its area table, limits
+table or Cells prose, with a word changed in a row of each table and in a prose figure; docs/compare.md
+removed and without INV_X1's or MX2_X1's row; the GDS folder removed; the slow-corner Liberty removed."""
 import os
 import re
+import shutil
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "scripts"))
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path[:0] = [os.path.join(ROOT, "scripts"), os.path.join(ROOT, "tests", "lib"), os.path.join(ROOT, "char")]
 import area_table  # noqa: E402
+import damage  # noqa: E402
 import limits_table  # noqa: E402
 import yarqkit as yk  # noqa: E402
-
-text = open(os.path.join(yk.ROOT, "README.md")).read()
-m = re.search(r"<!-- area-table[^>]*-->\n(.*?)\n<!-- /area-table -->", text, re.S)
-yk.say(bool(m) and m.group(1).strip() == area_table.table().strip(), "README area table matches the built cells",
-       "regenerate with scripts/area_table.py")
-m = re.search(r"<!-- limits-table[^>]*-->\n(.*?)\n<!-- /limits-table -->", text, re.S)
-try:
-    want = limits_table.table().strip()
-except (OSError, ValueError, IndexError) as e:
-    want = f"unreadable: {e}"
-yk.say(bool(m) and m.group(1).strip() == want, "README limits table matches lib/yarq_slow_1p08V_125C.lib",
-       "regenerate with scripts/limits_table.py")
-
-# The hand-written Cells prose under the table quotes figures of the table and of docs/compare.md; each is
-# held to its source, rounded to the digits it is written with (README.md keeps the numbers short).
-sys.path.insert(0, os.path.join(yk.ROOT, "char"))
 import bench as B  # noqa: E402
 import compare  # noqa: E402
 
+README = os.path.join(yk.ROOT, "README.md")
+COMPARE = os.path.join(yk.ROOT, "docs", "compare.md")
+WORK = os.path.join(yk.BUILD, "test_readme")
+AREA_NAME = "README area table matches the built cells"
+LIMITS_NAME = "README limits table matches lib/yarq_slow_1p08V_125C.lib"
+PROSE_NAME = "README cells prose figures match the table and docs/compare.md"
 
+
+def rel(p):
+    return os.path.relpath(p, yk.ROOT)
+
+
+def read(path, what):
+    """The file's text, or None after a FAIL line naming it."""
+    if not os.path.isfile(path):
+        yk.say(False, what, f"{rel(path)} missing")
+        return None
+    return open(path).read()
+
+
+def first_difference(got, want):
+    g, w = got.strip().splitlines(), want.strip().splitlines()
+    for k in range(max(len(g), len(w))):
+        a, b = (g[k] if k < len(g) else "(none)"), (w[k] if k < len(w) else "(none)")
+        if a != b:
+            return f"row {k + 1}: README '{a[:90]}', regenerated '{b[:90]}'"
+    return ""
+
+
+def judge_table(name, readme, marker, want, how):
+    """README section <!-- marker ... --> ... <!-- /marker --> equals want (a table text, or an error)."""
+    text = read(readme, name)
+    if text is None:
+        return False
+    m = re.search(rf"<!-- {marker}[^>]*-->\n(.*?)\n<!-- /{marker} -->", text, re.S)
+    if not m:
+        return yk.say(False, name, f"{rel(readme)}: no <!-- {marker} --> ... <!-- /{marker} --> section")
+    if isinstance(want, Exception):
+        return yk.say(False, name, f"cannot make the table: {want}")
+    why = first_difference(m.group(1), want)
+    return yk.say(not why, name, f"{why} (regenerate with {how})")
+
+
+def area_want(compare_path=COMPARE, gds_dir=None):
+    try:
+        return area_table.table(compare_path, gds_dir)
+    except (area_table.TableError, OSError, RuntimeError) as e:
+        return e
+
+
+def limits_want(slow=None, typ=None):
+    """limits_table.table() on the given Liberty files (its module paths, put back after)."""
+    saved = limits_table.SLOW, limits_table.TYP
+    limits_table.SLOW, limits_table.TYP = slow or saved[0], typ or saved[1]
+    try:
+        for p in (limits_table.SLOW, limits_table.TYP):
+            if not os.path.isfile(p):
+                return FileNotFoundError(f"{rel(p)} missing")
+        return limits_table.table()
+    except (OSError, ValueError, IndexError, KeyError) as e:
+        return e
+    finally:
+        limits_table.SLOW, limits_table.TYP = saved
+
+
+def check_area(readme=README, compare_path=COMPARE, gds_dir=None, want=None):
+    return judge_table(AREA_NAME, readme, "area-table", want if want is not None else area_want(compare_path, gds_dir),
+                       "scripts/area_table.py")
+
+
+def check_limits(readme=README, slow=None, want=None):
+    return judge_table(LIMITS_NAME, readme, "limits-table", want if want is not None else limits_want(slow),
+                       "scripts/limits_table.py")
+
+
+# The hand-written Cells prose under the table quotes figures of the table and of docs/compare.md; each is
+# held to its source, rounded to the digits it is written with (README.md keeps the numbers short).
 def table_rows(md):
     return {w[0]: w for w in ([c.strip() for c in l.strip().strip("|").split("|")] for l in md.splitlines()
                               if l.startswith("| ")) if w and w[0] not in ("cell",) and not w[0].startswith("---")}
@@ -40,12 +108,13 @@ def table_rows(md):
 def pair(text):
     """'a / b (r)' -> (a, b) as floats."""
     m = re.match(r"\s*([\d.]+) / ([\d.]+)", text)
-    return (float(m.group(1)), float(m.group(2))) if m else None
+    if not m:
+        raise ValueError(f"'{text}' is no 'a / b (r)' pair")
+    return float(m.group(1)), float(m.group(2))
 
 
-AREA = table_rows(area_table.table())
-CMP = table_rows(open(os.path.join(yk.ROOT, "docs", "compare.md")).read().split("<!-- notes:")[0])
 COLS = {"Cin": 3, "delay": 4}
+AREA, CMP = {}, {}
 
 
 def width(cell):
@@ -96,10 +165,27 @@ CELLS_CLAIMS = [  # (phrase with one group per figure, [[source values of group 
 ]
 
 
-def check_cells_prose():
+def judge_prose(readme=README, compare_path=COMPARE, area=None):
+    """Every CELLS_CLAIMS phrase is in the README's Cells prose and each figure equals its source (the area
+    table area, or the one area_table.py makes; docs/compare.md's cell table)."""
+    text = read(readme, PROSE_NAME)
+    cmp_text = read(compare_path, PROSE_NAME) if text is not None else None
+    if text is None or cmp_text is None:
+        return False
+    area = area if area is not None else area_want(compare_path)
+    if isinstance(area, Exception):
+        return yk.say(False, PROSE_NAME, f"cannot make the area table: {area}")
+    AREA.clear()
+    AREA.update(table_rows(area))
+    CMP.clear()
+    CMP.update(table_rows(cmp_text.split("<!-- notes:")[0]))
+    if not CMP:
+        return yk.say(False, PROSE_NAME, f"{rel(compare_path)}: no cell table")
     a = text.find("<!-- /area-table -->")
     b = text.find("\n## ", a)
-    prose = text[a:b] if a >= 0 and b > a else ""
+    if a < 0 or b < 0:
+        return yk.say(False, PROSE_NAME, f"{rel(readme)}: no Cells prose (from <!-- /area-table --> to the next ## heading)")
+    prose = text[a:b]
     bad = []
     for phrase, values in CELLS_CLAIMS:
         m = re.search(phrase, prose, re.S)
@@ -109,7 +195,7 @@ def check_cells_prose():
         try:
             want = values()
         except (KeyError, IndexError, TypeError, ValueError, ZeroDivisionError) as e:
-            bad.append(f"'{m.group(0)}': source unreadable ({e!r})")
+            bad.append(f"'{' '.join(m.group(0).split())}': source unreadable ({e!r})")
             continue
         for k, vs in enumerate(want):
             w = m.group(k + 1)
@@ -117,13 +203,70 @@ def check_cells_prose():
             for v in vs:
                 if abs(v - float(w)) > half + 1e-9:
                     bad.append(f"'{w}' in '{' '.join(m.group(0).split())}': the source gives {v:.6g}")
-    if "the kit's area" in prose and abs(area_ratio("XOR2_X1") - 1) > 5e-4:
-        bad.append(f"XOR2_X1 'the kit's area': area ratio {area_ratio('XOR2_X1'):.4g}")
-    return bad
+    if "the kit's area" in prose:
+        try:
+            r = area_ratio("XOR2_X1")
+            if abs(r - 1) > 5e-4:
+                bad.append(f"XOR2_X1 'the kit's area': area ratio {r:.4g}")
+        except (KeyError, IndexError, ValueError, ZeroDivisionError) as e:
+            bad.append(f"XOR2_X1 'the kit's area': source unreadable ({e!r})")
+    return yk.say(not bad, PROSE_NAME, "; ".join(bad[:4]))
 
 
-try:
-    bad = check_cells_prose()
-except (KeyError, IndexError) as e:
-    bad = [f"table unreadable: {e!r}"]
-yk.say(not bad, "README cells prose figures match the table and docs/compare.md", "; ".join(bad[:4]))
+def damaged_inputs(area, limits):
+    f = damage.expect_fail
+    W = lambda name, text: damage.write(WORK, name, text)  # noqa: E731
+    text, cmp_text = open(README).read(), open(COMPARE).read()
+    gone = damage.missing(WORK, "README.md")
+    f("input_readme_area_removed", check_area, gone, want=area, expect=r"README\.md missing")
+    f("input_readme_area_section_deleted", check_area,
+      W("no_area.md", damage.section_deleted(text, r"^<!-- area-table", r"^<!-- /area-table")), want=area,
+      expect=r"no <!-- area-table -->")
+    f("input_readme_area_row_word", check_area, W("area_word.md", damage.word_changed(text, r"^\| INV_X1 \|", "1.44", "1.92")),
+      want=area, expect=r"README '\| INV_X1 \| 1\.92")
+    f("input_readme_area_compare_removed", check_area, README, damage.missing(WORK, "compare.md"),
+      expect=r"compare\.md missing")
+    f("input_readme_area_compare_row_deleted", check_area, README,
+      W("cmp_noinv.md", damage.lines_deleted(cmp_text, r"^\| INV_X1 \|")), expect=r"no row for INV_X1")
+    f("input_readme_area_gds_removed", check_area, README, COMPARE, damage.missing(WORK, "gds"),
+      expect=r"gds/\w+\.gds missing")
+    f("input_readme_limits_removed", check_limits, gone, want=limits, expect=r"README\.md missing")
+    f("input_readme_limits_truncated", check_limits, W("trunc.md", damage.truncated(text)), want=limits,
+      expect=r"no <!-- limits-table -->")
+    f("input_readme_limits_section_deleted", check_limits,
+      W("no_limits.md", damage.section_deleted(text, r"^<!-- limits-table", r"^<!-- /limits-table")), want=limits,
+      expect=r"no <!-- limits-table -->")
+    lim_row = re.search(r"^\| INV_X1 \| Y: ([\d.]+)", text, re.M).group(1)
+    f("input_readme_limits_row_word", check_limits,
+      W("limits_word.md", damage.word_changed(text, r"^\| INV_X1 \| Y:", lim_row, "9.999")), want=limits,
+      expect=r"README '\| INV_X1 \| Y: 9\.999")
+    f("input_readme_limits_liberty_removed", check_limits, README, damage.missing(WORK, "slow.lib"),
+      expect=r"slow\.lib missing")
+    f("input_readme_prose_removed", judge_prose, gone, area=area, expect=r"README\.md missing")
+    f("input_readme_prose_truncated", judge_prose, W("trunc.md", damage.truncated(text)), area=area,
+      expect=r"no Cells prose|not found")
+    f("input_readme_prose_section_deleted", judge_prose,
+      W("no_prose.md", damage.section_deleted(text, r"^<!-- /area-table", r"^## ")), area=area,
+      expect=r"no Cells prose")
+    f("input_readme_prose_figure_word", judge_prose,
+      W("prose_word.md", damage.word_changed(text, r"O21AI_X2 is \d", "2.40", "2.88")), area=area,
+      expect=r"'2\.88' in")
+    f("input_readme_prose_compare_removed", judge_prose, README, damage.missing(WORK, "compare.md"), area=area,
+      expect=r"compare\.md missing")
+    f("input_readme_prose_compare_row_deleted", judge_prose, README,
+      W("cmp_nomx2.md", damage.lines_deleted(cmp_text, r"^\| MX2_X1 \|")), area=area,
+      expect=r"source unreadable \(KeyError\('MX2_X1'")
+
+
+def main():
+    if os.path.isdir(WORK):
+        shutil.rmtree(WORK)
+    area, limits = area_want(), limits_want()
+    check_area(want=area)
+    check_limits(want=limits)
+    judge_prose(area=area)
+    damaged_inputs(area, limits)
+
+
+if __name__ == "__main__":
+    main()

@@ -12,9 +12,12 @@ Verilog), so it does not depend on the tools that wrote them.
 On the library: `make build/reports/qa_v2.txt` (mk/qa2.mk, part of `make`), which runs
 `scripts/qa_v2.py lib`: every cell of cells/*.stick, all three Liberty corners. The report has one line a
 cell (`CELL qa2=<items> <rule:count>...`), a `TOTAL` line and a `CHECKED` line counting what was compared
-(macros, LEF pin rectangles, GDS pin shapes, ports, functions, input vectors, arcs found in both views).
-Items land in build/reports/qa_v2.lyrdb under the rule's name, in the cell they were found in. A missing
-input (a view, a GDS) stops the deck or make with one line naming the file.
+(macros, LEF pin rectangles, GDS pin shapes, ports, functions, input vectors, arcs found in both views),
+and a `NOT_EVALUATED cell rule why` line for each thing the deck met but did not evaluate (a sequential
+function; the tests hold our library to none). Items land in build/reports/qa_v2.lyrdb under the rule's
+name, in the cell they were found in. A missing input (a view, a GDS) stops the deck or make with one line
+naming the file; so does a deck run that exits 0 but writes no report, or does not print its last line
+(`QA2 total`: it did not run to its end) or a readable `QA2 checked` line (scripts/qa_v2.py parse_output).
 
 GDS conventions (tech/yarq.tech): Metal1 8/0, Metal1 pin 8/2, Metal1 text 8/25, Metal2 10/0, prBoundary
 189/4, 1 nm units. A *GDS pin* is one polygon of the merged 8/2 shapes; its net is the 8/25 text inside it.
@@ -81,7 +84,8 @@ Readers:
   violating ones (`<rule>_bad[_what]`, 20 in all). The clean case must give no item at all and must have
   compared something (lef_pin_access_ok: an access point for every pin); a violating case items under its
   rule and under no other; a case with a `# expect: rule=N "text" ...` line must give exactly N items
-  under that rule, each quoted text in one of them (the lef_pin_access cases have one).
+  under that rule, each quoted text in one of them (the lef_pin_access cases have one); an `expect:` line
+  it cannot read fails the case.
   - LEF rules: a `.lef` per case, checked against the cells of its MACROs, described in `<cell>.layout`
     (boxes and texts; the suite writes their GDS). QAC, four sites: rails, pin A (two squares on a strap),
     pin B (one square), pin Y (two squares on a strap), an internal wire, a wire joined to the rail, a
@@ -122,16 +126,32 @@ Readers:
   | lib_v_arcs_bad_lib | a Liberty arc G0 -> G missing |
 
 - The real library (lib/yarq.lef with build/gds, the three lib/yarq_*.lib with lib/yarq.v): no item for any
-  cell of cells/*.stick; the deck must have compared every macro, every recipe output's function in each
-  corner, and some arcs and pin rectangles (a clean result from an empty comparison fails). A missing lib/
-  file or GDS is a FAIL naming it.
-- Planted faults on copies of the real views (build/qa2/tests/faults/), each must give items under its
-  rule: CMPENC_X1's LEF pin A moved one site (0.48 um); its OBS block dropped; its SIZE one site wider;
-  an OBS Metal2 rectangle over pin A's Metal1 bounding box added to its OBS (exactly one lef_pin_access
-  item, CMPENC_X1 PIN A);
-  A and B swapped in its Liberty functions; one of its Liberty timing arcs removed; A and B swapped in the
-  logic of its Verilog model.
-- A missing LEF stops the deck with a line naming the file; build/reports/qa_v2.txt exists with `TOTAL qa2=0`.
+  cell of cells/*.stick and nothing left unevaluated; the deck must have compared every macro, every recipe
+  output's function in each corner, and some arcs and pin rectangles (a clean result from an empty
+  comparison fails). A missing lib/ file or GDS is a FAIL naming it.
+- Planted faults on copies of the real views (build/qa2/tests/faults/). Caught means the deck ran to its end
+  and its items under the fault's rule in CMPENC_X1 name the fault, with no item in any other cell:
+  CMPENC_X1's LEF pin A moved one site (0.48 um) (lef_pin_on_gds: `PIN A rectangle ... outside the GDS
+  conductor of pin A`); its OBS block dropped (lef_obs: Metal1 `neither a pin shape nor under OBS Metal1`);
+  its SIZE one site wider (lef_size: the new SIZE against the prBoundary); an OBS Metal2 rectangle over pin
+  B's Metal1 bounding box added to its OBS (exactly one lef_pin_access item, `PIN B: ... Metal2 pad ...
+  (M2.b)`; pin A, used before, is reached on its own PORT Metal2 and its item named V1.b at its crossings,
+  not the Metal2 that was closed); A and B swapped in its Liberty functions and in the logic of its Verilog
+  model (lib_v_function: `... differs from the Verilog model`); one of its Liberty timing arcs removed
+  (lib_v_arcs: the specify path of that arc's related pin `has no Liberty timing arc`).
+- A missing LEF stops the deck with a line naming the file; build/reports/qa_v2.txt has a `CELL qa2=0` line
+  for every cell, `TOTAL qa2=0 ... cells=N` over all of them, a CHECKED line that compared every macro,
+  functions, arcs and pin rectangles, and no NOT_EVALUATED line or line it cannot read.
+- Removed and garbled inputs (`input_qa_v2_*`, tests/lib/damage.py): each judge of the suite takes what it
+  reads (a deck report, the deck's printed lines, make's report) as parameters and is run again on damaged
+  copies in build/qa2/tests/damaged, each of which must fail naming the damage: a case's report removed,
+  truncated, without its items, with the pin of its expected item renamed, its `expect:` count no number; a case's deck output without
+  its `QA2 total` line, without or with a garbled `QA2 checked` line; the library's report removed and
+  truncated, its deck output cut in half, with its macro count changed and with a `not_evaluated` line;
+  the pin-access fault's report removed, without its items, with M2.b changed to M1.b in its item; make's
+  report removed, truncated, without CMPENC_X1's line, with `TOTAL qa2=3`, without its CHECKED line, with a
+  NOT_EVALUATED line; lib/yarq.lef removed; the missing-input message without the file's name. None of
+  them runs the deck again.
 
 ## 8-bit comparator in Icarus (tests/cases/cmp8, tests/suites/60_cmp8_icarus.py)
 
@@ -149,7 +169,8 @@ of the netlist (build/cmp8/cmp8_swapped.v), which must fail (2048 mismatches wit
 Each deck run costs about 1.5 s of KLayout start-up; the checks themselves take under 0.1 s on the case
 files and about 1 s on a 20-cell library (LEF vs GDS, three Liberty corners against the models);
 lef_pin_access 0.2 s of that on the 25-cell library, 0.23 s on the kit's 84 cells. Suite 45 (28 cases,
-library, 7 faults): 130-170 s measured on cores 2-7 beside a CI run (about 7.5 s a library run). Suite 60: about 1 s (0.4 s a simulation).
+library, 7 faults, 25 damaged inputs): 185 s user + 14 s system CPU, 201 s wall, pinned to one core beside
+other jobs (the damaged inputs add no deck run; the suite without them took 179 + 13 s the same way). Suite 60: about 1 s (0.4 s a simulation).
 
 ## First run on the views (before lib/ was committed)
 

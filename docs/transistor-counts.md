@@ -1,7 +1,12 @@
 # Transistor counts
 
-Recomputed from the kit LVS extraction of TAP|cell|TAP (scripts/tcount.py; fingers counted by width),
-against the hand-written schematic and, for the decomposed wide ANDs, the paper's figures. Checked by tests/suites/22_tcount.py.
+Recomputed from the kit LVS extraction of TAP|cell|TAP (scripts/tcount.py, which prints this table),
+against the hand-written schematic (ng x m of each device) and, for the decomposed wide ANDs, the paper's
+figures. KLayout merges parallel fingers into one device with their summed width, so an extracted device
+counts as its width over the finger width of its type that divides it (the recipe's `run wn= wp=` lines).
+A device line that cannot be read that way, a missing netlist and a netlist without devices are errors,
+never a count. tests/suites/22_tcount.py holds every count and this table to scripts/tcount.py, and
+judges damaged copies of AND8_X1's netlist, schematic and recipe and of this file, each of which must fail.
 
 | cell | paper | CDL | extracted |
 |---|---|---|---|
