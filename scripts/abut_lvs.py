@@ -37,7 +37,6 @@ When the kit's LVS ends without its verdict the script writes no report and exit
 Deterministic: the layout and the netlist depend only on the cells (GDS written without timestamps).
 """
 import os
-import re
 import sys
 import time
 
@@ -170,33 +169,9 @@ def flat_devices(circuit):
 
 
 def mismatches(lvsdb):
-    """What a finished LVS database names as not matching: its error entries ('Net X is not matching any
-    net ...', 'Port mismatch 'A' vs. 'B'', 'No equivalent pin P ...'), then, for each circuit pair that
-    does not match, the circuit and each of its nets, pins, devices and subcircuits not matching
-    ('net N035_A / -', layout name / schematic name, '-' for none)."""
-    text = open(lvsdb, errors="replace").read()
-    out = [re.sub(r"\\(.)", lambda m: "\n" if m.group(1) == "n" else m.group(1), m.group(1))
-           for m in re.finditer(r"\bM\(E B\('((?:[^'\\]|\\.)*)'\)\)", text)]
-    db = kdb.LayoutVsSchematic()
-    db.read(lvsdb)
-    x = db.xref()
-    good = (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning)
-
-    def nm(o):
-        if o is None:
-            return "-"
-        if hasattr(o, "expanded_name"):
-            return o.expanded_name()
-        return o.name() if callable(o.name) else o.name
-
-    for cp in x.each_circuit_pair():
-        if cp.status() in good:
-            continue
-        out.append(f"circuit {nm(cp.first())} / {nm(cp.second())}")
-        for kind, pairs in (("net", x.each_net_pair), ("pin", x.each_pin_pair), ("device", x.each_device_pair),
-                            ("subcircuit", x.each_subcircuit_pair)):
-            out += [f"{kind} {nm(q.first())} / {nm(q.second())}" for q in pairs(cp) if q.status() not in good]
-    return out
+    """What a finished LVS database names as not matching (yarqkit.lvs_mismatches: its log entries, then
+    each circuit, net, pin, device and subcircuit pair that does not match)."""
+    return yk.lvs_mismatches(lvsdb)
 
 
 def lvs(gds, cdl, name, work=WORK):

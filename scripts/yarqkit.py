@@ -254,7 +254,9 @@ def lvs_result(lvsdb, log, devices=True):
 
 
 def lvs_mismatches(lvsdb):
-    """What the cross-reference of a kit .lvsdb names as not matching, one string each:
+    """What a kit .lvsdb names as not matching, one string each: first its log entries ('Net X is not
+    matching any net ...', 'Port mismatch 'A' vs. 'B'' of the kit's strict port check, 'No equivalent pin
+    P ...': the API does not expose them, so they are read from the file's text), then its cross-reference:
     '<kind> <layout name>/<schematic name> <status>', kind circuit, net, device, subcircuit or pin ('-' for
     a side that has none). A pin counts when its pair does not match, lacks a side or pairs two names
     (the kit's strict port check, flag_missing_ports, fails on those). Nets, devices and subcircuits count
@@ -273,7 +275,9 @@ def lvs_mismatches(lvsdb):
     def nm(o):
         return "-" if o is None else (o.name if isinstance(o, kdb.Circuit) else o.expanded_name())
 
-    out = []
+    text = open(lvsdb, errors="replace").read()
+    out = [re.sub(r"\\(.)", lambda m: "\n" if m.group(1) == "n" else m.group(1), m.group(1))
+           for m in re.finditer(r"\bM\(E B\('((?:[^'\\]|\\.)*)'\)\)", text)]
     for cp in xref.each_circuit_pair():
         if cp.status() not in ok:
             out.append(f"circuit {nm(cp.first())}/{nm(cp.second())} {cp.status()}")
@@ -328,6 +332,19 @@ def sandwich_cdl(cell, out):
         f.write(f".SUBCKT T_{cell} {' '.join(ports)}\nXT0 VDD VSS TAP\n")
         f.write(f"XC {' '.join(ports)} {cell}\nXT1 VDD VSS TAP\n.ENDS\n")
     return out
+
+
+def stale_inputs(report, inputs):
+    """Why report cannot stand for its inputs ('' when it can): it is missing, an input is missing, or an
+    input is newer than it."""
+    if not os.path.isfile(report):
+        return f"{report} missing (make)"
+    missing = [p for p in inputs if not os.path.exists(p)]
+    stale = [p for p in inputs if os.path.exists(p) and os.path.getmtime(p) > os.path.getmtime(report)]
+    if not missing and not stale:
+        return ""
+    return "missing: %s; newer than the report: %s" % (", ".join(missing) or "-",
+                                                        ", ".join(os.path.relpath(p, ROOT) for p in stale) or "-")
 
 
 def say(ok, name, why=""):

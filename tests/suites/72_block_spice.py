@@ -103,6 +103,14 @@ def read_timing(path):
     return timing
 
 
+def read_row(path, b, o):
+    """The {key: value} of block b's output o in the report; Unreadable when it has no such line."""
+    r = read_rows(path).get((b, o))
+    if r is None:
+        raise Unreadable(f"no {b} {o} line in {path}")
+    return r
+
+
 def deck_size_ok(n):
     return 0 < n <= DEVICES_MAX
 
@@ -112,14 +120,8 @@ def inside(x):
 
 
 def check_fresh(report, inputs):
-    name = "block_spice_report_fresh"
-    if not os.path.isfile(report):
-        return say(False, name, f"{report} missing (make)")
-    missing = [p for p in inputs if not os.path.exists(p)]
-    stale = [p for p in inputs if os.path.exists(p) and os.path.getmtime(p) > os.path.getmtime(report)]
-    return say(not missing and not stale, name,
-               "missing: %s; newer than the report: %s" % (", ".join(missing) or "-",
-                                                           ", ".join(os.path.relpath(p, ROOT) for p in stale) or "-"))
+    why = yk.stale_inputs(report, inputs)
+    return say(not why, "block_spice_report_fresh", why)
 
 
 def check_sta(b, report, timing):
@@ -142,11 +144,9 @@ def check_sta(b, report, timing):
 def check_row(b, o, report):
     name = f"block_spice_{b}_{o}"
     try:
-        r = read_rows(report).get((b, o))
+        r = read_row(report, b, o)
     except Unreadable as e:
         return say(False, name, str(e))
-    if r is None:
-        return say(False, name, f"no {b} {o} line in {report}")
     sta, sp = float(r["sta_ns"]), float(r["spice_ns"])
     rs, fs = float(r["sta_rise_ns"]), float(r["sta_fall_ns"])
     if min(sta, sp, rs, fs) <= 0 or int(float(r["devices"])) <= 0:
@@ -160,11 +160,9 @@ def check_row(b, o, report):
 def check_deck_size(b, report):
     name = f"block_spice_{b}_deck_size"
     try:
-        r = read_rows(report).get((b, yk.block_outputs(b)[0]))
+        r = read_row(report, b, yk.block_outputs(b)[0])
     except Unreadable as e:
         return say(False, name, str(e))
-    if r is None:
-        return say(False, name, f"no {b} {yk.block_outputs(b)[0]} line in {report}")
     n = int(float(r["devices"]))
     return say(deck_size_ok(n), name, f"{n} transistors in the deck, limit {DEVICES_MAX} ({r['runtime_s']} s)")
 
@@ -174,11 +172,9 @@ def check_fault(report, base):
     name = "block_spice_fault_cap_x10"
     b, o = FAULT
     try:
-        r = read_rows(report).get((b, o))
+        r = read_row(report, b, o)
     except Unreadable as e:
         return say(False, name, str(e))
-    if r is None:
-        return say(False, name, f"no {b} {o} line in {report}")
     failed, why, _ = damage.verdict(check_row, b, o, report)
     caught = failed and "outside the band" in why
     return say(caught, name, f"spice {r['spice_ns']} ns (unfaulted {base}) / STA {r['sta_ns']} ns: "

@@ -72,14 +72,8 @@ def inside(x):
 
 
 def check_fresh(report, inputs):
-    name = "block_power_report_fresh"
-    if not os.path.isfile(report):
-        return say(False, name, f"{report} missing (make)")
-    missing = [p for p in inputs if not os.path.exists(p)]
-    stale = [p for p in inputs if os.path.exists(p) and os.path.getmtime(p) > os.path.getmtime(report)]
-    return say(not missing and not stale, name,
-               "missing: %s; newer than the report: %s" % (", ".join(missing) or "-",
-                                                           ", ".join(os.path.relpath(p, ROOT) for p in stale) or "-"))
+    why = yk.stale_inputs(report, inputs)
+    return say(not why, "block_power_report_fresh", why)
 
 
 def check_ratio(path, name="block_power_ratio"):
