@@ -43,7 +43,10 @@ took **14 min 44 s on eight cores** (nothing else running; characterisation 261 
 files byte for byte equal to the committed ones (`scripts/lib_regen.py lib build/views`: 46 813 numbers a
 corner, largest deviation 0.000 %). Commit the new files with `make lib`; CI then finds every key current.
 A landing whose Liberty is stale still fails CI, after CI has re-characterised what is stale (a full run
-costs about the base CI time below). Last full run: commit 2b4e257, `make recharacterise` on a fresh clone.
+costs about the base CI time below). Last full run: the characteriser of 38e6ffa (stricter ngspice error
+check: every key changed), `taskset -c 4-7 make recharacterise YARQ_JOBS=4` in a working tree with other
+jobs on the machine, **29 min 27 s** (typ 775 s, slow 508 s, fast 480 s); every number equal to the
+committed one (46 813 a corner, largest deviation 0.000 %), only the key comments changed.
 **CI time.** `.ci/run` on fresh clones with an empty HOME, each pinned to two cores of this 8-core machine
 and run side by side with the base commit of this change (7dc7564, which characterised every cell-corner on
 every run). Pair 2, the fairer one (each run had one or two 2-core neighbours throughout): fe4db77 (the
