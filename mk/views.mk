@@ -68,7 +68,7 @@ $(B)/views/yarq.cdl: $(RECIPES) views/cdl.py
 # make runs it again and the suite finds no report); a run that cannot finish writes none.
 $(B)/reports/functional_%.txt: $(EXTRACTED) char/functional.py $(CHAR_SRC) $(RECIPES)
 	@rm -f $@ $(@:.txt=.failed.txt)
-	@$(PY) char/functional.py $* $@ $(CELLS) >/dev/null || { test ! -e $@ || mv $@ $(@:.txt=.failed.txt); \
+	@$(PY) char/functional.py $* $@ --work $(B)/char/functional $(CELLS) >/dev/null || { test ! -e $@ || mv $@ $(@:.txt=.failed.txt); \
 	  echo "make: functional check at $* failed (report: $(@:.txt=.failed.txt), or none if the run stopped)"; exit 1; }
 
 # Maintainer targets: refresh the committed views and documents from build/.

@@ -25,6 +25,9 @@ Needs `make` first (build/gds, build/extract, build/views, build/reports/functio
 - planted_functional_inverted: char/functional.py with tests/patches/ch_functional_inverted.patch (a
   shadow copy; each output compared with the inverse of its truth table) must fail INV_X1 and NAND2_X1,
   exit 1 and count them in its report, and functional_<corner>'s judge must fail on that report.
+- make_functional_fails / make_functional_passes: make's own rule for the report (mk/views.mk), run
+  with B in this suite's folder, fails (exit non-zero, report moved to .failed.txt) with the patched
+  char/functional.py and passes with this tree's.
 - input_<gate>_<how>: every check above run on a removed or garbled copy of its input, written in
   build/test_views/inputs (tests/lib/damage.py), must fail naming what is missing; input_resim_deck_*:
   ngspice runs of a damaged re-simulation deck (a missing include, a measurement that cannot trigger)
@@ -478,6 +481,47 @@ def planted_functional(cells):
                f"({why[:100]}); {r.stderr.strip()[-160:]}")
 
 
+def make_functional(tree, work, cells):
+    """make's own rule for functional_<typ>.txt, run from tree with B (make's build folder) in work: the
+    extracted netlists are links to this build's, marked old (-o) so that make remakes only the report.
+    Returns (exit code, make's output, report path)."""
+    typ, b = CORNERS[0], os.path.join(work, "b")
+    os.makedirs(os.path.join(b, "extract"), exist_ok=True)
+    keep = []
+    for c in cells:
+        link = os.path.join(b, "extract", c + ".spice")
+        if not os.path.lexists(link):
+            os.symlink(os.path.join(ROOT, "build", "extract", c + ".spice"), link)
+        keep += ["-o", link]
+    rep = os.path.join(b, "reports", f"functional_{typ}.txt")
+    for stale in (rep, rep[:-4] + ".failed.txt"):
+        if os.path.exists(stale):
+            os.remove(stale)
+    r = subprocess.run(["make", "-C", tree, "--no-print-directory", f"B={b}", f"CELLS={' '.join(cells)}", "JOBS=1"]
+                       + keep + [rep], capture_output=True, text=True)
+    return r.returncode, (r.stdout + r.stderr).strip(), rep
+
+
+def make_functional_rule():
+    """make_functional_fails / make_functional_passes: make's rule for a functional report (mk/views.mk)
+    run with the patched char/functional.py (ch_functional_inverted.patch) must exit non-zero, say so, and
+    leave no report but the moved functional_<typ>.failed.txt; the same rule from this tree must exit 0
+    and leave a report that judge_functional passes."""
+    some, typ = ["INV_X1", "NAND2_X1"], CORNERS[0]
+    work = os.path.join(WORK, "make_functional_bad")
+    try:
+        tree = patching.patched_tree("ch_functional_inverted.patch", work)
+    except patching.PatchError as e:
+        return say(False, "make_functional_fails", str(e))
+    rc, out, rep = make_functional(tree, work, some)
+    moved = os.path.exists(rep[:-4] + ".failed.txt")
+    say(rc != 0 and not os.path.exists(rep) and moved and f"functional check at {typ} failed" in out,
+        "make_functional_fails", f"exit {rc}, report left {os.path.exists(rep)}, moved {moved}: {out[-200:]}")
+    rc, out, rep = make_functional(ROOT, os.path.join(WORK, "make_functional_good"), some)
+    judged, why, _ = damage.verdict(judge_functional, rep, typ, some) if os.path.exists(rep) else (True, "no report", "")
+    say(rc == 0 and not judged, "make_functional_passes", f"exit {rc}, judge: {why or 'passed'}: {out[-200:]}")
+
+
 def garbled_equal_cases(name, committed, regenerated, numeric=False):
     """check_equal on a removed copy of the regenerated file and on a truncated one."""
     base = os.path.basename(regenerated)
@@ -697,6 +741,7 @@ def main():
     for k in ("typ_1p20V_25C", "slow_1p08V_125C"):
         judge_functional(f"build/reports/functional_{k}.txt", k, cells)
     planted_functional(cells)
+    make_functional_rule()
     try:
         input_cases(cells, libs, first_logic)
     except (damage.Unchanged, OSError, ValueError, StopIteration) as e:
