@@ -11,16 +11,17 @@ import sys
 
 import klayout.db as db
 
-GDS_DIR = os.environ.get("YARQ_GDS", "build/gds")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import yarqkit as yk  # noqa: E402
+
+GDS_DIR = yk.GDS_DIR
 
 
 def tech_number(key):
-    tech = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tech", "yarq.tech")
-    for line in open(tech):
-        w = line.split("#")[0].split()
-        if len(w) == 2 and w[0] == key:
-            return int(w[1])
-    sys.exit(f"assemble: {tech}: no {key}")
+    value = yk.tech().get(key)
+    if not isinstance(value, int):
+        sys.exit(f"assemble: tech/yarq.tech: no number {key}")
+    return value
 
 
 def load(layout, name):
@@ -35,7 +36,7 @@ def load(layout, name):
 
 
 def width(cell, layout):
-    bnd = layout.find_layer(189, 4)
+    bnd = layout.find_layer(*yk.tech()["layers"]["prBoundary"])
     return cell.bbox_per_layer(bnd).width()
 
 

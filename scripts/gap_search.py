@@ -11,6 +11,9 @@ import tempfile
 
 import klayout.db as kdb
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import yarqkit as yk  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GEN = os.path.join(ROOT, "build/gen/yarqgen")
 
@@ -35,7 +38,7 @@ def attempt(lines, gaps, tmp):
     name = [l.split()[1] for l in out if l.startswith("cell ")][0]
     layout = kdb.Layout()
     layout.read(os.path.join(tmp, name + ".gds"))
-    return layout.top_cell().bbox_per_layer(layout.find_layer(189, 4)).width()
+    return layout.top_cell().bbox_per_layer(layout.find_layer(*yk.tech()["layers"]["prBoundary"])).width()
 
 
 def main(path, max_gaps=2):
@@ -59,4 +62,8 @@ def main(path, max_gaps=2):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) not in (2, 3) or not sys.argv[-1].isdigit() and len(sys.argv) == 3:
+        sys.exit(__doc__)
+    if not os.path.isfile(sys.argv[1]):
+        sys.exit(f"gap_search: {sys.argv[1]}: no such recipe")
     main(sys.argv[1], int(sys.argv[2]) if len(sys.argv) > 2 else 2)

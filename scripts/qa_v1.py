@@ -181,18 +181,19 @@ def kit_template():
            "m1_track_pitch_nm": nm(pitch["Metal1"]), "m2_track_pitch_nm": nm(pitch["Metal2"])}
     layout = kdb.Layout()
     layout.read(yk.KIT_GDS)
-    L = lambda l, d: layout.find_layer(l, d)  # noqa: E731
+    layers = yk.tech()["layers"]
+    L = lambda name: layout.find_layer(*layers[name])  # noqa: E731
     measured = defaultdict(Counter)
     for c in layout.each_cell():
-        bnd = c.bbox_per_layer(L(189, 4))
+        bnd = c.bbox_per_layer(L("prBoundary"))
         if bnd.empty():
             continue
-        m1 = kdb.Region(c.begin_shapes_rec(L(8, 0)))
+        m1 = kdb.Region(c.begin_shapes_rec(L("Metal1")))
         probe = kdb.Region(kdb.Box(bnd.left, -1000, bnd.left + 5, 1000))
         rail = (m1 & probe).bbox()
         measured["rail_width_nm"][rail.height()] += 1
-        nw = kdb.Region(c.begin_shapes_rec(L(31, 0))).merged()
-        psd = kdb.Region(c.begin_shapes_rec(L(14, 0))).merged().interacting(nw)
+        nw = kdb.Region(c.begin_shapes_rec(L("NWell"))).merged()
+        psd = kdb.Region(c.begin_shapes_rec(L("pSD"))).merged().interacting(nw)
         if not nw.is_empty():
             measured["nwell_bottom_nm"][nw.bbox().bottom - bnd.bottom] += 1
             measured["nwell_side_offset_nm"][bnd.left - nw.bbox().left] += 1

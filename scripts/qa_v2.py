@@ -315,7 +315,7 @@ def kit_explain(report, lef):
         if rule in ("lef_pin_on_gds", "lef_obs") and geo and ly.cell(cell) is not None:
             if cell not in m1:
                 c = ly.cell(cell)
-                m1[cell] = kdb.Region(c.begin_shapes_rec(ly.find_layer(8, 0))).merged()
+                m1[cell] = kdb.Region(c.begin_shapes_rec(ly.find_layer(*yk.tech()["layers"]["Metal1"]))).merged()
             g = kdb.Region(geo[0])
             if rule == "lef_pin_on_gds":
                 net = "power" if re.search(r"PIN (VDD|VSS) ", txt) else "signal"

@@ -53,7 +53,8 @@ def main(cells, kit_gds=yk.KIT_GDS):
         layout = kdb.Layout()
         layout.read(path)
         cell = layout.top_cell()
-        width = cell.bbox_per_layer(layout.find_layer(189, 4)).width() if layout.find_layer(189, 4) is not None else cell.bbox().width()
+        bnd = layout.find_layer(*yk.tech()["layers"]["prBoundary"])
+        width = cell.bbox_per_layer(bnd).width() if bnd is not None else cell.bbox().width()
         ours = regions(layout, cell)
         if all(r.is_empty() for r in ours):
             raise RuntimeError(f"xor_kit: {path}: no Activ, GatPoly or Metal1 shape to compare")
