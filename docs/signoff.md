@@ -44,7 +44,8 @@ window rule fires). Two runs per block, both in build/reports/signoff/<b>.txt:
   the filled copy. The seal ring's own structure is not drawn (it would add its metal to a die this small).
 
 Global density in % after the kit's filler (build/reports/signoff/<b>.txt, `density_filled`; the routed
-block in brackets); **bold** is below the kit's minimum:
+block in brackets); **bold** is below the kit's minimum. Run: a fresh clone of a10532f, `.ci/run` (make
+test) on eight cores; the same figures as the working-tree run they were first read from:
 
 | block | fill shapes | Activ (35) | GatPoly (15) | M1 (35) | M2 (35) | M3 (35) | M4 (35) | M5 (35) | TM1 (25) | TM2 (25) |
 |---|---|---|---|---|---|---|---|---|---|---|
