@@ -29,7 +29,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import bench as B  # noqa: E402
 import cellinfo as ci  # noqa: E402
-from settings import LEAK_PER_DECK, QGAIN, ROWS_PER_DECK  # noqa: E402
+from settings import LEAK_FLOOR_PW, LEAK_PER_DECK, QGAIN, ROWS_PER_DECK  # noqa: E402
 
 EXTRACT = os.path.join(ROOT, "build", "extract")   # main() sets it from --extract
 WORK = os.path.join(ROOT, "build", "char", "work")  # main() sets it from --work
@@ -320,11 +320,12 @@ def assemble_cell(name, corner, results, jobs):
     leak = []
     for m in lmeta:
         p = watts[state_key(m["vec"])] * 1e12  # pW
-        if p < 1e-3 and c.kind not in ("fill", "tap"):
-            # A cell with devices whose supply draws under 1 fW (or gives current back) is not connected
-            # as it should be: an error, never written as 0.
-            raise B.SimError(f"{where}: leakage {p:.3g} pW in state {when_text(m['vec'])}, not above 1 fW")
-        leak.append({"vec": m["vec"], "pw": p if abs(p) >= 1e-3 else 0.0})  # a fill or tap cell: 0
+        if p < LEAK_FLOOR_PW and c.kind not in ("fill", "tap"):
+            # A cell with devices whose supply draws under the floor (or gives current back) is not
+            # connected as it should be: an error, never written as 0.
+            raise B.SimError(f"{where}: leakage {p:.3g} pW in state {when_text(m['vec'])}, "
+                             f"not above {LEAK_FLOOR_PW:g} pW")
+        leak.append({"vec": m["vec"], "pw": p if abs(p) >= LEAK_FLOOR_PW else 0.0})  # a fill or tap cell: 0
     pins = {}
     for p in c.inputs:
         s = cin.get(p)

@@ -15,8 +15,8 @@ written with SIG (4) significant digits, trailing zeros kept (num), so that a re
 compared with another at one relative tolerance; table indices, limits and areas are exact constants
 (exact). Each output's max_capacitance comes from the limit corner's characterisation (max_loads): from
 LIMIT.json for a cell re-run there, else the committed limit-corner group (the same number); it is the
-same in every corner's file. Cell area comes from the GDS boundary (189/4) in build/gds. Writes to a
-temporary file and renames.
+same in every corner's file. Cell area comes from the GDS boundary (prBoundary, tech/yarq.tech) in
+build/gds. Writes to a temporary file and renames.
 """
 import json
 import math
@@ -31,6 +31,9 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import cellinfo as ci  # noqa: E402
 import keys as K  # noqa: E402
+
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import yarqkit as yk  # noqa: E402
 import settings as S  # noqa: E402
 from settings import LIMIT_CORNER, SIG  # noqa: E402,F401
 
@@ -107,9 +110,9 @@ def area_um2(cell):
     ly = kdb.Layout()
     ly.read(p)
     c = ly.cell(cell)
-    li = ly.find_layer(189, 4)
+    li = ly.find_layer(*yk.tech()["layers"]["prBoundary"])
     if c is None or li is None or c.bbox_per_layer(li).empty():
-        raise ci.CellError(f"{p}: no cell {cell} with a prBoundary 189/4")
+        raise ci.CellError(f"{p}: no cell {cell} with a prBoundary shape")
     b = c.bbox_per_layer(li)
     return b.width() * b.height() * ly.dbu * ly.dbu
 

@@ -45,6 +45,7 @@ QGAIN = 1e3          # gain of the charge meters (v(q) = QGAIN * charge)
 # Slew rows per deck: 7 (one deck per arc and side state) for the sequential decks; 1 in reference mode.
 ROWS_PER_DECK = 1 if REFERENCE else 7
 LEAK_PER_DECK = 16   # input states per leakage deck (AND8_X1 has 256: its leakage is split over the cores)
+LEAK_FLOOR_PW = 1e-3  # least leakage of a cell with devices (1 fW): below it, it is not connected as it should be
 
 # Liberty: measured numbers with SIG significant digits, trailing zeros kept.
 SIG = 4

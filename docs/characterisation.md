@@ -104,7 +104,7 @@ stops if a CDL port is missing or if the total gate width per device model diffe
   simulated point and side state of every arc from the pin (rise and fall separately; min/max as
   `*_capacitance_range`).
 - Leakage per input state: the supply current at DC inputs, times VDD (pW; TAP and FILL, which have no
-  device, draw exactly 0; a cell with devices below 1 fW, or giving current back, stops the run), one
+  device, draw exactly 0; a cell with devices below `LEAK_FLOOR_PW` of char/settings.py (1 fW), or giving current back, stops the run), one
   copy per state, 16 states per deck (AND8_X1's 256 states: 16 decks, so the cores share them), from a DC
   operating point (`op` in a `.control` block; issue 16). Before, each deck ran a 50 ns transient and took
   the mean over its last 5 ns: the inputs are held from time 0, so that transient stayed at the operating
