@@ -63,7 +63,7 @@ def copy_inputs(dest):
     os.makedirs(os.path.join(dest, "build"))
     shutil.copytree(os.path.join(ROOT, "char"), os.path.join(dest, "char"),
                     ignore=shutil.ignore_patterns("__pycache__"))
-    for d in ("cells", "lib", "scripts"):
+    for d in ("cells", "lib", "scripts", "tech"):
         shutil.copytree(os.path.join(ROOT, d), os.path.join(dest, d), ignore=shutil.ignore_patterns("__pycache__"))
     for d in ("extract", "gds"):
         src = os.path.join(ROOT, "build", d)
