@@ -262,4 +262,18 @@ check found internal energy counted twice for edges that switch both outputs of 
 `gen/` generator (C++17, one CMakeLists.txt), `cells/` one stick recipe and one hand-written CDL per cell,
 `tech/yarq.tech` template and rules, `char/` extraction, characterisation and the Liberty writer
 (`settings.py` every setting that shapes a number, `keys.py` the keys), `views/` the other views,
-`decks/` our KLayout decks, `scripts/` kit runners and assembly, `flow/` OpenROAD platform and blocks, `tests/` suites and cases, `docs/` template and reports. Generated GDS and reports live in `build/` (not committed).
+`decks/` our KLayout decks, `scripts/` kit runners and assembly, `flow/` OpenROAD platform and blocks,
+`tests/` suites (`suites/`, run by `run_all.sh`), cases, the independent bench (`verify/`), planted bugs
+as patches (`patches/`, each applied by its test to a shadow copy, never to the tree) and the shared test
+code (`lib/`: damaged inputs, patched copies), `docs/` template and reports. Generated GDS and reports
+live in `build/` (not committed).
+
+**Checks that cannot pass by accident.** A check that cannot run fails: a kit DRC or LVS run without
+its report, verdict or end line raises (scripts/yarqkit.py `KitRunError`) and never counts as clean or
+as a caught fault; a planted fault counts only when the checker ran to its end and named it (the rule,
+the mismatch, the net). Every gate has cases that remove or garble its input (`input_<gate>_<how>`
+lines, tests/lib/damage.py) and must fail; a suite that prints no PASS or FAIL line, crashes or lacks its
+tool is a FAIL in the totals (tests/suites/05_harness.py runs the runner on made-up suites). No time
+limit decides a result: the kit DRC runs once, flat and single-threaded (deterministic, and faster: on one
+core beside other work, alu32's final.gds 89 s flat against 137 s deep, the cells' one-run layout 33 s
+against 94 s, the same 862 rules and 0 items), and times are reported, never judged.
