@@ -66,6 +66,13 @@ def write(work, name, text):
     return path
 
 
+def older(work, name, text):
+    """text written to work/name and dated 1970: a report older than every input (a stale run)."""
+    path = write(work, name, text)
+    os.utime(path, (0, 0))
+    return path
+
+
 def missing(work, name):
     """A path in work that does not exist (the removed input)."""
     path = os.path.join(work, "removed", name)

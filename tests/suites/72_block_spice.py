@@ -219,13 +219,9 @@ def damaged(real):
     def x(name, fn, expect):  # fn builds the damaged copy itself, so that a damage that changes nothing fails the case
         damage.expect_fail(name, fn, expect=expect)
 
-    def old():
-        path = damage.write(d, "old/spice.txt", text)
-        os.utime(path, (0, 0))
-        return path
-
     x("input_block_spice_report_fresh_removed", lambda: check_fresh(gone, real["inputs"]), "missing")
-    x("input_block_spice_report_fresh_older_than_inputs", lambda: check_fresh(old(), real["inputs"]), "newer")
+    x("input_block_spice_report_fresh_older_than_inputs", 
+      lambda: check_fresh(damage.older(d, "old/spice.txt", text), real["inputs"]), "newer")
     x("input_block_spice_sta_matches_timing_report_removed", lambda: check_sta(b, gone, TIMING), "missing")
     x("input_block_spice_sta_matches_timing_timing_removed",
       lambda: check_sta(b, REPORT, damage.missing(d, "timing.txt")), "missing")

@@ -192,13 +192,9 @@ def damaged(inputs, fault):
     def x(name, fn, expect):  # fn builds the damaged copy itself, so that a damage that changes nothing fails the case
         damage.expect_fail(name, fn, expect=expect)
 
-    def old():
-        path = damage.write(d, "old/power.txt", text)
-        os.utime(path, (0, 0))
-        return path
-
     x("input_block_power_report_fresh_removed", lambda: check_fresh(gone, inputs), "missing")
-    x("input_block_power_report_fresh_older_than_inputs", lambda: check_fresh(old(), inputs), "newer")
+    x("input_block_power_report_fresh_older_than_inputs", 
+      lambda: check_fresh(damage.older(d, "old/power.txt", text), inputs), "newer")
     x("input_block_power_ratio_removed", lambda: check_ratio(gone), "missing")
     x("input_block_power_ratio_truncated", lambda: check_ratio(damage.write(d, "trunc/power.txt", damage.truncated(text))),
       "0 result lines")
