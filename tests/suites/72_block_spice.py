@@ -220,7 +220,7 @@ def damaged(real):
         damage.expect_fail(name, fn, expect=expect)
 
     x("input_block_spice_report_fresh_removed", lambda: check_fresh(gone, real["inputs"]), "missing")
-    x("input_block_spice_report_fresh_older_than_inputs", 
+    x("input_block_spice_report_fresh_older_than_inputs",
       lambda: check_fresh(damage.older(d, "old/spice.txt", text), real["inputs"]), "newer")
     x("input_block_spice_sta_matches_timing_report_removed", lambda: check_sta(b, gone, TIMING), "missing")
     x("input_block_spice_sta_matches_timing_timing_removed",

@@ -193,7 +193,7 @@ def damaged(inputs, fault):
         damage.expect_fail(name, fn, expect=expect)
 
     x("input_block_power_report_fresh_removed", lambda: check_fresh(gone, inputs), "missing")
-    x("input_block_power_report_fresh_older_than_inputs", 
+    x("input_block_power_report_fresh_older_than_inputs",
       lambda: check_fresh(damage.older(d, "old/power.txt", text), inputs), "newer")
     x("input_block_power_ratio_removed", lambda: check_ratio(gone), "missing")
     x("input_block_power_ratio_truncated", lambda: check_ratio(damage.write(d, "trunc/power.txt", damage.truncated(text))),
