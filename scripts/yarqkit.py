@@ -259,7 +259,8 @@ def lvs_mismatches(lvsdb):
     P ...': the API does not expose them, so they are read from the file's text), then its cross-reference:
     '<kind> <layout name>/<schematic name> <status>', kind circuit, net, device, subcircuit or pin ('-' for
     a side that has none). A pin counts when its pair does not match, lacks a side or pairs two names
-    (the kit's strict port check, flag_missing_ports, fails on those). Nets, devices and subcircuits count
+    (the kit's strict port check, flag_missing_ports, fails on those); a layout pin without a name ('$7':
+    a cell's body pin VNW/VPW in a deep extraction) pairs by its net and is no mismatch. Nets, devices and subcircuits count
     by status. Raises KitRunError when the file does not read or pairs no circuit."""
     import klayout.db as kdb
     lvs = kdb.LayoutVsSchematic()
@@ -289,7 +290,7 @@ def lvs_mismatches(lvsdb):
         for p in xref.each_pin_pair(cp):
             a, b = nm(p.first()), nm(p.second())
             why = (str(p.status()) if p.status() not in ok else "no layout pin" if a == "-" else
-                   "no schematic pin" if b == "-" else "names differ" if a.upper() != b.upper() else None)
+                   "no schematic pin" if b == "-" else "names differ" if a.upper() != b.upper() and not a.startswith("$") else None)
             if why:
                 out.append(f"pin {a}/{b} {why}")
     return out
