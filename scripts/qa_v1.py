@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""QA deck v1 (decks/qa_v1.drc): runner, test inputs and reports.
+"""QA deck v1 (decks/qa_v1.drc): runner and reports (the rows and faults its tests check are built by
+tests/suites/40_qa_v1.py).
 
   qa_v1.py cells CELL...   run the deck on TAP | CELL | TAP for each cell (the input the kit's DRC gets)
                            and on the abutment array; writes build/reports/qa_v1.txt
@@ -106,66 +107,6 @@ def frame_of(recipe):
         if m:
             return m.group(1).split()
     return None
-
-
-def row_gds(out, top, row, sources, mirrored_row=False, shift=None):
-    """One row (optionally plus its mirrored twin) of cells read from {name: gds}, abutting.
-    shift={i: (dx, dy)} moves the i-th placed cell of the row (a planted gap or off-grid placement)."""
-    layout = kdb.Layout()
-    layout.dbu = 0.001
-    for name in set(row):
-        layout.read(sources[name])
-    t = yk.tech()
-    topc = layout.create_cell(top)
-    assemble.place_row(topc, layout, row, 0, False, t["row_height_nm"])
-    if mirrored_row:
-        assemble.place_row(topc, layout, row, 0, True, t["row_height_nm"])
-    if shift:
-        insts = sorted(topc.each_inst(), key=lambda i: (i.trans.disp.y, i.trans.disp.x))
-        moves = [(insts[i], dx, dy) for i, (dx, dy) in shift.items()]
-        for inst, dx, dy in moves:
-            inst.transform(kdb.Trans(kdb.Vector(dx, dy)))
-    layout.write(out)
-    return out
-
-
-def width_of(gds, name):
-    layout = kdb.Layout()
-    layout.read(gds)
-    t = yk.tech()
-    return layout.cell(name).bbox_per_layer(layout.find_layer(*t["layers"]["prBoundary"])).width()
-
-
-def long_array(out, top, drop_tap=None):
-    """Two rows (the second mirrored) of the real logic cells, TAPs as far apart as the template allows:
-    every TAP-free stretch is at most tap_max_pitch_nm. drop_tap=i replaces the i-th inner TAP of each
-    row by FILL cells of the same width. Returns (gds, row)."""
-    t = yk.tech()
-    src = {c: os.path.join(yk.GDS_DIR, c + ".gds") for c in yk.cells()}
-    logic = [c for c in yk.cells() if yk.recipe_kind(c) == "logic"]
-    fills = sorted((c for c in yk.cells() if yk.recipe_kind(c) == "fill"), key=lambda c: width_of(src[c], c))
-    if not logic or not fills:
-        raise RuntimeError("long_array needs a logic and a fill cell")
-    w = {c: width_of(src[c], c) for c in logic + fills + ["TAP"]}
-    row, stretch, k, periods = ["TAP"], 0, 0, 0
-    while periods < 4:
-        c = logic[k % len(logic)]
-        if stretch + w[c] > t["tap_max_pitch_nm"]:
-            row.append("TAP")
-            stretch, periods = 0, periods + 1
-            continue
-        row.append(c)
-        stretch += w[c]
-        k += 1
-    if drop_tap is not None:
-        taps = [i for i, c in enumerate(row) if c == "TAP"]
-        i = taps[drop_tap]
-        fill = fills[0]
-        n = w["TAP"] // w[fill]
-        if n * w[fill] != w["TAP"]:
-            raise RuntimeError(f"{fill} does not tile a TAP")
-        row = row[:i] + [fill] * n + row[i + 1:]
-    return row_gds(out, top, row, src, mirrored_row=True), row
 
 
 # ---------------------------------------------------------------- the kit's template

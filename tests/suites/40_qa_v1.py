@@ -39,6 +39,67 @@ KIT_LISTING = os.path.join(ROOT, "tests", "cases", "pt_qa_v1_kit.txt")
 QA_REPORT = os.path.join(yk.BUILD, "reports", "qa_v1.txt")
 
 
+def row_gds(out, top, row, sources, mirrored_row=False, shift=None):
+    """Test input: one row (optionally plus its mirrored twin) of cells read from {name: gds}, abutting.
+    shift={i: (dx, dy)} moves the i-th placed cell of the row (a planted gap or off-grid placement)."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    for name in set(row):
+        layout.read(sources[name])
+    t = yk.tech()
+    topc = layout.create_cell(top)
+    assemble.place_row(topc, layout, row, 0, False, t["row_height_nm"])
+    if mirrored_row:
+        assemble.place_row(topc, layout, row, 0, True, t["row_height_nm"])
+    if shift:
+        insts = sorted(topc.each_inst(), key=lambda i: (i.trans.disp.y, i.trans.disp.x))
+        moves = [(insts[i], dx, dy) for i, (dx, dy) in shift.items()]
+        for inst, dx, dy in moves:
+            inst.transform(kdb.Trans(kdb.Vector(dx, dy)))
+    layout.write(out)
+    return out
+
+
+def width_of(gds, name):
+    layout = kdb.Layout()
+    layout.read(gds)
+    t = yk.tech()
+    return layout.cell(name).bbox_per_layer(layout.find_layer(*t["layers"]["prBoundary"])).width()
+
+
+def long_array(out, top, drop_tap=None):
+    """Test input: two rows (the second mirrored) of the real logic cells, TAPs as far apart as the template allows:
+    every TAP-free stretch is at most tap_max_pitch_nm. drop_tap=i replaces the i-th inner TAP of each
+    row by FILL cells of the same width. Returns (gds, row)."""
+    t = yk.tech()
+    src = {c: os.path.join(yk.GDS_DIR, c + ".gds") for c in yk.cells()}
+    logic = [c for c in yk.cells() if yk.recipe_kind(c) == "logic"]
+    fills = sorted((c for c in yk.cells() if yk.recipe_kind(c) == "fill"), key=lambda c: width_of(src[c], c))
+    if not logic or not fills:
+        raise RuntimeError("long_array needs a logic and a fill cell")
+    w = {c: width_of(src[c], c) for c in logic + fills + ["TAP"]}
+    row, stretch, k, periods = ["TAP"], 0, 0, 0
+    while periods < 4:
+        c = logic[k % len(logic)]
+        if stretch + w[c] > t["tap_max_pitch_nm"]:
+            row.append("TAP")
+            stretch, periods = 0, periods + 1
+            continue
+        row.append(c)
+        stretch += w[c]
+        k += 1
+    if drop_tap is not None:
+        taps = [i for i, c in enumerate(row) if c == "TAP"]
+        i = taps[drop_tap]
+        fill = fills[0]
+        n = w["TAP"] // w[fill]
+        if n * w[fill] != w["TAP"]:
+            raise RuntimeError(f"{fill} does not tile a TAP")
+        row = row[:i] + [fill] * n + row[i + 1:]
+    return row_gds(out, top, row, src, mirrored_row=True), row
+
+
+
 def fmt(c):
     return " ".join(f"{k}:{v}" for k, v in sorted(c.items())) or "none"
 
@@ -131,7 +192,7 @@ def case_checks():
                 src = {c: os.path.join(yk.GDS_DIR, c + ".gds") for c in frame if c != "CELL"}
                 src[cell] = gds
                 top = "F_" + cell
-                gds = qa.row_gds(os.path.join(OUT, "cases", top + ".gds"), top,
+                gds = row_gds(os.path.join(OUT, "cases", top + ".gds"), top,
                                  [cell if c == "CELL" else c for c in frame], src)
             lyrdb = os.path.join(OUT, "cases", top + ".lyrdb")
             qa.run_deck(gds, top, lyrdb)
@@ -309,23 +370,23 @@ def faults():
         cut = cell + "_RAILCUT"
         gds_cut = fault_copy(cell, os.path.join(d, "rail_cut_cell.gds"), "rail", rename=cut)
         src = {"TAP": os.path.join(yk.GDS_DIR, "TAP.gds"), cell: os.path.join(yk.GDS_DIR, cell + ".gds"), cut: gds_cut}
-        gds = qa.row_gds(os.path.join(d, "rail_row.gds"), "RAIL_ROW", ["TAP", cut, cell, "TAP"], src)
+        gds = row_gds(os.path.join(d, "rail_row.gds"), "RAIL_ROW", ["TAP", cut, cell, "TAP"], src)
         fault("qa_v1 fault: narrowed rail seen at abutment in a row", gds, "RAIL_ROW", "RAIL_ROW", "rail_width")
 
-        gds, row = qa.long_array(os.path.join(d, "LONG.gds"), "LONG")
+        gds, row = long_array(os.path.join(d, "LONG.gds"), "LONG")
         lyrdb = os.path.join(d, "LONG.lyrdb")
         qa.run_deck(gds, "LONG", lyrdb)
         judge_case(f"qa_v1 long array clean ({len(row)} cells a row, TAPs at the maximum pitch)", None, "ok", lyrdb)
-        gds, row = qa.long_array(os.path.join(d, "LONG_NOTAP.gds"), "LONG_NOTAP", drop_tap=2)
+        gds, row = long_array(os.path.join(d, "LONG_NOTAP.gds"), "LONG_NOTAP", drop_tap=2)
         fault("qa_v1 fault: TAP removed from the long array", gds, "LONG_NOTAP", None, "tap_distance", only=True)
         # Sub-checks: a label shared by two nets, a gap in a row's rails, a placement off the grid.
         gds = fault_copy(cell, os.path.join(d, "label_shared.gds"), "label_shared")
         fault(f"qa_v1 fault: {cell} two nets labelled alike", gds, cell, cell, "pin_label")
         src = {"TAP": os.path.join(yk.GDS_DIR, "TAP.gds"), cell: os.path.join(yk.GDS_DIR, cell + ".gds")}
-        gds = qa.row_gds(os.path.join(d, "gap_row.gds"), "GAP_ROW", ["TAP", cell, cell, "TAP"], src,
+        gds = row_gds(os.path.join(d, "gap_row.gds"), "GAP_ROW", ["TAP", cell, cell, "TAP"], src,
                          shift={2: (t["site_width_nm"], 0), 3: (t["site_width_nm"], 0)})
         fault("qa_v1 fault: one-site gap in a row's rails", gds, "GAP_ROW", "GAP_ROW", "rail_width")
-        gds = qa.row_gds(os.path.join(d, "offgrid_row.gds"), "OFFGRID_ROW", ["TAP", cell, "TAP"], src,
+        gds = row_gds(os.path.join(d, "offgrid_row.gds"), "OFFGRID_ROW", ["TAP", cell, "TAP"], src,
                          shift={0: (-2, 0), 1: (-2, 0), 2: (-2, 0)})
         fault("qa_v1 fault: a row placed 2 nm off the grid", gds, "OFFGRID_ROW", "OFFGRID_ROW", "offgrid")
     except Exception as e:  # noqa: BLE001
