@@ -55,9 +55,10 @@ keys, the functional check with a 1 ns largest step, suites launched longest fir
 (767 passed, 0 failed): **ratio 0.518**. Pair 1: 2b4e257 (the keys alone) on `taskset -c 2,3` **67 min 0 s**
 (790 passed, 0 failed) against 7dc7564 on `taskset -c 0,1` **116 min 43 s**, ratio 0.574, with the 2-core
 `make recharacterise` above beside both; the base also had heavier neighbours after the new run ended, so
-this ratio flatters. The last 2-core run, cb3d227, on `taskset -c 0,1`: **51 min 19 s** (792 passed, 0
-failed; suites 846 s), beside pair 2's base for its first 45 minutes. Every run here took longer than alone: the base's last run alone on two cores
-(1fdde9e) took 55 min 21 s.
+this ratio flatters. The base's last run alone on two cores (1fdde9e) took 55 min 21 s. The last 2-core
+run, f8622c5 (every gate with its removed and garbled inputs), alone on `taskset -c 0,1`: **53 min 39 s**
+(1282 passed, 0 failed; suites 977 s, the longest 55_verify 765 s); on eight cores a fresh clone of
+a10532f took 16 min 39 s (1280 passed, 0 failed; suites 294 s).
 `make bench-char` runs the characteriser of commit 8554d7e (the one before issue 16's work, checked out
 with `git worktree`) and the current one side by side on INV_X1, NAND2_X1, XOR2_X1, CMPMRG_X1 and AND8_X1
 at typ, and prints their CPU ratio and every Liberty number of the two compared at the regeneration
