@@ -10,7 +10,7 @@ netlists), no second simulation. The kit's column: our characterisation bench (t
 char/characterise.py) on the kit's own schematic netlist from libs.ref/sg13g2_stdcell/spice (no
 parasitics, pre_layout=1 as the kit ships it). That column is then set beside the kit's own Liberty
 (libs.ref/sg13g2_stdcell/lib, same point, bilinear between its indices) per kit cell, with the median
-ratio. Area: ours from the GDS boundary, the kit's from its LEF SIZE. The hand-written notes below the
+ratio. Area: ours from the GDS boundary, the kit's from its LEF SIZE. The notes written below the
 NOTES marker of OUT.md are carried over.
 """
 import os
@@ -363,7 +363,7 @@ def main(out, cells):
                 rs[q].append(x / y)
         o.append(f"| {k[0]} | {', '.join(users[k])} | {lb.get('arc', '—')} | " + " | ".join(cols) + " |\n")
     o.append("| median (range) | | | " + " | ".join(median_range(rs[q]) for q, _ in QUANTITIES) + " |\n")
-    # The hand-written reading of the table (why a cell loses) lives below NOTES and is carried over.
+    # The written reading of the table (why a cell loses) lives below NOTES and is carried over.
     if os.path.exists(out) and NOTES in open(out).read():
         o.append("\n" + NOTES + open(out).read().split(NOTES, 1)[1])
     d = os.path.dirname(os.path.abspath(out))

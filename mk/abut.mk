@@ -1,7 +1,7 @@
 # Kit LVS (deep) on two abutment rows (docs/abutment.md): every cell as R0 and MY in a normal row and as
 # MX and R180 in the flipped row above it, TAPs within tap_max_pitch_nm, against a netlist written from the
-# placement list and cells/*.cdl. tests/suites/27_abut_lvs.py judges the report and runs the planted faults
-# (damaged copies of this netlist and layout) through the kit's LVS itself.
+# placement list and cells/*.cdl. tests/suites/27_abut_lvs.py judges the report; the cases that must
+# fail the kit's LVS are built and run there.
 # This file leaves make's default goal as it found it.
 ABUT_GOAL := $(.DEFAULT_GOAL)
 ABUT_LVS_REPORT := $(B)/reports/abut_lvs.txt

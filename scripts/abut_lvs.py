@@ -18,7 +18,7 @@ signal net that nothing outside the cell touches, while the schematic subcircuit
 comparison then fails every logic cell on "pin mismatch" (tests/suites/27_abut_lvs.py runs that copy).
 
 Netlist (build/abut_lvs/ABUT_LVS.cdl), written from the placement list alone, never from the layout:
-the hand-written subcircuits cells/<CELL>.cdl, each with two body pins (VNW, VPW) carrying its device
+the CDL subcircuits cells/<CELL>.cdl (written apart from the layout), each with two body pins (VNW, VPW) carrying its device
 bulks (check_block.body_pins: our cells are tapless, in a hierarchical extraction their NWell and
 substrate are pins reached through the TAPs), then a top circuit ABUT_LVS without ports holding one
 instance per placed cell (TAPs and fillers included): every signal pin on a net of its own named
@@ -26,7 +26,7 @@ instance per placed cell (TAPs and fillers included): every signal pin on a net 
 are the same two nets in both rows (the rows share VDD; the VSS rails of the two rows meet through the
 substrate, which the TAPs tie).
 
-Planted faults (damaged copies of this netlist and layout) are made and run by tests/suites/27_abut_lvs.py.
+The cases that must fail the kit's LVS are built and run by tests/suites/27_abut_lvs.py, not here.
 
 Report: build/reports/abut_lvs.txt, one line of key=value words after 'ABUT_LVS':
   lvs (match, mismatch:compare when a circuit pair does not match, mismatch:ports when every circuit
@@ -137,7 +137,7 @@ def write_gds(places, w, path):
 
 
 def cells_cdl(names):
-    """The hand-written subcircuits of `names`, body-pinned; returns (text, {cell: ports}, bodied)."""
+    """The CDL subcircuits of `names`, body-pinned; returns (text, {cell: ports}, bodied)."""
     text = "".join(open(os.path.join(yk.ROOT, "cells", c + ".cdl")).read() + "\n" for c in sorted(names))
     text, bodied = body_pins(text)
     return text, {c: yk.cdl_ports(c) for c in names}, bodied

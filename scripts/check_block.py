@@ -3,7 +3,7 @@
 
   check_block.py BLOCK      (reads build/flow/BLOCK/final.gds and final.cdl)
 LVS compares the GDS with the netlist OpenROAD wrote (write_cdl -include_fillers) followed by our
-cells' schematics (lib/yarq.cdl, hand-written, not derived from layout). Writes
+cells' schematics (lib/yarq.cdl, written apart from the layout, not derived from it). Writes
 build/reports/blocks/BLOCK.txt: 'BLOCK drc=<n> lvs=<match|mismatch> drc_s=.. lvs_s=.. <rule:count..>'.
 A kit run that does not end with a verdict (yarqkit.KitRunError) gives drc=failed or lvs=failed and
 'error: <why>' (the run folder and what is missing) at the end of the line; the line is written, dated

@@ -11,7 +11,7 @@ A violation belongs to the sandwich under it: by the cell the report puts it in 
 in the top cell, by position (yarqkit.run_drc runs flat, which puts every item in the top cell); one
 inside the shared TAP counts for every cell, and one that lies under no sandwich is 'unattributed' and
 fails them all. scripts/check_cell.py puts each cell's line beside
-its LVS; tests/suites/25_faults.py plants a fault to prove the attribution.
+its LVS; tests/suites/25_faults.py proves the attribution on a damaged copy.
 A kit run that does not end with a verdict (yarqkit.KitRunError: no report, a crash, an unexpected exit, a
 report that disagrees with the log) writes one line instead, 'ALLCELLS drc=failed cells=<k> error: <why>',
 dated 1970 (so that the next make runs the step again), and the script exits 1 with that line;

@@ -622,7 +622,7 @@ def committed_figures(committed, rendered):
     return {at[se]: toks_c[k] for k, se in enumerate(toks_r) if se in at}
 
 
-# ---------------------------------------------------------------- figures in hand-written prose
+# ---------------------------------------------------------------- figures in written prose
 # A figure is a number with a decimal point, or one followed by a unit; integers without a unit (bit and
 # input counts, transistor counts "16 T", issue numbers) and numbers inside names (AND8_X1, cmp64, A[63],
 # M2.b, 1p20V), code spans and fenced code are not figures.
@@ -729,7 +729,7 @@ CONSTANTS = [
 
 
 def prose(doc, text):
-    """The hand-written part of a document that these checks cover, with everything else blanked (same
+    """The written (not generated) part of a document that these checks cover, with everything else blanked (same
     length, so offsets stay): generated sections, code, and for the README all but its Blocks section."""
     keep = list(text)
 
@@ -815,7 +815,7 @@ def compare_ratios(text):
 
 
 def check_notes(text):
-    """[problems] of the hand-written notes of docs/compare.md: every figure is a claim '<column> <ratio>'
+    """[problems] of the written notes of docs/compare.md: every figure is a claim '<column> <ratio>'
     that equals the table's text for the last cell named before it in its bullet."""
     if "<!-- notes:" not in text:
         return ["no notes marker"]

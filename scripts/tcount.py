@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Transistor counts recomputed from the extracted netlists (kit LVS extraction of TAP|cell|TAP, which has
-no devices in the TAPs) and from the hand-written CDL, against the paper's figures for the wide ANDs.
+no devices in the TAPs) and from the CDL schematic (written apart from the layout), against the paper's figures for the wide ANDs.
 
     tcount.py            prints the markdown table of docs/transistor-counts.md; exits 1 when a count
                          cannot be made or an extracted count differs from the CDL or from the paper
@@ -55,10 +55,10 @@ def _devices(text):
 
 
 def count_cdl(cell, path=None):
-    """Transistors of the hand-written schematic: ng x m of each device."""
+    """Transistors of the CDL schematic (written apart from the layout): ng x m of each device."""
     path = path or cdl_path(cell)
     n = 0
-    devs = _devices(_read(path, "the cell's hand-written schematic"))
+    devs = _devices(_read(path, "the cell's CDL schematic"))
     for line in devs:
         ng, m = re.search(r"\bng=(\d+)(?:\s|$)", line), re.search(r"\bm=(\d+)(?:\s|$)", line)
         if not MODEL.search(line) or not ng or not m:

@@ -325,7 +325,7 @@ def cdl_ports(cell):
 
 
 def sandwich_cdl(cell, out):
-    """Schematic of TAP | CELL | TAP: the hand-written cell netlist plus a frame."""
+    """Schematic of TAP | CELL | TAP: the cell's CDL schematic plus a frame."""
     ports = cdl_ports(cell)
     with open(out, "w") as f:
         for c in sorted({cell, "TAP"}):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""lib/yarq.cdl: the hand-written schematics cells/*.cdl, concatenated in cell order.
+"""lib/yarq.cdl: the cell schematics cells/*.cdl (written apart from the layout), concatenated in cell order.
 
   cdl.py OUT.cdl
 """

@@ -12,7 +12,7 @@ bugs as patches (tests/lib/patching.py, tests/patches/). Prints PASS/FAIL lines.
   passes on its damaged input as FAIL and one that fails for another reason than the wanted one as FAIL.
 - product_no_fault_switch / no_clock_limit: no product file (gen, scripts, char, views, decks, flow, mk,
   Makefile, .ci) defines a fault switch (a --scale/--fault/--plant/--inject/--spice-from option or a
-  def fault_/plant_ function), and no file of the product or tests/ sets a time-out, an alarm or a
+  def fault_/plant_ function) or speaks of planting or injecting a fault (that lives in tests/patches), and no file of the product or tests/ sets a time-out, an alarm or a
   TIMEOUT constant; each scan also flags one made-up line of its kind (and passes a harmless one).
 - patch_<name>_header / _applies / _used: every patch in tests/patches starts with 'Deliberate test bug',
   applies with no fuzz to a shadow copy (the real file unchanged) and is named by a test; a stale patch
@@ -96,11 +96,12 @@ def check_damage():
         say(new != text and len(new) > 0, f"damage_{name}_changes_text", repr(new))
     for name, fn in [("section_deleted", lambda: damage.section_deleted(text, "^no such")),
                      ("word_changed", lambda: damage.word_changed(text, "^result", "absent", "x"))]:
+        raised = False
         try:
             fn()
-            say(False, f"damage_{name}_unchanged_raises", "returned without a change")
         except damage.Unchanged:
-            say(True, f"damage_{name}_unchanged_raises")
+            raised = True
+        say(raised, f"damage_{name}_unchanged_raises", "returned without a change")
     # expect_fail's own verdicts, captured so that its lines stay out of this suite's totals.
     def judge(t):
         return say("ok" in t, "made_up_judge", "no ok")
@@ -160,7 +161,8 @@ def check_patches():
 
 
 PRODUCT = ("gen", "scripts", "char", "views", "decks", "flow", "mk", "Makefile", ".ci")
-FAULT_SWITCH = re.compile(r"add_argument\(\s*[\"']--(?:scale|fault|plant|inject|spice-from)|^\s*def (?:fault|plant)_")
+FAULT_SWITCH = re.compile(r"add_argument\(\s*[\"']--(?:scale|fault|plant|inject|spice-from)|^\s*def (?:fault|plant)_"
+                          r"|\b(?:plant|inject)(?:s|ed|ing)?\b", re.I)
 CLOCK_LIMIT = re.compile(r"\btimeout\s*=|signal\.alarm|(?:^|[;&|(])\s*timeout\s+-?\d|\w*TIMEOUT\w*\s*=")
 
 
@@ -200,6 +202,8 @@ def check_product_scan():
     made_up = {"switch_option": ('    ap.add_argument("--scale-total", type=float, default=1.0)', FAULT_SWITCH, True),
                "switch_def": ("def fault_copy(cell, out, kind):", FAULT_SWITCH, True),
                "switch_harmless": ('    ap.add_argument("--work", default=WORK)', FAULT_SWITCH, False),
+               "switch_words": ("# the suite plants a fault here", FAULT_SWITCH, True),
+               "switch_implant": ("# a tie implant (pSD off NWell)", FAULT_SWITCH, False),
                "clock_wait": ("        rc = proc.wait(timeout=DRC_TIMEOUT_S)", CLOCK_LIMIT, True),
                "clock_const": ("DRC_TIMEOUT_S = 900", CLOCK_LIMIT, True),
                "clock_shell": ("\ttimeout 900 klayout -b -r deck.drc", CLOCK_LIMIT, True),

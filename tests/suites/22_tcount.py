@@ -45,11 +45,10 @@ def check_doc(doc, want):
         got.append(ln)
     w = want.splitlines()
     diff = next((k for k in range(max(len(got), len(w))) if k >= len(got) or k >= len(w) or got[k] != w[k]), None)
-    if diff is None:
-        return yk.say(True, name)
-    return yk.say(False, name, f"{tcount.rel(doc)}: table row {diff + 1} '{got[diff] if diff < len(got) else '(none)'}', "
-                               f"scripts/tcount.py gives '{w[diff] if diff < len(w) else '(none)'}' "
-                               f"(regenerate: python3 scripts/tcount.py)")
+    why = "" if diff is None else (
+        f"{tcount.rel(doc)}: table row {diff + 1} '{got[diff] if diff < len(got) else '(none)'}', "
+        f"scripts/tcount.py gives '{w[diff] if diff < len(w) else '(none)'}' (regenerate: python3 scripts/tcount.py)")
+    return yk.say(diff is None, name, why)
 
 
 def damaged_inputs():

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """README's area table equals the one made from the GDS of this build; its limits table equals the one
-made from the committed slow-corner Liberty; each figure of the hand-written Cells prose under the table
+made from the committed slow-corner Liberty; each figure of the Cells prose (written, not generated) under the table
 (CELLS_CLAIMS: widths from the table, ratios from docs/compare.md, the compare load) equals its source
 rounded to the digits it is written with. The Blocks section's figures are generated (scripts/figures.py)
 and checked by tests/suites/36_figures.py.
@@ -98,7 +98,7 @@ def check_limits(readme=README, slow=None, want=None):
                        "scripts/limits_table.py")
 
 
-# The hand-written Cells prose under the table quotes figures of the table and of docs/compare.md; each is
+# The Cells prose under the table (written, not generated) quotes figures of the table and of docs/compare.md; each is
 # held to its source, rounded to the digits it is written with (README.md keeps the numbers short).
 def table_rows(md):
     return {w[0]: w for w in ([c.strip() for c in l.strip().strip("|").split("|")] for l in md.splitlines()

@@ -20,7 +20,7 @@ one source. Prints PASS/FAIL lines. Needs `make` (build/reports) first.
 - compare_md_kit_liberty: the kit-vs-Liberty section: Liberty figures equal the kit's Liberty, bench figures
   equal the kit column of the cell table, ratios and the median row follow from them.
 - compare_md_ratios: every 'a / b (r)' of the cell tables has r = a / b within REL_TOL.
-- compare_md_notes: each figure of the hand-written notes is a '<column> <ratio>' claim equal to its row.
+- compare_md_notes: each figure of the written notes is a '<column> <ratio>' claim equal to its row.
 - readme_compare_same: the README cell table writes area, kit area, area ratio and delay as docs/compare.md.
 - planted_<doc>_1pct / _0p2pct (readme, blocks_md, blocks_kit_md, compare_md): one number of a copy of the
   document 1 % up must fail the document's check, 0.2 % up must pass it.
@@ -165,14 +165,14 @@ def sections(S=None, docs=None):
         "; ".join(clash[:3]) or ("no figure is shared between sections (tags lost?)" if committed
                                   else "no section matches its source (see above)"))
     judge_sta(S)
-    # hand-written prose: settings equal to their source, no other figure
+    # written prose: settings equal to their source, no other figure
     for doc in docs:
         if texts[doc] is None:
             say(False, f"figures_prose_{DOC_NAME[doc]}", f"{rel(docs[doc])} missing")
             continue
         bad, covered = F.check_constants(doc, texts[doc])
         stray = F.stray_figures(doc, texts[doc], covered)
-        bad += [f"line {ln}: '{tok}' typed by hand ({line[:90]})" for ln, tok, line in stray]
+        bad += [f"line {ln}: '{tok}' written in, not from a source ({line[:90]})" for ln, tok, line in stray]
         say(not bad, f"figures_prose_{DOC_NAME[doc]}", f"{rel(docs[doc])}: " + "; ".join(bad[:3]))
     # planted: the first delay of each document's main block table, in a copy
     for doc, first in (("blocks", "blocks-timing"), ("kit", "kit-compare"), ("readme", "readme-blocks")):
@@ -294,11 +294,11 @@ def judge_generated(committed, made):
     b = read(made).rstrip().splitlines()
     if not b:
         return say(False, name, f"{rel(made)}: empty")
-    for k in range(max(len(a), len(b))):
-        x, y = (a[k] if k < len(a) else "(none)"), (b[k] if k < len(b) else "(none)")
-        if x != y and not F.numbers_match(x, y):
-            return say(False, name, f"{rel(committed)}:{k + 1} differs from {rel(made)}: '{x.strip()[:80]}' vs '{y.strip()[:80]}'")
-    return say(True, name)
+    pairs = [((a[k] if k < len(a) else "(none)"), (b[k] if k < len(b) else "(none)")) for k in range(max(len(a), len(b)))]
+    diff = next((k for k, (x, y) in enumerate(pairs) if x != y and not F.numbers_match(x, y)), None)
+    why = "" if diff is None else (f"{rel(committed)}:{diff + 1} differs from {rel(made)}: "
+                                   f"'{pairs[diff][0].strip()[:80]}' vs '{pairs[diff][1].strip()[:80]}'")
+    return say(diff is None, name, why)
 
 
 def judge_rel_tol(Fm):
@@ -480,7 +480,7 @@ def damaged_inputs():
          sections)
     case("blocks_md_setting_word", {"figures_prose_blocks_md": r"'Metal1 followpins 0\.30 um' but"},
          lambda: docs_with("blocks", lambda t: W(t, r"Metal1 followpins 0\.28 um", "0.28", "0.30")), sections)
-    case("blocks_md_stray_figure", {"figures_prose_blocks_md": r"'12\.5' typed by hand"},
+    case("blocks_md_stray_figure", {"figures_prose_blocks_md": r"'12\.5' written in, not from a source"},
          lambda: docs_with("blocks", lambda t: W(t, r"TAP columns, Metal1 followpins", "TAP", "TAP 12.5 ns")), sections)
     case("blocks_kit_md_removed", {g: r"blocks-kit\.md missing" for g in
                                    ("figures_kit-cells", "figures_kit-compare", "figures_prose_blocks_kit_md",

@@ -77,16 +77,13 @@ def check_equal(name, committed, regenerated, numeric=False):
     if not os.path.exists(regenerated):
         return say(False, name, f"{regenerated} missing (run make)")
     a, b = read(committed).splitlines(), read(regenerated).splitlines()
-    if a == b:
-        return say(True, name)
-    if numeric and len(a) == len(b):
-        flips = [k for k, (x, y) in enumerate(zip(a, b)) if x != y]
-        if all(lines_match_numeric(a[k], b[k]) for k in flips):
-            return say(True, name, f"equal; {len(flips)} line(s) with numbers within {REL_TOL:.1%}")
-    for k, (x, y) in enumerate(zip(a, b)):
-        if x != y and not (numeric and lines_match_numeric(x, y)):
-            return say(False, name, f"{committed}:{k + 1} differs from {regenerated}: '{x.strip()}' vs '{y.strip()}'")
-    return say(False, name, f"{committed} and {regenerated} differ in length ({len(a)} vs {len(b)} lines)")
+    # Equal: the same lines, or (numeric) the same number of lines each equal within REL_TOL.
+    diff = next((k for k, (x, y) in enumerate(zip(a, b)) if x != y and not (numeric and lines_match_numeric(x, y))),
+                None)
+    why = (f"{committed}:{diff + 1} differs from {regenerated}: '{a[diff].strip()}' vs '{b[diff].strip()}'"
+           if diff is not None else
+           f"{committed} and {regenerated} differ in length ({len(a)} vs {len(b)} lines)" if len(a) != len(b) else "")
+    return say(not why, name, why)
 
 
 def differs(committed, regenerated):
@@ -377,11 +374,12 @@ def judge_resim(lib, cell, arc, rise, fall):
 
 def judge_resim_run(cell, arc, deck, meta, tag, work):
     """A re-simulation deck run by char/bench.py: False after a FAIL line when it cannot give both delays."""
+    why = ""
     try:
         resim_run(cell, arc, deck, meta, tag, work)
     except (B.SimError, KeyError, IndexError) as e:
-        return say(False, f"resim_{cell}", str(e))
-    return say(True, f"resim_{cell}")
+        why = str(e) or type(e).__name__
+    return say(not why, f"resim_{cell}", why)
 
 
 def judge_sta(corner, lib_path, cells):
@@ -653,7 +651,7 @@ def main():
     check_equal("verilog_equal", "lib/yarq.v", f"{BV}/yarq.v")
     check_equal("cdl_equal", "lib/yarq.cdl", f"{BV}/yarq.cdl")
     check_datasheets(cells)
-    # docs/compare.md: its table (above the hand-written notes) equals this build's comparison run
+    # docs/compare.md: its table (above the written notes) equals this build's comparison run
     notes = "<!-- notes:"
     committed_table = "build/test_views/compare_committed.md"
     if os.path.exists("docs/compare.md"):

@@ -2,7 +2,7 @@
 """Blocks (issue 7), placed and routed by `make blocks` on our platform. Prints PASS/FAIL lines.
 
 - block_<B>_drc / _lvs: kit run_drc.py --no_density finds 0 items in build/flow/<B>/final.gds; kit LVS
-  (deep) matches it against OpenROAD's write_cdl netlist with our hand-written cell schematics.
+  (deep) matches it against OpenROAD's write_cdl netlist with our cell schematics (cells/*.cdl, written apart from the layout).
 - block_<B>_equiv: Icarus runs the routed netlist (final.v on lib/yarq.v models) against the behavioural
   reference (cmp64: directed + 20000 random pairs; alu32: 5400 operands; cells_all: all 256 inputs against its RTL).
 - block_<B>_equiv_fault: the same bench on a copy with A and B swapped at one encoder (CMPENC_X1 or
